@@ -1,0 +1,50 @@
+# tabard-upmix: build everything from source, run the main job, and CI's test.
+#   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
+#   make sim      the main job: the conversion bench at typical (schematic), printing its figures
+#   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
+SHELL := /bin/bash
+export PDK ?= ihp-sg13g2
+export TMPDIR ?= /tmp
+CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists logic probes sim test pytest signoff logic-sim flow deps clean
+all: netlists logic probes
+
+netlists: $(NETLISTS)
+build/xschem/%.spice: xschem/%.py tools/schgen.py tools/netlist.sh
+	tools/netlist.sh $*
+
+logic: build/logic/tm_ctrl.spice
+build/logic/tm_ctrl.v: rtl/tm_ctrl.sv logic/synth.tcl
+	yosys -q -c logic/synth.tcl -l build/logic/synth.log > /dev/null || (mkdir -p build/logic; yosys -c logic/synth.tcl; exit 1)
+build/logic/tm_ctrl.spice: build/logic/tm_ctrl.v tools/v2spice.py
+	python3 tools/v2spice.py $< $@
+
+probes: build/benches/hbt_probes.json
+build/benches/hbt_probes.json: $(NETLISTS) build/logic/tm_ctrl.spice $(wildcard spice/*.spice) tools/hbt_probes.py
+	python3 tools/hbt_probes.py $@ build/benches/hbt_probes.spice
+
+sim: all
+	signoff sim signoff/tabard_upmix.toml conversion --corner tt
+
+logic-sim: logic
+	logic/run_logic.sh
+
+flow:
+	logic/run_flow.sh
+
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

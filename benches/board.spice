@@ -1,0 +1,66 @@
+* board.spice: the package, sources and loads around tabard-upmix in every bench (hand-written).
+* From the architecture's pin table: VCC and DVDD each through a 1.5 nH + 0.15 ohm bond wire, GND
+* through 0.1 nH (four downbonds of 0.4 nH); RF pads 100 fF + 46 fF ESD; IF and LO from 100 ohm
+* differential sources at their available powers; RFOUT into 50 ohm through a 20 pF DC block; IREF
+* 100 uA with 1 Mohm // 1 pF; TEST into a tester. These are the bench's parts, outside the IP.
+
+* One supply bond wire: EXT is the board, PAD the die.
+.subckt bond_supply EXT PAD
+L1 EXT mid 1.5n
+R1 mid PAD 0.15
+.ends bond_supply
+
+* The ground downbonds: four of 0.4 nH and 0.15 ohm in parallel.
+.subckt bond_ground PAD EXT
+L1 PAD mid 0.1n
+R1 mid EXT 0.0375
+.ends bond_ground
+
+* An RF pad's load: the pad's own 100 fF and its ESD's 46 fF (the kit's bondpad model is empty).
+.subckt rf_pad PAD GND
+Cpad PAD GND 100f
+Cesd PAD GND 46f
+.ends rf_pad
+
+* The IF source: 100 ohm differential (2 x 50 ohm), pavail_dbm available at freq, through 100 pF
+* DC blocks (the chip sets the common mode). Open-circuit amplitude sqrt(8 R P): 28.3 mV pk at -30 dBm.
+.subckt if_source IFP IFN pavail_dbm=-30 freq=300e6 on=1
+Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+Rp sp bp 50
+Rn sn bn 50
+Cp bp IFP 100p
+Cn bn IFN 100p
+.ends if_source
+
+* The LO source: 100 ohm differential at 0 V DC (the pads sit at 0 V), 0.894 V pk open circuit at 0 dBm.
+.subckt lo_source LOP LON pavail_dbm=0 freq=4.9e9 on=1
+Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+Rp sp LOP 50
+Rn sn LON 50
+.ends lo_source
+
+* The RF load: a 20 pF DC block into 50 ohm; LOAD is the node across the 50 ohm.
+.subckt rf_load RFOUT LOAD
+Cblock RFOUT LOAD 20p
+Rload LOAD 0 50
+.ends rf_load
+
+* The reference current: 100 uA into IREF, with the source's 1 Mohm // 1 pF.
+.subckt iref_source IREF iref=100u
+I1 0 IREF DC {iref}
+R1 IREF 0 1meg
+C1 IREF 0 1p
+.ends iref_source
+
+* A tester reading a voltage on TEST: 1 Mohm // 50 pF.
+.subckt tester_volts TEST
+R1 TEST 0 1meg
+C1 TEST 0 50p
+.ends tester_volts
+
+* A logic driver: a 1.2 V CMOS source with 100 ps edges is the deck's PWL; this is its 50 ohm.
+.subckt logic_drive SRC PIN
+R1 SRC PIN 50
+.ends logic_drive

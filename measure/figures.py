@@ -1,0 +1,171 @@
+"""The benches' figures, from the files their decks write, printed as 'name = value' lines.
+
+Run as `python3 -m measure BENCH [FOLDER]` (FOLDER defaults to $SIGNOFF_DIR, the run's folder).
+Each RF figure is taken from the last 10 ns of the run: every tone of the benches lies on a 100 MHz
+grid, so that window is coherent.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .waves import read_wrdata, tones_dbm, window
+
+WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
+F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
+IF_AVAILABLE_DBM = -30.0  # the specification's IF: -30 dBm available
+LO_AVAILABLE_DBM = 0.0    # the specification's LO: 0 dBm available
+SPUR_FREQUENCIES = (4.8e9, 5.0e9, 5.1e9, 5.3e9)
+
+
+def _last_window(path, node, frequencies):
+    data = read_wrdata(path)
+    end = data["time"][-1]
+    return tones_dbm(path, node, end - WINDOW, WINDOW, frequencies)
+
+
+def conversion(folder):
+    """Conversion gain: RF power into 50 ohm at 5.2 GHz over the available IF power."""
+    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (F_RF, F_LO, F_IMAGE))
+    return {"gain_db": tones[F_RF] - IF_AVAILABLE_DBM, "rf_dbm": tones[F_RF],
+            "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE]}
+
+
+def isolation(folder):
+    """LO-to-RF isolation from the available LO power: 0 dBm minus the 4.9 GHz power at RFOUT."""
+    tones = _last_window(Path(folder) / "isolation.dat", "v(rfload)", (F_LO, F_RF))
+    return {"lo_rf_isolation_db": LO_AVAILABLE_DBM - tones[F_LO], "rf_dbm": tones[F_RF]}
+
+
+def worst_spur(wanted_dbm, spurs_dbm):
+    """(dBc, frequency) of the highest spur against the wanted tone."""
+    if not spurs_dbm:
+        raise MeasureError("no spur frequencies")
+    frequency = max(spurs_dbm, key=lambda f: spurs_dbm[f])
+    return spurs_dbm[frequency] - wanted_dbm, frequency
+
+
+def supply_spur(folder):
+    """The highest of the spurs at 4.8, 5.0, 5.1 and 5.3 GHz in dBc of the wanted 5.2 GHz tone."""
+    tones = _last_window(Path(folder) / "supply_spur.dat", "v(rfload)", (F_RF, *SPUR_FREQUENCIES))
+    if tones[F_RF] < IF_AVAILABLE_DBM - 30:
+        raise MeasureError(f"the wanted tone is {tones[F_RF]:.1f} dBm: the mixer is not converting, so dBc means nothing")
+    dbc, frequency = worst_spur(tones[F_RF], {f: tones[f] for f in SPUR_FREQUENCIES})
+    return {"spur_dbc": dbc, "spur_ghz": frequency / 1e9, "rf_dbm": tones[F_RF]}
+
+
+def envelope_ratio(time, values, kick_time, after=3e-9):
+    """Envelope of the ringing `after` seconds past the kick over the envelope at the kick.
+
+    The ringing is taken about the level before the kick. Its envelope runs through the peaks of
+    its magnitude (one a half-cycle), interpolated in log between peaks; the envelope at the kick
+    is the highest peak in the 0.5 ns after it.
+    """
+    if kick_time - 0.2e-9 < time[0] or kick_time + after + 0.3e-9 > time[-1]:
+        raise MeasureError("the run does not cover the kick and the time after it")
+    grid = np.arange(kick_time - 0.2e-9, time[-1], 1e-12)
+    samples = np.interp(grid, time, values)
+    before = samples[grid < kick_time - 0.05e-9]
+    magnitude = np.abs(samples - before.mean())
+    inner = magnitude[1:-1]
+    peaks = np.flatnonzero((inner > magnitude[:-2]) & (inner >= magnitude[2:])) + 1
+    peaks = peaks[grid[peaks] >= kick_time]
+    first = peaks[grid[peaks] <= kick_time + 0.5e-9]
+    if len(first) == 0 or magnitude[first].max() <= 0:
+        raise MeasureError("the kick moved nothing")
+    at_kick = magnitude[first].max()
+    target = kick_time + after
+    below, above = peaks[grid[peaks] <= target], peaks[grid[peaks] > target]
+    if len(below) == 0 or len(above) == 0:
+        return float(magnitude[np.abs(grid - target) <= 0.1e-9].max() / at_kick)
+    (t1, m1), (t2, m2) = (grid[below[-1]], magnitude[below[-1]]), (grid[above[0]], magnitude[above[0]])
+    if m1 <= 0 or m2 <= 0:
+        return float(max(m1, m2) / at_kick)
+    later = math.exp(math.log(m1) + (math.log(m2) - math.log(m1)) * (target - t1) / (t2 - t1))
+    return float(later / at_kick)
+
+
+def stability(folder):
+    data = read_wrdata(Path(folder) / "stability.dat")
+    for name in ("v(cn)", "i(vkick)"):
+        if name not in data:
+            raise MeasureError(f"stability.dat has no {name}")
+    kick_time = data["time"][int(np.argmax(np.abs(data["i(vkick)"])))]
+    return {"decay_ratio": envelope_ratio(data["time"], data["v(cn)"], kick_time)}
+
+
+def peak_vce(data, devices):
+    """(volts, device) of the highest collector-emitter voltage over the named devices.
+
+    devices maps each npn13G2's name to the vector names of its collector and emitter.
+    """
+    if not devices:
+        raise MeasureError("no npn13G2 devices to measure")
+    worst = (-math.inf, "")
+    for name, (collector, emitter) in devices.items():
+        if collector not in data or emitter not in data:
+            raise MeasureError(f"no vector for {name}'s collector {collector} or emitter {emitter}")
+        vce = float(np.max(data[collector] - data[emitter]))
+        worst = max(worst, (vce, name))
+    return worst
+
+
+def vce_safety(folder, probes):
+    devices = json.loads(Path(probes).read_text())["devices"]
+    data = read_wrdata(Path(folder) / "vce_safety.dat")
+    volts, device = peak_vce(data, {name: (f"v({c})", f"v({e})") for name, (c, e) in devices.items()})
+    return {"vce_peak_v": volts, "devices": len(devices), "worst_device": device}
+
+
+def average_power(time, volts, amps):
+    """Mean of volts x amps over the run, in W (a supply source's current in ngspice flows into its + end)."""
+    if len(time) < 2:
+        raise MeasureError("too few points for a mean")
+    return float(np.trapezoid(volts * amps, time) / (time[-1] - time[0]))
+
+
+def power(folder):
+    data = read_wrdata(Path(folder) / "power.dat")
+    for name in ("v(vcc_ext)", "i(vvcc)", "v(dvdd_ext)", "i(vdvdd)"):
+        if name not in data:
+            raise MeasureError(f"power.dat has no {name}")
+    end = data["time"][-1]
+    keep = data["time"] >= end - WINDOW
+    t = data["time"][keep]
+    vcc = -average_power(t, data["v(vcc_ext)"][keep], data["i(vvcc)"][keep])
+    dvdd = -average_power(t, data["v(dvdd_ext)"][keep], data["i(vdvdd)"][keep])
+    return {"power_mw": 1e3 * (vcc + dvdd), "vcc_mw": 1e3 * vcc, "dvdd_mw": 1e3 * dvdd}
+
+
+BENCHES = {"conversion": conversion, "isolation": isolation, "supply_spur": supply_spur,
+           "stability": stability, "power": power}
+
+
+def show(figures):
+    lines = []
+    for name, value in figures.items():
+        lines.append(f"{name} = {value:.6g}" if isinstance(value, (int, float)) else f"* {name}: {value}")
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m measure BENCH [FOLDER]")
+    bench, folder = argv[1], Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if bench == "vce_safety":
+            figures = vce_safety(folder, Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json")
+        elif bench in BENCHES:
+            figures = BENCHES[bench](folder)
+        else:
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety']))}")
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    print(show(figures))
+    return 0

@@ -1,0 +1,84 @@
+"""Reading ngspice's wrdata files and measuring tones on a coherent window.
+
+The benches write their vectors with `set wr_singlescale` and `set wr_vecnames`: one header line
+of names (the first is time) and one row of numbers a time point.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+
+R_LOAD = 50.0  # ohm: the RF load of the benches
+
+
+def read_wrdata(path):
+    """{name: array} of a wrdata file; the time column is 'time'. Raises MeasureError on any fault."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header {lines[0][:4]} is not time and distinct vector names")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: a row is not numbers ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not have {len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def window(time, values, start, length, points):
+    """values resampled on `points` uniform steps over [start, start + length), by linear interpolation.
+
+    The source must cover the window and have at least as many points in it as asked for.
+    """
+    if start < time[0] - 1e-15 or start + length > time[-1] + 1e-15:
+        raise MeasureError(f"the window {start:.4g}-{start + length:.4g} s is not inside the run {time[0]:.4g}-{time[-1]:.4g} s")
+    inside = np.count_nonzero((time >= start) & (time < start + length))
+    if inside < points:
+        raise MeasureError(f"the window holds {inside} time points, fewer than the {points} asked for")
+    grid = start + np.arange(points) * (length / points)
+    return np.interp(grid, time, values)
+
+
+def tone_amplitude(samples, length, frequency):
+    """Peak amplitude of the tone at `frequency` in uniform samples over a window of `length` seconds.
+
+    The window must hold a whole number of the tone's periods (coherent), so no leakage window is used.
+    """
+    cycles = frequency * length
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{frequency:.6g} Hz is not coherent with a {length:.6g} s window ({cycles:.6g} cycles)")
+    points = len(samples)
+    if round(cycles) >= points / 2:
+        raise MeasureError(f"{frequency:.6g} Hz is above half the sample rate")
+    spectrum = np.fft.rfft(samples) / points
+    return 2 * abs(spectrum[int(round(cycles))])
+
+
+def dbm(amplitude, resistance=R_LOAD):
+    """Power in dBm of a sine of peak `amplitude` volts across `resistance` ohms."""
+    if amplitude <= 0:
+        return -math.inf
+    return 10 * math.log10(amplitude**2 / (2 * resistance) / 1e-3)
+
+
+def tones_dbm(path, node, start, length, frequencies, points=None, resistance=R_LOAD):
+    """{frequency: dBm} of the named vector's tones in a wrdata file over a coherent window."""
+    data = read_wrdata(path)
+    if node.lower() not in data:
+        raise MeasureError(f"{path}: no vector {node}; it holds {', '.join(list(data)[1:])}")
+    points = points or int(round(length / 5e-12))
+    samples = window(data["time"], data[node.lower()], start, length, points)
+    return {f: dbm(tone_amplitude(samples, length, f), resistance) for f in frequencies}

@@ -1,0 +1,166 @@
+"""Tests of measure/: signals with known answers, worst picks in both orders, and bad input."""
+
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure import figures, waves
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_time(stop=15e-9, step=2e-12):
+    return np.arange(0, stop + step / 2, step)
+
+
+def sine(t, amplitude, frequency, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_dbm_known_answer():
+    # 1 V peak across 50 ohm is 10 mW: +10 dBm; 0.316 V peak is 0 dBm.
+    assert waves.dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert waves.dbm(math.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
+    assert waves.dbm(0) == -math.inf
+
+
+def test_tone_amplitude_separates_tones_and_catches_factor_two():
+    t = np.arange(2000) * 5e-12
+    samples = sine(t, 0.02, 5.2e9) + sine(t, 0.005, 4.9e9) + 0.7
+    assert waves.tone_amplitude(samples, 10e-9, 5.2e9) == pytest.approx(0.02, rel=1e-6)
+    assert waves.tone_amplitude(samples, 10e-9, 4.9e9) == pytest.approx(0.005, rel=1e-6)
+    assert waves.tone_amplitude(samples, 10e-9, 5.0e9) < 1e-9
+
+
+def test_incoherent_tone_fails():
+    with pytest.raises(MeasureError, match="coherent"):
+        waves.tone_amplitude(np.zeros(2000), 10e-9, 5.25e9 + 7e6)
+
+
+def test_conversion_gain_known_answer(tmp_path):
+    # -21 dBm into 50 ohm at 5.2 GHz over -30 dBm available IF is +9 dB, not -9 dB.
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (-21 / 10))
+    t = run_time()
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, amplitude, 5.2e9) + sine(t, 0.001, 4.9e9)})
+    result = figures.conversion(tmp_path)
+    assert result["gain_db"] == pytest.approx(9.0, abs=0.02)
+    assert result["lo_leak_dbm"] == pytest.approx(waves.dbm(0.001), abs=0.02)
+
+
+def test_conversion_uses_last_window_only(tmp_path):
+    # A tone present only in the first 5 ns (settling) must not count.
+    t = run_time()
+    v = np.where(t < 5e-9, sine(t, 0.1, 5.2e9), sine(t, 0.01, 5.2e9))
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": v})
+    assert figures.conversion(tmp_path)["rf_dbm"] == pytest.approx(waves.dbm(0.01), abs=0.02)
+
+
+def test_isolation_known_answer(tmp_path):
+    # -35 dBm of LO at RFOUT from 0 dBm available is 35 dB of isolation.
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (-35 / 10))
+    t = run_time()
+    write_wrdata(tmp_path / "isolation.dat", {"time": t, "v(rfload)": sine(t, amplitude, 4.9e9)})
+    assert figures.isolation(tmp_path)["lo_rf_isolation_db"] == pytest.approx(35.0, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(5.0e9, 5.3e9), (5.3e9, 5.0e9)])
+def test_worst_spur_either_order(order):
+    high, low = order
+    dbc, frequency = figures.worst_spur(-20.0, {low: -75.0, high: -62.0, 4.8e9: -90.0})
+    assert dbc == pytest.approx(-42.0) and frequency == high
+
+
+def test_supply_spur_known_answer(tmp_path):
+    t = run_time()
+    wanted, spur = 0.02, 0.02 * 10 ** (-50 / 20)
+    write_wrdata(tmp_path / "supply_spur.dat", {"time": t, "v(rfload)": sine(t, wanted, 5.2e9) + sine(t, spur, 5.1e9)})
+    result = figures.supply_spur(tmp_path)
+    assert result["spur_dbc"] == pytest.approx(-50.0, abs=0.05)
+    assert result["spur_ghz"] == pytest.approx(5.1)
+
+
+def test_supply_spur_refuses_a_dead_mixer(tmp_path):
+    t = run_time()
+    write_wrdata(tmp_path / "supply_spur.dat", {"time": t, "v(rfload)": sine(t, 1e-6, 5.1e9)})
+    with pytest.raises(MeasureError, match="not converting"):
+        figures.supply_spur(tmp_path)
+
+
+def test_envelope_ratio_known_decay():
+    # A ring decaying with tau = 1 ns: after 3 ns the envelope is exp(-3) = 0.0498 of its start.
+    t = np.arange(0, 8e-9, 1e-12)
+    kick = 1e-9
+    v = 2.4 + np.where(t >= kick, 0.05 * np.exp(-(t - kick) / 1e-9) * np.sin(2 * np.pi * 5.2e9 * (t - kick) + 1.2), 0)
+    assert figures.envelope_ratio(t, v, kick) == pytest.approx(math.exp(-3), rel=0.05)
+
+
+def test_stability_reads_its_file(tmp_path):
+    t = np.arange(0, 6e-9, 2e-12)
+    kick = 1e-9
+    v = np.where(t >= kick, 0.05 * np.exp(-(t - kick) / 0.5e-9) * np.sin(2 * np.pi * 5.2e9 * (t - kick) + 1.2), 0)
+    i = np.where(np.abs(t - kick) < 1e-12, 1e-3, 0.0)
+    write_wrdata(tmp_path / "stability.dat", {"time": t, "v(cn)": v, "i(vkick)": i})
+    assert figures.stability(tmp_path)["decay_ratio"] == pytest.approx(math.exp(-6), rel=0.1)
+
+
+@pytest.mark.parametrize("first", ["xq1", "xq2"])
+def test_peak_vce_either_order(first):
+    t = np.linspace(0, 1e-9, 11)
+    data = {"time": t, "v(c1)": 2.4 + 0 * t, "v(e1)": 1.0 + 0 * t, "v(c2)": 2.0 + 0 * t, "v(e2)": 0.2 + 0.1 * np.sin(1e10 * t)}
+    pairs = {"xq1": ("v(c1)", "v(e1)"), "xq2": ("v(c2)", "v(e2)")}
+    ordered = {first: pairs[first], **{k: v for k, v in pairs.items() if k != first}}
+    volts, device = figures.peak_vce(data, ordered)
+    assert device == "xq2" and volts == pytest.approx(2.0 - 0.2 + 0.1 * np.sin(1e10 * t).min() * -1, abs=1e-3)
+
+
+def test_average_power_known_answer():
+    t = np.linspace(0, 1e-9, 101)
+    assert figures.average_power(t, 2.5 + 0 * t, -0.012 + 0 * t) == pytest.approx(-0.03)
+
+
+def test_power_sign_and_sum(tmp_path):
+    t = np.linspace(0, 20e-9, 401)
+    write_wrdata(tmp_path / "power.dat", {"time": t, "v(vcc_ext)": 2.5 + 0 * t, "i(vvcc)": -0.012 + 0 * t,
+                                          "v(dvdd_ext)": 1.2 + 0 * t, "i(vdvdd)": -1e-6 + 0 * t})
+    result = figures.power(tmp_path)
+    assert result["power_mw"] == pytest.approx(30.0012, rel=1e-6)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        figures.conversion(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "time v(rfload)\n0 1\n", "time v(rfload)\n0 1\n1e-12 nonsense\n2e-12 3\n",
+                                  "time v(rfload)\n0 1\n1e-12 2 3\n2e-12 3\n", "v(rfload) time\n0 1\n1 2\n2 3\n",
+                                  "time v(rfload)\n0 1\n0 2\n1e-12 3\n"])
+def test_garbled_file_fails(tmp_path, text):
+    (tmp_path / "conversion.dat").write_text(text)
+    with pytest.raises(MeasureError):
+        figures.conversion(tmp_path)
+
+
+def test_short_run_fails(tmp_path):
+    t = np.arange(0, 8e-9, 2e-12)
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, 0.01, 5.2e9)})
+    with pytest.raises(MeasureError, match="window"):
+        figures.conversion(tmp_path)
+
+
+def test_missing_vector_fails(tmp_path):
+    t = run_time()
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(other)": sine(t, 0.01, 5.2e9)})
+    with pytest.raises(MeasureError, match="no vector"):
+        figures.conversion(tmp_path)
+
+
+def test_cli_fails_on_missing_input(tmp_path, capsys):
+    assert figures.main(["measure", "conversion", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err

@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Types out xschem/NAME.sch and .sym from xschem/NAME.py, then netlists the schematic with xschem
+# into build/xschem/NAME.spice (one .subckt NAME, the kit's device cards). Usage: tools/netlist.sh NAME...
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+export PDK=ihp-sg13g2
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
+mkdir -p "$root/build/xschem" "${HOME:-/tmp}/.xschem"
+for name in "$@"; do
+  [ -f "$root/xschem/$name.py" ] || { echo "netlist.sh: no xschem/$name.py" >&2; exit 1; }
+  python3 "$root/tools/schgen.py" "$root/xschem/$name.py"
+  rm -f "$root/build/xschem/$name.spice"
+  (cd "$root/xschem" && xschem -n -s -q -x --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \
+     --tcl 'set top_is_subckt 1; set undo_type memory' -o "$root/build/xschem" --netlist_filename "$name.spice" "$name.sch" >/dev/null)
+  grep -q "^\.subckt $name " "$root/build/xschem/$name.spice" || { echo "netlist.sh: xschem wrote no .subckt $name" >&2; exit 1; }
+  if grep -qiF -e "symbol not found" -e "??" "$root/build/xschem/$name.spice"; then echo "netlist.sh: $name has an unresolved symbol" >&2; exit 1; fi
+done

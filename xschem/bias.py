@@ -1,0 +1,122 @@
+"""bias: the mirror tree fed by IREF (hand-written description; tools/schgen.py types out bias.sch).
+
+IREF (100 uA, sourced by the bench) sets the VTAIL unit directly. A cascoded sg13_hv PMOS mirror,
+pulled by one VTAIL unit, sources VSINK's unit current, the VBIF replica stack and IDET. VBIF is a
+replica of one if_gm device (npn13G2 + rsil + two tail units as its bottom): VBIF = Vbe + Re drop +
+VTAIL, so the tail's Vds equals its own Vgs. VBQ comes from a resistor/diode chain on VCC,
+VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios; the chain is switched on only
+once the VBIF stack carries half its current (IREF present and VBIF charged), and VBQ is pulled to
+GND while it is off (second review, case 2). VCAS and VDB come from one always-on VCC branch
+(rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base bias need no IREF.
+IREP is a 1:10 replica of the if_gm tail (3 VTAIL units), an open drain for test_sw.
+"""
+from schgen import Cell
+
+
+def rppd_l(r, w):
+    """Length (um) of an rppd of w (um) for r ohm, from the kit symbol's value expression (b=0)."""
+    return f"{(r - 70e-6 / (w * 1e-6)) * (w * 1e-6 + 6e-9) / 260 * 1e6:.3f}u"
+
+
+def rsil_l(r, w):
+    return f"{(r - 9e-6 / (w * 1e-6)) * (w * 1e-6 + 1e-8) / 7 * 1e6:.3f}u"
+
+
+CELL = Cell("bias", "IREF:in VCC:io GND:io VTAIL:out VBIF:out VBQ:out VSINK:out VCAS:out VDB:out IREP:out",
+            "mirror tree from IREF: VTAIL, VBIF, VBQ (gated on IREF), VSINK, VCAS and VDB (always on), IREP")
+A = CELL.add
+NU = dict(w="10u", l="0.5u", ng="2")      # the VTAIL unit (interfaces.md)
+PU = dict(w="40u", l="1u", ng="8")        # PMOS mirror unit, 100 uA
+
+# --- IREF and the VTAIL unit
+A("rppd", "RIN", {"P": "IREF", "M": "VTAIL"}, w="1u", l=rppd_l(1000, 1),
+  why="1 kohm: makes IREF a pin apart from VTAIL; with CVT a 2 ns filter of the pad")
+A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+  why="the VTAIL unit, diode at IREF = 100 uA; if_gm's tail is 30 of these")
+A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "GND"}, w="36u", l="36u",
+  why="2 pF: holds VTAIL against the tail's gate kick; 1/gm 2 kohm gives 4 ns")
+A("sg13_lv_nmos", "MR1", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+  why="IREP 1 of 3 units: 1:10 replica of the 30-unit tail, separate instances as in the tail")
+A("sg13_lv_nmos", "MR2", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 2 of 3 units")
+A("sg13_lv_nmos", "MR3", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 3 of 3 units")
+
+# --- cascoded PMOS mirror (sg13_hv: its devices span the supply)
+A("sg13_lv_nmos", "MT1", {"D": "NR1", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+  why="one VTAIL unit pulls the PMOS reference: 100 uA")
+A("sg13_hv_nmos", "MT1C", {"D": "PB", "G": "VCAS", "S": "NR1", "B": "GND"}, w="10u", l="1u", ng="2",
+  why="cascode: keeps MT1 at Vds ~0.55 V (lv device) whatever VCC")
+A("sg13_hv_pmos", "MP0", {"D": "PS0", "G": "PA", "S": "VCC", "B": "VCC"}, **PU,
+  why="mirror reference, 100 uA; wide so Vsg - |Vt| is small and VBIF keeps headroom at 2.35 V")
+A("sg13_hv_pmos", "MP0C", {"D": "PA", "G": "PB", "S": "PS0", "B": "VCC"}, **PU,
+  why="reference cascode, same size as MP0")
+A("rppd", "RC", {"P": "PA", "M": "PB"}, w="1u", l=rppd_l(3000, 1),
+  why="3 kohm x 100 uA = 0.3 V: cascode gates below the mirror gates, mirror Vsd ~0.3 V (wide swing)")
+A("sg13_hv_pmos", "MPS", {"D": "PS1", "G": "PA", "S": "VCC", "B": "VCC"}, **PU, why="VSINK unit current, 100 uA")
+A("sg13_hv_pmos", "MPSC", {"D": "VSINK", "G": "PB", "S": "PS1", "B": "VCC"}, **PU, why="cascode of MPS")
+A("sg13_hv_nmos", "MNS", {"D": "VSINK", "G": "VSINK", "S": "GND", "B": "GND"}, w="10u", l="1u", ng="2",
+  why="the VSINK unit, diode at 100 uA; ef_buf's sink is 80 of these")
+A("cap_cmim", "CVS", {"c0": "VSINK", "c1": "GND"}, w="26u", l="26u", why="1 pF on VSINK against the sink's gate kick")
+A("sg13_hv_pmos", "MPB", {"D": "PS2", "G": "PA", "S": "VCC", "B": "VCC"}, w="80u", l="1u", ng="16",
+  why="VBIF stack current 200 uA (2 units), ~ one if_gm device's 187.5 uA")
+A("sg13_hv_pmos", "MPBC", {"D": "VBIF", "G": "PB", "S": "PS2", "B": "VCC"}, w="80u", l="1u", ng="16",
+  why="cascode of MPB")
+A("sg13_hv_pmos", "MPD", {"D": "PS3", "G": "PA", "S": "VCC", "B": "VCC"}, w="8u", l="1u", ng="2",
+  why="IDET 20 uA (1/5 unit) into VDB: the detector's test current on top of the always-on keep-alive")
+A("sg13_hv_pmos", "MPDC", {"D": "VDB", "G": "PB", "S": "PS3", "B": "VCC"}, w="8u", l="1u", ng="2",
+  why="cascode of MPD")
+A("sg13_hv_pmos", "MPU", {"D": "PS4", "G": "PA", "S": "VCC", "B": "VCC"}, w="4u", l="1u", ng="1",
+  why="10 uA pull-up of the VBQ enable node EN, the threshold of the IREF/VBIF check")
+A("sg13_hv_pmos", "MPUC", {"D": "EN", "G": "PB", "S": "PS4", "B": "VCC"}, w="4u", l="1u", ng="1",
+  why="cascode of MPU")
+
+# --- VBIF: replica of one if_gm device
+A("npn13G2", "QB", {"C": "VBIF", "B": "VBIF", "E": "QBE", "S": "GND"}, Nx="1",
+  why="if_gm device replica (Nx 1) at 200 uA: Vbe within 2 mV of if_gm's 187.5 uA")
+A("rsil", "RB", {"P": "QBE", "M": "VBT"}, w="1u", l=rsil_l(450, 1),
+  why="450 ohm x 200 uA = 90 mV, if_gm's 480 ohm x 187.5 uA Re drop, same rsil")
+A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU,
+  why="tail replica 1 of 2 at 100 uA: the if_gm tail Vds becomes VTAIL (0.35-0.49 V >= 0.3 V)")
+A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU, why="tail replica 2 of 2")
+A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "GND"}, w="26u", l="26u", why="1 pF local decoupling of VBIF")
+
+# --- VBQ enable: the chain turns on once the VBIF stack carries > 50 % (IREF present, VBIF charged)
+A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "GND", "B": "GND"}, w="2u", l="0.5u", ng="1",
+  why="senses the VBIF stack: 1/5 unit, 20 uA at full stack current against MPU's 10 uA")
+A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "GND"}, w="2u", l="1u", ng="1",
+  why="cascode: EN swings to VCC, MNE is an lv device")
+A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "GND", "S": "VCC", "B": "VCC"}, w="0.3u", l="40u", ng="1",
+  why="always-on weak pull-up (< 1 uA): EN high, VBQ off, while IREF is absent")
+A("sg13_hv_pmos", "MPEN", {"D": "VT", "G": "EN", "S": "VCC", "B": "VCC"}, w="100u", l="0.45u", ng="20",
+  why="chain switch: wide, its drop at 260 uA is inside the ratio fit")
+A("sg13_hv_nmos", "MNPD", {"D": "VBQ", "G": "EN", "S": "GND", "B": "GND"}, w="2u", l="0.45u", ng="1",
+  why="holds VBQ at GND while the chain is off")
+A("cap_cpara", "CPEN", {"c0": "EN", "c1": "GND"}, C="5f", why="wire load of EN")
+
+# --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
+A("rppd", "R1", {"P": "VT", "M": "VBQ"}, w="1u", l=rppd_l(7003, 1),
+  why="7.0 k top of the chain; R1/(R1 + R2||R3) = 0.778 sets the Vbe weight 2 x 0.778")
+A("npn13G2", "Q1", {"C": "VBQ", "B": "VBQ", "E": "QM", "S": "GND"}, Nx="1",
+  why="chain diode 1 of 2 (Vbe term of K; tracks the quad's Vbe in temperature)")
+A("npn13G2", "Q2", {"C": "QM", "B": "QM", "E": "QK", "S": "GND"}, Nx="1", why="chain diode 2 of 2")
+A("rppd", "R2", {"P": "QK", "M": "GND"}, w="1u", l=rppd_l(2669, 1),
+  why="2.67 k: with R3 the bottom divider, R2/(R2+R3) = 0.252 sets the 0.5 VCC slope")
+A("rppd", "R3", {"P": "VT", "M": "QK"}, w="1u", l=rppd_l(7936, 1), why="7.94 k: see R2")
+A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="26u", l="26u",
+  why="1 pF to VCC + 1 pF to GND: VBQ follows half of fast VCC steps, as the formula")
+A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "GND"}, w="26u", l="26u", why="see CQ1")
+
+# --- VCAS and VDB: always on, no IREF needed
+A("rppd", "RCAS", {"P": "VCC", "M": "VCAS"}, w="0.5u", l=rppd_l(80000, 0.5),
+  why="80 k: ~10 uA always-on keep-alive; VCAS = Vgs + Vbe is referenced to GND")
+A("sg13_hv_nmos", "MNC0", {"D": "VCAS", "G": "VCAS", "S": "VDB", "B": "GND"}, w="2u", l="1u", ng="1",
+  why="cascode-gate diode at 10 uA; the detector cascodes (5u at 30 uA) sit at the same density")
+A("npn13G2", "QC", {"C": "VDB", "B": "VDB", "E": "GND", "S": "GND"}, Nx="1",
+  why="detector mirror reference: always-on 10 uA + IDET 20 uA; its Vbe also puts the det collectors at ~Vbe")
+A("cap_cmim", "CVC", {"c0": "VCAS", "c1": "GND"}, w="18u", l="18u", why="0.5 pF on VCAS")
+A("cap_cmim", "CVD", {"c0": "VDB", "c1": "GND"}, w="26u", l="26u",
+  why="1 pF: VDB an RF ground for the detector base feeds")
+
+# --- estimated wire loads
+for net, c in [("VTAIL", "20f"), ("VBIF", "15f"), ("VBQ", "15f"), ("VSINK", "20f"), ("VCAS", "10f"),
+               ("VDB", "10f"), ("PA", "10f"), ("PB", "10f"), ("IREP", "10f")]:
+    A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "GND"}, C=c, why=f"estimated wire load of {net}")

@@ -1,0 +1,43 @@
+# Block interfaces
+
+The port order of each block, as its schematic (`xschem/NAME.sch`) or hand-written level
+(`spice/NAME.spice`) defines it, and what the levels above expect of each port. Figures here are
+design targets of the first cut, not results; results stand in the README with the run that made
+them.
+
+| cell | ports, in order | notes |
+|---|---|---|
+| if_gm | IFP IFN OUTP OUTN VBIF VTAIL GND | IFP's devices drive OUTP. 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
+| quad | EP EN BP BN CP CN GND | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
+| lo_in | LOP LON BP BN VBQ GND | 100 ohm rppd across LOP-LON, centre-tapped to GND (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
+| c1 | A B | C_1 between the combiner nodes CP (A) and CN (B) |
+| ind_q10 | P M | L_S with R_S = w L_S / 10 (`spice/ind_q10.spice`), CP->VCC and CN->VCC |
+| ef_buf | IN OUT VSINK VCC GND | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
+| decap | VCC DVDD GND | |
+| bias | IREF VCC GND VTAIL VBIF VBQ VSINK ... | further ports (det and test_sw currents and biases) are the bias block's own choice |
+| det | IN ... | IN is the combiner output CN, AC-coupled (~50 fF) |
+| test_sw | ... TEST ... | |
+| lvl_shift | A Y DVDD VCC GND | 1.2 V logic in, VCC logic out; Y low when DVDD is absent |
+| tm_ctrl | RST_N TEST_EN TEST_SEL TEST_CAL DBIAS SEL_REF SEL_ZERO REP_ON VDD VSS | gate netlist on DVDD |
+
+## Bias references
+- VTAIL: the gate of a diode-connected unit `sg13_lv_nmos w=10u l=0.5u ng=2` carrying 100 uA in the
+  bias block; if_gm's tail is 30 such units (3 mA).
+- VSINK: the gate of a diode-connected unit `sg13_hv_nmos w=10u l=1u ng=2` carrying 100 uA in the
+  bias block; ef_buf's sink is 80 such units (8 mA).
+- VBIF: the if_gm base common mode, tracking Vbe + Re drop + tail Vds (tail Vds >= 0.3 V).
+- VBQ: the quad base bias, VCC - K + Vbe, K = K0 + 0.5 (VCC - 2.5 V), K0 ~1.11 V, from resistor
+  ratios (Design review of the plan, DR9); it must fall, not rise, while IREF is absent.
+
+## Test mode (tm_ctrl outputs, each through a lvl_shift into the VCC domain)
+| RST_N | TEST_EN | TEST_SEL | TEST_CAL | on TEST | DBIAS | SEL_REF | SEL_ZERO | REP_ON |
+|---|---|---|---|---|---|---|---|---|
+| 0 | x | x | x | high impedance | 0 | 0 | 0 | 0 |
+| 1 | 0 | x | x | high impedance | 0 | 0 | 0 | 0 |
+| 1 | 1 | 0 | 0 | detector output, through the follower | 1 | 0 | 0 | 0 |
+| 1 | 1 | 0 | 1 | reference branch, through the same follower | 1 | 1 | 0 | 0 |
+| 1 | 1 | 1 | 1 | the follower with its input on the top of the load (its offset) | 1 | 0 | 1 | 0 |
+| 1 | 1 | 1 | 0 | tail replica current | 0 | 0 | 0 | 1 |
+
+TEST_CAL is a pin added to the architecture's three: without it no pin state puts the reference
+branch on TEST, so a tester could not run the test-mode procedure (second review of the plan, case 1).
