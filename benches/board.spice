@@ -24,9 +24,9 @@ Cesd PAD GND 46f
 
 * The IF source: 100 ohm differential (2 x 50 ohm), pavail_dbm available at freq, through 100 pF
 * DC blocks (the chip sets the common mode). Open-circuit amplitude sqrt(8 R P): 28.3 mV pk at -30 dBm.
-.subckt if_source IFP IFN pavail_dbm=-30 freq=300e6 on=1
-Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
-Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+.subckt if_source IFP IFN pavail_dbm=-30 freq=300e6 on=1 delay=0
+Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay})
+Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay})
 Rp sp bp 50
 Rn sn bn 50
 Cp bp IFP 100p
@@ -34,9 +34,9 @@ Cn bn IFN 100p
 .ends if_source
 
 * The LO source: 100 ohm differential at 0 V DC (the pads sit at 0 V), 0.894 V pk open circuit at 0 dBm.
-.subckt lo_source LOP LON pavail_dbm=0 freq=4.9e9 on=1
-Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
-Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq})
+.subckt lo_source LOP LON pavail_dbm=0 freq=4.9e9 on=1 delay=0
+Vp sp 0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay})
+Vn sn 0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay})
 Rp sp LOP 50
 Rn sn LON 50
 .ends lo_source
@@ -47,9 +47,11 @@ Cblock RFOUT LOAD 20p
 Rload LOAD 0 50
 .ends rf_load
 
-* The reference current: 100 uA into IREF, with the source's 1 Mohm // 1 pF.
-.subckt iref_source IREF iref=100u
-I1 0 IREF DC {iref}
+* The reference current: 100 uA into IREF, with the source's 1 Mohm // 1 pF. late and lost move
+* its start (it rises in 1 ns from `late`) and its end (it falls in 1 ns from `lost`, if > 0).
+.subckt iref_source IREF iref=100u late=0 lost=0
+I1 0 IREF PWL(0 {late > 0 ? 0 : iref} {max(late, 1p)} {late > 0 ? 0 : iref} {max(late, 1p) + 1n} {iref}
++ {lost > 0 ? lost : 1} {iref} {lost > 0 ? lost + 1n : 1.001} {lost > 0 ? 0 : iref})
 R1 IREF 0 1meg
 C1 IREF 0 1p
 .ends iref_source
@@ -64,3 +66,21 @@ C1 TEST 0 50p
 .subckt logic_drive SRC PIN
 R1 SRC PIN 50
 .ends logic_drive
+
+* The whole board around the die, as every bench uses it. The deck drives VCC_EXT and DVDD_EXT
+* (the supplies outside the bond wires) and the logic sources, and instantiates the macro as xdut.
+*   if_on, lo_on: 1 or 0; lo_freq: the LO frequency; sig_delay: when IF and LO start.
+.subckt board VCC DVDD GND IFP IFN LOP LON RFOUT RFLOAD VCC_EXT DVDD_EXT
++ if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0
+Xbvcc VCC_EXT VCC bond_supply
+Xbdvdd DVDD_EXT DVDD bond_supply
+Xbgnd GND 0 bond_ground
+Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={sig_delay}
+Xlo LOP LON lo_source pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
+Xpifp IFP GND rf_pad
+Xpifn IFN GND rf_pad
+Xplop LOP GND rf_pad
+Xplon LON GND rf_pad
+Xprf RFOUT GND rf_pad
+Xload RFOUT RFLOAD rf_load
+.ends board

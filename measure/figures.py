@@ -92,11 +92,11 @@ def envelope_ratio(time, values, kick_time, after=3e-9):
 
 def stability(folder):
     data = read_wrdata(Path(folder) / "stability.dat")
-    for name in ("v(cn)", "i(vkick)"):
+    for name in ("v_cn", "i(vkick)"):
         if name not in data:
             raise MeasureError(f"stability.dat has no {name}")
     kick_time = data["time"][int(np.argmax(np.abs(data["i(vkick)"])))]
-    return {"decay_ratio": envelope_ratio(data["time"], data["v(cn)"], kick_time)}
+    return {"decay_ratio": envelope_ratio(data["time"], data["v_cn"], kick_time)}
 
 
 def peak_vce(data, devices):
@@ -118,7 +118,10 @@ def peak_vce(data, devices):
 def vce_safety(folder, probes):
     devices = json.loads(Path(probes).read_text())["devices"]
     data = read_wrdata(Path(folder) / "vce_safety.dat")
-    volts, device = peak_vce(data, {name: (f"v({c})", f"v({e})") for name, (c, e) in devices.items()})
+    def vector(node):  # ngspice names a .save'd node either v(node) or node
+        return f"v({node})" if f"v({node})" in data or node not in data else node
+
+    volts, device = peak_vce(data, {name: (vector(c), vector(e)) for name, (c, e) in devices.items()})
     return {"vce_peak_v": volts, "devices": len(devices), "worst_device": device}
 
 

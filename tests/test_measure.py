@@ -106,7 +106,7 @@ def test_stability_reads_its_file(tmp_path):
     kick = 1e-9
     v = np.where(t >= kick, 0.05 * np.exp(-(t - kick) / 0.5e-9) * np.sin(2 * np.pi * 5.2e9 * (t - kick) + 1.2), 0)
     i = np.where(np.abs(t - kick) < 1e-12, 1e-3, 0.0)
-    write_wrdata(tmp_path / "stability.dat", {"time": t, "v(cn)": v, "i(vkick)": i})
+    write_wrdata(tmp_path / "stability.dat", {"time": t, "v_cn": v, "i(vkick)": i})
     assert figures.stability(tmp_path)["decay_ratio"] == pytest.approx(math.exp(-6), rel=0.1)
 
 

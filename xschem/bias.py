@@ -35,16 +35,19 @@ A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "GND", "B": "GND"}, *
   why="the VTAIL unit, diode at IREF = 100 uA; if_gm's tail is 30 of these")
 A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "GND"}, w="36u", l="36u",
   why="2 pF: holds VTAIL against the tail's gate kick; 1/gm 2 kohm gives 4 ns")
-A("sg13_lv_nmos", "MR1", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+A("sg13_lv_nmos", "MR1", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
   why="IREP 1 of 3 units: 1:10 replica of the 30-unit tail, separate instances as in the tail")
-A("sg13_lv_nmos", "MR2", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 2 of 3 units")
-A("sg13_lv_nmos", "MR3", {"D": "IREP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 3 of 3 units")
+A("sg13_lv_nmos", "MR2", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 2 of 3 units")
+A("sg13_lv_nmos", "MR3", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 3 of 3 units")
+
+A("sg13_hv_nmos", "MRC", {"D": "IREP", "G": "VCAS", "S": "NRP", "B": "GND"}, w="12u", l="1u", ng="3",
+  why="IREP cascode (3 x MT1C): replica Vds ~ VTAIL as the tail's, and the lv replica kept off the TEST pin's volts")
 
 # --- cascoded PMOS mirror (sg13_hv: its devices span the supply)
 A("sg13_lv_nmos", "MT1", {"D": "NR1", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
   why="one VTAIL unit pulls the PMOS reference: 100 uA")
-A("sg13_hv_nmos", "MT1C", {"D": "PB", "G": "VCAS", "S": "NR1", "B": "GND"}, w="10u", l="1u", ng="2",
-  why="cascode: keeps MT1 at Vds ~0.55 V (lv device) whatever VCC")
+A("sg13_hv_nmos", "MT1C", {"D": "PB", "G": "VCAS", "S": "NR1", "B": "GND"}, w="4u", l="1u", ng="1",
+  why="cascode, narrow: Vgs ~1.4 V at 100 uA puts MT1 at Vds ~ VTAIL (as the tail), lv device safe at any VCC")
 A("sg13_hv_pmos", "MP0", {"D": "PS0", "G": "PA", "S": "VCC", "B": "VCC"}, **PU,
   why="mirror reference, 100 uA; wide so Vsg - |Vt| is small and VBIF keeps headroom at 2.35 V")
 A("sg13_hv_pmos", "MP0C", {"D": "PA", "G": "PB", "S": "PS0", "B": "VCC"}, **PU,
@@ -60,9 +63,9 @@ A("sg13_hv_pmos", "MPB", {"D": "PS2", "G": "PA", "S": "VCC", "B": "VCC"}, w="80u
   why="VBIF stack current 200 uA (2 units), ~ one if_gm device's 187.5 uA")
 A("sg13_hv_pmos", "MPBC", {"D": "VBIF", "G": "PB", "S": "PS2", "B": "VCC"}, w="80u", l="1u", ng="16",
   why="cascode of MPB")
-A("sg13_hv_pmos", "MPD", {"D": "PS3", "G": "PA", "S": "VCC", "B": "VCC"}, w="8u", l="1u", ng="2",
-  why="IDET 20 uA (1/5 unit) into VDB: the detector's test current on top of the always-on keep-alive")
-A("sg13_hv_pmos", "MPDC", {"D": "VDB", "G": "PB", "S": "PS3", "B": "VCC"}, w="8u", l="1u", ng="2",
+A("sg13_hv_pmos", "MPD", {"D": "PS3", "G": "PA", "S": "VCC", "B": "VCC"}, w="4u", l="1u", ng="1",
+  why="IDET 10 uA (1/10 unit) into VDB: the IREF-set part of the detector current, on top of the keep-alive")
+A("sg13_hv_pmos", "MPDC", {"D": "VDB", "G": "PB", "S": "PS3", "B": "VCC"}, w="4u", l="1u", ng="1",
   why="cascode of MPD")
 A("sg13_hv_pmos", "MPU", {"D": "PS4", "G": "PA", "S": "VCC", "B": "VCC"}, w="4u", l="1u", ng="1",
   why="10 uA pull-up of the VBQ enable node EN, the threshold of the IREF/VBIF check")
@@ -82,7 +85,7 @@ A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "GND"}, w="26u", l="26u", why="1 pF lo
 # --- VBQ enable: the chain turns on once the VBIF stack carries > 50 % (IREF present, VBIF charged)
 A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "GND", "B": "GND"}, w="2u", l="0.5u", ng="1",
   why="senses the VBIF stack: 1/5 unit, 20 uA at full stack current against MPU's 10 uA")
-A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "GND"}, w="2u", l="1u", ng="1",
+A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "GND"}, w="4u", l="0.45u", ng="1",
   why="cascode: EN swings to VCC, MNE is an lv device")
 A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "GND", "S": "VCC", "B": "VCC"}, w="0.3u", l="40u", ng="1",
   why="always-on weak pull-up (< 1 uA): EN high, VBQ off, while IREF is absent")
@@ -106,13 +109,12 @@ A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="26u", l="26u",
 A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "GND"}, w="26u", l="26u", why="see CQ1")
 
 # --- VCAS and VDB: always on, no IREF needed
-A("rppd", "RCAS", {"P": "VCC", "M": "VCAS"}, w="0.5u", l=rppd_l(80000, 0.5),
-  why="80 k: ~10 uA always-on keep-alive; VCAS = Vgs + Vbe is referenced to GND")
-A("sg13_hv_nmos", "MNC0", {"D": "VCAS", "G": "VCAS", "S": "VDB", "B": "GND"}, w="2u", l="1u", ng="1",
-  why="cascode-gate diode at 10 uA; the detector cascodes (5u at 30 uA) sit at the same density")
+A("rppd", "RCAS", {"P": "VCC", "M": "VCAS"}, w="0.5u", l=rppd_l(40000, 0.5),
+  why="40 k: ~20 uA always-on keep-alive, and VCAS settles in ~10 ns; VCAS = Vgs + Vbe is referenced to GND")
+A("sg13_hv_nmos", "MNC0", {"D": "VCAS", "G": "VCAS", "S": "VDB", "B": "GND"}, w="4u", l="1u", ng="1",
+  why="cascode-gate diode at 20 uA; the detector cascodes (6u at 30 uA) sit at the same density")
 A("npn13G2", "QC", {"C": "VDB", "B": "VDB", "E": "GND", "S": "GND"}, Nx="1",
-  why="detector mirror reference: always-on 10 uA + IDET 20 uA; its Vbe also puts the det collectors at ~Vbe")
-A("cap_cmim", "CVC", {"c0": "VCAS", "c1": "GND"}, w="18u", l="18u", why="0.5 pF on VCAS")
+  why="detector mirror reference: always-on ~20 uA + IDET 10 uA; its Vbe also puts the det collectors at ~Vbe")
 A("cap_cmim", "CVD", {"c0": "VDB", "c1": "GND"}, w="26u", l="26u",
   why="1 pF: VDB an RF ground for the detector base feeds")
 

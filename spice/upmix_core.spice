@@ -1,0 +1,28 @@
+* upmix_core: the signal path of tabard-upmix (hand-written level above the leaf schematics).
+* IF transconductor -> Gilbert quad (LO through lo_in) -> LC current combiner -> emitter follower.
+*
+* The LC current combiner: L_S from each quad collector node (CP, CN) to VCC and C_1 from CP to CN.
+* At w_R = 1/sqrt(2 L_S C_1) (with the node capacitance) the current into CP is folded into CN, so
+* CN carries twice the differential current into R_P/2, R_P = Q w_R L_S. L_S is the lumped ind_q10
+* (Q = 10 at 5.2 GHz), outside the drawn core.
+*
+* Ports: IFP IFN    IF input pads (the bench's DC blocks in front; common mode VBIF on chip)
+*        LOP LON    LO input pads (0 V DC)
+*        RFOUT      RF output pad (the follower's emitter)
+*        CN         the combiner's output node, for the test detector
+*        VBIF VTAIL VBQ VSINK   bias from the bias block
+*        VCC GND
+.subckt upmix_core IFP IFN LOP LON RFOUT CN VBIF VTAIL VBQ VSINK VCC GND
+* IF transconductor: the IF pair's collectors feed the quad's emitters.
+Xgm IFP IFN EP EN VBIF VTAIL GND if_gm
+* LO input: termination, AC coupling to the quad's bases, base feeds from VBQ.
+Xlo LOP LON BP BN VBQ GND lo_in
+* Gilbert quad: collectors onto the combiner nodes CP and CN.
+Xquad EP EN BP BN CP CN GND quad
+* LC current combiner: two shunt L_S to VCC (lval: L_S, tuned with C_1 and the node capacitance).
+Xls_p CP VCC ind_q10 lval=2.3n
+Xls_n CN VCC ind_q10 lval=2.3n
+Xc1 CP CN c1
+* Output buffer: the emitter follower from CN onto the RF pad.
+Xbuf CN RFOUT VSINK VCC GND ef_buf
+.ends upmix_core
