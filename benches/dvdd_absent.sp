@@ -7,11 +7,11 @@
 .include rig.spice
 Vtester test_s 0 PWL(0 0 10n 0 10.1n 1.0 20n 1.0 20.1n {vdd})
 Vsense test_s TEST 0
-.meas tran leak0 avg i(vsense) from=5n to=10n
-.meas tran leak1 avg i(vsense) from=15n to=20n
-.meas tran leak2 avg i(vsense) from=25n to=30n
 .control
 tran 5p 30n 0 5p
+meas tran leak0 avg i(vsense) from=5n to=10n
+meas tran leak1 avg i(vsense) from=15n to=20n
+meas tran leak2 avg i(vsense) from=25n to=30n
 let test_leak_ua = 1e6 * max(max(abs(leak0), abs(leak1)), abs(leak2))
 print test_leak_ua
 .endc

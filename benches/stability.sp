@@ -7,12 +7,12 @@
 Xtester TEST tester_volts
 * The kick: a bench current source (through a 0 V sense source) into CN, 20 ps edges.
 Ikick 0 kick_n PULSE(0 1m 2n 20p 20p 30p 1)
-Vkick kick_n xdut.xcore.cn 0
+Vkick kick_n xdut.cn 0
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p 7n 0 2p
-let v_cn = v(xdut.xcore.cn)
+let v_cn = v(xdut.cn)
 wrdata stability.dat v_cn i(vkick)
 .endc
 .end

@@ -27,13 +27,13 @@ Vtcal tcal_s 0 0
 Xdtcal tcal_s TEST_CAL logic_drive
 Xdut VCC GND DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix
 .save v(xdut.dbias_h) v(vcc)
-.meas tran dbias_on max v(xdut.dbias_h) from=45n to=50n
-.meas tran dbias_off max v(xdut.dbias_h) from=68n to=85n
-.meas tran vcc_mid avg v(vcc) from=45n to=50n
 .control
 set wr_singlescale
 set wr_vecnames
 tran 5p 85n 0 5p
+meas tran dbias_on max v(xdut.dbias_h) from=45n to=50n
+meas tran dbias_off max v(xdut.dbias_h) from=68n to=85n
+meas tran vcc_mid avg v(vcc) from=45n to=50n
 let test_mode_seen = (dbias_on > vcc_mid / 2) * (dbias_off < vcc_mid / 2)
 print test_mode_seen
 wrdata vce_safety.dat all

@@ -4,9 +4,11 @@ IREF (100 uA, sourced by the bench) sets the VTAIL unit directly. A cascoded sg1
 pulled by one VTAIL unit, sources VSINK's unit current, the VBIF replica stack and IDET. VBIF is a
 replica of one if_gm device (npn13G2 + rsil + two tail units as its bottom): VBIF = Vbe + Re drop +
 VTAIL, so the tail's Vds equals its own Vgs. VBQ comes from a resistor/diode chain on VCC,
-VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios; the chain is switched on only
-once the VBIF stack carries half its current (IREF present and VBIF charged), and VBQ is pulled to
-GND while it is off (second review, case 2). VCAS and VDB come from one always-on VCC branch
+VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios; until the VBIF stack carries
+half its current (IREF present and VBIF charged) a switched sink holds VBQ ~0.15 V lower, so the
+quad emitters sit near VCC/2 and neither if_gm nor the quad spans more than ~1.35 V while the tail
+pulls before VBIF is up (second review, case 2). Holding VBQ at GND instead starves VBIF
+(saturated if_gm) and never releases. VCAS and VDB come from one always-on VCC branch
 (rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base bias need no IREF.
 IREP is a 1:10 replica of the if_gm tail (3 VTAIL units), an open drain for test_sw.
 """
@@ -82,28 +84,29 @@ A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU
 A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU, why="tail replica 2 of 2")
 A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "GND"}, w="26u", l="26u", why="1 pF local decoupling of VBIF")
 
-# --- VBQ enable: the chain turns on once the VBIF stack carries > 50 % (IREF present, VBIF charged)
+# --- VBQ release: VBQ is held 0.15 V low until the VBIF stack carries > 50 % (IREF present, VBIF charged)
 A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "GND", "B": "GND"}, w="2u", l="0.5u", ng="1",
   why="senses the VBIF stack: 1/5 unit, 20 uA at full stack current against MPU's 10 uA")
 A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "GND"}, w="4u", l="0.45u", ng="1",
   why="cascode: EN swings to VCC, MNE is an lv device")
-A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "GND", "S": "VCC", "B": "VCC"}, w="0.3u", l="40u", ng="1",
-  why="always-on weak pull-up (< 1 uA): EN high, VBQ off, while IREF is absent")
-A("sg13_hv_pmos", "MPEN", {"D": "VT", "G": "EN", "S": "VCC", "B": "VCC"}, w="100u", l="0.45u", ng="20",
-  why="chain switch: wide, its drop at 260 uA is inside the ratio fit")
-A("sg13_hv_nmos", "MNPD", {"D": "VBQ", "G": "EN", "S": "GND", "B": "GND"}, w="2u", l="0.45u", ng="1",
-  why="holds VBQ at GND while the chain is off")
+A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "GND", "S": "VCC", "B": "VCC"}, w="0.3u", l="20u", ng="1",
+  why="always-on weak pull-up (~1 uA): EN high, VBQ held, while IREF is absent")
+A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "GND"}, w="2u", l="0.45u", ng="1",
+  why="hold switch: while EN is high (no IREF, or VBIF not yet up) it sinks ~60-80 uA from VBQ")
+A("rppd", "RH", {"P": "NH", "M": "GND"}, w="0.5u", l=rppd_l(25000, 0.5),
+  why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
+      "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
 A("cap_cpara", "CPEN", {"c0": "EN", "c1": "GND"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
-A("rppd", "R1", {"P": "VT", "M": "VBQ"}, w="1u", l=rppd_l(7003, 1),
-  why="7.0 k top of the chain; R1/(R1 + R2||R3) = 0.778 sets the Vbe weight 2 x 0.778")
+A("rppd", "R1", {"P": "VCC", "M": "VBQ"}, w="1u", l=rppd_l(7089, 1),
+  why="7.09 k top of the chain; R1/(R1 + R2||R3) = 0.788 sets the Vbe weight 2 x 0.788 (fit at tt, 3.5 uA base load)")
 A("npn13G2", "Q1", {"C": "VBQ", "B": "VBQ", "E": "QM", "S": "GND"}, Nx="1",
   why="chain diode 1 of 2 (Vbe term of K; tracks the quad's Vbe in temperature)")
 A("npn13G2", "Q2", {"C": "QM", "B": "QM", "E": "QK", "S": "GND"}, Nx="1", why="chain diode 2 of 2")
-A("rppd", "R2", {"P": "QK", "M": "GND"}, w="1u", l=rppd_l(2669, 1),
-  why="2.67 k: with R3 the bottom divider, R2/(R2+R3) = 0.252 sets the 0.5 VCC slope")
-A("rppd", "R3", {"P": "VT", "M": "QK"}, w="1u", l=rppd_l(7936, 1), why="7.94 k: see R2")
+A("rppd", "R2", {"P": "QK", "M": "GND"}, w="1u", l=rppd_l(2559, 1),
+  why="2.56 k: with R3 the bottom divider, R2/(R2+R3) = 0.253 sets the 0.5 VCC slope")
+A("rppd", "R3", {"P": "VCC", "M": "QK"}, w="1u", l=rppd_l(7542, 1), why="7.54 k: see R2")
 A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="26u", l="26u",
   why="1 pF to VCC + 1 pF to GND: VBQ follows half of fast VCC steps, as the formula")
 A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "GND"}, w="26u", l="26u", why="see CQ1")

@@ -31,11 +31,11 @@ A("sg13_hv_nmos", "MCD", {"D": "DN", "G": "VCAS", "S": "XD", "B": "GND"}, w="6u"
   why="cascode on VCAS: 3 x MNC0's width at 3 x its current, so XD ~ Vbe, QD Vce ~0.75 V")
 A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "GND"}, w="6u", l="1u", ng="1",
   why="reference cascode, same as MCD")
-A("rppd", "RLD", {"P": "VCC", "M": "DN"}, w="1u", l="50.24u",
-  why="13 kohm load: 30 uA x 13 k = 0.4 V level; detector change 0.4 V x v^2/(4 Vt^2)")
-A("rppd", "RLR", {"P": "VCC", "M": "RN"}, w="1u", l="50.24u", why="reference load, same as RLD")
+A("rppd", "RLD", {"P": "VCC", "M": "DN"}, w="1u", l="61.64u",
+  why="16 kohm load: 30 uA x 16 k ~0.45 V level; change 0.45 V x 0.58 v^2/(4 Vt^2), >= 50 mV on TEST at 30 mV")
+A("rppd", "RLR", {"P": "VCC", "M": "RN"}, w="1u", l="61.64u", why="reference load, same as RLD")
 A("cap_cmim", "CFD", {"c0": "DN", "c1": "VCC"}, w="18u", l="18u",
-  why="0.5 pF to VCC: filters the 5.2 GHz and beat terms, tau 6.5 ns, follows VCC as the load does")
+  why="0.5 pF to VCC: filters the 5.2 GHz and beat terms, tau 8 ns, follows VCC as the load does")
 A("cap_cmim", "CFR", {"c0": "RN", "c1": "VCC"}, w="18u", l="18u", why="same filter on RN")
 # --- input select of the follower (sg13_hv pmos: the levels sit near VCC)
 A("sg13_hv_pmos", "MSD1", {"D": "DM", "G": "SEL_REF", "S": "DN", "B": "VCC"}, w="2u", l="0.45u", ng="1",
