@@ -28,6 +28,7 @@ Cesd PAD GND 46f
 * amplitude on the DC blocks (tau ~10 ns); a sine switched on at t = 0 leaves about 1/(w tau) of it,
 * a differential offset that leaks the LO for tens of ns. ngspice takes the operating point from
 * the source's value at t = 0, so a PWL in series cancels the cosine there and lets go in 5 ps.
+.subckt if_source IFP IFN pavail_dbm=-30 freq=300e6 on=1 delay=0
 Vp sp sp0 DC 0 SIN(0 {on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay} 0 90)
 Vp0 sp0 0 PWL(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {max(delay, 1p)} {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {max(delay, 1p) + 5p} 0)
 Vn sn sn0 DC 0 SIN(0 {-on*sqrt(8*100*1e-3*pwr(10,pavail_dbm/10))/2} {freq} {delay} 0 90)
