@@ -17,9 +17,9 @@ R1 mid EXT 0.0375
 .ends bond_ground
 
 * An RF pad's load: the pad's own 100 fF and its ESD's 46 fF (the kit's bondpad model is empty).
-.subckt rf_pad PAD GND
-Cpad PAD GND 100f
-Cesd PAD GND 46f
+.subckt rf_pad PAD VSS
+Cpad PAD VSS 100f
+Cesd PAD VSS 46f
 .ends rf_pad
 
 * The IF source: 100 ohm differential (2 x 50 ohm), pavail_dbm available at freq, through 100 pF
@@ -73,20 +73,22 @@ C1 TEST 0 50p
 R1 SRC PIN 50
 .ends logic_drive
 
-* The whole board around the die, as every bench uses it. The deck drives VCC_EXT and DVDD_EXT
+* The whole board around the die, as every bench uses it. Its VSS is the die's ground pad (the
+* architecture's GND pin), which the decks name GND_DIE. No node of the project is named gnd: ngspice
+* takes that name for node 0 everywhere, subcircuit ports too, which would short the downbonds. The deck drives VCC_EXT and DVDD_EXT
 * (the supplies outside the bond wires) and the logic sources, and instantiates the macro as xdut.
 *   if_on, lo_on: 1 or 0; lo_freq: the LO frequency; sig_delay: when IF and LO start.
-.subckt board VCC DVDD GND IFP IFN LOP LON RFOUT RFLOAD VCC_EXT DVDD_EXT
+.subckt board VCC DVDD VSS IFP IFN LOP LON RFOUT RFLOAD VCC_EXT DVDD_EXT
 + if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0
 Xbvcc VCC_EXT VCC bond_supply
 Xbdvdd DVDD_EXT DVDD bond_supply
-Xbgnd GND 0 bond_ground
+Xbgnd VSS 0 bond_ground
 Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={sig_delay}
 Xlo LOP LON lo_source pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
-Xpifp IFP GND rf_pad
-Xpifn IFN GND rf_pad
-Xplop LOP GND rf_pad
-Xplon LON GND rf_pad
-Xprf RFOUT GND rf_pad
+Xpifp IFP VSS rf_pad
+Xpifn IFN VSS rf_pad
+Xplop LOP VSS rf_pad
+Xplon LON VSS rf_pad
+Xprf RFOUT VSS rf_pad
 Xload RFOUT RFLOAD rf_load
 .ends board

@@ -9,7 +9,7 @@
 .include board.spice
 Vvcc vcc_ext 0 DC {vdd} SIN({vdd} {tone} 100e6)
 Vdvdd dvdd_ext 0 {dvdd_on*dvdd}
-Xboard VCC DVDD GND IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board if_on={if_on} lo_on={lo_on} lo_freq={lo_freq}
+Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board if_on={if_on} lo_on={lo_on} lo_freq={lo_freq}
 Xiref IREF iref_source
 Vrst rst_s 0 {rst*dvdd_on*dvdd}
 Xdrst rst_s RST_N logic_drive
@@ -19,4 +19,4 @@ Vtsel tsel_s 0 {tsel*dvdd_on*dvdd}
 Xdtsel tsel_s TEST_SEL logic_drive
 Vtcal tcal_s 0 {tcal*dvdd_on*dvdd}
 Xdtcal tcal_s TEST_CAL logic_drive
-Xdut VCC GND DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix
+Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix

@@ -23,8 +23,6 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the header {lines[0][:4]} is not time and distinct vector names")
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
@@ -33,6 +31,15 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: rows do not have {len(names)} columns")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
+    # ngspice may repeat the time column between groups of vectors; a repeat must equal the first.
+    repeats = [index for index, name in enumerate(names) if name == "time" and index > 0]
+    for index in repeats:
+        if not np.array_equal(rows[:, index], rows[:, 0]):
+            raise MeasureError(f"{path}: a repeated time column differs from the first")
+    keep = [index for index in range(len(names)) if index not in repeats]
+    names, rows = [names[index] for index in keep], rows[:, keep]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: the header {lines[0][:4]} is not time and distinct vector names")
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     return {name: rows[:, index] for index, name in enumerate(names)}

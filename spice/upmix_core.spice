@@ -11,18 +11,18 @@
 *        RFOUT      RF output pad (the follower's emitter)
 *        CN         the combiner's output node, for the test detector
 *        VBIF VTAIL VBQ VSINK   bias from the bias block
-*        VCC GND
-.subckt upmix_core IFP IFN LOP LON RFOUT CN VBIF VTAIL VBQ VSINK VCC GND
+*        VCC VSS
+.subckt upmix_core IFP IFN LOP LON RFOUT CN VBIF VTAIL VBQ VSINK VCC VSS
 * IF transconductor: the IF pair's collectors feed the quad's emitters.
-Xgm IFP IFN EP EN VBIF VTAIL GND if_gm
+Xgm IFP IFN EP EN VBIF VTAIL VSS if_gm
 * LO input: termination, AC coupling to the quad's bases, base feeds from VBQ.
-Xlo LOP LON BP BN VBQ GND lo_in
+Xlo LOP LON BP BN VBQ VSS lo_in
 * Gilbert quad: collectors onto the combiner nodes CP and CN.
-Xquad EP EN BP BN CP CN GND quad
+Xquad EP EN BP BN CP CN VSS quad
 * LC current combiner: two shunt L_S to VCC (lval: L_S, tuned with C_1 and the node capacitance).
 Xls_p CP VCC ind_q10 lval=2.3n
 Xls_n CN VCC ind_q10 lval=2.3n
 Xc1 CP CN c1
 * Output buffer: the emitter follower from CN onto the RF pad.
-Xbuf CN RFOUT VSINK VCC GND ef_buf
+Xbuf CN RFOUT VSINK VCC VSS ef_buf
 .ends upmix_core

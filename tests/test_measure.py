@@ -147,6 +147,18 @@ def test_garbled_file_fails(tmp_path, text):
         figures.conversion(tmp_path)
 
 
+def test_repeated_time_column(tmp_path):
+    t = run_time()
+    v = sine(t, 0.01, 5.2e9)
+    lines = ["time v(a) time v(rfload)"] + [f"{a:.12e} 0 {a:.12e} {b:.12e}" for a, b in zip(t, v)]
+    (tmp_path / "conversion.dat").write_text("\n".join(lines) + "\n")
+    assert figures.conversion(tmp_path)["rf_dbm"] == pytest.approx(waves.dbm(0.01), abs=0.02)
+    lines[5] = lines[5].split()[0] + " 0 1.0 0"
+    (tmp_path / "conversion.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="repeated time"):
+        figures.conversion(tmp_path)
+
+
 def test_short_run_fails(tmp_path):
     t = np.arange(0, 8e-9, 2e-12)
     write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, 0.01, 5.2e9)})

@@ -1,7 +1,7 @@
 """Lists every npn13G2 of the macro with the flattened names of its collector and emitter nodes.
 
 Usage: python3 tools/hbt_probes.py OUT.json OUT.spice
-Reads the macro's netlists (spice/*.spice, build/xschem/*.spice, build/logic/tm_ctrl.spice), expands
+The benches name the macro's pins' nodes as the pins, but GND_DIE for VSS. Reads the macro's netlists (spice/*.spice, build/xschem/*.spice, build/logic/tm_ctrl.spice), expands
 the hierarchy under one instance `xdut` of tabard_upmix as ngspice names it (xdut.xcore.xquad.nodename),
 and writes the device list (JSON, for measure's vce_safety) and .save lines for those nodes (SPICE,
 included by the vce_safety bench). A subcircuit that cannot be found stops it with an error.
@@ -60,7 +60,9 @@ def main(argv):
     if TOP not in subcircuits:
         raise SystemExit(f"hbt_probes: no .subckt {TOP} in spice/")
     devices = {}
-    top_nodes = [f"{port}" for port in subcircuits[TOP]["ports"]]
+    # The benches connect xdut's pins to nodes of the same names, but for VSS: its die-side node is
+    # gnd_die, since ngspice takes a node named gnd for node 0.
+    top_nodes = ["gnd_die" if port == "vss" else port for port in subcircuits[TOP]["ports"]]
     flatten(subcircuits, TOP, TOP_INSTANCE, top_nodes, devices)
     if not devices:
         raise SystemExit("hbt_probes: the macro has no npn13G2")

@@ -18,8 +18,8 @@ KIT_SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.te
 # Default parameters and pin order of each kit symbol the project uses (as the kit's .sym files give them).
 DEFAULTS = {
     "npn13G2": {"model": "npn13G2", "spiceprefix": "X", "Nx": "1"},
-    "rppd": {"model": "rppd", "body": "GND", "spiceprefix": "X", "b": "0", "m": "1"},
-    "rsil": {"model": "rsil", "body": "GND", "spiceprefix": "X", "b": "0", "m": "1"},
+    "rppd": {"model": "rppd", "body": "VSS", "spiceprefix": "X", "b": "0", "m": "1"},
+    "rsil": {"model": "rsil", "body": "VSS", "spiceprefix": "X", "b": "0", "m": "1"},
     "cap_cmim": {"model": "cap_cmim", "spiceprefix": "X", "m": "1"},
     "cap_cpara": {"model": "cparasitic", "spiceprefix": "X"},
     "sg13_lv_nmos": {"model": "sg13_lv_nmos", "spiceprefix": "X", "ng": "1", "m": "1"},
@@ -82,7 +82,7 @@ class Cell:
         if unused:
             raise SystemExit(f"schgen: {self.name}: ports {unused} reach no device")
         lone = [n for n in self.nets() if sum(n in d[2].values() for d in self.devices) + sum(n == p for p, _ in self.ports) < 2
-                and n not in ("GND", "VCC")]
+                and n not in ("VSS", "VCC")]
         if lone:
             raise SystemExit(f"schgen: {self.name}: nets {sorted(lone)} reach only one pin")
 

@@ -7,7 +7,7 @@ VTAIL, so the tail's Vds equals its own Vgs. VBQ comes from a resistor/diode cha
 VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios; until the VBIF stack carries
 half its current (IREF present and VBIF charged) a switched sink holds VBQ ~0.15 V lower, so the
 quad emitters sit near VCC/2 and neither if_gm nor the quad spans more than ~1.35 V while the tail
-pulls before VBIF is up (second review, case 2). Holding VBQ at GND instead starves VBIF
+pulls before VBIF is up (second review, case 2). Holding VBQ at VSS instead starves VBIF
 (saturated if_gm) and never releases. VCAS and VDB come from one always-on VCC branch
 (rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base bias need no IREF.
 IREP is a 1:10 replica of the if_gm tail (3 VTAIL units), an open drain for test_sw.
@@ -24,7 +24,7 @@ def rsil_l(r, w):
     return f"{(r - 9e-6 / (w * 1e-6)) * (w * 1e-6 + 1e-8) / 7 * 1e6:.3f}u"
 
 
-CELL = Cell("bias", "IREF:in VCC:io GND:io VTAIL:out VBIF:out VBQ:out VSINK:out VCAS:out VDB:out IREP:out",
+CELL = Cell("bias", "IREF:in VCC:io VSS:io VTAIL:out VBIF:out VBQ:out VSINK:out VCAS:out VDB:out IREP:out",
             "mirror tree from IREF: VTAIL, VBIF, VBQ (gated on IREF), VSINK, VCAS and VDB (always on), IREP")
 A = CELL.add
 NU = dict(w="10u", l="0.5u", ng="2")      # the VTAIL unit (interfaces.md)
@@ -33,22 +33,22 @@ PU = dict(w="40u", l="1u", ng="8")        # PMOS mirror unit, 100 uA
 # --- IREF and the VTAIL unit
 A("rppd", "RIN", {"P": "IREF", "M": "VTAIL"}, w="1u", l=rppd_l(1000, 1),
   why="1 kohm: makes IREF a pin apart from VTAIL; with CVT a 2 ns filter of the pad")
-A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
   why="the VTAIL unit, diode at IREF = 100 uA; if_gm's tail is 30 of these")
-A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "GND"}, w="36u", l="36u",
+A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "VSS"}, w="36u", l="36u",
   why="2 pF: holds VTAIL against the tail's gate kick; 1/gm 2 kohm gives 4 ns")
-A("sg13_lv_nmos", "MR1", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+A("sg13_lv_nmos", "MR1", {"D": "NRP", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
   why="IREP 1 of 3 units: 1:10 replica of the 30-unit tail, separate instances as in the tail")
-A("sg13_lv_nmos", "MR2", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 2 of 3 units")
-A("sg13_lv_nmos", "MR3", {"D": "NRP", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU, why="IREP 3 of 3 units")
+A("sg13_lv_nmos", "MR2", {"D": "NRP", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU, why="IREP 2 of 3 units")
+A("sg13_lv_nmos", "MR3", {"D": "NRP", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU, why="IREP 3 of 3 units")
 
-A("sg13_hv_nmos", "MRC", {"D": "IREP", "G": "VCAS", "S": "NRP", "B": "GND"}, w="12u", l="1u", ng="3",
+A("sg13_hv_nmos", "MRC", {"D": "IREP", "G": "VCAS", "S": "NRP", "B": "VSS"}, w="12u", l="1u", ng="3",
   why="IREP cascode (3 x MT1C): replica Vds ~ VTAIL as the tail's, and the lv replica kept off the TEST pin's volts")
 
 # --- cascoded PMOS mirror (sg13_hv: its devices span the supply)
-A("sg13_lv_nmos", "MT1", {"D": "NR1", "G": "VTAIL", "S": "GND", "B": "GND"}, **NU,
+A("sg13_lv_nmos", "MT1", {"D": "NR1", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
   why="one VTAIL unit pulls the PMOS reference: 100 uA")
-A("sg13_hv_nmos", "MT1C", {"D": "PB", "G": "VCAS", "S": "NR1", "B": "GND"}, w="4u", l="1u", ng="1",
+A("sg13_hv_nmos", "MT1C", {"D": "PB", "G": "VCAS", "S": "NR1", "B": "VSS"}, w="4u", l="1u", ng="1",
   why="cascode, narrow: Vgs ~1.4 V at 100 uA puts MT1 at Vds ~ VTAIL (as the tail), lv device safe at any VCC")
 A("sg13_hv_pmos", "MP0", {"D": "PS0", "G": "PA", "S": "VCC", "B": "VCC"}, **PU,
   why="mirror reference, 100 uA; wide so Vsg - |Vt| is small and VBIF keeps headroom at 2.35 V")
@@ -58,9 +58,9 @@ A("rppd", "RC", {"P": "PA", "M": "PB"}, w="1u", l=rppd_l(3000, 1),
   why="3 kohm x 100 uA = 0.3 V: cascode gates below the mirror gates, mirror Vsd ~0.3 V (wide swing)")
 A("sg13_hv_pmos", "MPS", {"D": "PS1", "G": "PA", "S": "VCC", "B": "VCC"}, **PU, why="VSINK unit current, 100 uA")
 A("sg13_hv_pmos", "MPSC", {"D": "VSINK", "G": "PB", "S": "PS1", "B": "VCC"}, **PU, why="cascode of MPS")
-A("sg13_hv_nmos", "MNS", {"D": "VSINK", "G": "VSINK", "S": "GND", "B": "GND"}, w="10u", l="1u", ng="2",
+A("sg13_hv_nmos", "MNS", {"D": "VSINK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="10u", l="1u", ng="2",
   why="the VSINK unit, diode at 100 uA; ef_buf's sink is 80 of these")
-A("cap_cmim", "CVS", {"c0": "VSINK", "c1": "GND"}, w="26u", l="26u", why="1 pF on VSINK against the sink's gate kick")
+A("cap_cmim", "CVS", {"c0": "VSINK", "c1": "VSS"}, w="26u", l="26u", why="1 pF on VSINK against the sink's gate kick")
 A("sg13_hv_pmos", "MPB", {"D": "PS2", "G": "PA", "S": "VCC", "B": "VCC"}, w="80u", l="1u", ng="16",
   why="VBIF stack current 200 uA (2 units), ~ one if_gm device's 187.5 uA")
 A("sg13_hv_pmos", "MPBC", {"D": "VBIF", "G": "PB", "S": "PS2", "B": "VCC"}, w="80u", l="1u", ng="16",
@@ -75,53 +75,53 @@ A("sg13_hv_pmos", "MPUC", {"D": "EN", "G": "PB", "S": "PS4", "B": "VCC"}, w="4u"
   why="cascode of MPU")
 
 # --- VBIF: replica of one if_gm device
-A("npn13G2", "QB", {"C": "VBIF", "B": "VBIF", "E": "QBE", "S": "GND"}, Nx="1",
+A("npn13G2", "QB", {"C": "VBIF", "B": "VBIF", "E": "QBE", "S": "VSS"}, Nx="1",
   why="if_gm device replica (Nx 1) at 200 uA: Vbe within 2 mV of if_gm's 187.5 uA")
 A("rsil", "RB", {"P": "QBE", "M": "VBT"}, w="1u", l=rsil_l(450, 1),
   why="450 ohm x 200 uA = 90 mV, if_gm's 480 ohm x 187.5 uA Re drop, same rsil")
-A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU,
+A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU,
   why="tail replica 1 of 2 at 100 uA: the if_gm tail Vds becomes VTAIL (0.35-0.49 V >= 0.3 V)")
-A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "GND", "B": "GND"}, **NU, why="tail replica 2 of 2")
-A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "GND"}, w="26u", l="26u", why="1 pF local decoupling of VBIF")
+A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU, why="tail replica 2 of 2")
+A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "VSS"}, w="26u", l="26u", why="1 pF local decoupling of VBIF")
 
 # --- VBQ release: VBQ is held 0.15 V low until the VBIF stack carries > 50 % (IREF present, VBIF charged)
-A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "GND", "B": "GND"}, w="2u", l="0.5u", ng="1",
+A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "VSS", "B": "VSS"}, w="2u", l="0.5u", ng="1",
   why="senses the VBIF stack: 1/5 unit, 20 uA at full stack current against MPU's 10 uA")
-A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "GND"}, w="4u", l="0.45u", ng="1",
+A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "VSS"}, w="4u", l="0.45u", ng="1",
   why="cascode: EN swings to VCC, MNE is an lv device")
-A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "GND", "S": "VCC", "B": "VCC"}, w="0.3u", l="20u", ng="1",
+A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "VSS", "S": "VCC", "B": "VCC"}, w="0.3u", l="20u", ng="1",
   why="always-on weak pull-up (~1 uA): EN high, VBQ held, while IREF is absent")
-A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "GND"}, w="2u", l="0.45u", ng="1",
+A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "VSS"}, w="2u", l="0.45u", ng="1",
   why="hold switch: while EN is high (no IREF, or VBIF not yet up) it sinks ~60-80 uA from VBQ")
-A("rppd", "RH", {"P": "NH", "M": "GND"}, w="0.5u", l=rppd_l(25000, 0.5),
+A("rppd", "RH", {"P": "NH", "M": "VSS"}, w="0.5u", l=rppd_l(25000, 0.5),
   why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
       "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
-A("cap_cpara", "CPEN", {"c0": "EN", "c1": "GND"}, C="5f", why="wire load of EN")
+A("cap_cpara", "CPEN", {"c0": "EN", "c1": "VSS"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
 A("rppd", "R1", {"P": "VCC", "M": "VBQ"}, w="1u", l=rppd_l(7089, 1),
   why="7.09 k top of the chain; R1/(R1 + R2||R3) = 0.788 sets the Vbe weight 2 x 0.788 (fit at tt, 3.5 uA base load)")
-A("npn13G2", "Q1", {"C": "VBQ", "B": "VBQ", "E": "QM", "S": "GND"}, Nx="1",
+A("npn13G2", "Q1", {"C": "VBQ", "B": "VBQ", "E": "QM", "S": "VSS"}, Nx="1",
   why="chain diode 1 of 2 (Vbe term of K; tracks the quad's Vbe in temperature)")
-A("npn13G2", "Q2", {"C": "QM", "B": "QM", "E": "QK", "S": "GND"}, Nx="1", why="chain diode 2 of 2")
-A("rppd", "R2", {"P": "QK", "M": "GND"}, w="1u", l=rppd_l(2559, 1),
+A("npn13G2", "Q2", {"C": "QM", "B": "QM", "E": "QK", "S": "VSS"}, Nx="1", why="chain diode 2 of 2")
+A("rppd", "R2", {"P": "QK", "M": "VSS"}, w="1u", l=rppd_l(2559, 1),
   why="2.56 k: with R3 the bottom divider, R2/(R2+R3) = 0.253 sets the 0.5 VCC slope")
 A("rppd", "R3", {"P": "VCC", "M": "QK"}, w="1u", l=rppd_l(7542, 1), why="7.54 k: see R2")
 A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="26u", l="26u",
-  why="1 pF to VCC + 1 pF to GND: VBQ follows half of fast VCC steps, as the formula")
-A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "GND"}, w="26u", l="26u", why="see CQ1")
+  why="1 pF to VCC + 1 pF to VSS: VBQ follows half of fast VCC steps, as the formula")
+A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "VSS"}, w="26u", l="26u", why="see CQ1")
 
 # --- VCAS and VDB: always on, no IREF needed
 A("rppd", "RCAS", {"P": "VCC", "M": "VCAS"}, w="0.5u", l=rppd_l(40000, 0.5),
-  why="40 k: ~20 uA always-on keep-alive, and VCAS settles in ~10 ns; VCAS = Vgs + Vbe is referenced to GND")
-A("sg13_hv_nmos", "MNC0", {"D": "VCAS", "G": "VCAS", "S": "VDB", "B": "GND"}, w="4u", l="1u", ng="1",
+  why="40 k: ~20 uA always-on keep-alive, and VCAS settles in ~10 ns; VCAS = Vgs + Vbe is referenced to VSS")
+A("sg13_hv_nmos", "MNC0", {"D": "VCAS", "G": "VCAS", "S": "VDB", "B": "VSS"}, w="4u", l="1u", ng="1",
   why="cascode-gate diode at 20 uA; the detector cascodes (6u at 30 uA) sit at the same density")
-A("npn13G2", "QC", {"C": "VDB", "B": "VDB", "E": "GND", "S": "GND"}, Nx="1",
+A("npn13G2", "QC", {"C": "VDB", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1",
   why="detector mirror reference: always-on ~20 uA + IDET 10 uA; its Vbe also puts the det collectors at ~Vbe")
-A("cap_cmim", "CVD", {"c0": "VDB", "c1": "GND"}, w="26u", l="26u",
+A("cap_cmim", "CVD", {"c0": "VDB", "c1": "VSS"}, w="26u", l="26u",
   why="1 pF: VDB an RF ground for the detector base feeds")
 
 # --- estimated wire loads
 for net, c in [("VTAIL", "20f"), ("VBIF", "15f"), ("VBQ", "15f"), ("VSINK", "20f"), ("VCAS", "10f"),
                ("VDB", "10f"), ("PA", "10f"), ("PB", "10f"), ("IREP", "10f")]:
-    A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "GND"}, C=c, why=f"estimated wire load of {net}")
+    A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "VSS"}, C=c, why=f"estimated wire load of {net}")

@@ -2,7 +2,7 @@
 
 QD takes the combiner node IN through CC (~50 fF); QR is its matched reference branch with the
 same base feed and no signal. Both mirror QC in bias (VDB, always on: ~20 uA keep-alive + IDET
-10 uA), so each runs ~30 uA with its emitter at GND: the mean collector current rises as
+10 uA), so each runs ~30 uA with its emitter at VSS: the mean collector current rises as
 I0(v/Vt), i.e. by I x v^2 / (4 Vt^2) for small v. sg13_hv cascodes on VCAS (always on) hold
 both collectors at ~Vbe, so no HBT here sees more than ~0.8 V with test on or off. rppd loads
 from VCC give DN (detector) and RN (reference); an sg13_hv source follower reads DN, RN or VCC
@@ -12,7 +12,7 @@ DBIAS is high. SEL_REF, SEL_ZERO, DBIAS are VCC-domain logic (lvl_shift outputs)
 """
 from schgen import Cell
 
-CELL = Cell("det", "IN:in VCC:io GND:io VCAS:in VDB:in VSINK:in DBIAS:in SEL_REF:in SEL_ZERO:in FO:out",
+CELL = Cell("det", "IN:in VCC:io VSS:io VCAS:in VDB:in VSINK:in DBIAS:in SEL_REF:in SEL_ZERO:in FO:out",
             "squaring detector with matched reference branch and follower to test_sw")
 A = CELL.add
 # --- detector and reference
@@ -21,15 +21,15 @@ A("cap_cmim", "CC", {"c0": "IN", "c1": "BD"}, w="5.75u", l="5.75u",
 A("rppd", "RBD", {"P": "VDB", "M": "BD"}, w="0.5u", l="38.8u",
   why="20 kohm base feed from VDB: >> 612 ohm of CC, so the RF stays on the base; 30 uA / beta drops < 1 mV")
 A("rppd", "RBR", {"P": "VDB", "M": "BR"}, w="0.5u", l="38.8u", why="same feed for the reference base")
-A("cap_cmim", "CBR", {"c0": "BR", "c1": "GND"}, w="5.75u", l="5.75u",
+A("cap_cmim", "CBR", {"c0": "BR", "c1": "VSS"}, w="5.75u", l="5.75u",
   why="50 fF: the reference base sees the same RC as the detector base")
-A("npn13G2", "QD", {"C": "XD", "B": "BD", "E": "GND", "S": "GND"}, Nx="1",
-  why="squaring device, Nx 1 as QC (mirror 1:1, ~30 uA); emitter at GND so the full I0(v/Vt) shows")
-A("npn13G2", "QR", {"C": "XR", "B": "BR", "E": "GND", "S": "GND"}, Nx="1",
+A("npn13G2", "QD", {"C": "XD", "B": "BD", "E": "VSS", "S": "VSS"}, Nx="1",
+  why="squaring device, Nx 1 as QC (mirror 1:1, ~30 uA); emitter at VSS so the full I0(v/Vt) shows")
+A("npn13G2", "QR", {"C": "XR", "B": "BR", "E": "VSS", "S": "VSS"}, Nx="1",
   why="matched reference branch, separate instance beside QD")
-A("sg13_hv_nmos", "MCD", {"D": "DN", "G": "VCAS", "S": "XD", "B": "GND"}, w="6u", l="1u", ng="1",
+A("sg13_hv_nmos", "MCD", {"D": "DN", "G": "VCAS", "S": "XD", "B": "VSS"}, w="6u", l="1u", ng="1",
   why="cascode on VCAS: 3 x MNC0's width at 3 x its current, so XD ~ Vbe, QD Vce ~0.75 V")
-A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "GND"}, w="6u", l="1u", ng="1",
+A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "VSS"}, w="6u", l="1u", ng="1",
   why="reference cascode, same as MCD")
 A("rppd", "RLD", {"P": "VCC", "M": "DN"}, w="1u", l="61.64u",
   why="16 kohm load: 30 uA x 16 k ~0.45 V level; change 0.45 V x 0.58 v^2/(4 Vt^2), >= 50 mV on TEST at 30 mV")
@@ -48,18 +48,18 @@ A("sg13_hv_pmos", "MSZ", {"D": "FI", "G": "SZB", "S": "VCC", "B": "VCC"}, w="2u"
   why="the top of the loads (VCC) selected by SEL_ZERO: the follower's offset")
 A("sg13_hv_pmos", "MIRP", {"D": "SRB", "G": "SEL_REF", "S": "VCC", "B": "VCC"}, w="1u", l="0.45u", ng="1",
   why="SEL_REF inverter (VCC domain)")
-A("sg13_hv_nmos", "MIRN", {"D": "SRB", "G": "SEL_REF", "S": "GND", "B": "GND"}, w="0.5u", l="0.45u", ng="1",
+A("sg13_hv_nmos", "MIRN", {"D": "SRB", "G": "SEL_REF", "S": "VSS", "B": "VSS"}, w="0.5u", l="0.45u", ng="1",
   why="SEL_REF inverter, nmos half")
 A("sg13_hv_pmos", "MIZP", {"D": "SZB", "G": "SEL_ZERO", "S": "VCC", "B": "VCC"}, w="1u", l="0.45u", ng="1",
   why="SEL_ZERO inverter (VCC domain)")
-A("sg13_hv_nmos", "MIZN", {"D": "SZB", "G": "SEL_ZERO", "S": "GND", "B": "GND"}, w="0.5u", l="0.45u", ng="1",
+A("sg13_hv_nmos", "MIZN", {"D": "SZB", "G": "SEL_ZERO", "S": "VSS", "B": "VSS"}, w="0.5u", l="0.45u", ng="1",
   why="SEL_ZERO inverter, nmos half")
 # --- follower
-A("sg13_hv_nmos", "MF", {"D": "VCC", "G": "FI", "S": "FO", "B": "GND"}, w="60u", l="0.45u", ng="12",
+A("sg13_hv_nmos", "MF", {"D": "VCC", "G": "FI", "S": "FO", "B": "VSS"}, w="60u", l="0.45u", ng="12",
   why="source follower, wide for gm ~6 mS at 0.3 mA: R_out <= 200 ohm (DR8)")
-A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "GND"}, w="10u", l="0.45u", ng="2",
+A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "VSS"}, w="10u", l="0.45u", ng="2",
   why="enables the follower's sink with DBIAS; wide so it costs the sink little headroom")
-A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "GND", "B": "GND"}, w="30u", l="1u", ng="6",
+A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="30u", l="1u", ng="6",
   why="follower sink: 3 VSINK units, 0.3 mA, only in test mode")
 for net, c in [("BD", "3f"), ("DN", "10f"), ("RN", "10f"), ("FI", "10f"), ("FO", "15f"), ("XD", "3f"), ("XR", "3f")]:
-    A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "GND"}, C=c, why=f"estimated wire load of {net}")
+    A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "VSS"}, C=c, why=f"estimated wire load of {net}")

@@ -12,20 +12,20 @@ VTAIL reference device (one unit, 100 uA), so 3 mA.
 """
 from schgen import Cell
 
-CELL = Cell("if_gm", "IFP:in IFN:in OUTP:out OUTN:out VBIF:in VTAIL:in GND:io",
+CELL = Cell("if_gm", "IFP:in IFN:in OUTP:out OUTN:out VBIF:in VTAIL:in VSS:io",
             "IF transconductor: degenerated npn13G2 pair, 8 instances a side, lv NMOS tail, 100 ohm termination")
 
 N = 24  # instances a side
 for k in range(1, 2 * N + 1):
     side_in, side_out = ("IFP", "OUTP") if k % 2 else ("IFN", "OUTN")
-    CELL.add("npn13G2", f"Q{k}", {"C": side_out, "B": side_in, "E": f"E{k}", "S": "GND"}, Nx=1,
+    CELL.add("npn13G2", f"Q{k}", {"C": side_out, "B": side_in, "E": f"E{k}", "S": "VSS"}, Nx=1,
              why="Nx 1 at 62.5 uA (1.5 mA / 24): one of 24 separate instances a side, so the "
                  "per-instance area mismatch averages down (DR1); Nx 1 keeps Cbc and Ccs on OUTP/OUTN small")
     CELL.add("rsil", f"RE{k}", {"P": f"E{k}", "M": "TAIL"}, w="0.5u", l="104u",
              why="1445 ohm (18 + 7 x 104/0.51) = 24 x Re (Re 60 ohm a side): degeneration sets gm ~ "
                  "1/(re + RE + Re) and IIP3; w 0.5 um keeps the 48 resistors short (rsil mismatch measured negligible)")
 
-CELL.add("sg13_lv_nmos", "MTAIL", {"D": "TAIL", "G": "VTAIL", "S": "GND", "B": "GND"},
+CELL.add("sg13_lv_nmos", "MTAIL", {"D": "TAIL", "G": "VTAIL", "S": "VSS", "B": "VSS"},
          w="10u", l="0.5u", ng=2, m=30,
          why="30 units of the VTAIL reference (w 10u l 0.5u ng 2 at 100 uA): 3 mA tail; Vds >= 0.3 V "
              "from VBIF; its mismatch is common mode, so m=30 is fine")
@@ -35,5 +35,5 @@ CELL.add("rppd", "RTP", {"P": "IFP", "M": "VBIF"}, w="10u", l="1.66u",
 CELL.add("rppd", "RTN", {"P": "IFN", "M": "VBIF"}, w="10u", l="1.66u",
          why="50 ohm, the other half of the 100 ohm termination")
 for net, c in (("OUTP", "20f"), ("OUTN", "20f"), ("TAIL", "25f"), ("IFP", "10f"), ("IFN", "10f")):
-    CELL.add("cap_cpara", f"CW_{net}", {"c0": net, "c1": "GND"}, C=c,
+    CELL.add("cap_cpara", f"CW_{net}", {"c0": net, "c1": "VSS"}, C=c,
              why=f"estimated wire load of {net} ({c}) across the 48-instance array until the block is drawn")

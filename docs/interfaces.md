@@ -1,5 +1,9 @@
 # Block interfaces
 
+The ground of every block and of the macro is VSS (the architecture's GND pin): ngspice takes a
+node named gnd for node 0 everywhere, subcircuit ports too, so a ground named GND would short the
+ground bond wire out of every bench.
+
 The port order of each block, as its schematic (`xschem/NAME.sch`) or hand-written level
 (`spice/NAME.spice`) defines it, and what the levels above expect of each port. Figures here are
 design targets of the first cut, not results; results stand in the README with the run that made
@@ -7,17 +11,17 @@ them.
 
 | cell | ports, in order | notes |
 |---|---|---|
-| if_gm | IFP IFN OUTP OUTN VBIF VTAIL GND | IFP's devices drive OUTP. 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
-| quad | EP EN BP BN CP CN GND | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
-| lo_in | LOP LON BP BN VBQ GND | 100 ohm rppd across LOP-LON, centre-tapped to GND (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
+| if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | IFP's devices drive OUTP. 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
+| quad | EP EN BP BN CP CN VSS | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
+| lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
 | c1 | A B | C_1 between the combiner nodes CP (A) and CN (B) |
 | ind_q10 | P M | L_S with R_S = w L_S / 10 (`spice/ind_q10.spice`), CP->VCC and CN->VCC |
-| ef_buf | IN OUT VSINK VCC GND | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
-| decap | VCC DVDD GND | |
-| bias | IREF VCC GND VTAIL VBIF VBQ VSINK ... | further ports (det and test_sw currents and biases) are the bias block's own choice |
+| ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
+| decap | VCC DVDD VSS | |
+| bias | IREF VCC VSS VTAIL VBIF VBQ VSINK ... | further ports (det and test_sw currents and biases) are the bias block's own choice |
 | det | IN ... | IN is the combiner output CN, AC-coupled (~50 fF) |
 | test_sw | ... TEST ... | |
-| lvl_shift | A Y DVDD VCC GND | 1.2 V logic in, VCC logic out; Y low when DVDD is absent |
+| lvl_shift | A Y DVDD VCC VSS | 1.2 V logic in, VCC logic out; Y low when DVDD is absent |
 | tm_ctrl | RST_N TEST_EN TEST_SEL TEST_CAL DBIAS SEL_REF SEL_ZERO REP_ON VDD VSS | gate netlist on DVDD |
 
 ## Bias references
