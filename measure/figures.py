@@ -161,12 +161,15 @@ def main(argv):
         raise SystemExit("usage: python3 -m measure BENCH [FOLDER]")
     bench, folder = argv[1], Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if bench == "vce_safety":
+        if bench == "test_mode":
+            from .testmode import test_mode
+            figures = test_mode(folder)
+        elif bench == "vce_safety":
             figures = vce_safety(folder, Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json")
         elif bench in BENCHES:
             figures = BENCHES[bench](folder)
         else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety']))}")
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety', 'test_mode']))}")
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

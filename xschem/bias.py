@@ -35,6 +35,9 @@ A("rppd", "RIN", {"P": "IREF", "M": "VTAIL"}, w="1u", l=rppd_l(1000, 1),
   why="1 kohm: makes IREF a pin apart from VTAIL; with CVT a 2 ns filter of the pad")
 A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
   why="the VTAIL unit, diode at IREF = 100 uA; if_gm's tail is 30 of these")
+A("rppd", "RKA", {"P": "VCC", "M": "VTAIL"}, w="0.5u", l=rppd_l(680000, 0.5),
+  why="680 k: always-on keep-alive ~3 uA into VTAIL, so with IREF absent or lost the tail still "
+      "carries ~90 uA and every core HBT conducts; adds ~3 % to the IREF-set currents")
 A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "VSS"}, w="36u", l="36u",
   why="2 pF: holds VTAIL against the tail's gate kick; 1/gm 2 kohm gives 4 ns")
 A("sg13_lv_nmos", "MR1", {"D": "NRP", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
@@ -96,6 +99,9 @@ A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "VSS"}, w="2u",
 A("rppd", "RH", {"P": "NH", "M": "VSS"}, w="0.5u", l=rppd_l(25000, 0.5),
   why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
       "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
+A("sg13_hv_nmos", "MSU", {"D": "VCC", "G": "EN", "S": "VBIF", "B": "VSS"}, w="10u", l="0.45u", ng="1",
+  why="VBIF start-up charger: a follower from EN, on while the stack carries < ~50 %: mA into the "
+      "bench's 200 pF IF DC blocks; EN low (VBIF up) turns it off")
 A("cap_cpara", "CPEN", {"c0": "EN", "c1": "VSS"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)

@@ -1,0 +1,139 @@
+"""The test-mode gain estimate: the datasheet's procedure, from readings on the TEST pin only.
+
+Readings (volts on TEST, LO on throughout):
+  d49_on, d49_off   detector with the IF on and off, LO 4.9 GHz (5.2 GHz upper sideband, 4.6 GHz image)
+  d55_on, d55_off   the same at LO 5.5 GHz (5.2 GHz lower sideband, 5.8 GHz image)
+  ref               the reference branch, through the same follower
+  zero              the follower with its input on the top of the loads (no drop)
+
+The equations:
+  Z - R = I R_L                  the reference branch's drop: the detector's bias current times its load
+  x = (D_off - D_on) / (Z - R)   the detector's relative current rise, for one LO frequency
+  x = k v^2 / (4 Vt^2)           the squaring law (the detector's own, measured on the block): v is the
+                                 sum of the tones' squared amplitudes at the combiner's output, k the
+                                 coupling, Vt = k_B T / q at the tester's known temperature T
+  p = 4 Vt^2 x = k (w^2 + i^2)   w the 5.2 GHz tone, i the image of that LO frequency
+  i^2 / w^2 = h(f_i) / h(5.2 GHz), h(f) = 1 / (1 + Q^2 (f/f0 - f0/f)^2)
+                                 the combiner's response, of loaded Q (the design's, below) and unknown
+                                 centre f0; the two readings' ratio p49 / p55 fixes f0
+  w^2 k = p49 h(5.2) / (h(5.2) + h(4.6))
+  gain estimate = 10 log10(w^2 k) + C, C the one calibration constant, fixed at typical
+The estimate's error against the simulated gain is printed as a magnitude (estimate_error_db), and
+signed under another name (estimate_signed_db): a signed dB error would pass a lone max.
+"""
+
+import json
+import math
+import os
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from . import MeasureError
+
+BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+LOADED_Q = 9.4  # the combiner's loaded Q at typical (block run of the combiner and follower, schematic)
+F_WANTED, F_IMAGE_49, F_IMAGE_55 = 5.2e9, 4.6e9, 5.8e9
+READINGS = ("d49_on", "d49_off", "d55_on", "d55_off", "ref", "zero")
+CALIBRATION = Path(__file__).with_name("test_mode_calibration.json")
+
+
+def read_readings(path):
+    """{name: volts} of the six readings in a readings file of 'name = value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in READINGS:
+            raise MeasureError(f"{path}: a line is not a reading: {line!r}")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is not a number: {value.strip()!r}") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    missing = [name for name in READINGS if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no reading of {', '.join(missing)}")
+    return found
+
+
+def thermal_voltage(temperature_c):
+    if not -60 <= temperature_c <= 150:
+        raise MeasureError(f"{temperature_c} C is no tester temperature")
+    return BOLTZMANN_OVER_Q * (temperature_c + 273.15)
+
+
+def detector_power(on, off, ref, zero, temperature_c):
+    """p = 4 Vt^2 (D_off - D_on) / (Z - R), in V^2: k times the squared tone amplitudes."""
+    drop = zero - ref
+    if drop <= 0:
+        raise MeasureError(f"the reference reading {ref:.4f} V is not below the zero reading {zero:.4f} V")
+    rise = (off - on) / drop
+    if rise <= 0:
+        raise MeasureError(f"the detector did not respond to the IF: on {on:.5f} V, off {off:.5f} V")
+    return 4 * thermal_voltage(temperature_c) ** 2 * rise
+
+
+def response(f, f0, q=LOADED_Q):
+    return 1 / (1 + q**2 * (f / f0 - f0 / f) ** 2)
+
+
+def wanted_power(p49, p55, q=LOADED_Q):
+    """(k w^2, f0): the 5.2 GHz term from the two LO frequencies' detector powers."""
+    def mismatch(f0):
+        h = response(F_WANTED, f0, q)
+        return (h + response(F_IMAGE_49, f0, q)) / (h + response(F_IMAGE_55, f0, q)) - p49 / p55
+
+    low, high = 4.4e9, 6.0e9
+    if mismatch(low) * mismatch(high) > 0:
+        raise MeasureError(f"the readings' ratio {p49 / p55:.3f} puts the combiner outside {low / 1e9}-{high / 1e9} GHz")
+    f0 = brentq(mismatch, low, high, xtol=1e3)
+    h = response(F_WANTED, f0, q)
+    return p49 * h / (h + response(F_IMAGE_49, f0, q)), f0
+
+
+def raw_estimate_db(readings, temperature_c):
+    """10 log10(k w^2) and the centre f0, before the calibration constant."""
+    r = readings
+    p49 = detector_power(r["d49_on"], r["d49_off"], r["ref"], r["zero"], temperature_c)
+    p55 = detector_power(r["d55_on"], r["d55_off"], r["ref"], r["zero"], temperature_c)
+    wanted, f0 = wanted_power(p49, p55)
+    return 10 * math.log10(wanted), f0
+
+
+def calibration_db(path=CALIBRATION):
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no calibration; run measure/calibrate_test_mode.py on a typical test_mode run")
+    data = json.loads(Path(path).read_text())
+    if "constant_db" not in data or not math.isfinite(float(data["constant_db"])):
+        raise MeasureError(f"{path}: no constant_db")
+    return float(data["constant_db"])
+
+
+def estimate(readings, temperature_c, simulated_gain_db, constant_db):
+    raw, f0 = raw_estimate_db(readings, temperature_c)
+    estimate_db = raw + constant_db
+    return {"estimate_error_db": abs(estimate_db - simulated_gain_db), "estimate_signed_db": estimate_db - simulated_gain_db,
+            "estimated_gain_db": estimate_db, "simulated_gain_db": simulated_gain_db, "combiner_f0_ghz": f0 / 1e9}
+
+
+def test_mode(folder, temperature_c=None, constant_db=None):
+    from .figures import F_RF, IF_AVAILABLE_DBM, _last_window
+
+    folder = Path(folder)
+    if temperature_c is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise MeasureError("SIGNOFF_TEMP is not set: the tester's temperature is unknown")
+        temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    readings = read_readings(folder / "readings.txt")
+    gain = _last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
+    constant = calibration_db() if constant_db is None else constant_db
+    result = estimate(readings, temperature_c, gain, constant)
+    result.update({f"reading_{name}_v": value for name, value in readings.items()})
+    return result

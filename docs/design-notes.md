@@ -1,4 +1,105 @@
 # Design notes
 
-Each design failure met while building tabard-upmix, with its cause and its fix. Figures name
-the run that gave them and whether they come from the model, the schematic or an extracted layout.
+Each design failure met while building tabard-upmix, with its cause and its fix. Every figure here
+comes from the schematic (no block is drawn yet) and names the run that gave it: "block run" is a
+helper's own ngspice deck of one or a few blocks with ideal stand-ins around them; "macro run" is
+`signoff sim signoff/tabard_upmix.toml BENCH --corner C` on the whole macro.
+
+## Signal path
+
+**LO-RF isolation with 8 if_gm devices a side (DR1).** Block run (if_gm + quad + lo_in, tt, 24
+fixed mismatch seeds): worst sample 28.9 dB against the 30 dB limit; the if_gm's offset was 20.1 uA
+rms, not the ~13 uA that the plan assumed. Cause: the offset is the HBTs' area mismatch (the
+degeneration's rsil added 0.8 uA rms), so isolation improves only as 10 log N of the devices a side,
+and falls one for one with more gain. Fix: 24 npn13G2 a side, each with its own rsil of 24 x Re;
+block run worst 33.0 dB, median 37.8 dB. Cost: the rsil area (about 6500 um^2) and 3x the capacitance
+on the quad's emitters (next note).
+
+**2xLO common mode on the combiner node doubled with 24 devices a side.** Block run (tt): 134 mV pk
+at 9.8 GHz on CN, from 66 mV with 8 a side. Cause: the LO rectified at the quad's emitters drives
+their capacitance at 2xLO, and that common-mode current meets the combiner's common-mode resonance
+(L_S with each node's capacitance), which sits near 9.8 GHz. Consequence in the macro run
+(test_mode, tt): the test detector squares the 2xLO far harder than the wanted tone and leaves its
+square law (TEST still falling at 80 ns, 0.45 V below its IF-off level). Open at this writing: the
+fix (common-mode capacitance on the combiner nodes, C_1 retuned) is being made.
+
+**The quad's mean Vce with the LO on is K - 0.14 V.** Block run (tt): 0.967 V against K = 1.11 V,
+because the LO rectifies at the common emitters. Kept: the VBQ formula balances the quad's peak Vce
+(1.22 V at fast_hot) against the if_gm's headroom (0.918 V minimum Vce at slow_cold, 2.35 V).
+
+**Tail current 2.84 mA, not 3 mA.** Block run (tt): the tail's Vds is 0.356 V against 0.44 V in the
+diode-connected reference, and channel-length modulation takes the difference. Accepted in the
+first cut (the gain budget holds); a reference at the tail's Vds would mend it.
+
+**The emitter follower oscillated at 13.5 GHz.** Block run (combiner + follower, kick): with a
+15-30 ohm base stopper the kick grew to 0.4 V (decay ratio 2.7, then 1.1), while the 3-7 GHz AC
+figures showed only a slightly negative input conductance. Cause: a follower with a capacitive
+load (146 fF of pad and ESD, about 280 fF of sink drain) has a negative input resistance above the
+tank's resonance, where the combiner node is capacitive. Fix: a 151 ohm rppd base stopper (100 ohm
+was the onset of a clean decay); it costs about 0.5 dB. Lesson: judge stability by the kick
+transient, not by the in-band AC.
+
+**The supply spur is set by the follower.** Block run (tt, 10 mV at 100 MHz on VCC): 5.1/5.3 GHz
+sidebands at -71 dBc on CN but -60 dBc at the pad: the ripple follows CN to the follower's output,
+and its current through the bench's 20 pF and 50 ohm modulates the follower's re. Within the
+-40 dBc limit; the only levers (more sink current, a smaller DC block) are outside the budget.
+
+## Bias and test mode
+
+**PMOS mirror at 84 uA.** Block run: the hv cascode (Vgs 1.05 V) left the mirror device in
+triode; widened, it sat at Vds 0.89 V and channel-length modulation gave +17 %. Fix: a narrow
+4u/1u cascode that puts the mirror device at Vds about VTAIL.
+
+**IREP 20 % high into the tester's 1.0 V pin.** Cause: channel-length modulation of the lv
+replica. Fix: an hv cascode.
+
+**VBQ held at ground deadlocked start-up.** Block run: the if_gm saturated, its base current
+starved VBIF, and VBQ was never released. Fix in the first cut: VBQ held about 0.15 V low, not at
+ground, until the VBIF stack carries current.
+
+**If_gm over 1.5 V Vce while IREF is absent or late (second review, case 2).** Macro run
+(vce_safety, tt, 2.65 V): 2.47 V on the quad at the end of a 10 ns VCC ramp (VBQ lagging VCC), and,
+with a 1 us ramp and IREF arriving at 1.5 us, 1.86 V on the if_gm: VBQ is up at 2.16 V while VBIF
+stays near 0 V until about 1 us after IREF arrives (it must charge the bench's two 100 pF IF DC
+blocks from a 200 uA stack), so the if_gm is off and its collectors float up to 1.6-1.86 V. Open at
+this writing: the bias's start-up is being redesigned (keep-alive current, a stronger VBIF, VBQ held
+low until VBIF is up).
+
+**The transmission gate on TEST.** Block run (slow_cold): a PMOS switch alone did not pass the
+follower's 0.98 V; TEST read 0.9 mV. Fix: a transmission gate, with break-before-make sensing the
+NMOS half's gate.
+
+**Detector readings took over 100 ns to settle after power-up.** Cause: the VCAS bias's RC
+(80 kohm with 0.6 pF). Fix: 40 kohm and no capacitor on VCAS.
+
+**The level shifter's output stayed high after DVDD was removed** (block run, tt and fast_hot),
+and drew 110-200 uA with its input high. Fix: a stronger always-on pull-down and a smaller input
+NMOS; block run: output below 0.1 uV without DVDD at ss, -40 C, VCC 2.65 V.
+
+**TEST slews in detector mode.** Macro run (test_mode, tt): TEST falls at 5.8 mV/ns, the 0.3 mA
+follower sink discharging the tester's 50 pF. Open at this writing, with the 2xLO note above.
+
+## Benches and tools
+
+**A ground named GND shorted the ground bond wire.** ngspice takes a node named gnd for node 0
+everywhere, subcircuit ports included, so every block's GND port was node 0 and the 0.1 nH
+downbond carried nothing (a two-resistor deck showed it). Fix: every ground is VSS, the macro's
+ground pin too (the architecture's GND), and the benches name the die's ground node GND_DIE.
+
+**An IF switched on as a sine leaked the LO for tens of ns.** Macro run (supply_spur, tt, no
+tone): 4.8 and 5.0 GHz at -67 dBm and the LO at -50.5 dBm in the 5-15 ns window, falling to
+-68 dBm by 25-35 ns. Cause: a sine switched on at t = 0 into the bench's 100 pF DC blocks leaves a
+differential offset of about 1/(w tau) of its amplitude (tau about 10 ns), an if_gm offset that
+leaks the LO. A cosine from the same operating point leaves 1/(w tau)^2; ngspice takes the
+operating point from a source's value at t = 0, so a PWL in series cancels the cosine there and
+lets go in 5 ps. After the fix: LO at -73.8 dBm in the 5-15 ns window, 4.8 GHz at -86.7 dBm.
+
+**The stability kick went into a node of its own.** The bench named the combiner node
+xdut.xcore.cn, but a subcircuit's port takes its parent's name (xdut.cn): ngspice made a new node
+and reported a singular matrix. Fix: the bench kicks xdut.cn.
+
+**ngspice traps met:** comparison operators inside a `let` expression gave wrong results (a 0/1
+flag printed 5.4e-4); if blocks work. A node named `eq` breaks expressions (an operator). A SIN
+source written `dc V sin(0 A f)` sits at 0 V in transient. `.meas` cards' results are not vectors
+in a later `.control` block: the benches measure in the control block. wrdata may repeat the time
+column between groups of vectors; measure/ accepts a repeat only if it equals the first.

@@ -11,17 +11,17 @@ them.
 
 | cell | ports, in order | notes |
 |---|---|---|
-| if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | IFP's devices drive OUTP. 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
+| if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | IFP's devices drive OUTP; 24 npn13G2 a side (Design review of the plan, DR1). 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
 | quad | EP EN BP BN CP CN VSS | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
 | lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
 | c1 | A B | C_1 between the combiner nodes CP (A) and CN (B) |
 | ind_q10 | P M | L_S with R_S = w L_S / 10 (`spice/ind_q10.spice`), CP->VCC and CN->VCC |
 | ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
 | decap | VCC DVDD VSS | |
-| bias | IREF VCC VSS VTAIL VBIF VBQ VSINK ... | further ports (det and test_sw currents and biases) are the bias block's own choice |
-| det | IN ... | IN is the combiner output CN, AC-coupled (~50 fF) |
-| test_sw | ... TEST ... | |
-| lvl_shift | A Y DVDD VCC VSS | 1.2 V logic in, VCC logic out; Y low when DVDD is absent |
+| bias | IREF VCC VSS VTAIL VBIF VBQ VSINK VCAS VDB IREP | VCAS: the detector's always-on cascode bias; VDB: the detector's base bias; IREP: the 1:10 tail replica current |
+| det | IN VCC VSS VCAS VDB VSINK DBIAS SEL_REF SEL_ZERO FO | IN is the combiner output CN, AC-coupled (50 fF); FO the follower's output; DBIAS, SEL_REF, SEL_ZERO in the VCC domain |
+| test_sw | FO IREP DBIAS REP_ON TEST VCC VSS | break-before-make between the follower and the replica |
+| lvl_shift | A Y DVDD VCC VSS | 1.2 V logic in, VCC logic out; Y low when DVDD is absent; four instances (DBIAS, SEL_REF, SEL_ZERO, REP_ON), where the architecture planned two |
 | tm_ctrl | RST_N TEST_EN TEST_SEL TEST_CAL DBIAS SEL_REF SEL_ZERO REP_ON VDD VSS | gate netlist on DVDD |
 
 ## Bias references
