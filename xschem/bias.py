@@ -4,12 +4,20 @@ IREF (100 uA, sourced by the bench) sets the VTAIL unit directly. A cascoded sg1
 pulled by one VTAIL unit, sources VSINK's unit current, the VBIF replica stack and IDET. VBIF is a
 replica of one if_gm device (npn13G2 + rsil + two tail units as its bottom): VBIF = Vbe + Re drop +
 VTAIL, so the tail's Vds equals its own Vgs. VBQ comes from a resistor/diode chain on VCC,
-VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios; until the VBIF stack carries
-half its current (IREF present and VBIF charged) a switched sink holds VBQ ~0.15 V lower, so the
-quad emitters sit near VCC/2 and neither if_gm nor the quad spans more than ~1.35 V while the tail
-pulls before VBIF is up (second review, case 2). Holding VBQ at VSS instead starves VBIF
-(saturated if_gm) and never releases. VCAS and VDB come from one always-on VCC branch
-(rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base bias need no IREF.
+VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios. VCAS and VDB come from one
+always-on VCC branch (rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base
+bias need no IREF.
+Start-up safety (second review, case 2: VCC up before IREF, IREF late or lost). With no core
+current the quad emitters float up to VBQ and the if_gm spans them to ~0 V (1.86 V seen), so:
+- keep-alive: while IREF is absent a detector (IOK: MPK's 1/10 mirror copy against MNK's few uA
+  from VCAS) switches ~10 uA from VCC through RKA into VTAIL: the core runs at ~0.3 mA, the VBIF
+  stack at ~20 uA. With IREF present IOK is high and the keep-alive is off, so IREF alone sets
+  every current (VTAIL, VSINK, IREP, VBIF, VBQ unchanged).
+- VBIF charger: EN is high while the VBIF stack carries less than about half its current (VCC
+  ramping, IREF just arrived, VBIF charging the bench's two 100 pF IF DC blocks); MSU, a follower
+  from EN, then drives VBIF with mA, and turns off as the stack takes over.
+- VBQ hold: while EN is high a switched sink holds VBQ ~0.15 V low, so the quad spans <= ~1.3 V
+  as the tail jumps to 3 mA before VBIF is up. Holding VBQ at VSS instead starves VBIF.
 IREP is a 1:10 replica of the if_gm tail (3 VTAIL units), an open drain for test_sw.
 """
 from schgen import Cell
@@ -35,9 +43,19 @@ A("rppd", "RIN", {"P": "IREF", "M": "VTAIL"}, w="1u", l=rppd_l(1000, 1),
   why="1 kohm: makes IREF a pin apart from VTAIL; with CVT a 2 ns filter of the pad")
 A("sg13_lv_nmos", "MT0", {"D": "VTAIL", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
   why="the VTAIL unit, diode at IREF = 100 uA; if_gm's tail is 30 of these")
-A("rppd", "RKA", {"P": "VCC", "M": "VTAIL"}, w="0.5u", l=rppd_l(680000, 0.5),
-  why="680 k: always-on keep-alive ~3 uA into VTAIL, so with IREF absent or lost the tail still "
-      "carries ~90 uA and every core HBT conducts; adds ~3 % to the IREF-set currents")
+A("sg13_hv_pmos", "MSW", {"D": "NKA", "G": "IOK", "S": "VCC", "B": "VCC"}, w="1u", l="0.45u", ng="1",
+  why="keep-alive switch: on (IOK low) only while IREF is absent, so IREF alone sets every current when present")
+A("rppd", "RKA", {"P": "NKA", "M": "VTAIL"}, w="0.5u", l=rppd_l(220000, 0.5),
+  why="220 k: keep-alive ~10 uA into VTAIL while IREF is absent or lost: the tail still carries ~0.3 mA, "
+      "the mirror tree 10 % of its currents (VBIF stack 20 uA), and every core HBT conducts")
+A("sg13_hv_pmos", "MPK", {"D": "PS5", "G": "PA", "S": "VCC", "B": "VCC"}, w="4u", l="1u", ng="1",
+  why="IREF detector pull-up: 10 uA (1/10 unit) into IOK with IREF present, 1 uA on the keep-alive alone")
+A("sg13_hv_pmos", "MPKC", {"D": "IOK", "G": "PB", "S": "PS5", "B": "VCC"}, w="4u", l="1u", ng="1",
+  why="cascode of MPK")
+A("sg13_hv_nmos", "MNK", {"D": "IOK", "G": "VCAS", "S": "VSS", "B": "VSS"}, w="0.5u", l="10u", ng="1",
+  why="IREF detector pull-down, always on from VCAS: 3-4.7 uA, between MPK's 10 uA (IREF present) and 1 uA "
+      "(keep-alive alone), so IOK is high only with IREF")
+A("cap_cpara", "CPIOK", {"c0": "IOK", "c1": "VSS"}, C="5f", why="wire load of IOK")
 A("cap_cmim", "CVT", {"c0": "VTAIL", "c1": "VSS"}, w="36u", l="36u",
   why="2 pF: holds VTAIL against the tail's gate kick; 1/gm 2 kohm gives 4 ns")
 A("sg13_lv_nmos", "MR1", {"D": "NRP", "G": "VTAIL", "S": "VSS", "B": "VSS"}, **NU,
@@ -87,21 +105,24 @@ A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU
 A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU, why="tail replica 2 of 2")
 A("cap_cmim", "CVB", {"c0": "VBIF", "c1": "VSS"}, w="26u", l="26u", why="1 pF local decoupling of VBIF")
 
-# --- VBQ release: VBQ is held 0.15 V low until the VBIF stack carries > 50 % (IREF present, VBIF charged)
+# --- EN: high until the VBIF stack carries > ~50 % (IREF present, VBIF charged); it drives the VBIF
+#     charger MSU and the VBQ hold MNH
 A("sg13_lv_nmos", "MNE", {"D": "NE1", "G": "VBT", "S": "VSS", "B": "VSS"}, w="2u", l="0.5u", ng="1",
   why="senses the VBIF stack: 1/5 unit, 20 uA at full stack current against MPU's 10 uA")
 A("sg13_hv_nmos", "MNEC", {"D": "EN", "G": "VCAS", "S": "NE1", "B": "VSS"}, w="4u", l="0.45u", ng="1",
   why="cascode: EN swings to VCC, MNE is an lv device")
 A("sg13_hv_pmos", "MPW", {"D": "EN", "G": "VSS", "S": "VCC", "B": "VCC"}, w="0.3u", l="20u", ng="1",
-  why="always-on weak pull-up (~1 uA): EN high, VBQ held, while IREF is absent")
+  why="always-on weak pull-up (~1 uA): EN follows VCC up and the charger runs while the stack is empty; "
+      "on the keep-alive alone MNE (stack ~20 uA) wins, so EN is low and VBQ free while IREF is absent")
 A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "VSS"}, w="2u", l="0.45u", ng="1",
-  why="hold switch: while EN is high (no IREF, or VBIF not yet up) it sinks ~60-80 uA from VBQ")
+  why="hold switch: while EN is high (VCC ramping, or IREF present and VBIF not yet up) it sinks ~60-80 uA from VBQ")
 A("rppd", "RH", {"P": "NH", "M": "VSS"}, w="0.5u", l=rppd_l(25000, 0.5),
   why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
       "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
 A("sg13_hv_nmos", "MSU", {"D": "VCC", "G": "EN", "S": "VBIF", "B": "VSS"}, w="10u", l="0.45u", ng="1",
-  why="VBIF start-up charger: a follower from EN, on while the stack carries < ~50 %: mA into the "
-      "bench's 200 pF IF DC blocks; EN low (VBIF up) turns it off")
+  why="VBIF start-up charger, a follower from EN, on while the stack carries < ~50 %: 10u/0.45u gives mA "
+      "into the bench's 200 pF of IF DC blocks, so VBIF keeps within ~0.1 V of a 1 us VCC ramp (4u lagged "
+      "0.3 V at slow_cold, if_gm 1.32 V); EN low (VBIF up) holds it off")
 A("cap_cpara", "CPEN", {"c0": "EN", "c1": "VSS"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
