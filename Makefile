@@ -18,7 +18,8 @@ build/xschem/%.spice: xschem/%.py tools/schgen.py tools/netlist.sh
 
 logic: build/logic/tm_ctrl.spice
 build/logic/tm_ctrl.v: rtl/tm_ctrl.sv logic/synth.tcl
-	yosys -q -c logic/synth.tcl -l build/logic/synth.log > /dev/null || (mkdir -p build/logic; yosys -c logic/synth.tcl; exit 1)
+	@mkdir -p build/logic
+	yosys -q -c logic/synth.tcl -l build/logic/synth.log > /dev/null || (yosys -c logic/synth.tcl; exit 1)
 build/logic/tm_ctrl.spice: build/logic/tm_ctrl.v tools/v2spice.py
 	python3 tools/v2spice.py $< $@
 

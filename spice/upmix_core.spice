@@ -22,7 +22,7 @@ Xquad EP EN BP BN CP CN VSS quad
 * LC current combiner: two shunt L_S to VCC (lval: L_S, tuned with C_1 and the node capacitance).
 Xls_p CP VCC ind_q10 lval=2.3n
 Xls_n CN VCC ind_q10 lval=2.3n
-Xc1 CP CN c1
+Xc1 CP CN VSS c1
 * Output buffer: the emitter follower from CN onto the RF pad.
 Xbuf CN RFOUT VSINK VCC VSS ef_buf
 .ends upmix_core

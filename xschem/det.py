@@ -1,42 +1,89 @@
 """det: the test-mode squaring detector (hand-written description; tools/schgen.py types out det.sch).
 
-QD takes the combiner node IN through CC (~50 fF); QR is its matched reference branch with the
-same base feed and no signal. Both mirror QC in bias (VDB, always on: ~20 uA keep-alive + IDET
-10 uA), so each runs ~30 uA with its emitter at VSS: the mean collector current rises as
-I0(v/Vt), i.e. by I x v^2 / (4 Vt^2) for small v. sg13_hv cascodes on VCAS (always on) hold
-both collectors at ~Vbe, so no HBT here sees more than ~0.8 V with test on or off. rppd loads
-from VCC give DN (detector) and RN (reference); an sg13_hv source follower reads DN, RN or VCC
-itself (the top of the loads: the follower's own offset) as SEL_REF and SEL_ZERO choose, so the
-tester takes differences through one follower. Its sink (3 VSINK units, 0.3 mA) runs only while
-DBIAS is high. SEL_REF, SEL_ZERO, DBIAS are VCC-domain logic (lvl_shift outputs).
+The squarer is an emitter-coupled pair: QA takes the combiner node IN through CC (~50 fF), QB sits
+on the RF ground V_BB, both on a tail I_T. Their common emitter E moves by v/2 + Vt ln cosh(v/2Vt):
+the RF half is filtered off (RF, CF), and the DC rise Vt ln cosh(v/2Vt) ~ v^2/(16 Vt) is even in v, so
+the 2xLO common mode on CN makes no odd-order cross term with the wanted tone and its image (2xLO =
+wanted + image in frequency) and the law stays square with the LO on. QD, its base on the filtered E,
+turns that rise into current: I_D exp(dV_E/Vt), a relative rise x = k v^2/(4 Vt^2), the law the
+estimator assumes. A translinear loop fixes I_D: V_BB = 2 Vbe of the stack QS1/QS2 at I_s, so
+Vbe_A(I_T/2) + Vbe_D(I_D) = 2 Vbe(I_s) and I_D = I_s^2/(I_T/2). Every current mirrors QC in bias (VDB,
+always on: ~20 uA keep-alive + IDET 10 uA, ~30 uA a unit), so no HBT here is starved with test off or
+without IREF. The reference branch is the same loop without RF (QRA at half the tail). sg13_hv
+cascodes on VCAS (always on) hold QD, QR and the mirror at ~Vbe; the pair's collectors sit one Vbe
+below VCC (QL), so no HBT sees more than ~1.25 V. rppd loads from VCC give DN (detector) and RN
+(reference); an sg13_hv source follower reads DN, RN or VCC itself (the top of the loads: the
+follower's own offset) as SEL_REF and SEL_ZERO choose, so the tester takes differences through one
+follower. Its sink (10 VSINK units, 1 mA) runs only while DBIAS is high. SEL_REF, SEL_ZERO, DBIAS
+are VCC-domain logic (lvl_shift outputs).
 """
 from schgen import Cell
 
 CELL = Cell("det", "IN:in VCC:io VSS:io VCAS:in VDB:in VSINK:in DBIAS:in SEL_REF:in SEL_ZERO:in FO:out",
-            "squaring detector with matched reference branch and follower to test_sw")
+            "emitter-coupled-pair squaring detector with matched reference branch and follower to test_sw")
 A = CELL.add
-# --- detector and reference
-A("cap_cmim", "CC", {"c0": "IN", "c1": "BD"}, w="5.75u", l="5.75u",
-  why="~50 fF AC coupling from the combiner node: a light load on CN (612 ohm at 5.2 GHz)")
-A("rppd", "RBD", {"P": "VDB", "M": "BD"}, w="0.5u", l="38.8u",
-  why="20 kohm base feed from VDB: >> 612 ohm of CC, so the RF stays on the base; 30 uA / beta drops < 1 mV")
-A("rppd", "RBR", {"P": "VDB", "M": "BR"}, w="0.5u", l="38.8u", why="same feed for the reference base")
-A("cap_cmim", "CBR", {"c0": "BR", "c1": "VSS"}, w="5.75u", l="5.75u",
-  why="50 fF: the reference base sees the same RC as the detector base")
-A("npn13G2", "QD", {"C": "XD", "B": "BD", "E": "VSS", "S": "VSS"}, Nx="1",
-  why="squaring device, Nx 1 as QC (mirror 1:1, ~30 uA); emitter at VSS so the full I0(v/Vt) shows")
-A("npn13G2", "QR", {"C": "XR", "B": "BR", "E": "VSS", "S": "VSS"}, Nx="1",
-  why="matched reference branch, separate instance beside QD")
-A("sg13_hv_nmos", "MCD", {"D": "DN", "G": "VCAS", "S": "XD", "B": "VSS"}, w="6u", l="1u", ng="1",
-  why="cascode on VCAS: 3 x MNC0's width at 3 x its current, so XD ~ Vbe, QD Vce ~0.75 V")
-A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "VSS"}, w="6u", l="1u", ng="1",
+# --- bias: V_BB = 2 Vbe at I_s = 60 uA (two QC units through a pmos mirror)
+A("npn13G2", "QM1", {"C": "PM", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1",
+  why="one QC unit (~30 uA) of I_s; two separate instances give I_s = 60 uA")
+A("npn13G2", "QM2", {"C": "PM", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1", why="second unit of I_s")
+A("sg13_hv_nmos", "MCM", {"D": "PD", "G": "VCAS", "S": "PM", "B": "VSS"}, w="12u", l="1u", ng="2",
+  why="cascode on VCAS: QM1/QM2 collectors at ~Vbe (0.69 V at fast_hot 2.65 V, not VCC - Vsg = 1.3 V)")
+A("sg13_hv_pmos", "MP1", {"D": "PD", "G": "PD", "S": "VCC", "B": "VCC"}, w="24u", l="1u", ng="4",
+  why="pmos mirror diode at I_s; wide so Vsg ~1.05 V at slow_cold leaves MP2 0.67 V of Vsd, saturated")
+A("sg13_hv_pmos", "MP2", {"D": "VBB", "G": "PD", "S": "VCC", "B": "VCC"}, w="24u", l="1u", ng="4",
+  why="sources I_s into the V_BB stack, 1:1 with MP1")
+A("npn13G2", "QS1", {"C": "VBB", "B": "VBB", "E": "NS", "S": "VSS"}, Nx="1",
+  why="upper diode of V_BB = 2 Vbe(I_s); Nx 1 as the pair and QD, so the loop gives I_D = I_s^2/(I_T/2) = 60 uA")
+A("npn13G2", "QS2", {"C": "NS", "B": "NS", "E": "VSS", "S": "VSS"}, Nx="1", why="lower diode of V_BB")
+A("cap_cmim", "CVB", {"c0": "VBB", "c1": "VSS"}, w="26u", l="26u",
+  why="1 pF: V_BB quiet for the three base feeds; with the stack's ~1 kohm it settles in ~1 ns")
+# --- pair collectors: one Vbe below VCC
+A("npn13G2", "QL1", {"C": "VCC", "B": "VCC", "E": "CT", "S": "VSS"}, Nx="2",
+  why="HBT diode: CT = VCC - Vbe tracks the pair's 2 Vbe bases: pair Vce 0.68 V (slow_cold 2.35 V) to 1.24 V (fast_hot 2.65 V)")
+A("npn13G2", "QL2", {"C": "VCC", "B": "VCC", "E": "CT", "S": "VSS"}, Nx="2",
+  why="second half of the 180 uA collector diode (two Nx 2: no Nx above 2)")
+# --- detector pair, tail, filter, QD
+A("cap_cmim", "CC", {"c0": "IN", "c1": "BA"}, w="5.75u", l="5.75u",
+  why="~50 fF from the combiner node: 0.85 of CN on QA's base at 5.2 GHz, a light load on CN (612 ohm)")
+A("rppd", "RBA", {"P": "VBB", "M": "BA"}, w="0.5u", l="38.8u",
+  why="20 kohm base feed from V_BB: >> 612 ohm of CC, so the RF stays on the base; its 0.2 uA base current drops 4 mV, as RBB and RBR do for QB and QRA")
+A("rppd", "RBB", {"P": "VBB", "M": "BB"}, w="0.5u", l="38.8u",
+  why="QB's feed, same as RBA: the pair stays balanced (an offset would give the law an odd part)")
+A("cap_cmim", "CBB", {"c0": "BB", "c1": "VSS"}, w="18u", l="18u",
+  why="~0.5 pF: QB's base an RF ground (61 ohm at 5.2 GHz against the 20 kohm feed)")
+A("npn13G2", "QA", {"C": "CT", "B": "BA", "E": "E", "S": "VSS"}, Nx="1",
+  why="pair device with the RF, Nx 1 as QS1/QS2 and QD (translinear loop)")
+A("npn13G2", "QB", {"C": "CT", "B": "BB", "E": "E", "S": "VSS"}, Nx="1",
+  why="pair device on the RF ground, separate instance beside QA")
+for k in range(1, 5):
+    A("npn13G2", f"QT{k}", {"C": "E", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1",
+      why="tail unit (~30 uA from QC); four give I_T = 120 uA: E follows the common half of the RF through ~Vt/I_T = 210 ohm")
+A("rppd", "RF", {"P": "E", "M": "F"}, w="0.5u", l="9.7u",
+  why="5 kohm: with CF a 170 MHz low-pass, E's RF (16 mV at 5.2 GHz) down to < 1 mV on QD's base; 0.1 uA base current drops 0.5 mV")
+A("cap_cmim", "CF", {"c0": "F", "c1": "VSS"}, w="11u", l="11u", why="~183 fF of the low-pass")
+A("npn13G2", "QD", {"C": "XD", "B": "F", "E": "VSS", "S": "VSS"}, Nx="1",
+  why="turns E's DC rise into current, I_D exp(dV_E/Vt): x = k v^2/(4 Vt^2) with k fixed by CC and the pair's 1/2")
+A("sg13_hv_nmos", "MCD", {"D": "DN", "G": "VCAS", "S": "XD", "B": "VSS"}, w="12u", l="1u", ng="2",
+  why="cascode on VCAS: QD's collector at ~Vbe (0.7-0.8 V); 12u for 60 uA, near MNC0's current density")
+A("rppd", "RLD", {"P": "VCC", "M": "DN"}, w="1u", l="29u",
+  why="~7.5 kohm: 60 uA x 7.5 k ~0.39 V below VCC; x ~0.1 at -30 dBm IF gives ~35 mV on DN")
+A("cap_cmim", "CFD", {"c0": "DN", "c1": "VCC"}, w="8u", l="8u",
+  why="~97 fF to VCC: 0.7 ns with RLD (QD's current is already filtered), follows VCC as the load does")
+# --- reference branch: the same loop, no RF
+A("rppd", "RBR", {"P": "VBB", "M": "BR"}, w="0.5u", l="38.8u", why="QRA's feed, same as RBA and RBB")
+A("cap_cmim", "CBR", {"c0": "BR", "c1": "VSS"}, w="18u", l="18u", why="same as CBB")
+A("npn13G2", "QRA", {"C": "CT", "B": "BR", "E": "ER", "S": "VSS"}, Nx="1",
+  why="reference pair: one device at half the tail, QA/QB's current density, so ER = E without RF")
+A("npn13G2", "QRT1", {"C": "ER", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1", why="reference tail unit, 2 x 30 uA = I_T/2")
+A("npn13G2", "QRT2", {"C": "ER", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1", why="reference tail unit")
+A("rppd", "RFR", {"P": "ER", "M": "FR"}, w="0.5u", l="9.7u", why="same filter as RF, so QR's base sees the same drop")
+A("cap_cmim", "CFRF", {"c0": "FR", "c1": "VSS"}, w="11u", l="11u", why="same as CF")
+A("npn13G2", "QR", {"C": "XR", "B": "FR", "E": "VSS", "S": "VSS"}, Nx="1",
+  why="matched reference of QD, separate instance beside it")
+A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "VSS"}, w="12u", l="1u", ng="2",
   why="reference cascode, same as MCD")
-A("rppd", "RLD", {"P": "VCC", "M": "DN"}, w="1u", l="61.64u",
-  why="16 kohm load: 30 uA x 16 k ~0.45 V level; change 0.45 V x 0.58 v^2/(4 Vt^2), >= 50 mV on TEST at 30 mV")
-A("rppd", "RLR", {"P": "VCC", "M": "RN"}, w="1u", l="61.64u", why="reference load, same as RLD")
-A("cap_cmim", "CFD", {"c0": "DN", "c1": "VCC"}, w="18u", l="18u",
-  why="0.5 pF to VCC: filters the 5.2 GHz and beat terms, tau 8 ns, follows VCC as the load does")
-A("cap_cmim", "CFR", {"c0": "RN", "c1": "VCC"}, w="18u", l="18u", why="same filter on RN")
+A("rppd", "RLR", {"P": "VCC", "M": "RN"}, w="1u", l="29u", why="reference load, same as RLD")
+A("cap_cmim", "CFR", {"c0": "RN", "c1": "VCC"}, w="8u", l="8u", why="same filter on RN")
 # --- input select of the follower (sg13_hv pmos: the levels sit near VCC)
 A("sg13_hv_pmos", "MSD1", {"D": "DM", "G": "SEL_REF", "S": "DN", "B": "VCC"}, w="2u", l="0.45u", ng="1",
   why="DN selected while SEL_REF and SEL_ZERO are both low (series pair); drives a gate only")
@@ -55,11 +102,12 @@ A("sg13_hv_pmos", "MIZP", {"D": "SZB", "G": "SEL_ZERO", "S": "VCC", "B": "VCC"},
 A("sg13_hv_nmos", "MIZN", {"D": "SZB", "G": "SEL_ZERO", "S": "VSS", "B": "VSS"}, w="0.5u", l="0.45u", ng="1",
   why="SEL_ZERO inverter, nmos half")
 # --- follower
-A("sg13_hv_nmos", "MF", {"D": "VCC", "G": "FI", "S": "FO", "B": "VSS"}, w="60u", l="0.45u", ng="12",
-  why="source follower, wide for gm ~6 mS at 0.3 mA: R_out <= 200 ohm (DR8)")
-A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "VSS"}, w="10u", l="0.45u", ng="2",
-  why="enables the follower's sink with DBIAS; wide so it costs the sink little headroom")
-A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="30u", l="1u", ng="6",
-  why="follower sink: 3 VSINK units, 0.3 mA, only in test mode")
-for net, c in [("BD", "3f"), ("DN", "10f"), ("RN", "10f"), ("FI", "10f"), ("FO", "15f"), ("XD", "3f"), ("XR", "3f")]:
+A("sg13_hv_nmos", "MF", {"D": "VCC", "G": "FI", "S": "FO", "B": "VSS"}, w="120u", l="0.45u", ng="24",
+  why="source follower at 1 mA: ~1/gm <= 100 ohm, so TEST's 50 pF settles on the switch's resistance, not the follower's")
+A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "VSS"}, w="30u", l="0.45u", ng="6",
+  why="enables the follower's sink with DBIAS; wide so it costs the 1 mA sink little headroom")
+A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="100u", l="1u", ng="20",
+  why="follower sink: 10 VSINK units, 1 mA, only in test mode: TEST falls at 20 mV/ns into 50 pF, not 6")
+for net, c in [("BA", "3f"), ("BB", "3f"), ("E", "5f"), ("F", "3f"), ("VBB", "10f"), ("CT", "10f"), ("DN", "10f"), ("RN", "10f"),
+               ("FI", "10f"), ("FO", "15f"), ("XD", "3f"), ("XR", "3f")]:
     A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "VSS"}, C=c, why=f"estimated wire load of {net}")

@@ -20,8 +20,14 @@ at 9.8 GHz on CN, from 66 mV with 8 a side. Cause: the LO rectified at the quad'
 their capacitance at 2xLO, and that common-mode current meets the combiner's common-mode resonance
 (L_S with each node's capacitance), which sits near 9.8 GHz. Consequence in the macro run
 (test_mode, tt): the test detector squares the 2xLO far harder than the wanted tone and leaves its
-square law (TEST still falling at 80 ns, 0.45 V below its IF-off level). Open at this writing: the
-fix (common-mode capacitance on the combiner nodes, C_1 retuned) is being made.
+square law (TEST still falling at 80 ns, 0.45 V below its IF-off level). Fix, in c1: C_1 alone
+carries no common mode, so each node had L_S against its own ~60 fF (resonance near 13.5 GHz,
+~250 ohm at 9.8 GHz, 153 mV pk on CN with the LO on, -13 dBm of 9.8 GHz at the RF pad). CA and CB,
+200 fF from each node to a middle node, move it to about 6.8 GHz, so both nodes are capacitive at
+2xLO (about 100 ohm); 25 ohm of rsil from the middle node to VSS damps the new resonance (Q about
+14 to about 3), and C_1 is cut from 176.7 to 76.7 fF so that 2 C_1 + C_A keeps the differential
+tuning. Block run (combiner + follower, tt): 2xLO on CN about 60 mV pk. Macro run (conversion, tt,
+this issue): gain 11.14 dB, LO at the RF pad -74.0 dBm.
 
 **The quad's mean Vce with the LO on is K - 0.14 V.** Block run (tt): 0.967 V against K = 1.11 V,
 because the LO rectifies at the common emitters. Kept: the VBQ formula balances the quad's peak Vce
@@ -61,9 +67,11 @@ ground, until the VBIF stack carries current.
 (vce_safety, tt, 2.65 V): 2.47 V on the quad at the end of a 10 ns VCC ramp (VBQ lagging VCC), and,
 with a 1 us ramp and IREF arriving at 1.5 us, 1.86 V on the if_gm: VBQ is up at 2.16 V while VBIF
 stays near 0 V until about 1 us after IREF arrives (it must charge the bench's two 100 pF IF DC
-blocks from a 200 uA stack), so the if_gm is off and its collectors float up to 1.6-1.86 V. Open at
-this writing: the bias's start-up is being redesigned (keep-alive current, a stronger VBIF, VBQ held
-low until VBIF is up).
+blocks from a 200 uA stack), so the if_gm is off and its collectors float up to 1.6-1.86 V. Fix:
+a keep-alive current switched into VTAIL and a VBIF charger that runs while the stack is low, so
+VBIF comes up with VCC whether IREF is there or not. Macro runs (vce_safety, before the new c1 and
+det): 1.295 V (tt), 1.292 V (slow_cold), 1.312 V (fast_hot), test mode entered and left at every
+corner.
 
 **The transmission gate on TEST.** Block run (slow_cold): a PMOS switch alone did not pass the
 follower's 0.98 V; TEST read 0.9 mV. Fix: a transmission gate, with break-before-make sensing the
@@ -77,7 +85,17 @@ and drew 110-200 uA with its input high. Fix: a stronger always-on pull-down and
 NMOS; block run: output below 0.1 uV without DVDD at ss, -40 C, VCC 2.65 V.
 
 **TEST slews in detector mode.** Macro run (test_mode, tt): TEST falls at 5.8 mV/ns, the 0.3 mA
-follower sink discharging the tester's 50 pF. Open at this writing, with the 2xLO note above.
+follower sink discharging the tester's 50 pF. Fix: a 1 mA sink (10 VSINK units, only in test mode)
+and a follower twice as wide (120 um), so TEST falls at about 20 mV/ns and settles on the switch's
+resistance.
+
+**The single-HBT squarer is not square with the LO on.** A lone HBT's exponential squares the
+sum of the wanted tone, its image and the 2xLO common mode on CN; the 2xLO (wanted + image in
+frequency) makes a cross term of odd order with them, so the reading depends on the LO's phase and
+level, not only on the wanted tone (first cut, before the c1 fix). Fix: an emitter-coupled pair
+on a 120 uA tail, its second base at an RF ground; the common emitter's DC rise,
+Vt ln cosh(v/2Vt), is even in v, and a third HBT in a translinear loop (V_BB = 2 Vbe of a stack)
+turns it into current with a known law. The reference branch is the same loop without RF.
 
 ## Benches and tools
 
@@ -103,3 +121,6 @@ flag printed 5.4e-4); if blocks work. A node named `eq` breaks expressions (an o
 source written `dc V sin(0 A f)` sits at 0 V in transient. `.meas` cards' results are not vectors
 in a later `.control` block: the benches measure in the control block. wrdata may repeat the time
 column between groups of vectors; measure/ accepts a repeat only if it equals the first.
+
+**A fresh clone's first `make` failed.** Yosys wrote its log into build/logic before anything had
+made that folder. Fix: the logic rule makes the folder first.
