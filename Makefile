@@ -1,6 +1,7 @@
 # tabard-upmix: build everything from source, run the main job, and CI's test.
 #   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
+#   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.sh)
 #   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -9,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic probes sim test pytest signoff logic-sim flow deps clean
+.PHONY: all netlists logic probes sim headroom test pytest signoff logic-sim flow deps clean
 all: netlists logic probes
 
 netlists: $(NETLISTS)
@@ -29,6 +30,10 @@ build/benches/hbt_probes.json: $(NETLISTS) build/logic/tm_ctrl.spice $(wildcard 
 
 sim: all
 	signoff sim signoff/tabard_upmix.toml conversion --corner tt
+
+# design review DR9's operating point (2.35 V, -40 C, both resistor corners); not a gate of CI
+headroom: all
+	tools/headroom.sh build/headroom
 
 logic-sim: logic
 	logic/run_logic.sh

@@ -3,7 +3,8 @@
 IREF (100 uA, sourced by the bench) sets the VTAIL unit directly. A cascoded sg13_hv PMOS mirror,
 pulled by one VTAIL unit, sources VSINK's unit current, the VBIF replica stack and IDET. VBIF is a
 replica of one if_gm device (npn13G2 + rsil + two tail units as its bottom): VBIF = Vbe + Re drop +
-VTAIL, so the tail's Vds equals its own Vgs. VBQ comes from a resistor/diode chain on VCC,
+VTAIL - 30 mV (the replica's rsil is cut by that drop), so the tail's Vds is its own Vgs less 30 mV,
+given to the if_gm's Vce at 2.35 V, -40 C (design review DR9). VBQ comes from a resistor/diode chain on VCC,
 VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA) from resistor ratios. VCAS and VDB come from one
 always-on VCC branch (rppd, sg13_hv diode, npn13G2 diode): the detector's cascode gate and base
 bias need no IREF.
@@ -98,8 +99,10 @@ A("sg13_hv_pmos", "MPUC", {"D": "EN", "G": "PB", "S": "PS4", "B": "VCC"}, w="4u"
 # --- VBIF: replica of one if_gm device
 A("npn13G2", "QB", {"C": "VBIF", "B": "VBIF", "E": "QBE", "S": "VSS"}, Nx="1",
   why="if_gm device replica (Nx 1) at 200 uA: Vbe within 2 mV of if_gm's 187.5 uA")
-A("rsil", "RB", {"P": "QBE", "M": "VBT"}, w="1u", l=rsil_l(450, 1),
-  why="450 ohm x 200 uA = 90 mV, if_gm's 480 ohm x 187.5 uA Re drop, same rsil")
+A("rsil", "RB", {"P": "QBE", "M": "VBT"}, w="1u", l=rsil_l(300, 1),
+  why="300 ohm x 200 uA = 60 mV, 30 mV below if_gm's 480 ohm x 187.5 uA Re drop: the if_gm tail's Vds "
+      "is VTAIL - 30 mV (0.50 V at slow_cold, >= 0.3 V) and its Vce 30 mV more (0.73 -> 0.76 V at 2.35 V, -40 C, "
+      "res_wcs; budget 0.75 V, design review DR9)")
 A("sg13_lv_nmos", "MNB1", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU,
   why="tail replica 1 of 2 at 100 uA: the if_gm tail Vds becomes VTAIL (0.35-0.49 V >= 0.3 V)")
 A("sg13_lv_nmos", "MNB2", {"D": "VBT", "G": "VBT", "S": "VSS", "B": "VSS"}, **NU, why="tail replica 2 of 2")

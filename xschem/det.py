@@ -7,7 +7,8 @@ the 2xLO common mode on CN makes no odd-order cross term with the wanted tone an
 wanted + image in frequency) and the law stays square with the LO on. QD, its base on the filtered E,
 turns that rise into current: I_D exp(dV_E/Vt), a relative rise x = k v^2/(4 Vt^2), the law the
 estimator assumes. A translinear loop fixes I_D: V_BB = 2 Vbe of the stack QS1/QS2 at I_s, so
-Vbe_A(I_T/2) + Vbe_D(I_D) = 2 Vbe(I_s) and I_D = I_s^2/(I_T/2). Every current mirrors QC in bias (VDB,
+Vbe_A(I_T/2) + Vbe_D(I_D) = 2 Vbe(I_s) and I_D = I_s^2/(I_T/2). A 100 kohm bleeder from VCC lifts V_BB
+while VCC ramps, before the mirror runs, so the pair's bases never sit at 0 V under a risen CT. Every current mirrors QC in bias (VDB,
 always on: ~20 uA keep-alive + IDET 10 uA, ~30 uA a unit), so no HBT here is starved with test off or
 without IREF. The reference branch is the same loop without RF (QRA at half the tail). sg13_hv
 cascodes on VCAS (always on) hold QD, QR and the mirror at ~Vbe; the pair's collectors sit one Vbe
@@ -35,6 +36,10 @@ A("sg13_hv_pmos", "MP2", {"D": "VBB", "G": "PD", "S": "VCC", "B": "VCC"}, w="24u
 A("npn13G2", "QS1", {"C": "VBB", "B": "VBB", "E": "NS", "S": "VSS"}, Nx="1",
   why="upper diode of V_BB = 2 Vbe(I_s); Nx 1 as the pair and QD, so the loop gives I_D = I_s^2/(I_T/2) = 60 uA")
 A("npn13G2", "QS2", {"C": "NS", "B": "NS", "E": "VSS", "S": "VSS"}, Nx="1", why="lower diode of V_BB")
+A("rppd", "RBL", {"P": "VCC", "M": "VBB"}, w="0.5u", l="194.343u",
+  why="100 kohm bleeder: V_BB comes up with VCC (2 Vbe at a few uA) before the pmos mirror can run "
+      "(VCC under ~2.3 V): without it the pair's bases sat near 0 while CT followed VCC, QRA 1.57 V Vce "
+      "(vce_safety, slow_cold); adds ~10 uA to I_s, which the reference branch shares")
 A("cap_cmim", "CVB", {"c0": "VBB", "c1": "VSS"}, w="26u", l="26u",
   why="1 pF: V_BB quiet for the three base feeds; with the stack's ~1 kohm it settles in ~1 ns")
 # --- pair collectors: one Vbe below VCC

@@ -73,6 +73,13 @@ VBIF comes up with VCC whether IREF is there or not. Macro runs (vce_safety, bef
 det): 1.295 V (tt), 1.292 V (slow_cold), 1.312 V (fast_hot), test mode entered and left at every
 corner.
 
+**If_gm Vce 0.73 V at 2.35 V, -40 C (design review DR9).** Operating point (tools/headroom.sh:
+ss MOS, worst-case capacitor and HBT, res_wcs): lowest if_gm Vce 0.732 V against the 0.75 V budget
+(res_bcs 0.757 V), while the tail's Vds had 0.53 V against its 0.3 V. Cause: VBIF replicated the
+if_gm device and tail exactly, so the tail took its whole Vgs as Vds. Fix: the replica's rsil cut
+from 450 to 300 ohm moves 30 mV from the tail to the if_gm. After: if_gm Vce 0.758 / 0.777 V,
+Vbc 0.091 / 0.072 V, tail Vds 0.502 / 0.510 V (res_wcs / res_bcs).
+
 **The transmission gate on TEST.** Block run (slow_cold): a PMOS switch alone did not pass the
 follower's 0.98 V; TEST read 0.9 mV. Fix: a transmission gate, with break-before-make sensing the
 NMOS half's gate.
@@ -96,6 +103,13 @@ level, not only on the wanted tone (first cut, before the c1 fix). Fix: an emitt
 on a 120 uA tail, its second base at an RF ground; the common emitter's DC rise,
 Vt ln cosh(v/2Vt), is even in v, and a third HBT in a translinear loop (V_BB = 2 Vbe of a stack)
 turns it into current with a known law. The reference branch is the same loop without RF.
+
+**The new squarer's reference pair saw 1.57 V while VCC ramped.** Macro run (vce_safety,
+slow_cold, 2.65 V, before the fix): QRA at 1.574 V Vce at 0.85 us. Cause: V_BB comes from a pmos
+mirror that runs only once VCC is above about 2.3 V cold, while the pair's tails (on VDB, up from
+0.5 us) already pulled the emitters to 0 V and the collectors' node CT followed VCC one Vbe below.
+Fix: a 100 kohm bleeder from VCC into the V_BB stack, so V_BB rises with VCC; after: 1.285 V
+(vce_safety, slow_cold).
 
 ## Benches and tools
 
