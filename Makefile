@@ -48,7 +48,8 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; rc=0; signoff run $$config || rc=$$?; \
+	  python3 tools/bench_times.py build/signoff/$$(basename $$config .toml) || rc=1; [ $$rc = 0 ] || exit $$rc; done
 
 test: all pytest signoff
 

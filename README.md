@@ -1,0 +1,102 @@
+# tabard-upmix
+
+A 5.2 GHz double-balanced upconversion mixer for the transmit path of a 5 GHz radio, a hard macro
+on IHP SG13G2: a 300 MHz IF times a 4.9 GHz LO gives 5.2 GHz into 50 ohm, at 0 dB conversion gain
+or better. Its defining part is the LC current combiner: two shunt inductors L_S and one series
+capacitor C_1, resonant at w_R = 1/sqrt(2 L_S C_1) with the node capacitance, fold the Gilbert
+quad's differential current into one single-ended node with current doubling and an output
+resistance of R_P/2 (R_P = Q w_R L_S). A test mode lets a production tester that supplies the IF
+and LO but measures only DC screen the RF gain through one analog pin.
+
+This is the first cut: the whole macro in transistors (schematic), every bench, the test-mode
+logic through the stock OpenROAD flow. Nothing is drawn yet; what is not met or not built stands
+in `signoff/pending`.
+
+```
+        VCC (2.5 V, bond wire)                                  DVDD (1.2 V, bond wire)
+          |                                                       |
+ LOP/LON -+-[lo_in: 100R term, C_c, base feeds from VBQ]--+        |  RST_N TEST_EN TEST_SEL TEST_CAL
+          |                                              v        |    |      |       |       |
+ IFP/IFN -[if_gm: 100R term, npn pairs, rsil Re]->[quad]->[combiner L_S, C_1, L_S]->[ef_buf]-> RFOUT
+          |      ^ VBIF   ^ VTAIL (sg13_lv tail)           |  CN
+ IREF ->[bias: mirror tree, start-up]--VBQ--VSINK--VDB--IREP  +->[det: detector, reference, follower]--+
+                                                                                                      v
+          [tm_ctrl (sg13g2 cells, DVDD)]->[lvl_shift x4]->[test_sw (break-before-make)]-----------> TEST
+```
+
+## Pins
+| pin | kind | level |
+|---|---|---|
+| VCC, VSS | supply | 2.35-2.65 V; VSS is the architecture's GND pin (no node is named gnd: ngspice takes that name for node 0) |
+| DVDD | supply | 1.08-1.32 V, logic only; may be absent while VCC is up (test stays off) |
+| IFP, IFN | in | 100 ohm differential, -30 dBm available, through external DC blocks (>= 100 pF) |
+| LOP, LON | in | 100 ohm differential, 0 dBm available, pads at 0 V DC |
+| RFOUT | out | into 50 ohm through an external DC block (>= 20 pF); DC about VCC - 0.87 V |
+| IREF | in | 100 uA into the chip |
+| TEST | analog out | off: high impedance; detector, reference or follower-offset reading (a voltage); the tail replica (a current into a pin held at 1.0 V) |
+| RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (docs/interfaces.md) |
+
+## Results
+Every figure below is from the schematic (transistor level, no block drawn yet) and from one run:
+the CI run of commit ffc224f (`.ci/run` on a clean clone, 24 Dec 2026, `signoff run
+signoff/tabard_upmix.toml`), worst over the three corners (tt 2.5 V 27 C; slow_cold ss 2.35 V
+-40 C; fast_hot ff 2.65 V 85 C) unless a corner is named. Its verdict was SIGNOFF FAIL, for one
+pending row that signoff asked to be removed (the stretch noise-figure row); the model's rows are
+open. Nothing here is signed off: only SIGNOFF PASS is.
+
+| row | limit | figure (schematic) | state |
+|---|---|---|---|
+| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 8.83 dB (fast_hot); 11.11 dB tt, 9.31 dB slow_cold | met on the schematic; the row is the extracted core's, which is not drawn yet |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 32.98 dB; median 38.4 dB | met |
+| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -54.8 dBc (slow_cold, 5.1 GHz) | met; the architecture's -60 dBc design budget is missed |
+| test-mode gain estimate error | <= 1.5 dB | 0.92 dB (slow_cold); 0.00 dB tt (the calibration's corner), 0.22 dB fast_hot | met |
+| peak npn13G2 Vce in transient, VCC 2.65 V | <= 1.5 V | 1.311 V (fast_hot, quad) | met |
+| power at typical, test off | <= 40 mW | 30.6 mW | met |
+| output stability, envelope 3 ns after a kick | <= 0.1 | 0.0056 (fast_hot) | met |
+| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.016 uA (fast_hot) | met |
+| test mode entered and left in vce_safety (project row) | 1 | 1 at every corner | met |
+| test-mode logic: Icarus bench, reset, flow setup/hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | met |
+| OIP3 (model) | >= -2 dBm | not measured | open: the model is not built |
+| model gain against the transistors | <= 0.5 dB | not measured | open: the model is not built |
+| DSB noise figure (stretch, model) | <= 15 dB | not measured | open: the model is not built |
+
+Operating point of design review DR9 (`make headroom`, schematic, 2.35 V, -40 C, ss, both resistor
+corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail Vds >= 0.502 V. The open items and every
+part not built yet (drawn core, model, crossings, faults, datasheet) are in `signoff/pending`;
+the design review's findings and their runs are in docs/review.md, the failures met on the way
+in docs/design-notes.md.
+
+## Test mode
+The tester sets RST_N and TEST_EN high and reads TEST (1 Mohm // 50 pF) with the LO on:
+the detector (TEST_SEL 0, TEST_CAL 0) with the IF on and off at LO 4.9 GHz and again at 5.5 GHz,
+the reference branch (TEST_SEL 0, TEST_CAL 1) and the follower's offset (TEST_SEL 1, TEST_CAL 1);
+TEST_SEL 1, TEST_CAL 0 puts the 1:10 tail replica current on TEST, a bias screen. The estimate
+(`measure/testmode.py`, with its equations) divides each IF-on minus IF-off change by the
+reference drop (offset minus reference reading), applies the square law at the tester's
+temperature, separates the 5.2 GHz term from the images with the two LO frequencies, and adds one
+calibration constant fixed at typical (`measure/test_mode_calibration.json`, made by
+`python3 -m measure.calibrate_test_mode` from the typical run it names).
+
+## Building and testing
+Tools the project needs, on PATH: `signoff` (the project's sign-off: `signoff run
+signoff/tabard_upmix.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off),
+ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts ($FLOW_HOME),
+python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages: `requirements.txt`.
+
+    make          netlists of every leaf schematic, the logic's gates and their SPICE, bench probes
+    make sim      the main job: the conversion bench at typical, printing its figures
+    make test     the test command, which CI runs (.ci/run installs what it uses, then calls it):
+                  the tests of measure/, then `signoff run` on every configuration in signoff/
+    make flow     the logic through the stock OpenROAD flow alone
+
+## Layout of the repository
+| folder | what |
+|---|---|
+| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py |
+| spice/ | hand-written levels: ind_q10 (L_S, Q 10 at 5.2 GHz), upmix_core, tabard_upmix (the macro) |
+| rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
+| benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
+| measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate), with tests in tests/ |
+| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the list of the macro's HBTs |
+| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+| docs/, doc/ | interfaces, design notes, the review table; the second review's cases |
