@@ -38,11 +38,11 @@ in `signoff/pending`.
 
 ## Results
 Every figure below is from the schematic (transistor level, no block drawn yet) and from one run:
-the CI run of commit ffc224f (`.ci/run` on a clean clone, 24 Dec 2026, `signoff run
-signoff/tabard_upmix.toml`), worst over the three corners (tt 2.5 V 27 C; slow_cold ss 2.35 V
--40 C; fast_hot ff 2.65 V 85 C) unless a corner is named. Its verdict was SIGNOFF FAIL, for one
-pending row that signoff asked to be removed (the stretch noise-figure row); the model's rows are
-open. Nothing here is signed off: only SIGNOFF PASS is.
+the CI run of commit a15a6f3 (`.ci/run` on a clean clone, 25 Dec 2026, `signoff run
+signoff/tabard_upmix.toml`, 18 min 54 s on 8 cores), worst over the three corners (tt 2.5 V 27 C;
+slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C) unless a corner is named. Its verdict was
+SIGNOFF OPEN: every row with a bench met, the model's two rows open (listed in `signoff/pending`).
+Nothing here is signed off: only SIGNOFF PASS is.
 
 | row | limit | figure (schematic) | state |
 |---|---|---|---|
@@ -88,6 +88,7 @@ python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages: `requirements.txt`.
     make test     the test command, which CI runs (.ci/run installs what it uses, then calls it):
                   the tests of measure/, then `signoff run` on every configuration in signoff/
     make flow     the logic through the stock OpenROAD flow alone
+    make headroom design review DR9's operating point at 2.35 V, -40 C, both resistor corners
 
 ## Layout of the repository
 | folder | what |
@@ -97,6 +98,12 @@ python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages: `requirements.txt`.
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
 | benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
 | measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate), with tests in tests/ |
-| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the list of the macro's HBTs |
+| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the list of the macro's HBTs, the DR9 headroom run, the bench timer |
 | signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
 | docs/, doc/ | interfaces, design notes, the review table; the second review's cases |
+
+## Notes on the schematics
+MOS junction areas: the kit's MOS subcircuits (sg13_lv_* and sg13_hv_*) compute as, ad, ps and pd
+from w and ng, with the kit's diffusion lengths, whenever a schematic gives none; the leaf cells
+rely on that and give none, so every MOS carries its junctions. Wire loads are estimated
+(cparasitic on the named nets, each with its reason) until the core is drawn and extracted.
