@@ -49,6 +49,8 @@ transient, not by the in-band AC.
 sidebands at -71 dBc on CN but -60 dBc at the pad: the ripple follows CN to the follower's output,
 and its current through the bench's 20 pF and 50 ohm modulates the follower's re. Within the
 -40 dBc limit; the only levers (more sink current, a smaller DC block) are outside the budget.
+In the whole macro (CI run of commit a15a6f3) the worst spur is -54.8 dBc (slow_cold, 5.1 GHz):
+the row is met, the architecture's -60 dBc design budget is not. Open.
 
 ## Bias and test mode
 
@@ -110,6 +112,15 @@ mirror that runs only once VCC is above about 2.3 V cold, while the pair's tails
 0.5 us) already pulled the emitters to 0 V and the collectors' node CT followed VCC one Vbe below.
 Fix: a 100 kohm bleeder from VCC into the V_BB stack, so V_BB rises with VCC; after: 1.285 V
 (vce_safety, slow_cold).
+
+**The squarer's pair sits at 1.25 V Vce with test off at fast_hot.** Macro run (vce_safety,
+fast_hot, 2.65 V, session run of 24 Dec): QB at 1.248 V over the last 110 ns of test off, against
+the architecture's 1.2 V test-off budget for the detector (the 1.5 V row is met; 1.120 V at tt,
+0.977 V at slow_cold). Cause: the pair's collectors sit one Vbe below VCC and its emitters at
+V_BB - Vbe = Vbe, so its Vce is VCC - 2 Vbe: largest hot at 2.65 V, smallest cold at 2.35 V,
+where the pair needs it. Open: a second collector diode would take another Vbe and leave the pair
+near saturation at slow_cold, 2.35 V; a collector bias that tracks V_BB rather than VCC is the
+next try.
 
 ## Benches and tools
 
