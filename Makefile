@@ -1,7 +1,7 @@
 # tabard-upmix: build everything from source, run the main job, and CI's test.
 #   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
-#   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.sh)
+#   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
 #   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -33,7 +33,7 @@ sim: all
 
 # design review DR9's operating point (2.35 V, -40 C, both resistor corners); not a gate of CI
 headroom: all
-	tools/headroom.sh build/headroom
+	python3 tools/headroom.py build/headroom
 
 logic-sim: logic
 	logic/run_logic.sh

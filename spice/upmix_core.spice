@@ -1,7 +1,9 @@
 * upmix_core: the signal path of tabard-upmix (hand-written level above the leaf schematics).
 * IF transconductor -> Gilbert quad (LO through lo_in) -> LC current combiner -> emitter follower.
 *
-* The LC current combiner: L_S from each quad collector node (CP, CN) to VCC and C_1 from CP to CN.
+* The LC current combiner: L_S from each quad collector node (CP, CN) to VCC and C_1 from CP to CN
+* (the c1 cell also holds a damped common-mode branch, CP and CN to VSS, that keeps the nodes'
+* common-mode resonance off 2xLO).
 * At w_R = 1/sqrt(2 L_S C_1) (with the node capacitance) the current into CP is folded into CN, so
 * CN carries twice the differential current into R_P/2, R_P = Q w_R L_S. L_S is the lumped ind_q10
 * (Q = 10 at 5.2 GHz), outside the drawn core.
@@ -19,9 +21,11 @@ Xgm IFP IFN EP EN VBIF VTAIL VSS if_gm
 Xlo LOP LON BP BN VBQ VSS lo_in
 * Gilbert quad: collectors onto the combiner nodes CP and CN.
 Xquad EP EN BP BN CP CN VSS quad
-* LC current combiner: two shunt L_S to VCC (lval: L_S, tuned with C_1 and the node capacitance).
+* LC current combiner: two shunt L_S to VCC. 2.3 nH: R_P/2 = Q w_R L_S / 2 ~ 375 ohm at Q 10, the gain
+* budget's load (architecture, first-cut sizing); c1's capacitors tune w_R to 5.2 GHz with it.
 Xls_p CP VCC ind_q10 lval=2.3n
 Xls_n CN VCC ind_q10 lval=2.3n
+* C_1 (76.7 fF) and the common-mode branch; their sizes and reasons are in xschem/c1.py.
 Xc1 CP CN VSS c1
 * Output buffer: the emitter follower from CN onto the RF pad.
 Xbuf CN RFOUT VSINK VCC VSS ef_buf

@@ -60,7 +60,7 @@ Nothing here is signed off: only SIGNOFF PASS is.
 | model gain against the transistors | <= 0.5 dB | not measured | open: the model is not built |
 | DSB noise figure (stretch, model) | <= 15 dB | not measured | open: the model is not built |
 
-Operating point of design review DR9 (`make headroom`, schematic, 2.35 V, -40 C, ss, both resistor
+Operating point of design review DR9 (`make headroom`, tools/headroom.py run of 25 Dec, schematic, 2.35 V, -40 C, ss, both resistor
 corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail Vds >= 0.502 V. The open items and every
 part not built yet (drawn core, model, crossings, faults, datasheet) are in `signoff/pending`;
 the design review's findings and their runs are in docs/review.md, the failures met on the way

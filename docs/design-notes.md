@@ -75,7 +75,7 @@ VBIF comes up with VCC whether IREF is there or not. Macro runs (vce_safety, bef
 det): 1.295 V (tt), 1.292 V (slow_cold), 1.312 V (fast_hot), test mode entered and left at every
 corner.
 
-**If_gm Vce 0.73 V at 2.35 V, -40 C (design review DR9).** Operating point (tools/headroom.sh:
+**If_gm Vce 0.73 V at 2.35 V, -40 C (design review DR9).** Operating point (tools/headroom.py:
 ss MOS, worst-case capacitor and HBT, res_wcs): lowest if_gm Vce 0.732 V against the 0.75 V budget
 (res_bcs 0.757 V), while the tail's Vds had 0.53 V against its 0.3 V. Cause: VBIF replicated the
 if_gm device and tail exactly, so the tail took its whole Vgs as Vds. Fix: the replica's rsil cut
@@ -149,3 +149,20 @@ column between groups of vectors; measure/ accepts a repeat only if it equals th
 
 **A fresh clone's first `make` failed.** Yosys wrote its log into build/logic before anything had
 made that folder. Fix: the logic rule makes the folder first.
+
+**The first headroom deck skipped half the quad without failing.** It named the combiner node
+xdut.xcore.cn, which ngspice does not have (a subcircuit's port takes its parent's name, xdut.cn,
+as in the stability note above); ngspice printed "RHS invalid" and went on, and the quad's lowest
+Vce came from its CP-side devices alone. Fix: tools/headroom.py takes every if_gm and quad
+device, with its nodes, from build/benches/hbt_probes.json (no device list typed twice) and fails
+on any ngspice error or missing figure. The rerun gave the same figures (quad 0.997 / 0.989 V).
+
+**Test-mode posts failed on a fresh machine.** `signoff sim ... test_mode` ran its readings but the
+post stopped on a missing scipy, so no figure came out. Cause: the Python packages had not been
+installed on this machine yet (.ci/run installs them; a designer's shell had not). Fix: `make deps`
+before the first bench; the readings were kept, and the post was rerun on them.
+
+**A pending row under a stretch row stopped the sign-off.** The noise-figure row is a stretch row,
+which signoff prints unmeasured and gates nothing, so its pending row had nothing under it to
+fail, and signoff ended FAIL asking for its removal (CI run of commit ffc224f). Fix: the row is
+gone; the noise estimate stays an open part of the model's pending item.

@@ -16,7 +16,7 @@ whole `signoff run` of `.ci/run`.
 | DR6 the logic has no clock | logic_flow (CI run of commit ffc224f (clean clone, `.ci/run`, 24 Dec)): 10 ns virtual clock, port delays of 20 %, slow and fast Liberty, 5 % derate | setup slack 5.355 ns (slow), hold slack 4.134 ns (fast), 0 routing DRC, electrical or antenna violations | closed |
 | DR7 level shifters, DVDD absent, select changes | vce_safety (test mode entered and left at 2.65 V, every corner) and dvdd_absent (VCC 2.65 V, DVDD 0, tester at 0, 1.0 V and VCC), both in the CI run of commit ffc224f (clean clone, `.ci/run`, 24 Dec) | test_mode_seen 1 at tt, slow_cold and fast_hot; TEST leakage with DVDD absent 0.0017 uA (tt), 0.0082 uA (slow_cold), 0.0159 uA (fast_hot) | closed (limit 1 uA); the shifters' own sizing crossing (ss, -40 C, DVDD 1.08 V, VCC 2.65 V) was a block run of an earlier session |
 | DR8 CI time | the CI run of commit ffc224f (clean clone, `.ci/run`, 24 Dec); each bench's time printed by tools/bench_times.py after `signoff run` | whole `.ci/run` 18 min 41 s on 8 cores (signoff's spec check 1113 s); longest runs: test_mode 1006 s (slow_cold), 875 s (tt), 730 s (fast_hot); vce_safety 154 s; isolation 24 runs of 30-40 s | closed (<= 30 minutes); test_mode sets the run's length |
-| DR9 the quad's Vce window rests on one rppd | vce_safety at three corners (session runs of 24 Dec, folder s4); `make headroom` (tools/headroom.sh: operating point of the macro at -40 C, 2.35 V, ss MOS, cap and hbt wcs, at res_wcs and res_bcs) | vce_peak 1.293 V (tt), 1.285 V (slow_cold), 1.311 V (fast_hot); headroom res_wcs / res_bcs: if_gm Vce 0.758 / 0.777 V, Vbc 0.091 / 0.072 V, tail Vds 0.502 / 0.510 V, quad Vce 0.997 / 0.989 V | closed: K from resistor ratios (VBQ = 0.5 VCC + 0.14 V + Vbe); the if_gm's 0.75 V was first missed (0.732 V) and mended (design notes) |
+| DR9 the quad's Vce window rests on one rppd | vce_safety at three corners (session runs of 24 Dec, folder s4); `make headroom` (tools/headroom.py, run of 25 Dec: operating point of the macro at -40 C, 2.35 V, ss MOS, cap and hbt wcs, at res_wcs and res_bcs) | vce_peak 1.293 V (tt), 1.285 V (slow_cold), 1.311 V (fast_hot); headroom res_wcs / res_bcs: if_gm Vce 0.758 / 0.777 V, Vbc 0.091 / 0.072 V, tail Vds 0.502 / 0.510 V, quad Vce 0.997 / 0.989 V | closed: K from resistor ratios (VBQ = 0.5 VCC + 0.14 V + Vbe); the if_gm's 0.75 V was first missed (0.732 V) and mended (design notes) |
 
 ## The second review of the plan
 Its three cases, and what became of each, stand in doc/design_review.rst (the issue that brought
