@@ -17,7 +17,7 @@ pin, TEST_CAL, and two states: the reference branch through the same follower as
 and the follower with its input on the top of the load (no drop), so that the tester takes the
 reference level as a difference of two readings through one follower and the offset cancels.
 The test_mode bench reads only the TEST pin; its estimate error is 0.00 dB (tt, the calibration's
-corner), 0.92 dB (slow_cold) and 0.22 dB (fast_hot) against 1.5 dB (CI run of commit ffc224f).
+corner), 0.92 dB (slow_cold) and 0.22 dB (fast_hot) against 1.5 dB (schematic, CI run of commit ffc224f).
 
 Case 2: if_gm over 1.5 V Vce when VCC is up before IREF
 -------------------------------------------------------
@@ -31,7 +31,7 @@ VCC through a charger that runs while the VBIF stack carries less than half its 
 holds VBQ about 0.15 V low until VBIF is up. The vce_safety bench brings IREF late (after VCC is
 at 2.65 V) and takes it away again before its end; with the fix its peak is 1.29 V (tt),
 1.29 V (slow_cold) and 1.31 V (fast_hot), and test mode is entered and left at every corner
-(CI run of commit ffc224f).
+(schematic, CI run of commit ffc224f).
 
 Case 3: the extracted core has no wires between its drawn blocks
 ----------------------------------------------------------------

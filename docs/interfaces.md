@@ -14,7 +14,7 @@ them.
 | if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | IFP's devices drive OUTP; 24 npn13G2 a side (Design review of the plan, DR1). 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
 | quad | EP EN BP BN CP CN VSS | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
 | lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
-| c1 | A B | C_1 between the combiner nodes CP (A) and CN (B) |
+| c1 | A B VSS | C_1 between the combiner nodes CP (A) and CN (B), and a damped common-mode branch (CA, CB to a middle node, 25 ohm rsil to VSS) |
 | ind_q10 | P M | L_S with R_S = w L_S / 10 (`spice/ind_q10.spice`), CP->VCC and CN->VCC |
 | ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
 | decap | VCC DVDD VSS | |
