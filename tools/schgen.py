@@ -135,7 +135,9 @@ def main(argv):
     if cell.name != source.stem:
         raise SystemExit(f"schgen: {source} describes {cell.name}, not {source.stem}")
     cell.check()
-    source_name = source.as_posix()
+    # the repository-relative path, so that no machine's folder lands in a committed file
+    root = Path(__file__).resolve().parent.parent
+    source_name = source.resolve().relative_to(root).as_posix()
     (source.parent / f"{cell.name}.sch").write_text(cell.schematic(source_name))
     (source.parent / f"{cell.name}.sym").write_text(cell.symbol(source_name))
 
