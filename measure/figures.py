@@ -18,6 +18,7 @@ from .waves import read_wrdata, tones_dbm, window
 
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
 F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
+F_LO2, F_LO4 = 9.8e9, 19.6e9
 IF_AVAILABLE_DBM = -30.0  # the specification's IF: -30 dBm available
 LO_AVAILABLE_DBM = 0.0    # the specification's LO: 0 dBm available
 SPUR_FREQUENCIES = (4.8e9, 5.0e9, 5.1e9, 5.3e9)
@@ -30,10 +31,13 @@ def _last_window(path, node, frequencies):
 
 
 def conversion(folder):
-    """Conversion gain: RF power into 50 ohm at 5.2 GHz over the available IF power."""
-    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (F_RF, F_LO, F_IMAGE))
+    """Conversion gain: RF power into 50 ohm at 5.2 GHz over the available IF power, and the
+    image (4.6 GHz) and LO harmonics (2xLO, 4xLO) at RFOUT in dBc of the wanted tone."""
+    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (F_RF, F_LO, F_IMAGE, F_LO2, F_LO4))
     return {"gain_db": tones[F_RF] - IF_AVAILABLE_DBM, "rf_dbm": tones[F_RF],
-            "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE]}
+            "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE],
+            "image_dbc": tones[F_IMAGE] - tones[F_RF], "lo2_dbc": tones[F_LO2] - tones[F_RF],
+            "lo4_dbc": tones[F_LO4] - tones[F_RF]}
 
 
 def isolation(folder):

@@ -2,8 +2,8 @@
 * IF transconductor -> Gilbert quad (LO through lo_in) -> LC current combiner -> emitter follower.
 *
 * The LC current combiner: L_S from each quad collector node (CP, CN) to VCC and C_1 from CP to CN
-* (the c1 cell also holds a damped common-mode branch, CP and CN to VSS, that keeps the nodes'
-* common-mode resonance off 2xLO).
+* (the c1 cell also holds a common-mode branch, CP and CN to a node CM, which a series trap to VSS
+* holds near ground at 2xLO).
 * At w_R = 1/sqrt(2 L_S C_1) (with the node capacitance) the current into CP is folded into CN, so
 * CN carries twice the differential current into R_P/2, R_P = Q w_R L_S. L_S is the lumped ind_q10
 * (Q = 10 at 5.2 GHz), outside the drawn core.
@@ -25,8 +25,11 @@ Xquad EP EN BP BN CP CN VSS quad
 * budget's load (architecture, first-cut sizing); c1's capacitors tune w_R to 5.2 GHz with it.
 Xls_p CP VCC ind_q10 lval=2.3n
 Xls_n CN VCC ind_q10 lval=2.3n
-* C_1 (76.7 fF) and the common-mode branch; their sizes and reasons are in xschem/c1.py.
-Xc1 CP CN VSS c1
+* C_1 (76.7 fF) and the common-mode branch to CM; their sizes and reasons are in xschem/c1.py.
+Xc1 CP CN CM c1
+* 2xLO trap: 0.55 nH from c1's common-mode node to VSS, series-resonant with CA + CB (400 fF) at
+* 9.8 GHz, so the quad's common-mode 2xLO current finds about 4 ohm instead of the combiner nodes.
+Xlt CM VSS ind_q10 lval=0.55n
 * Output buffer: the emitter follower from CN onto the RF pad.
 Xbuf CN RFOUT VSINK VCC VSS ef_buf
 .ends upmix_core

@@ -54,6 +54,17 @@ def test_conversion_gain_known_answer(tmp_path):
     assert result["lo_leak_dbm"] == pytest.approx(waves.dbm(0.001), abs=0.02)
 
 
+def test_conversion_harmonics_in_dbc(tmp_path):
+    # 2xLO 6 dB under the wanted tone and the image 20 dB under: -6 and -20 dBc, not +6 or -12.
+    t = run_time()
+    v = sine(t, 0.02, 5.2e9) + sine(t, 0.01, 9.8e9) + sine(t, 0.002, 4.6e9) + sine(t, 0.0002, 19.6e9)
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": v})
+    result = figures.conversion(tmp_path)
+    assert result["lo2_dbc"] == pytest.approx(-6.02, abs=0.02)
+    assert result["image_dbc"] == pytest.approx(-20.0, abs=0.02)
+    assert result["lo4_dbc"] == pytest.approx(-40.0, abs=0.05)  # interpolation onto the 5 ps grid
+
+
 def test_conversion_uses_last_window_only(tmp_path):
     # A tone present only in the first 5 ns (settling) must not count.
     t = run_time()
