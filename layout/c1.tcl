@@ -1,10 +1,25 @@
 proc c1_draw {} {
     # SIZES
-    set c1_side 7.1             ;# C_1, 76.7 fF, retuned on the extracted typical
+    set half_side 5.0           ;# C1A and C1B, 38.3 fF each
     set branch_side 11.49       ;# CA and CB, 200 fF each
-    set rm_width 2.0            ;# RM, 25 ohm
-    set rm_length 5.86
     set corridor 7.0            ;# A and B run up at -/+ this x, over the quad's CP and CN exits
+    set corridor_width 2.0
+    set inner 9.0               ;# inner edge of the CA and CB plates
+    set half_gap 0.3            ;# between the C1A and C1B plates, on each side of the centre line
+    set bottom_margin 0.5       ;# below the CA and CB plates
+    set strip 1.0               ;# Metal5 strip of M along the top edge
+    set band_bottom 0.3         ;# Metal4 crossover bands
+    set band_width 0.6
+    set band_space 0.4
+    set tab_width 1.0
+    set landing_width 1.7       ;# Metal4 and Metal5 pad of each corridor's landing
+    set landing_height 2.0
+    set landing_cut 1.0         ;# side of its TopVia1 region
+    set landing_space 0.4       ;# from the landing pad to the plates on either side
+    set feed_width 2.0          ;# TopMetal1 feed from a landing into the top plates
+    set feed_overlap 1.0        ;# of a feed over each top plate it joins
+    set plate_margin 0.6        ;# the generator's Metal5 beyond the MIM
+    set top_plate_inset 0.2     ;# the generator's TopMetal1 inside the MIM
 
     set saved_units [units]
     units microns
@@ -20,79 +35,86 @@ proc c1_draw {} {
     load c1 -silent
 
     # FLOOR PLAN
-    # The generator's Metal5 bottom plate reaches 0.6 um beyond the MIM on every side.
-    set c1_plate [expr {$c1_side + 1.2}]
-    set branch_plate [expr {$branch_side + 1.2}]
-    set row_bottom 1.0
-    set inner [expr {$corridor + 2.0}]
-    set top [expr {$row_bottom + $branch_plate}]
-    set strip_bottom [expr {$row_bottom + $c1_plate + 1.2}]
-    if {$top - $strip_bottom < 1.0} {
-        error "c1: C_1 of $c1_side um leaves no room for the Metal5 strip of M above it"
+    set half_plate [expr {$half_side + 2 * $plate_margin}]
+    set branch_plate [expr {$branch_side + 2 * $plate_margin}]
+    set top [expr {$bottom_margin + $branch_plate}]
+    set low_band $band_bottom
+    set high_band [expr {$low_band + $band_width + $band_space}]
+    set row_bottom [expr {$high_band + $band_width + $band_space}]
+    set centre_y [expr {$row_bottom + $half_plate / 2.0}]
+    set tab_x [expr {$half_gap + $half_plate / 2.0}]
+    set corridor_edge [expr {$corridor - $corridor_width / 2.0}]
+    set landing_inner [expr {$half_gap + $half_plate + $landing_space}]
+    set landing_outer [expr {$landing_inner + $landing_width}]
+    if {$landing_outer + $landing_space > $inner + 0.001} {
+        error "c1: no room for the corridor landings between C_1 and the branch plates"
     }
-    set centre_y [expr {$row_bottom + $c1_plate / 2.0}]
+    if {$row_bottom + $half_plate + 2 * $plate_margin > $top - $strip} {
+        error "c1: C_1 reaches the strip of M"
+    }
 
     # CAPACITORS
-    # The top plate (TopMetal1) of every MIM is on A or B and the bottom plate (Metal5) of CA and
-    # CB is M, so CA and CB are mirror images. C_1 has its top plate on A and its bottom on B.
-    box values [format %.3f [expr {-$c1_plate / 2.0}]] $row_bottom [format %.3f [expr {-$c1_plate / 2.0}]] $row_bottom
-    magic::gencell sg13g2::cap_cmim C1 w $c1_side l $c1_side
-    box values [format %.3f [expr {-$inner - $branch_plate}]] $row_bottom [format %.3f [expr {-$inner - $branch_plate}]] $row_bottom
+    # C1A is left of the centre line with its top plate on A, C1B its mirror image with its top
+    # plate on B. Every top plate (TopMetal1) is fed from its own side's corridor, and the bottom
+    # plates of the two halves cross over to the far corridor on Metal4 below the row.
+    box values [format %.3f [expr {-$half_gap - $half_plate}]] $row_bottom [format %.3f [expr {-$half_gap - $half_plate}]] $row_bottom
+    magic::gencell sg13g2::cap_cmim C1A w $half_side l $half_side
+    box values [format %.3f $half_gap] $row_bottom [format %.3f $half_gap] $row_bottom
+    magic::gencell sg13g2::cap_cmim C1B w $half_side l $half_side
+    box values [format %.3f [expr {-$inner - $branch_plate}]] $bottom_margin [format %.3f [expr {-$inner - $branch_plate}]] $bottom_margin
     magic::gencell sg13g2::cap_cmim CA w $branch_side l $branch_side
-    box values [format %.3f $inner] $row_bottom [format %.3f $inner] $row_bottom
+    box values [format %.3f $inner] $bottom_margin [format %.3f $inner] $bottom_margin
     magic::gencell sg13g2::cap_cmim CB w $branch_side l $branch_side
 
-    # M joins the bottom plates of CA and CB above C_1. The strip keeps 1.2 um from C_1's bottom
-    # plate (B), so B couples to M little more than A does.
-    apply $rect metal5 [expr {-$inner - 0.5}] $strip_bottom [expr {$inner + 0.5}] $top
+    # M
+    # The strip joins the bottom plates of CA and CB along the top edge, well clear of C_1.
+    apply $rect metal5 [expr {-$inner - $strip}] [expr {$top - $strip}] [expr {$inner + $strip}] $top
 
     # A AND B
-    # Each corridor runs on Metal3 from the bottom edge to the top edge and climbs to TopMetal1 at
-    # the height of C_1's centre.
+    # Each corridor runs on Metal3 from the bottom edge to the top edge. Its landing climbs to
+    # TopMetal1 between the C_1 and branch plates, at the height of C_1's centre.
+    set top_plate_edge [expr {$plate_margin + $top_plate_inset}]
+    set feed_inner [expr {$half_gap + $half_plate - $top_plate_edge - $feed_overlap}]
+    set feed_outer [expr {$inner + $top_plate_edge + $feed_overlap}]
     foreach sign {-1 1} {
         set x [expr {$sign * $corridor}]
-        apply $rect metal3 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $top
-        apply $rect via3 [expr {$x - 0.8}] [expr {$centre_y - 0.8}] [expr {$x + 0.8}] [expr {$centre_y + 0.8}]
-        apply $rect via4 [expr {$x - 0.8}] [expr {$centre_y - 0.8}] [expr {$x + 0.8}] [expr {$centre_y + 0.8}]
-        apply $rect metal5 [expr {$x - 1.0}] [expr {$centre_y - 1.0}] [expr {$x + 1.0}] [expr {$centre_y + 1.0}]
-        apply $rect via5 [expr {$x - 0.5}] [expr {$centre_y - 0.5}] [expr {$x + 0.5}] [expr {$centre_y + 0.5}]
+        apply $rect metal3 [expr {$x - $corridor_width / 2.0}] 0 [expr {$x + $corridor_width / 2.0}] $top
+
+        set pad_x [expr {$sign * ($landing_inner + $landing_outer) / 2.0}]
+        set cut_x [expr {$sign * ($corridor_edge + $landing_outer) / 2.0}]
+        set pad_y1 [expr {$centre_y - $landing_height / 2.0}]
+        set pad_y2 [expr {$centre_y + $landing_height / 2.0}]
+        foreach layer {metal4 metal5} {
+            apply $rect $layer [expr {$pad_x - $landing_width / 2.0}] $pad_y1 [expr {$pad_x + $landing_width / 2.0}] $pad_y2
+        }
+        foreach cut {via3 via4} {
+            apply $rect $cut [expr {$cut_x - 0.35}] [expr {$pad_y1 + 0.3}] [expr {$cut_x + 0.35}] [expr {$pad_y2 - 0.3}]
+        }
+        apply $rect via5 [expr {$pad_x - $landing_cut / 2.0}] [expr {$centre_y - $landing_cut / 2.0}] [expr {$pad_x + $landing_cut / 2.0}] [expr {$centre_y + $landing_cut / 2.0}]
+
+        set near [expr {$sign * $feed_inner}]
+        set far [expr {$sign * $feed_outer}]
+        apply $rect metal6 [expr {min($near, $far)}] [expr {$centre_y - $feed_width / 2.0}] [expr {max($near, $far)}] [expr {$centre_y + $feed_width / 2.0}]
     }
 
-    # TopMetal1 from A's landing into CA and C_1, and from B's landing into CB
-    set c1_top_plate [expr {$c1_side / 2.0 - 1.0}]
-    set branch_top_plate [expr {$inner + 1.8}]
-    apply $rect metal6 -$branch_top_plate [expr {$centre_y - 1.0}] -$c1_top_plate [expr {$centre_y + 1.0}]
-    apply $rect metal6 [expr {$corridor - 1.0}] [expr {$centre_y - 1.0}] $branch_top_plate [expr {$centre_y + 1.0}]
-
-    # C_1's bottom plate reaches B's landing on Metal5
-    apply $rect metal5 [expr {$c1_plate / 2.0 - 0.5}] [expr {$centre_y - 1.0}] [expr {$corridor - 0.9}] [expr {$centre_y + 1.0}]
-
-    # RM
-    # RM stands on the centre line under C_1 and the strip, M at its top end and VSS at its foot.
-    # The generator centres each contact 0.2 um beyond the body and ends the poly 0.35 um beyond it,
-    # and the placement below relies on both.
-    set m_y [expr {($strip_bottom + $top) / 2.0}]
-    set rm_centre [expr {$m_y - $rm_length / 2.0 - 0.2}]
-    set vss_y [expr {$rm_centre - $rm_length / 2.0 - 0.2}]
-    box values [format %.3f [expr {-$rm_width / 2.0}]] [format %.3f [expr {$rm_centre - $rm_length / 2.0 - 0.35}]] \
-        [format %.3f [expr {-$rm_width / 2.0}]] [format %.3f [expr {$rm_centre - $rm_length / 2.0 - 0.35}]]
-    magic::gencell sg13g2::rsil RM w $rm_width l $rm_length guard 0 bar 0
-    set landing [expr {$rm_width / 2.0 - 0.07}]
-    apply $rect metal2 -$landing [expr {$m_y - 0.4}] $landing [expr {$m_y + 0.4}]
-    foreach cut {via2 via3 via4} {
-        apply $rect $cut -0.6 [expr {$m_y - 0.3}] 0.6 [expr {$m_y + 0.3}]
+    # CROSSOVER
+    # C1A's bottom plate (B) drops on a Metal5 tab to the low band and runs right to B's corridor;
+    # C1B's (A) drops to the high band and runs left to A's. Both tabs reach the low band, so the
+    # halves stay mirror images and differ only in the height of their band.
+    foreach {sign y1} [list -1 $low_band 1 $high_band] {
+        set x [expr {$sign * $tab_x}]
+        set far [expr {-$sign * ($corridor + $corridor_width / 2.0)}]
+        set y2 [expr {$y1 + $band_width}]
+        apply $rect metal5 [expr {$x - $tab_width / 2.0}] $low_band [expr {$x + $tab_width / 2.0}] [expr {$row_bottom + $plate_margin}]
+        apply $rect metal4 [expr {min($x - $tab_width / 2.0, $far)}] $y1 [expr {max($x + $tab_width / 2.0, $far)}] $y2
+        apply $rect via4 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y2 - 0.1}]
+        apply $rect via3 [expr {-$sign * $corridor - 0.7}] [expr {$y1 + 0.1}] [expr {-$sign * $corridor + 0.7}] [expr {$y2 - 0.1}]
     }
-
-    # SUBSTRATE TIE
-    apply $rect metal1 -0.5 0 0.5 $vss_y
-    apply $rect psd -1.5 0.2 1.5 0.7
-    apply $rect metal1 -1.5 0.2 1.5 0.7
-    apply $rect psc -1.3 0.37 1.3 0.53
 
     # PORTS
-    apply $port_label A metal3 [expr {-$corridor - 1.0}] 0 [expr {-$corridor + 1.0}] 0.5 1
-    apply $port_label B metal3 [expr {$corridor - 1.0}] 0 [expr {$corridor + 1.0}] 0.5 2
-    apply $port_label VSS metal1 -0.5 0 0.5 0.5 3
+    apply $port_label A metal3 [expr {-$corridor - $corridor_width / 2.0}] 0 [expr {-$corridor_edge}] 0.5 1
+    apply $port_label B metal3 $corridor_edge 0 [expr {$corridor + $corridor_width / 2.0}] 0.5 2
+    apply $port_label M metal5 -1.0 [expr {$top - 0.5}] 1.0 $top 3
 
     select clear
     units {*}$saved_units
