@@ -1,5 +1,5 @@
 # tabard-upmix: build everything from source, run the main job, and CI's test.
-#   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
+#   make          netlists of every leaf schematic, the drawn core's GDS, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
 #   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
 #   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
@@ -7,15 +7,26 @@ SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/gm_core.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic probes sim headroom test pytest signoff logic-sim flow deps clean
-all: netlists logic probes
+.PHONY: all netlists layout logic probes sim headroom test pytest signoff logic-sim flow deps clean
+all: netlists layout logic probes
 
 netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.py tools/schgen.py tools/netlist.sh
 	tools/netlist.sh $*
+
+# the drawn core's hand-drawn schematic, over the three cells it instances
+build/xschem/gm_core.spice: xschem/gm_core.sch xschem/gm_core.sym build/xschem/if_gm.spice build/xschem/quad.spice build/xschem/c1.spice
+	tools/netlist.sh gm_core
+
+layout: build/layout/gm_core.gds
+build/layout/gm_core.gds: layout/gm_core.tcl layout/if_gm.tcl layout/quad.tcl layout/c1.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/gm_core.tcl > build/layout/gm_core.log 2>&1 || (tail -20 build/layout/gm_core.log; exit 1)
+	@grep -q "^gm_core bounding box" build/layout/gm_core.log || (tail -20 build/layout/gm_core.log; echo "make: Magic wrote no gm_core" >&2; exit 1)
 
 logic: build/logic/tm_ctrl.spice
 build/logic/tm_ctrl.v: rtl/tm_ctrl.sv logic/synth.tcl
@@ -24,9 +35,15 @@ build/logic/tm_ctrl.v: rtl/tm_ctrl.sv logic/synth.tcl
 build/logic/tm_ctrl.spice: build/logic/tm_ctrl.v tools/v2spice.py
 	python3 tools/v2spice.py $< $@
 
-probes: build/benches/hbt_probes.json
-build/benches/hbt_probes.json: $(NETLISTS) build/logic/tm_ctrl.spice $(wildcard spice/*.spice) tools/hbt_probes.py
-	python3 tools/hbt_probes.py $@ build/benches/hbt_probes.spice
+# The benches probe gm_core in the netlist that the sign-off simulates, signoff's own extraction;
+# tools/headroom.py runs on the schematic and has its own list.
+probes: build/benches/hbt_probes.json build/benches/schematic/hbt_probes.json
+build/extracted/gm_core.spice: build/layout/gm_core.gds build/xschem/gm_core.spice signoff/gm_core.toml
+	signoff extract signoff/gm_core.toml gm_core
+build/benches/hbt_probes.json: $(NETLISTS) build/extracted/gm_core.spice build/logic/tm_ctrl.spice $(wildcard spice/*.spice) tools/hbt_probes.py
+	python3 tools/hbt_probes.py build/benches --extracted gm_core=build/extracted/gm_core.spice
+build/benches/schematic/hbt_probes.json: $(NETLISTS) build/logic/tm_ctrl.spice $(wildcard spice/*.spice) tools/hbt_probes.py
+	python3 tools/hbt_probes.py build/benches/schematic
 
 sim: all
 	signoff sim signoff/tabard_upmix.toml conversion --corner tt

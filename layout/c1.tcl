@@ -1,6 +1,6 @@
 proc c1_draw {} {
     # SIZES
-    set half_side 5.0           ;# C1A and C1B, 38.3 fF each
+    set half_side 4.57          ;# C1A and C1B, 32.1 fF each
     set branch_side 11.49       ;# CA and CB, 200 fF each
     set corridor 7.0            ;# A and B run up at -/+ this x, over the quad's CP and CN exits
     set corridor_width 2.0

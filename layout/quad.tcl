@@ -13,7 +13,7 @@ proc quad_draw {} {
 
     # KIT TRANSISTOR
     # Magic's own npn generator writes GDS that the kit's deck refuses, so the kit's cell is used as drawn.
-    if {![cellname list exists npn13G2]} {
+    if {[cellname list exists npn13G2] eq 0} {
         gds readonly true
         gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
     }

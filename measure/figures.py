@@ -40,6 +40,15 @@ def conversion(folder):
             "lo4_dbc": tones[F_LO4] - tones[F_RF]}
 
 
+def core_conversion(folder):
+    """The drawn core's conversion: CN's 5.2 GHz voltage as power in 50 ohm over the available IF
+    power (the follower's loss left out), and the gain at RFOUT."""
+    path = Path(folder) / "core_conversion.dat"
+    cn = _last_window(path, "v(cn)", (F_RF,))[F_RF]
+    rf = _last_window(path, "v(rfload)", (F_RF,))[F_RF]
+    return {"cn_gain_db": cn - IF_AVAILABLE_DBM, "gain_db": rf - IF_AVAILABLE_DBM}
+
+
 def isolation(folder):
     """LO-to-RF isolation from the available LO power: 0 dBm minus the 4.9 GHz power at RFOUT."""
     tones = _last_window(Path(folder) / "isolation.dat", "v(rfload)", (F_LO, F_RF))
@@ -149,7 +158,7 @@ def power(folder):
     return {"power_mw": 1e3 * (vcc + dvdd), "vcc_mw": 1e3 * vcc, "dvdd_mw": 1e3 * dvdd}
 
 
-BENCHES = {"conversion": conversion, "isolation": isolation, "supply_spur": supply_spur,
+BENCHES = {"conversion": conversion, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
            "stability": stability, "power": power}
 
 

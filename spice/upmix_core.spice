@@ -15,18 +15,15 @@
 *        VBIF VTAIL VBQ VSINK   bias from the bias block
 *        VCC VSS
 .subckt upmix_core IFP IFN LOP LON RFOUT CN VBIF VTAIL VBQ VSINK VCC VSS
-* IF transconductor: the IF pair's collectors feed the quad's emitters.
-Xgm IFP IFN EP EN VBIF VTAIL VSS if_gm
+* The drawn core: IF transconductor, Gilbert quad and C_1 with its common-mode branch, in one
+* layout routed up to the inductor terminals (EP and EN, the quad's emitters, are inside it).
+Xgmc IFP IFN BP BN CP CN CM VBIF VTAIL VSS gm_core
 * LO input: termination, AC coupling to the quad's bases, base feeds from VBQ.
 Xlo LOP LON BP BN VBQ VSS lo_in
-* Gilbert quad: collectors onto the combiner nodes CP and CN.
-Xquad EP EN BP BN CP CN VSS quad
 * LC current combiner: two shunt L_S to VCC. 2.3 nH: R_P/2 = Q w_R L_S / 2 ~ 375 ohm at Q 10, the gain
 * budget's load (architecture, first-cut sizing); c1's capacitors tune w_R to 5.2 GHz with it.
 Xls_p CP VCC ind_q10 lval=2.3n
 Xls_n CN VCC ind_q10 lval=2.3n
-* C_1 (76.7 fF) and the common-mode branch to CM; their sizes and reasons are in xschem/c1.py.
-Xc1 CP CN CM c1
 * 2xLO trap: 0.55 nH from c1's common-mode node to VSS, series-resonant with CA + CB (400 fF) at
 * 9.8 GHz, so the quad's common-mode 2xLO current finds about 4 ohm instead of the combiner nodes.
 Xlt CM VSS ind_q10 lval=0.55n

@@ -65,6 +65,23 @@ def test_conversion_harmonics_in_dbc(tmp_path):
     assert result["lo4_dbc"] == pytest.approx(-40.0, abs=0.05)  # interpolation onto the 5 ps grid
 
 
+def test_core_conversion_known_answer(tmp_path):
+    # CN at 50 mV pk is -16.0 dBm in 50 ohm: +14.0 dB over -30 dBm; RFOUT at 40 mV pk is +12.0 dB.
+    t = run_time()
+    write_wrdata(tmp_path / "core_conversion.dat", {"time": t, "v(rfload)": sine(t, 0.04, 5.2e9), "v(cn)": 2.5 + sine(t, 0.05, 5.2e9)})
+    result = figures.core_conversion(tmp_path)
+    assert result["cn_gain_db"] == pytest.approx(30 + waves.dbm(0.05), abs=0.02)
+    assert result["cn_gain_db"] == pytest.approx(14.0, abs=0.05)
+    assert result["gain_db"] == pytest.approx(30 + waves.dbm(0.04), abs=0.02)
+
+
+def test_core_conversion_without_cn_fails(tmp_path):
+    t = run_time()
+    write_wrdata(tmp_path / "core_conversion.dat", {"time": t, "v(rfload)": sine(t, 0.04, 5.2e9)})
+    with pytest.raises(MeasureError, match="v\\(cn\\)"):
+        figures.core_conversion(tmp_path)
+
+
 def test_conversion_uses_last_window_only(tmp_path):
     # A tone present only in the first 5 ns (settling) must not count.
     t = run_time()

@@ -5,7 +5,7 @@ that the sign-off's three corners do not hold). Not a gate of CI: `make headroom
 Usage: python3 tools/headroom.py RUN_FOLDER   (after make; one ngspice thread a run)
 
 The circuit is benches/headroom.sp (the macro on its board through benches/rig.spice). This script
-writes the models' preamble and the control block: the devices come from build/benches/hbt_probes.json
+writes the models' preamble and the control block: the devices come from build/benches/schematic/hbt_probes.json
 (every npn13G2 with its collector and emitter node, written by tools/hbt_probes.py), so no device
 list is typed twice. Each if_gm device's base is the IF pin on its collector's side (IFP for EP,
 IFN for EN), as in if_gm. Prints, in volts, from the schematic netlists: the lowest if_gm Vce,
@@ -21,13 +21,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("gm_vce_min_v", "gm_vbc_max_v", "tail_vds_v", "quad_vce_min_v")
-BASE_OF = {"xdut.xcore.ep": "ifp", "xdut.xcore.en": "ifn"}
+BASE_OF = {"xdut.xcore.xgmc.ep": "ifp", "xdut.xcore.xgmc.en": "ifn"}
 
 
-def control(devices):
+def control(probes):
     """The control block: an operating point, then the four figures, one line a device."""
-    gm = {name: ce for name, ce in devices.items() if ".xcore.xgm." in name}
-    quad = {name: ce for name, ce in devices.items() if ".xcore.xquad." in name}
+    devices = probes["devices"]
+    gm = {name: devices[name] for name in probes["if_gm"]}
+    quad = {name: devices[name] for name in probes["quad"]}
     if not gm or not quad:
         raise SystemExit("headroom: hbt_probes.json lists no if_gm or no quad device")
     lines = [".control", "op", "let gm_vce_min_v = 10", "let gm_vbc_max_v = -10", "let quad_vce_min_v = 10"]
@@ -39,7 +40,7 @@ def control(devices):
                   "if vbc > gm_vbc_max_v", "  let gm_vbc_max_v = vbc", "end"]
     for name, (c, e) in sorted(quad.items()):
         lines += [f"let vce = v({c}) - v({e})", "if vce < quad_vce_min_v", "  let quad_vce_min_v = vce", "end"]
-    lines += ["let tail_vds_v = v(xdut.xcore.xgm.tail)", "print " + " ".join(FIGURES), ".endc"]
+    lines += ["let tail_vds_v = v(xdut.xcore.xgmc.xgm.tail)", "print " + " ".join(FIGURES), ".endc"]
     return lines, len(gm), len(quad)
 
 
@@ -51,12 +52,12 @@ def main(argv):
     kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     models, osdi = kit / "libs.tech/ngspice/models", kit / "libs.tech/ngspice/osdi"
     std = kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    probes = ROOT / "build/benches/hbt_probes.json"
+    probes = ROOT / "build/benches/schematic/hbt_probes.json"
     for path in (models / "cornerMOSlv.lib", std, probes, ROOT / "build/logic/tm_ctrl.spice"):
         if not path.is_file():
             print(f"headroom: missing {path} (PDK_ROOT set? make run?)", file=sys.stderr)
             return 1
-    lines, n_gm, n_quad = control(json.loads(probes.read_text())["devices"])
+    lines, n_gm, n_quad = control(json.loads(probes.read_text()))
     bench = (ROOT / "benches/headroom.sp").read_text().replace(".include rig.spice", f".include {ROOT}/benches/rig.spice")
     bench = bench.replace(".end\n", "")  # the deck's own .end goes after the control block
     out.mkdir(parents=True, exist_ok=True)

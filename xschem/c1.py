@@ -16,10 +16,10 @@ from schgen import Cell
 CELL = Cell("c1", "A:io B:io M:out",
             "combiner capacitors: series C_1 (CP-CN) and the common-mode branch to the 2xLO trap")
 A = CELL.add
-A("cap_cmim", "C1A", {"c0": "A", "c1": "B"}, w="5.0u", l="5.0u",
-  why="38.3 fF, half of C_1 = 76.6 fF (2 C_1 + C_A = 353 fF keeps w_R = 1/sqrt(L_S (2 C_1 + C_A + C_node)) at "
-      "5.2 GHz with L_S 2.3 nH and ~55 fF a node); retune on the extracted typical")
-A("cap_cmim", "C1B", {"c0": "B", "c1": "A"}, w="5.0u", l="5.0u",
+A("cap_cmim", "C1A", {"c0": "A", "c1": "B"}, w="4.57u", l="4.57u",
+  why="32.1 fF, half of C_1 = 64.2 fF: retuned on the extracted typical, where the drawn core's wiring "
+      "put the differential peak at 5.075 GHz with 76.6 fF; now 2 C_1 + C_A + C_node tunes w_R to 5.2 GHz with L_S 2.3 nH")
+A("cap_cmim", "C1B", {"c0": "B", "c1": "A"}, w="4.57u", l="4.57u",
   why="the other half, turned over: one plate of each half on A and on B, so both nodes see the same "
       "bottom-plate coupling to M (one MIM put 0.4 fF more on CN than CP)")
 A("cap_cmim", "CA", {"c0": "A", "c1": "M"}, w="11.49u", l="11.49u",

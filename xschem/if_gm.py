@@ -13,7 +13,7 @@ VTAIL reference device (one unit, 100 uA), so 3 mA.
 from schgen import Cell
 
 CELL = Cell("if_gm", "IFP:in IFN:in OUTP:out OUTN:out VBIF:in VTAIL:in VSS:io",
-            "IF transconductor: degenerated npn13G2 pair, 8 instances a side, lv NMOS tail, 100 ohm termination")
+            "IF transconductor: degenerated npn13G2 pair, 24 instances a side, lv NMOS tail, 100 ohm termination")
 
 N = 24  # instances a side
 for k in range(1, 2 * N + 1):
@@ -34,6 +34,3 @@ CELL.add("rppd", "RTP", {"P": "IFP", "M": "VBIF"}, w="10u", l="1.66u",
              "VBIF sets the base common mode; w 10 um for low end-resistance spread")
 CELL.add("rppd", "RTN", {"P": "IFN", "M": "VBIF"}, w="10u", l="1.66u",
          why="50 ohm, the other half of the 100 ohm termination")
-for net, c in (("OUTP", "20f"), ("OUTN", "20f"), ("TAIL", "25f"), ("IFP", "10f"), ("IFN", "10f")):
-    CELL.add("cap_cpara", f"CW_{net}", {"c0": net, "c1": "VSS"}, C=c,
-             why=f"estimated wire load of {net} ({c}) across the 48-instance array until the block is drawn")

@@ -17,6 +17,3 @@ for name in ("A1", "B1", "C1", "D1", "D2", "C2", "B2", "A2"):
     CELL.add("npn13G2", f"Q{name}", {"C": c, "B": b, "E": e, "S": "VSS"}, Nx=1,
              why="Nx 1 at 0.75 mA when on (1.5 mA a pair over 2 instances), near this device's peak fT; "
                  "2 instances a device average the per-instance mismatch; Nx 1 keeps Cbc and Ccs on CP/CN small")
-for net, c in (("CP", "15f"), ("CN", "15f"), ("BP", "8f"), ("BN", "8f"), ("EP", "8f"), ("EN", "8f")):
-    CELL.add("cap_cpara", f"CW_{net}", {"c0": net, "c1": "VSS"}, C=c,
-             why=f"estimated wire load of {net} ({c}) until the block is drawn")

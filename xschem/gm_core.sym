@@ -1,0 +1,42 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 200 {}
+T {@symname} -70 -40 0 0 0.25 0.25 {}
+T {@name} 30 -40 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IFP dir=in}
+T {IFP} -75 -6 0 0 0.15 0.15 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=IFN dir=in}
+T {IFN} -75 14 0 0 0.15 0.15 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=BP dir=in}
+T {BP} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=BN dir=in}
+T {BN} -75 74 0 0 0.15 0.15 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=CP dir=out}
+T {CP} 75 -6 0 1 0.15 0.15 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=CN dir=out}
+T {CN} 75 14 0 1 0.15 0.15 {}
+L 4 80 60 100 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=CM dir=out}
+T {CM} 75 54 0 1 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VBIF dir=in}
+T {VBIF} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VTAIL dir=in}
+T {VTAIL} -75 134 0 0 0.15 0.15 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=VSS dir=inout}
+T {VSS} -75 174 0 0 0.15 0.15 {}
