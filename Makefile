@@ -2,15 +2,17 @@
 #   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
 #   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
+#   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
 #   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic probes sim headroom test pytest signoff logic-sim flow deps clean
+.PHONY: all netlists logic probes sim headroom rules test pytest signoff logic-sim flow deps clean
 all: netlists logic probes
 
 netlists: $(NETLISTS)
@@ -34,6 +36,12 @@ sim: all
 # design review DR9's operating point (2.35 V, -40 C, both resistor corners); not a gate of CI
 headroom: all
 	python3 tools/headroom.py build/headroom
+
+# Both scripts run even when the first fails; a missing or unreadable GDS fails both.
+rules:
+	@rc=0; python3 tools/rules/lu_b.py $(RULES_GDS) || rc=1; \
+	  python3 tools/rules/wide_metal.py --require Metal1,Metal2,Metal3,Metal4,Metal5 $(RULES_GDS) || rc=1; \
+	  exit $$rc
 
 logic-sim: logic
 	logic/run_logic.sh
