@@ -2,16 +2,18 @@
 #   make          netlists of every leaf schematic, the drawn core's GDS, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
 #   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
-#   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
+#   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
+#   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/gm_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout logic probes sim headroom test pytest signoff logic-sim flow deps clean
+.PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -52,6 +54,12 @@ sim: all
 headroom: all
 	python3 tools/headroom.py build/headroom
 
+# Both scripts run even when the first fails; a missing or unreadable GDS fails both.
+rules: $(RULES_GDS)
+	@rc=0; python3 tools/rules/lu_b.py $(RULES_GDS) || rc=1; \
+	  python3 tools/rules/wide_metal.py --require Metal1,Metal2,Metal3,Metal4,Metal5 $(RULES_GDS) || rc=1; \
+	  exit $$rc
+
 logic-sim: logic
 	logic/run_logic.sh
 
@@ -64,11 +72,15 @@ deps:
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration at once, each with its log; the logs are printed whole once all have ended.
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; rc=0; signoff run $$config || rc=$$?; \
-	  python3 tools/bench_times.py build/signoff/$$(basename $$config .toml) || rc=1; [ $$rc = 0 ] || exit $$rc; done
+	@mkdir -p build/signoff; pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!:$$config"; done; rc=0; \
+	  for entry in $$pids; do pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	    wait $$pid || rc=1; echo "== signoff run $$config"; cat build/signoff/$$name.log; \
+	    python3 tools/bench_times.py build/signoff/$$name || rc=1; done; exit $$rc
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 clean:
 	rm -rf build
