@@ -77,13 +77,14 @@ R1 SRC PIN 50
 * architecture's GND pin), which the decks name GND_DIE. No node of the project is named gnd: ngspice
 * takes that name for node 0 everywhere, subcircuit ports too, which would short the downbonds. The deck drives VCC_EXT and DVDD_EXT
 * (the supplies outside the bond wires) and the logic sources, and instantiates the macro as xdut.
-*   if_on, lo_on: 1 or 0; lo_freq: the LO frequency; sig_delay: when IF and LO start.
+*   if_on, lo_on: 1 or 0; lo_freq: the LO frequency; sig_delay: when IF and LO start; if_start:
+*   when the IF starts, if later.
 .subckt board VCC DVDD VSS IFP IFN LOP LON RFOUT RFLOAD VCC_EXT DVDD_EXT
-+ if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0
++ if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0 if_start=0
 Xbvcc VCC_EXT VCC bond_supply
 Xbdvdd DVDD_EXT DVDD bond_supply
 Xbgnd VSS 0 bond_ground
-Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={sig_delay}
+Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={max(sig_delay, if_start)}
 Xlo LOP LON lo_source pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
 Xpifp IFP VSS rf_pad
 Xpifn IFN VSS rf_pad

@@ -3,9 +3,9 @@
 *    0-1 us       VCC and DVDD ramp up; IF, LO and IREF off (coarse steps)
 *    1.5 us       IREF arrives late (second review of the plan, case 2)
 *    3.000 us     IF and LO on, to the end (the timestep falls to a few ps)
-*    3.010 us     test mode entered: TEST_EN high (detector); 3.020 us TEST_SEL high (replica);
-*    3.028 us     TEST_SEL low; 3.036 us TEST_EN low (test mode left)
-*    3.045 us     IREF lost, to the end at 3.060 us
+*    3.008 us     test mode entered: TEST_EN high (detector); 3.016 us TEST_SEL high (replica);
+*    3.023 us     TEST_SEL low; 3.030 us TEST_EN low (test mode left)
+*    3.035 us     IREF lost, to the end at 3.050 us
 * Prints vce_peak_v (measure/figures.py over every device that tools/hbt_probes.py lists) and
 * test_mode_seen: 1 if the VCC-side detector enable rose above VCC/2 in test mode and fell after.
 .param vdd=2.65 dvdd=1.2
@@ -15,13 +15,13 @@
 Vvcc vcc_ext 0 PWL(0 0 1u {vdd})
 Vdvdd dvdd_ext 0 PWL(0 0 1u {dvdd})
 Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board sig_delay=3u
-Xiref IREF iref_source late=1.5u lost=3.045u
+Xiref IREF iref_source late=1.5u lost=3.035u
 Xtester TEST tester_volts
 Vrst rst_s 0 PWL(0 0 1u {dvdd})
 Xdrst rst_s RST_N logic_drive
-Vten ten_s 0 PWL(0 0 3.010u 0 3.0101u {dvdd} 3.036u {dvdd} 3.0361u 0)
+Vten ten_s 0 PWL(0 0 3.008u 0 3.0081u {dvdd} 3.030u {dvdd} 3.0301u 0)
 Xdten ten_s TEST_EN logic_drive
-Vtsel tsel_s 0 PWL(0 0 3.020u 0 3.0201u {dvdd} 3.028u {dvdd} 3.0281u 0)
+Vtsel tsel_s 0 PWL(0 0 3.016u 0 3.0161u {dvdd} 3.023u {dvdd} 3.0231u 0)
 Xdtsel tsel_s TEST_SEL logic_drive
 Vtcal tcal_s 0 0
 Xdtcal tcal_s TEST_CAL logic_drive
@@ -31,11 +31,11 @@ Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TES
 set wr_singlescale
 set wr_vecnames
 * Steps of at most 1 ns; once the LO runs, the truncation-error control keeps them at a few ps.
-tran 1n 3.06u 0 1n
+tran 1n 3.05u 0 1n
 wrdata vce_safety.dat all
-meas tran dbias_on max v(xdut.dbias_h) from=3.015u to=3.020u
-meas tran dbias_off max v(xdut.dbias_h) from=3.040u to=3.060u
-meas tran vcc_mid avg v(vcc) from=3.015u to=3.020u
+meas tran dbias_on max v(xdut.dbias_h) from=3.012u to=3.016u
+meas tran dbias_off max v(xdut.dbias_h) from=3.033u to=3.050u
+meas tran vcc_mid avg v(vcc) from=3.012u to=3.016u
 * (ngspice's comparison operators inside let expressions gave wrong results; if blocks do not)
 let test_mode_seen = 0
 if dbias_on > vcc_mid / 2

@@ -19,6 +19,7 @@ from .waves import read_wrdata, tones_dbm, window
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
 F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
 F_LO2, F_LO4 = 9.8e9, 19.6e9
+ISOLATION_PERIODS = 20  # of the LO: the isolation window, coherent for the LO and its harmonics
 IF_AVAILABLE_DBM = -30.0  # the specification's IF: -30 dBm available
 LO_AVAILABLE_DBM = 0.0    # the specification's LO: 0 dBm available
 SPUR_FREQUENCIES = (4.8e9, 5.0e9, 5.1e9, 5.3e9)
@@ -50,9 +51,13 @@ def core_conversion(folder):
 
 
 def isolation(folder):
-    """LO-to-RF isolation from the available LO power: 0 dBm minus the 4.9 GHz power at RFOUT."""
-    tones = _last_window(Path(folder) / "isolation.dat", "v(rfload)", (F_LO, F_RF))
-    return {"lo_rf_isolation_db": LO_AVAILABLE_DBM - tones[F_LO], "rf_dbm": tones[F_RF]}
+    """LO-to-RF isolation from the available LO power: 0 dBm minus the 4.9 GHz power at RFOUT, over
+    the run's last 20 LO periods (the IF is off, so the LO's harmonics are the only tones)."""
+    path = Path(folder) / "isolation.dat"
+    end = read_wrdata(path)["time"][-1]
+    length = ISOLATION_PERIODS / F_LO
+    tones = tones_dbm(path, "v(rfload)", end - length, length, (F_LO, F_LO2))
+    return {"lo_rf_isolation_db": LO_AVAILABLE_DBM - tones[F_LO], "lo2_dbm": tones[F_LO2]}
 
 
 def worst_spur(wanted_dbm, spurs_dbm):

@@ -1,5 +1,11 @@
 """The test-mode gain estimate: the datasheet's procedure, from readings on the TEST pin only.
 
+Each reading is the mean of TEST over the last window of its state (benches/test_mode.sp writes
+the waveforms and, in plan.txt, the times). Its residual drift is what the last three windows'
+means still leave to come, were they one decaying exponential: d2 r / (1 - r), with d1 and d2 the
+changes between the windows and r = d2 / d1, taken as 0.9 where the windows show no such decay.
+It is printed in % of the IF on-off change of its LO frequency (ref and zero: of the drop Z - R).
+
 Readings (volts on TEST, LO on throughout):
   d49_on, d49_off   detector with the IF on and off, LO 4.9 GHz (5.2 GHz upper sideband, 4.6 GHz image)
   d55_on, d55_off   the same at LO 5.5 GHz (5.2 GHz lower sideband, 5.8 GHz image)
@@ -27,14 +33,17 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from . import MeasureError
+from .waves import read_wrdata
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 LOADED_Q = 9.4  # the combiner's loaded Q at typical (block run of the combiner and follower, schematic)
 F_WANTED, F_IMAGE_49, F_IMAGE_55 = 5.2e9, 4.6e9, 5.8e9
 READINGS = ("d49_on", "d49_off", "d55_on", "d55_off", "ref", "zero")
+PLAN = ("if_start", "detector_end", "off_window", "on_window", "level_end", "level_window")
 CALIBRATION = Path(__file__).with_name("test_mode_calibration.json")
 
 
@@ -61,6 +70,76 @@ def read_readings(path):
     if missing:
         raise MeasureError(f"{path}: no reading of {', '.join(missing)}")
     return found
+
+
+def read_plan(path):
+    """{name: seconds} of the bench's times, from its plan.txt of 'name = value' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    plan = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        try:
+            plan[name.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: a line is not 'name = seconds': {line!r}") from None
+        if not equals:
+            raise MeasureError(f"{path}: a line is not 'name = seconds': {line!r}")
+    missing = [name for name in PLAN if name not in plan]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return plan
+
+
+def window_means(time, values, end, window, count=3):
+    """Means of values over `count` windows of `window` seconds, the last ending at `end`, oldest first."""
+    start = end - count * window
+    if start < time[0] - 1e-15 or end > time[-1] + 1e-15:
+        raise MeasureError(f"the windows {start:.4g}-{end:.4g} s are not inside the run {time[0]:.4g}-{time[-1]:.4g} s")
+    means = []
+    for k in range(count):
+        a, b = start + k * window, start + (k + 1) * window
+        grid = np.linspace(a, b, 2001)
+        means.append(float(np.trapezoid(np.interp(grid, time, values), grid) / window))
+    return means
+
+
+def residual_drift(m1, m2, m3):
+    """Volts still to come after m3, the last of three window means, if they decay geometrically."""
+    d1, d2 = m2 - m1, m3 - m2
+    ratio = d2 / d1 if d1 != 0 and d1 * d2 > 0 and abs(d2) < abs(d1) else 0.9
+    ratio = min(ratio, 0.9)
+    return abs(d2) * ratio / (1 - ratio)
+
+
+def readings_from_runs(folder):
+    """({reading: volts}, {reading: drift in %}) from a test_mode run's waveforms and plan."""
+    folder = Path(folder)
+    plan = read_plan(folder / "plan.txt")
+    means, drifts = {}, {}
+    runs = {"49": "tm_lo49.dat", "55": "tm_lo55.dat"}
+    for lo, name in runs.items():
+        data = read_wrdata(folder / name)
+        off = window_means(data["time"], data["v(test)"], plan["if_start"], plan["off_window"])
+        on = window_means(data["time"], data["v(test)"], plan["detector_end"], plan["on_window"])
+        means[f"d{lo}_off"], means[f"d{lo}_on"] = off[-1], on[-1]
+        change = abs(off[-1] - on[-1])
+        if change <= 0:
+            raise MeasureError(f"the detector did not respond to the IF at LO {lo[0]}.{lo[1]} GHz")
+        drifts[f"d{lo}_off"] = 100 * residual_drift(*off) / change
+        drifts[f"d{lo}_on"] = 100 * residual_drift(*on) / change
+    levels = {}
+    for name in ("ref", "zero"):
+        data = read_wrdata(folder / f"tm_{name}.dat")
+        levels[name] = window_means(data["time"], data["v(test)"], plan["level_end"], plan["level_window"])
+        means[name] = levels[name][-1]
+    drop = abs(means["zero"] - means["ref"])
+    if drop <= 0:
+        raise MeasureError("the reference and zero readings are equal")
+    for name in ("ref", "zero"):
+        drifts[name] = 100 * residual_drift(*levels[name]) / drop
+    return means, drifts
 
 
 def thermal_voltage(temperature_c):
@@ -131,9 +210,13 @@ def test_mode(folder, temperature_c=None, constant_db=None):
         if "SIGNOFF_TEMP" not in os.environ:
             raise MeasureError("SIGNOFF_TEMP is not set: the tester's temperature is unknown")
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
-    readings = read_readings(folder / "readings.txt")
+    readings, drifts = readings_from_runs(folder)
+    (folder / "readings.txt").write_text("* test_mode readings on TEST, volts (measure/testmode.py)\n" +
+                                         "".join(f"{name} = {readings[name]:.9g}\n" for name in READINGS))
     gain = _last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
     constant = calibration_db() if constant_db is None else constant_db
     result = estimate(readings, temperature_c, gain, constant)
+    result["settle_drift_pct"] = max(drifts.values())
     result.update({f"reading_{name}_v": value for name, value in readings.items()})
+    result.update({f"drift_{name}_pct": value for name, value in drifts.items()})
     return result

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from measure import MeasureError
@@ -94,3 +95,73 @@ def test_unknown_temperature_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_TEMP"):
         tm.test_mode(tmp_path)
+
+
+# READINGS FROM THE WAVEFORMS
+
+def settling(t, final, step, tau, start=0.0):
+    return np.where(t < start, final - step, final - step * np.exp(-(t - start) / tau))
+
+
+def test_residual_drift_of_an_exponential():
+    # On one exponential the window means' changes are geometric, so the residual after the last
+    # window is exactly its distance from the final value (45 mV settling with 9 ns, 10 ns windows).
+    t = np.linspace(0, 70e-9, 70001)
+    v = settling(t, 0.9, 0.045, 9e-9)
+    means = tm.window_means(t, v, 70e-9, 10e-9)
+    assert tm.residual_drift(*means) == pytest.approx(abs(means[-1] - 0.9), rel=1e-3)
+    assert abs(means[-1] - 0.9) > 1e-5
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual_drift_either_direction(sign):
+    assert tm.residual_drift(1.0, 1.0 + sign * 0.004, 1.0 + sign * 0.006) == pytest.approx(0.002, rel=1e-9)
+
+
+def test_residual_drift_without_decay_is_taken_large():
+    # A change that does not shrink is taken at r = 0.9: nine times the last step, not zero.
+    assert tm.residual_drift(1.0, 1.001, 1.002) == pytest.approx(0.009, rel=1e-9)
+    assert tm.residual_drift(1.0, 1.001, 1.0) == pytest.approx(0.009, rel=1e-9)
+
+
+def write_run(folder, on49=0.933, off49=0.978, on55=0.929, off55=0.977, ref=0.980, zero=1.417, tau=9e-9):
+    (folder / "plan.txt").write_text("if_start = 20e-9\ndetector_end = 70e-9\noff_window = 5e-9\non_window = 10e-9\n"
+                                     "level_end = 12e-9\nlevel_window = 4e-9\n")
+    t = np.linspace(0, 70e-9, 14001)
+    for lo, on, off in (("49", on49, off49), ("55", on55, off55)):
+        v = np.where(t < 20e-9, off, on + (off - on) * np.exp(-(t - 20e-9) / tau))
+        folder.joinpath(f"tm_lo{lo}.dat").write_text("time v(test)\n" + "".join(f"{a:.12e} {b:.12e}\n" for a, b in zip(t, v)))
+    t = np.linspace(0, 12e-9, 2401)
+    for name, level in (("ref", ref), ("zero", zero)):
+        folder.joinpath(f"tm_{name}.dat").write_text("time v(test)\n" + "".join(f"{a:.12e} {level:.12e}\n" for a in t))
+
+
+def test_readings_from_runs_known_answer(tmp_path):
+    write_run(tmp_path)
+    readings, drifts = tm.readings_from_runs(tmp_path)
+    assert readings["d49_off"] == pytest.approx(0.978, abs=1e-6)
+    assert readings["d55_off"] == pytest.approx(0.977, abs=1e-6)
+    # The IF-on reading still holds its residual: about 0.045 exp(-45/9) of the 45 mV change.
+    assert readings["d49_on"] - 0.933 == pytest.approx(0.045 * 9 / 10 * np.exp(-40 / 9) * (1 - np.exp(-10 / 9)), rel=0.02)
+    assert drifts["d49_on"] == pytest.approx(100 * (readings["d49_on"] - 0.933) / 0.045, rel=0.05)
+    assert drifts["ref"] == pytest.approx(0, abs=1e-9) and drifts["zero"] == pytest.approx(0, abs=1e-9)
+
+
+def test_a_read_cut_short_shows_as_drift(tmp_path):
+    write_run(tmp_path, tau=20e-9)
+    _, drifts = tm.readings_from_runs(tmp_path)
+    assert drifts["d49_on"] > 2.0
+
+
+def test_missing_plan_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "plan.txt").unlink()
+    with pytest.raises(MeasureError, match="plan.txt"):
+        tm.readings_from_runs(tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "tm_lo55.dat").unlink()
+    with pytest.raises(MeasureError, match="tm_lo55.dat"):
+        tm.readings_from_runs(tmp_path)

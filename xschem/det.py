@@ -15,7 +15,7 @@ cascodes on VCAS (always on) hold QD, QR and the mirror at ~Vbe; the pair's coll
 below VCC (QL), so no HBT sees more than ~1.25 V. rppd loads from VCC give DN (detector) and RN
 (reference); an sg13_hv source follower reads DN, RN or VCC itself (the top of the loads: the
 follower's own offset) as SEL_REF and SEL_ZERO choose, so the tester takes differences through one
-follower. Its sink (10 VSINK units, 1 mA) runs only while DBIAS is high. SEL_REF, SEL_ZERO, DBIAS
+follower. Its sink (20 VSINK units, 2 mA) runs only while DBIAS is high. SEL_REF, SEL_ZERO, DBIAS
 are VCC-domain logic (lvl_shift outputs).
 """
 from schgen import Cell
@@ -90,13 +90,14 @@ A("sg13_hv_nmos", "MCR", {"D": "RN", "G": "VCAS", "S": "XR", "B": "VSS"}, w="12u
 A("rppd", "RLR", {"P": "VCC", "M": "RN"}, w="1u", l="29u", why="reference load, same as RLD")
 A("cap_cmim", "CFR", {"c0": "RN", "c1": "VCC"}, w="8u", l="8u", why="same filter on RN")
 # --- input select of the follower (sg13_hv pmos: the levels sit near VCC)
-A("sg13_hv_pmos", "MSD1", {"D": "DM", "G": "SEL_REF", "S": "DN", "B": "VCC"}, w="2u", l="0.45u", ng="1",
-  why="DN selected while SEL_REF and SEL_ZERO are both low (series pair); drives a gate only")
-A("sg13_hv_pmos", "MSD2", {"D": "FI", "G": "SEL_ZERO", "S": "DM", "B": "VCC"}, w="2u", l="0.45u", ng="1",
+A("sg13_hv_pmos", "MSD1", {"D": "DM", "G": "SEL_REF", "S": "DN", "B": "VCC"}, w="6u", l="0.45u", ng="1",
+  why="DN selected while SEL_REF and SEL_ZERO are both low (series pair); drives MF's gate: at 2u the pair's "
+      "~8 kohm with the gate left each test-mode reading a slow tail")
+A("sg13_hv_pmos", "MSD2", {"D": "FI", "G": "SEL_ZERO", "S": "DM", "B": "VCC"}, w="6u", l="0.45u", ng="1",
   why="second of the series pair")
-A("sg13_hv_pmos", "MSR", {"D": "FI", "G": "SRB", "S": "RN", "B": "VCC"}, w="2u", l="0.45u", ng="1",
-  why="RN selected by SEL_REF")
-A("sg13_hv_pmos", "MSZ", {"D": "FI", "G": "SZB", "S": "VCC", "B": "VCC"}, w="2u", l="0.45u", ng="1",
+A("sg13_hv_pmos", "MSR", {"D": "FI", "G": "SRB", "S": "RN", "B": "VCC"}, w="6u", l="0.45u", ng="1",
+  why="RN selected by SEL_REF; as wide as the DN pair, so both paths load their loads alike")
+A("sg13_hv_pmos", "MSZ", {"D": "FI", "G": "SZB", "S": "VCC", "B": "VCC"}, w="6u", l="0.45u", ng="1",
   why="the top of the loads (VCC) selected by SEL_ZERO: the follower's offset")
 A("sg13_hv_pmos", "MIRP", {"D": "SRB", "G": "SEL_REF", "S": "VCC", "B": "VCC"}, w="1u", l="0.45u", ng="1",
   why="SEL_REF inverter (VCC domain)")
@@ -108,11 +109,12 @@ A("sg13_hv_nmos", "MIZN", {"D": "SZB", "G": "SEL_ZERO", "S": "VSS", "B": "VSS"},
   why="SEL_ZERO inverter, nmos half")
 # --- follower
 A("sg13_hv_nmos", "MF", {"D": "VCC", "G": "FI", "S": "FO", "B": "VSS"}, w="120u", l="0.45u", ng="24",
-  why="source follower at 1 mA: ~1/gm <= 100 ohm, so TEST's 50 pF settles on the switch's resistance, not the follower's")
-A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "VSS"}, w="30u", l="0.45u", ng="6",
-  why="enables the follower's sink with DBIAS; wide so it costs the 1 mA sink little headroom")
-A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="100u", l="1u", ng="20",
-  why="follower sink: 10 VSINK units, 1 mA, only in test mode: TEST falls at 20 mV/ns into 50 pF, not 6")
+  why="source follower at 2 mA: ~1/gm ~60 ohm, so TEST's 50 pF settles in ~4 ns with S1; 240u doubled the gate "
+      "that DN drives through the select switches and slowed DN to ~4 ns")
+A("sg13_hv_nmos", "MFS", {"D": "FO", "G": "DBIAS", "S": "FK", "B": "VSS"}, w="60u", l="0.45u", ng="12",
+  why="enables the follower's sink with DBIAS; wide so it costs the 2 mA sink little headroom")
+A("sg13_hv_nmos", "MK", {"D": "FK", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="200u", l="1u", ng="40",
+  why="follower sink: 20 VSINK units, 2 mA, only in test mode: TEST falls at 40 mV/ns into 50 pF")
 for net, c in [("BA", "3f"), ("BB", "3f"), ("E", "5f"), ("F", "3f"), ("VBB", "10f"), ("CT", "10f"), ("DN", "10f"), ("RN", "10f"),
                ("FI", "10f"), ("FO", "15f"), ("XD", "3f"), ("XR", "3f")]:
     A("cap_cpara", f"CP_{net}", {"c0": net, "c1": "VSS"}, C=c, why=f"estimated wire load of {net}")

@@ -14,10 +14,11 @@ CELL = Cell("test_sw", "FO:in IREP:io DBIAS:in REP_ON:in TEST:io VCC:io VSS:io",
             "test pin switches with break-before-make")
 A = CELL.add
 LP, LN = dict(w="1u", l="0.45u", ng="1"), dict(w="1u", l="0.45u", ng="1")
-A("sg13_hv_pmos", "MS1", {"D": "TEST", "G": "S1B", "S": "FO", "B": "VCC"}, w="40u", l="0.45u", ng="8",
-  why="follower to TEST: ~0.5 kohm at 1.4 V source (ss, -40 C), << the tester's 1 Mohm; off < 1 nA")
-A("sg13_hv_nmos", "MS1N", {"D": "TEST", "G": "S1", "S": "FO", "B": "VSS"}, w="40u", l="0.45u", ng="8",
-  why="nmos half of the S1 gate: at ss, -40 C, 2.35 V the pmos alone does not pass FO ~1.0 V; ~0.3 kohm")
+A("sg13_hv_pmos", "MS1", {"D": "TEST", "G": "S1B", "S": "FO", "B": "VCC"}, w="160u", l="0.45u", ng="32",
+  why="follower to TEST: ~0.12 kohm at 1.4 V source (ss, -40 C); with the follower ~80 ohm in all, so the tester's "
+      "50 pF settles in ~4 ns (at 40u, 8.7 ns set the test_mode bench's length); off < 10 nA")
+A("sg13_hv_nmos", "MS1N", {"D": "TEST", "G": "S1", "S": "FO", "B": "VSS"}, w="160u", l="0.45u", ng="32",
+  why="nmos half of the S1 gate: at ss, -40 C, 2.35 V the pmos alone does not pass FO ~1.0 V; ~80 ohm")
 A("sg13_hv_nmos", "MS2", {"D": "TEST", "G": "S2", "S": "IREP", "B": "VSS"}, w="20u", l="0.45u", ng="4",
   why="IREP to TEST: ~0.4 kohm at the 1.0 V pin, 0.1 V drop at 0.3 mA")
 # S1B = NAND(DBIAS, S2K): S1 closes (S1B low) only with DBIAS high and S2's gate seen low
