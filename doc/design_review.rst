@@ -1,44 +1,133 @@
-Second design review of the plan: cases that held
-=================================================
+Design review findings
+======================
 
-Cases from the second review of the plan (a reading of the plan and the specification; nothing
-was simulated in that review). Each case below was taken into the design of the first cut; what
-was run for it, and its figure, stands in the section named. Cases that did not hold would be
-listed apart, with the reason.
+The findings of the reviews of tabard-upmix's plan and of its first cut, each with the case that
+showed it, its severity, what was done and the check that covers it. Rows and benches are those of
+``signoff/tabard_upmix.toml`` (the macro, with gm_core extracted) and ``signoff/gm_core.toml``; the
+figures stand in the README with the run that made them. A finding still open is in
+``signoff/pending``.
 
-Case 1: the gain estimate needs a reference level on TEST
-----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 33 26
 
-The test-mode procedure divides the detector reading by the reference branch's level, but the
-plan's pins (RST_N, TEST_EN, TEST_SEL) and its two control lines put only the detector output or
-the tail replica on TEST. A tester could not read the reference, and the follower's own offset
-(VCC less a corner-dependent Vgs) would stay in any reading. The design adds a fourth control
-pin, TEST_CAL, and two states: the reference branch through the same follower as the detector,
-and the follower with its input on the top of the load (no drop), so that the tester takes the
-reference level as a difference of two readings through one follower and the offset cancels.
-The test_mode bench reads only the TEST pin; its estimate error is 0.00 dB (tt, the calibration's
-corner), 0.92 dB (slow_cold) and 0.22 dB (fast_hot) against 1.5 dB (schematic, CI run of commit ffc224f).
-
-Case 2: if_gm over 1.5 V Vce when VCC is up before IREF
--------------------------------------------------------
-
-No order is set between VCC and IREF. With the quad base bias referenced to VCC and the IF
-transconductor off, its collectors float up, and when IREF starts while VBIF still charges the
-IF DC blocks, the transconductor can see more than 1.5 V. The case held: the first cut's
-vce_safety run (tt, 2.65 V, IREF at 1.5 us after a 1 us VCC ramp) showed 1.86 V on the if_gm.
-The bias block now keeps a small current in the core while IREF is absent, drives VBIF up with
-VCC through a charger that runs while the VBIF stack carries less than half its current, and
-holds VBQ about 0.15 V low until VBIF is up. The vce_safety bench brings IREF late (after VCC is
-at 2.65 V) and takes it away again before its end; with the fix its peak is 1.29 V (tt),
-1.29 V (slow_cold) and 1.31 V (fast_hot), and test mode is entered and left at every corner
-(schematic, CI run of commit ffc224f).
-
-Case 3: the extracted core has no wires between its drawn blocks
-----------------------------------------------------------------
-
-If if_gm, quad and c1 were drawn and extracted apart and joined only in the hand-written core
-netlist, the routing between them (about 20 fF on each combiner node, detuning the combiner by
-2.4 %) would be neither extracted nor checked, and C_1 would be retuned on a netlist that lacks
-it. The drawn core is therefore one cell that places and routes if_gm, the quad and C_1 up to the
-inductor terminals, checked and extracted whole, and C_1 is retuned on that extraction. No block
-is drawn in the first cut: the rule stands in the drawn core's row of the pending list.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - tt, 24 seeds: HBT area mismatch is per instance, so 8 devices a side give about 28 dB of LO-RF isolation
+     - high
+     - 24 separate npn13G2 a side, each with its own rsil, in common centroid with dummies
+     - row lo_rf_isolation (24 seeds at tt, each sample's if_gm offset printed); ``make isolation-corners`` at slow_cold and fast_hot
+   * - DR2
+     - fast_hot and slow_cold: kit emitter resistance, follower loss and capacitance detuning leave about 0 dB
+     - high
+     - +9 dB typical target, C_1 retuned on the extracted typical
+     - rows conversion_gain and function_tt (extracted), gm_core's core_conversion_gain; ``make crossings``
+   * - DR3
+     - slow_cold: the detector squares the image, LO and 2xLO, and the replica carries no process
+     - high
+     - IF on minus off at two LO frequencies, divided by the reference branch, known temperature, one typical calibration
+     - row test_mode_error at three corners; ``make crossings`` (capacitance crossings); ``make test-mode-mismatch``
+   * - DR4
+     - every test-off bench: a starved detector stalls self-heating and its collectors rise to VCC
+     - high
+     - keep-alive currents, sg13_hv cascodes on an always-on bias
+     - row vce_peak (every npn13G2, test off and on, three corners)
+   * - DR5
+     - an estimate 3 dB low prints -3 and passes a lone max
+     - medium
+     - errors printed as magnitudes, the signed value under another name
+     - tests/test_testmode.py (a known -2 dB and +2 dB error both print 2)
+   * - DR6
+     - logic_flow: no clock, so no slack
+     - medium
+     - 10 ns virtual clock with port delays
+     - rows logic_setup_slack, logic_hold_slack, logic_violations
+   * - DR7
+     - ss, -40 C, DVDD 1.08 V, VCC 2.65 V: a shifter that does not flip; DVDD absent; both switches on TEST
+     - high
+     - shifters sized at that crossing, low without DVDD, break-before-make
+     - project rows test_mode_cycled and dvdd_absent_leak; ``make crossings`` (shifter crossings)
+   * - DR8
+     - a microsecond ramp with the LO on overruns CI
+     - medium
+     - vce_safety ramps with signals off; an sg13_hv follower drives TEST
+     - bench times printed after each ``signoff run`` (tools/bench_times.py)
+   * - DR9
+     - slow_cold, 2.35 V: the quad's Vce window rests on one rppd's absolute value
+     - high
+     - K from resistor ratios, K = K0 + 0.5 (VCC - 2.5 V)
+     - row vce_peak; ``make headroom`` (both resistor corners at 2.35 V, -40 C)
+   * - Case 1
+     - the plan's pins cannot put the reference branch on TEST
+     - high
+     - a fourth pin, TEST_CAL, with reference and follower-offset states
+     - row test_mode_error (the bench reads only TEST)
+   * - Case 2
+     - VCC up before IREF: the if_gm at 1.86 V Vce
+     - high
+     - keep-alive into VTAIL and a VBIF charger while IREF is absent
+     - row vce_peak (IREF late, then lost); project row powerup_vce_peak (10 ns and 100 ns ramps)
+   * - Case 3
+     - blocks extracted apart lose the wiring between them (about 20 fF a combiner node)
+     - high
+     - gm_core, one drawn cell up to the inductor terminals, extracted whole
+     - signoff/gm_core.toml (DRC, LVS, extraction, its row); every macro bench simulates the extracted core
+   * - R1
+     - every corner: 2xLO at RFOUT +3.8 dBc, the quad's common-mode 2xLO current through the single-ended combiner
+     - high
+     - a series trap at 9.8 GHz from c1's common-mode node (0.55 nH outside the core) and the LO halved at the quad's bases; the trap alone raised 4xLO and 6xLO (design notes)
+     - project row lo2_at_rfout (at most -10 dBc, three corners); conversion prints lo4_dbc
+   * - R2
+     - slow_cold: the combiner centred at 5.06 GHz, the image 1.7 dB under the wanted tone
+     - medium
+     - C_1 retuned on the extracted typical; image printed in dBc
+     - conversion's image_dbc at three corners; test_mode prints combiner_f0_ghz
+   * - R3
+     - one die's own detector-to-reference mismatch, judged against a nominal calibration
+     - medium
+     - the procedure run on 8 fixed-seed samples at typical
+     - ``make test-mode-mismatch`` (recorded in doc/crossings.md)
+   * - R4
+     - test_mode 1022 s at slow_cold, the length of CI
+     - medium
+     - readings shortened to their settling, with the residual drift printed
+     - project row test_mode_settling; bench times after each ``signoff run``
+   * - R5
+     - two document folders, a review table without severities, machine paths in generated files
+     - low
+     - one folder doc/, this table, repository-relative paths
+     - (records)
+   * - R6
+     - the leaf schematics are grids of labelled devices without wires
+     - low
+     - none yet: the leaf cells are redrawn once the specification is built; gm_core, new here, is drawn with wires
+     - signoff/pending (schematics_redrawn)
+   * - P1
+     - the extracted core is flat, so probes with dotted schematic paths fail
+     - high
+     - probes read from signoff's own extraction of gm_core (tools/hbt_probes.py), EP and EN labelled in its top cell
+     - rows vce_peak (prints how many devices it read) and lo_rf_isolation (prints the offset)
+   * - P2
+     - the routes that R1 names reach about -5.6 dBc together
+     - high
+     - the arithmetic done first; a trap and less LO swing instead (R1)
+     - project row lo2_at_rfout
+   * - P3
+     - the paper's two-element combiner cannot match the transistors to 0.5 dB
+     - high
+     - the model takes c1's whole network with the extracted node capacitances
+     - the model's rows (not built yet: signoff/pending)
+   * - P4
+     - a reading cut short is absorbed by a calibration made from the same short reads
+     - medium
+     - a bound on each reading's residual drift; the calibration refuses unsettled reads and is remade on the extracted typical
+     - project row test_mode_settling; measure/test_mode_calibration.json (its run and commit)
+   * - P5
+     - CI has little room: configurations one after another, faults rerunning long rows
+     - medium
+     - configurations run side by side; test_mode shortened; the layout fault aimed at LVS
+     - bench times after each ``signoff run``; the length of ``.ci/run``

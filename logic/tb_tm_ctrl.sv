@@ -1,5 +1,5 @@
 // Self-checking bench of tm_ctrl (Icarus). The expected outputs come from the test-mode table of
-// docs/interfaces.md, written here as a case list apart from the RTL's equations. It prints
+// doc/interfaces.md, written here as a case list apart from the RTL's equations. It prints
 //   failures = N         checks whose outputs differed from the table
 //   unknown_outputs = N  checks, during and after reset, that saw an x or z on any output
 // and the count of checks made. Run by logic/run_logic.sh on the RTL and on the gate netlist.

@@ -8,7 +8,7 @@
 *       RFOUT        RF output into 50 ohm through an external DC block
 *       IREF         100 uA reference current into the chip
 *       TEST         analog test pin: off, a detector reading (voltage) or the tail replica (current)
-*       RST_N TEST_EN TEST_SEL TEST_CAL   1.2 V CMOS test-mode controls (docs/interfaces.md)
+*       RST_N TEST_EN TEST_SEL TEST_CAL   1.2 V CMOS test-mode controls (doc/interfaces.md)
 .include upmix_core.spice
 .include ind_q10.spice
 .include ../build/logic/tm_ctrl.spice

@@ -34,7 +34,7 @@ in `signoff/pending`.
 | RFOUT | out | into 50 ohm through an external DC block (>= 20 pF); DC about VCC - 0.87 V |
 | IREF | in | 100 uA into the chip |
 | TEST | analog out | off: high impedance; detector, reference or follower-offset reading (a voltage); the tail replica (a current into a pin held at 1.0 V) |
-| RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (docs/interfaces.md) |
+| RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
 Every figure below is from the schematic (transistor level, no block drawn yet) and from one run:

@@ -1,9 +1,10 @@
 # Design notes
 
-Each design failure met while building tabard-upmix, with its cause and its fix. Every figure here
-comes from the schematic (no block is drawn yet) and names the run that gave it: "block run" is a
-helper's own ngspice deck of one or a few blocks with ideal stand-ins around them; "macro run" is
-`signoff sim signoff/tabard_upmix.toml BENCH --corner C` on the whole macro.
+Each design failure met while building tabard-upmix, with its cause and its fix. Every figure names
+the run that gave it and says what it simulated: "block run" is a deck of one or a few blocks with
+ideal stand-ins around them; "macro run" is `signoff sim signoff/tabard_upmix.toml BENCH --corner C`
+on the whole macro, on the schematic until gm_core was drawn and with gm_core extracted after;
+"layout run" is a scratch `signoff run CONFIG --only drc,lvs,pex` on one drawn cell.
 
 ## Signal path
 
@@ -51,6 +52,28 @@ and its current through the bench's 20 pF and 50 ohm modulates the follower's re
 -40 dBc limit; the only levers (more sink current, a smaller DC block) are outside the budget.
 In the whole macro (CI run of commit a15a6f3) the worst spur is -54.8 dBc (slow_cold, 5.1 GHz):
 the row is met, the architecture's -60 dBc design budget is not. Open.
+
+**2xLO at RFOUT, the largest tone (design review R1).** Macro run (conversion, schematic, tt):
++3.9 dBc at 9.8 GHz. A run with 0 V sense sources on every port of the quad and if_gm split the
+common-mode 2xLO current into the quad's collectors (1037 uA pk): 990 uA is drawn by the if_gm side
+of EP/EN (its 48 collectors and wiring, about 97 fF a node, swinging 82.6 mV at 9.8 GHz) and 88 uA
+comes through the quad's bases. (The device current vectors of ngspice's VBIC left 600 uA of that
+node's current unaccounted, so they are not used for capacitive currents.) The arithmetic of the
+review's routes (fewer if_gm devices, a cascode, a larger common-mode branch) gives about -5.6 dBc.
+Attempt 1, a series trap from c1's common-mode node through a 0.55 nH ind_q10 to VSS, took 2xLO to
+-17.4 dBc but moved the common-mode resonance of the trap's inductance and the nodes' capacitance
+to about 29 GHz, and 4xLO rose from -15.4 to -7.3 dBc, 6xLO from -28.8 to -9.8 dBc; damping at
+the middle node only moved that resonance. Attempt 2 adds less LO swing at the quad's bases (a
+25 + 25 ohm tap in each half of lo_in's termination): each 3 dB less LO takes 3.5 dB off 2xLO,
+7 dB off 4xLO and 13 dB off 6xLO at the source. Together (macro runs, schematic): 2xLO -24.5,
+-28.2 and -17.7 dBc (tt, slow_cold, fast_hot), 4xLO -18.7 dBc at tt, gain 11.13 / 9.53 / 8.55 dB
+(from 11.11 / 9.31 / 8.83), the kick still decaying (0.0077). Attempt 2 is kept.
+
+**The drawn core detuned the combiner.** Macro run (conversion, extracted, tt, C_1 at 76.6 fF):
+gain 9.54 dB against 11.13 dB on the schematic, the image at -5.3 dBc. An AC run of the combiner
+on the extracted netlist put the differential peak at 5.075 GHz: the layout adds about 20 fF to
+the 407 fF of the tank. C_1 retuned on that extraction to 64.2 fF (two halves of 4.57 um): peak at
+5.2 GHz (405.7 ohm), trap unchanged at 4.0 ohm.
 
 ## Bias and test mode
 
@@ -114,13 +137,24 @@ Fix: a 100 kohm bleeder from VCC into the V_BB stack, so V_BB rises with VCC; af
 (vce_safety, slow_cold).
 
 **The squarer's pair sits at 1.25 V Vce with test off at fast_hot.** Macro run (vce_safety,
-fast_hot, 2.65 V, session run of 24 Dec): QB at 1.248 V over the last 110 ns of test off, against
+fast_hot, 2.65 V, first cut): QB at 1.248 V over the last 110 ns of test off, against
 the architecture's 1.2 V test-off budget for the detector (the 1.5 V row is met; 1.120 V at tt,
 0.977 V at slow_cold). Cause: the pair's collectors sit one Vbe below VCC and its emitters at
 V_BB - Vbe = Vbe, so its Vce is VCC - 2 Vbe: largest hot at 2.65 V, smallest cold at 2.35 V,
 where the pair needs it. Open: a second collector diode would take another Vbe and leave the pair
 near saturation at slow_cold, 2.35 V; a collector bias that tracks V_BB rather than VCC is the
 next try.
+
+**The test mode's readings trailed for tens of ns on the extracted core.** Macro run (test_mode,
+extracted, the readings cut to 20 ns with the IF off and 50 ns with it on): each IF step settled
+with about 8.7 ns, and the runs took over 20 minutes a corner. Two causes. TEST's 50 pF sat behind
+about 170 ohm of follower and transmission gate: S1 is now four times as wide and the follower runs
+at 2 mA, about 4 ns. And the follower's gate was driven from the detector load DN through two 2 um
+pmos select switches in series, so DN itself took about 4 ns after each step (a run saving the
+detector's inner nodes showed QD's base settled at once and DN trailing); doubling the follower
+made that worse, and lowering the detector's 20 kohm base feeds to 5 kohm changed nothing while
+costing 0.5 dB of gain (QA's feed loads CN through CC), so both were taken back. The select
+switches are now 6 um.
 
 ## Benches and tools
 

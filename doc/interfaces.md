@@ -11,11 +11,12 @@ them.
 
 | cell | ports, in order | notes |
 |---|---|---|
-| if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | IFP's devices drive OUTP; 24 npn13G2 a side (Design review of the plan, DR1). 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
-| quad | EP EN BP BN CP CN VSS | EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
-| lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC); cap_cmim LOP->BP, LON->BN; rppd feeds VBQ->BP, VBQ->BN |
-| c1 | A B VSS | C_1 between the combiner nodes CP (A) and CN (B), and a damped common-mode branch (CA, CB to a middle node, 25 ohm rsil to VSS) |
-| ind_q10 | P M | L_S with R_S = w L_S / 10 (`spice/ind_q10.spice`), CP->VCC and CN->VCC |
+| if_gm | IFP IFN OUTP OUTN VBIF VTAIL VSS | inside gm_core; IFP's devices drive OUTP; 24 npn13G2 a side (Design review of the plan, DR1). 2 x 50 ohm rppd termination IFP-VBIF-IFN. Tail: 30 units of the VTAIL unit device |
+| quad | EP EN BP BN CP CN VSS | inside gm_core; EP feeds BP->CP and BN->CN; EN feeds BN->CP and BP->CN |
+| lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC), each half two 25 ohm in series; cap_cmim from the taps (half the LO swing) to BP and BN; rppd feeds VBQ->BP, VBQ->BN |
+| c1 | A B M | inside gm_core; C_1 between the combiner nodes CP (A) and CN (B), as two halves turned opposite ways, and CA, CB from A and B to the common-mode node M |
+| gm_core | IFP IFN BP BN CP CN CM VBIF VTAIL VSS | the drawn core (`layout/gm_core.tcl`, hand-drawn `xschem/gm_core.sch`): if_gm, quad and c1; EP and EN labelled inside; CP, CN and CM leave at its top edge to the inductors |
+| ind_q10 | P M | a lumped inductor with R_S = w L / 10 at 5.2 GHz (`spice/ind_q10.spice`): L_S (2.3 nH) CP->VCC and CN->VCC; the 2xLO trap (0.55 nH) CM->VSS |
 | ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
 | decap | VCC DVDD VSS | |
 | bias | IREF VCC VSS VTAIL VBIF VBQ VSINK VCAS VDB IREP | VCAS: the detector's always-on cascode bias; VDB: the detector's base bias; IREP: the 1:10 tail replica current |
