@@ -5,9 +5,6 @@
 .param vdd=2.65 dvdd=1.2
 .param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=0 rst=0 ten=0 tsel=0 tcal=0
 .include rig.spice
-* Sparse, not the configuration's KLU: with DVDD absent the logic domain floats, and KLU stops
-* at the first step ('timestep too small' at 64 fs on the DVDD bond wire).
-.option sparse
 Vtester test_s 0 PWL(0 0 10n 0 10.1n 1.0 20n 1.0 20.1n {vdd})
 Vsense test_s TEST 0
 .control

@@ -14,6 +14,10 @@
 .param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
 .include rig.spice
 Xtester TEST tester_volts
+* KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
+* figures to 0.001 dB. It fails the operating point of some mismatch seeds (1 or 2 of 24, even with
+* a node shunt), so only the fixed-corner benches that set CI's length take it.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

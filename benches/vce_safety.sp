@@ -27,6 +27,10 @@ Vtcal tcal_s 0 0
 Xdtcal tcal_s TEST_CAL logic_drive
 Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix
 .save v(xdut.dbias_h) v(vcc)
+* KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
+* figures to 0.001 dB. It fails the operating point of some mismatch seeds (1 or 2 of 24, even with
+* a node shunt), so only the fixed-corner benches that set CI's length take it.
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
