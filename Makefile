@@ -2,6 +2,8 @@
 #   make          netlists of every leaf schematic, the logic's gate netlist and its SPICE, bench probes
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
 #   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
+#   make crossings, isolation-corners, powerup, test-mode-mismatch
+#                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
 #   make test     CI: Python tests of measure/, the logic bench, then `signoff run` on every configuration
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -10,7 +12,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists logic probes sim headroom test pytest signoff logic-sim flow deps clean
+.PHONY: all netlists logic probes sim headroom test pytest signoff logic-sim flow deps clean \
+	crossings isolation-corners powerup test-mode-mismatch
 all: netlists logic probes
 
 netlists: $(NETLISTS)
@@ -34,6 +37,22 @@ sim: all
 # design review DR9's operating point (2.35 V, -40 C, both resistor corners); not a gate of CI
 headroom: all
 	python3 tools/headroom.py build/headroom
+
+# RECORDED RUNS
+# At most 3 runs side by side, one ngspice thread each. CROSSINGS and BENCHES narrow `make crossings`
+# to some crossings or benches (comma-separated); the other entries keep their last results.
+JOBS ?= 3
+crossings: all
+	python3 tools/records.py crossings --jobs $(JOBS) $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
+
+isolation-corners: all
+	python3 tools/records.py isolation-corners --jobs $(JOBS)
+
+powerup: all
+	python3 tools/records.py powerup --jobs $(JOBS)
+
+test-mode-mismatch: all
+	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
 
 logic-sim: logic
 	logic/run_logic.sh

@@ -115,14 +115,43 @@ def peak_vce(data, devices):
     return worst
 
 
-def vce_safety(folder, probes):
-    devices = json.loads(Path(probes).read_text())["devices"]
-    data = read_wrdata(Path(folder) / "vce_safety.dat")
+def read_probes(probes):
+    """{device: (collector, emitter)} from the list that tools/hbt_probes.py writes."""
+    path = Path(probes)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file (run make)")
+    try:
+        devices = json.loads(path.read_text())["devices"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: not a device list ({error})") from None
+    if not isinstance(devices, dict) or not all(isinstance(pair, list) and len(pair) == 2 for pair in devices.values()):
+        raise MeasureError(f"{path}: each device needs a collector and an emitter node")
+    return devices
+
+
+def run_peak_vce(path, probes):
+    """(volts, device, seconds, devices) of the highest Vce over every listed npn13G2 in one run's file."""
+    devices = read_probes(probes)
+    data = read_wrdata(path)
     def vector(node):  # ngspice names a .save'd node either v(node) or node
         return f"v({node})" if f"v({node})" in data or node not in data else node
 
-    volts, device = peak_vce(data, {name: (vector(c), vector(e)) for name, (c, e) in devices.items()})
-    return {"vce_peak_v": volts, "devices": len(devices), "worst_device": device}
+    pairs = {name: (vector(c), vector(e)) for name, (c, e) in devices.items()}
+    volts, device = peak_vce(data, pairs)
+    collector, emitter = pairs[device]
+    seconds = float(data["time"][int(np.argmax(data[collector] - data[emitter]))])
+    return volts, device, seconds, len(devices)
+
+
+def vce_safety(folder, probes):
+    volts, device, _, count = run_peak_vce(Path(folder) / "vce_safety.dat", probes)
+    return {"vce_peak_v": volts, "devices": count, "worst_device": device}
+
+
+def powerup(folder, probes):
+    """Peak Vce over a fast VCC ramp, with the device and the time at which it peaks."""
+    volts, device, seconds, count = run_peak_vce(Path(folder) / "powerup.dat", probes)
+    return {"vce_peak_v": volts, "peak_time_ns": seconds * 1e9, "devices": count, "worst_device": device}
 
 
 def average_power(time, volts, amps):
@@ -164,12 +193,13 @@ def main(argv):
         if bench == "test_mode":
             from .testmode import test_mode
             figures = test_mode(folder)
-        elif bench == "vce_safety":
-            figures = vce_safety(folder, Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json")
+        elif bench in ("vce_safety", "powerup"):
+            probes = Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json"
+            figures = (vce_safety if bench == "vce_safety" else powerup)(folder, probes)
         elif bench in BENCHES:
             figures = BENCHES[bench](folder)
         else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety', 'test_mode']))}")
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety', 'powerup', 'test_mode']))}")
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

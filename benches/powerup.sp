@@ -1,0 +1,38 @@
+* powerup: peak npn13G2 collector-emitter voltage with a fast VCC ramp, at VCC 2.65 V
+.param vdd=2.65 dvdd=1.2 ramp=10n
+.include ../spice/tabard_upmix.spice
+.include board.spice
+.include ../build/benches/hbt_probes.spice
+
+* SUPPLIES
+* VCC and DVDD rise together from 0 in {ramp}; ramps up to 150 ns keep the sequence below.
+Vvcc vcc_ext 0 PWL(0 0 {ramp} {vdd})
+Vdvdd dvdd_ext 0 PWL(0 0 {ramp} {dvdd})
+
+* SIGNALS
+* IREF arrives late at 200 ns and is lost at 325 ns; IF and LO run from 300 ns to the end at 330 ns.
+Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board sig_delay=300n
+Xiref IREF iref_source late=200n lost=325n
+Xtester TEST tester_volts
+
+* TEST-MODE PINS
+Vrst rst_s 0 PWL(0 0 {ramp} {dvdd})
+Xdrst rst_s RST_N logic_drive
+Vten ten_s 0 0
+Xdten ten_s TEST_EN logic_drive
+Vtsel tsel_s 0 0
+Xdtsel tsel_s TEST_SEL logic_drive
+Vtcal tcal_s 0 0
+Xdtcal tcal_s TEST_CAL logic_drive
+
+Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix
+.save v(vcc) v(xdut.vbq) v(xdut.vbif) v(xdut.vtail) v(xdut.vdb)
+
+.control
+set wr_singlescale
+set wr_vecnames
+* Steps of at most 0.5 ns put 20 points on the fastest ramp; the LO shortens them from 300 ns.
+tran 0.1n 330n 0 0.5n
+wrdata powerup.dat all
+.endc
+.end

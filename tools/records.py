@@ -1,0 +1,474 @@
+"""Recorded runs kept outside CI, each through `signoff sim`, each writing its tables into a document.
+
+    python3 tools/records.py crossings [--jobs N] [--corners A,B] [--benches X,Y]
+    python3 tools/records.py isolation-corners [--jobs N]
+    python3 tools/records.py powerup [--jobs N]
+    python3 tools/records.py test-mode-mismatch [--jobs N]
+
+signoff judges every row; this script only runs it, keeps each run's figures and signoff's verdict,
+and types them into doc/crossings.md and doc/mismatch.md between the markers of each table. A run
+that fails, or whose row gets no figure, is a failed entry. The exit status is 1 if any entry
+failed or missed its row.
+"""
+
+import argparse
+import json
+import os
+import re
+import statistics
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.figures import peak_vce, read_probes  # noqa: E402
+from measure.waves import read_wrdata  # noqa: E402
+
+MAX_JOBS = 3
+CROSSINGS_CONFIG = "records/crossings.toml"
+POWERUP_CONFIG = "records/powerup.toml"
+MISMATCH_CONFIG = "records/test_mode_mismatch.toml"
+MAIN_CONFIG = "signoff/tabard_upmix.toml"
+CROSSING_BENCHES = ("conversion", "stability", "supply_spur", "dvdd_absent", "vce_safety", "test_mode")
+SIGNOFF_CORNERS = "tt,slow_cold,fast_hot"
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)( on the schematic)?: (.*)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+NOTE = re.compile(r"^\*\s*(\w+):\s*(.+)$")
+
+
+# CONFIGURATIONS
+
+def read_config(path):
+    """The configuration with its includes, as one dict of lists for corner and spec."""
+    data = tomllib.loads((ROOT / path).read_text())
+    merged = {"corner": [], "spec": [], "bench": []}
+    if "include" in data:
+        for one in [data["include"]] if isinstance(data["include"], str) else data["include"]:
+            for key, values in read_config(one).items():
+                merged[key] += values
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def own_corners(path):
+    return tomllib.loads((ROOT / path).read_text()).get("corner", [])
+
+
+def bench_rows(config, bench, corner=None):
+    """The rows that judge a bench at a corner (a row with its own corner list holds only there)."""
+    return [row for row in config["spec"] if row["figure"].split(".")[0] == bench
+            and (corner is None or "corners" not in row or corner in row["corners"])]
+
+
+def limit_text(row):
+    words = []
+    if "min" in row:
+        words.append(f">= {row['min']:g}")
+    if "max" in row:
+        words.append(f"<= {row['max']:g}")
+    return " and ".join(words) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+# RUNS
+
+def source_state():
+    """The commit the runs are made at, and the tracked files changed since (documents aside)."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode:
+        raise SystemExit("records: not a git tree, so the runs cannot name their commit")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.split("\n")
+    # make writes the machine's path into the generated .sch and .sym, which no run reads.
+    changed = [line[3:] for line in changed if line.strip() and not line[3:].startswith("doc/")
+               and not re.fullmatch(r"xschem/\w+\.(sch|sym)", line[3:])]
+    return head.stdout.strip() + (f" with local changes to {', '.join(changed)}" if changed else "")
+
+
+def run_signoff(arguments, log):
+    """Runs `signoff sim ARGUMENTS`; returns (exit status, its output, CPU seconds, wall seconds).
+
+    CPU seconds are the run's own and its children's (ngspice, the post scripts), from wait4.
+    """
+    log.parent.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["signoff", "sim", *arguments], cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime, time.monotonic() - start
+
+
+def summary_lines(text, bench):
+    """{label: summary} of signoff's lines 'BENCH CORNER ...: figures or fault'."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(bench + " ") and ": " in line:
+            label, _, rest = line.partition(": ")
+            found[label[len(bench) + 1:]] = rest
+    return found
+
+
+def row_lines(text):
+    """{row: (status, detail)} of signoff's verdict lines."""
+    found = {}
+    for line in text.splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            found[match.group(1)] = (match.group(2), match.group(4))
+    return found
+
+
+def run_figures(folder):
+    """Figures ('name = number') and notes ('* name: text') that one run's deck and post printed."""
+    figures, notes = {}, {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            if match := FIGURE.match(line):
+                figures[match.group(1)] = float(match.group(2))
+            elif match := NOTE.match(line):
+                notes[match.group(1)] = match.group(2).strip()
+    return figures, notes
+
+
+def run_folders(out, bench):
+    folder = out / "spec" / bench
+    return sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+
+
+def seed_of(folder):
+    match = re.search(r"seed_?(\d+)", folder.name)
+    return int(match.group(1)) if match else None
+
+
+def pool(jobs):
+    if not 1 <= jobs <= MAX_JOBS:
+        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
+    return ThreadPoolExecutor(max_workers=jobs)
+
+
+# DOCUMENTS
+
+def write_block(document, name, text):
+    """Puts text between the document's markers for `name`, or at its end if it has none yet."""
+    begin = f"<!-- begin {name}: generated by tools/records.py, do not edit by hand -->"
+    end = f"<!-- end {name} -->"
+    path = ROOT / document
+    old = path.read_text() if path.is_file() else ""
+    block = f"{begin}\n{text.rstrip()}\n{end}"
+    if begin in old and end in old:
+        new = old[:old.index(begin)] + block + old[old.index(end) + len(end):]
+    else:
+        new = old.rstrip() + ("\n\n" if old.strip() else "") + block + "\n"
+    path.write_text(new)
+    print(f"records: wrote the {name} table into {document}")
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
+# CROSSINGS
+
+def crossing_entries(config, corners, benches):
+    """(corner, bench, vdd or None) of every run: each bench at each crossing, and the benches whose
+    rows fix VCC once more at the crossing's own VCC."""
+    entries = []
+    for corner in corners:
+        for bench in benches:
+            entries.append((corner["name"], bench, None))
+            fixed = {row.get("at", {}).get("vdd") for row in bench_rows(config, bench)} - {None}
+            if fixed and corner["vdd"] not in fixed:
+                entries.append((corner["name"], bench, corner["vdd"]))
+    return entries
+
+
+def crossing_folder(corner, bench, vdd):
+    return ROOT / "build/crossings" / corner / (bench + (f"_vdd_{vdd:g}" if vdd is not None else ""))
+
+
+def run_crossing(config, entry, commit):
+    corner, bench, vdd = entry
+    out = crossing_folder(corner, bench, vdd)
+    arguments = [CROSSINGS_CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out.relative_to(ROOT))]
+    arguments += ["--at", f"vdd={vdd:g}"] if vdd is not None else []
+    status, text, cpu, wall = run_signoff(arguments, out.parent / f"{out.name}.log")
+    summaries, verdicts = summary_lines(text, bench), row_lines(text)
+    folders = run_folders(out, bench)
+    figures, notes = run_figures(folders[0]) if len(folders) == 1 else ({}, {})
+    summary = next(iter(summaries.values()), "") if len(summaries) == 1 else ""
+    rows, fault = [], ""
+    if len(summaries) != 1 or len(folders) != 1:
+        fault = f"signoff printed {len(summaries)} summaries for {len(folders)} runs (exit {status})"
+    elif "failed" in summary or "no line" in summary or "=none" in summary:
+        fault = summary
+    for row in bench_rows(config, bench, corner):
+        state, detail = verdicts.get(row["name"], ("not measured", "no verdict line"))
+        value = figures.get(row["figure"].split(".")[1])
+        rows.append({"row": row["name"], "figure": row["figure"], "limit": limit_text(row), "value": value,
+                     "state": state if value is not None or state == "not measured" else "not measured",
+                     "detail": detail})
+    if not rows:
+        fault = fault or "no row judges this bench"
+    if status and not fault and not any(row["state"] == "missed" for row in rows):
+        fault = f"signoff exit {status} with no row missed (see {out.parent.name}/{out.name}.log)"
+    if any(row["state"] == "not measured" for row in rows):
+        fault = fault or "a row got no figure"
+    command = "signoff sim " + " ".join(arguments)
+    result = {"corner": corner, "bench": bench, "vdd": vdd, "command": command, "commit": commit, "exit": status,
+              "cpu_s": cpu, "wall_s": wall, "rows": rows, "figures": figures, "notes": notes, "fault": fault}
+    (out.parent / f"{out.name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    state = "FAILED" if fault else "missed" if any(r["state"] == "missed" for r in rows) else "met"
+    print(f"records: {corner} {bench}{f' vdd={vdd:g}' if vdd else ''}: {state}, {cpu:.0f} CPU s", flush=True)
+    return result
+
+
+def corner_words(corner):
+    parts = [f"{corner.get('process', 'tt')} MOS", f"hbt {corner.get('hbt', 'typ')}", f"res {corner.get('res', 'typ')}",
+             f"cap {corner.get('cap', 'typ')}"]
+    return ", ".join(parts)
+
+
+def crossings_table(config, corners, entries):
+    lines = ["| crossing | MOS, HBT, res, cap | VCC | DVDD | temp |", "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner_words(corner)} | {corner['vdd']:g} V | "
+                     f"{corner.get('params', {}).get('dvdd', 1.2):g} V | {corner['temp']:g} C |")
+    lines += ["", "| crossing | bench | VCC | row | figure (schematic) | limit | state | CPU s | run |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    others, total, failed = [], 0.0, 0
+    vdd_of = {corner["name"]: corner["vdd"] for corner in corners}
+    for corner, bench, vdd in entries:
+        path = crossing_folder(corner, bench, vdd)
+        result_file = path.parent / f"{path.name}.json"
+        fixed = {row.get("at", {}).get("vdd") for row in bench_rows(config, bench)} - {None}
+        supply = vdd if vdd is not None else (next(iter(fixed)) if fixed else vdd_of[corner])
+        if not result_file.is_file():
+            failed += 1
+            lines.append(f"| {corner} | {bench} | {supply:g} V | | | | not run | | |")
+            continue
+        result = json.loads(result_file.read_text())
+        total += result["cpu_s"]
+        run = f"`{result['command']}` at {result['commit']}"
+        for index, row in enumerate(result["rows"] or [{"row": "", "figure": "", "limit": "", "value": None, "state": ""}]):
+            state = row["state"] if not result["fault"] else f"failed: {result['fault']}"
+            value = "" if row["value"] is None else number(row["value"])
+            lines.append(f"| {corner} | {bench} | {supply:g} V | {row['row']} | {value} | {row['limit']} | {state} | "
+                         f"{result['cpu_s']:.0f} | {run if index == 0 else ''} |")
+        failed += bool(result["fault"]) or any(row["state"] != "met" for row in result["rows"])
+        shown = {name: value for name, value in result["figures"].items() if not name.startswith("reading_")}
+        words = [f"{name} = {number(value)}" for name, value in shown.items()] + [f"{name}: {text}" for name, text in result["notes"].items()]
+        others.append(f"| {corner} | {bench} | {supply:g} V | {', '.join(words)} |")
+    lines += ["", f"CPU time of these runs: {minutes(total)} min.", "",
+              "| crossing | bench | VCC | every figure printed (schematic) |", "|---|---|---|---|"] + others
+    return "\n".join(lines), failed
+
+
+def crossings(arguments):
+    config = read_config(CROSSINGS_CONFIG)
+    corners = own_corners(CROSSINGS_CONFIG)
+    if arguments.corners:
+        unknown = set(arguments.corners.split(",")) - {corner["name"] for corner in corners}
+        if unknown:
+            raise SystemExit(f"records: no crossing {', '.join(sorted(unknown))} in {CROSSINGS_CONFIG}")
+    benches = arguments.benches.split(",") if arguments.benches else CROSSING_BENCHES
+    if unknown := set(benches) - set(CROSSING_BENCHES):
+        raise SystemExit(f"records: {', '.join(sorted(unknown))} is no crossing bench")
+    everything = crossing_entries(config, corners, CROSSING_BENCHES)
+    chosen = [entry for entry in everything if entry[1] in benches
+              and (not arguments.corners or entry[0] in arguments.corners.split(","))]
+    commit = source_state()
+    # Longest benches first, so the last runs to finish are short.
+    order = {bench: index for index, bench in enumerate(("test_mode", "vce_safety", "conversion", "supply_spur", "dvdd_absent", "stability"))}
+    chosen.sort(key=lambda entry: order[entry[1]])
+    with pool(arguments.jobs) as workers:
+        list(workers.map(lambda entry: run_crossing(config, entry, commit), chosen))
+    table, failed = crossings_table(config, corners, everything)
+    write_block("doc/crossings.md", "crossings", table)
+    print(f"records: {failed} of {len(everything)} crossing entries failed, missed or were not run")
+    return 1 if failed else 0
+
+
+# ISOLATION AT THE CORNERS
+
+def isolation_corners(arguments):
+    out = ROOT / "build/records/isolation_corners"
+    commit = source_state()
+    arguments_ = [MAIN_CONFIG, "isolation", "--corner", "slow_cold,fast_hot", "-j", str(arguments.jobs),
+                  "--out", str(out.relative_to(ROOT))]
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
+    status, text, cpu, wall = run_signoff(arguments_, out.parent / "isolation_corners.log")
+    verdict = row_lines(text).get("lo_rf_isolation")
+    samples = {}
+    for folder in run_folders(out, "isolation"):
+        corner = "slow_cold" if folder.name.startswith("slow_cold") else "fast_hot" if folder.name.startswith("fast_hot") else None
+        figures, _ = run_figures(folder)
+        samples.setdefault(corner, {})[seed_of(folder)] = figures
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
+             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time on {arguments.jobs} cores.", ""]
+    failed = status != 0 or verdict is None or verdict[0] != "met"
+    lines.append(f"signoff's verdict on lo_rf_isolation (at least 30 dB, every sample): "
+                 f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.")
+    lines += ["", "| corner | samples | worst isolation | median | best | architecture budget | if_gm offset rms |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in ("slow_cold", "fast_hot"):
+        found = samples.get(corner, {})
+        isolations = [f["lo_rf_isolation_db"] for f in found.values() if "lo_rf_isolation_db" in f]
+        offsets = [f["ifgm_offset_ua"] for f in found.values() if "ifgm_offset_ua" in f]
+        if len(isolations) != 24 or len(offsets) != 24:
+            failed = True
+            lines.append(f"| {corner} | {len(isolations)} of 24 with a figure | failed | | | | |")
+            continue
+        rms = (sum(o * o for o in offsets) / len(offsets)) ** 0.5
+        lines.append(f"| {corner} | 24 | {min(isolations):.2f} dB | {statistics.median(isolations):.2f} dB | "
+                     f"{max(isolations):.2f} dB | 33 dB: {'met' if min(isolations) >= 33 else 'missed'} | {rms:.1f} uA |")
+    seeds = sorted({seed for found in samples.values() for seed in found if seed is not None})
+    lines += ["", "| seed | slow_cold isolation | slow_cold if_gm offset | fast_hot isolation | fast_hot if_gm offset |",
+              "|---|---|---|---|---|"]
+    for seed in seeds:
+        cells = []
+        for corner in ("slow_cold", "fast_hot"):
+            figures = samples.get(corner, {}).get(seed, {})
+            cells += [f"{figures['lo_rf_isolation_db']:.2f} dB" if "lo_rf_isolation_db" in figures else "none",
+                      f"{figures['ifgm_offset_ua']:+.1f} uA" if "ifgm_offset_ua" in figures else "none"]
+        lines.append(f"| {seed} | " + " | ".join(cells) + " |")
+    write_block("doc/mismatch.md", "isolation_corners", "\n".join(lines))
+    print(f"records: isolation at slow_cold and fast_hot: {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+# POWER-UP
+
+def block_of(device):
+    return device.rsplit(".", 1)[0].removeprefix("xdut.") or "top"
+
+
+def block_peaks(folder, probes):
+    """{block: (volts, device, ns)}: the highest Vce in each block of the macro over one run."""
+    devices = read_probes(probes)
+    data = read_wrdata(folder / "powerup.dat")
+    def vector(node):
+        return f"v({node})" if f"v({node})" in data or node not in data else node
+
+    groups = {}
+    for name, (collector, emitter) in devices.items():
+        groups.setdefault(block_of(name), {})[name] = (vector(collector), vector(emitter))
+    peaks = {}
+    for block, pairs in groups.items():
+        volts, device = peak_vce(data, pairs)
+        collector, emitter = pairs[device]
+        index = int((data[collector] - data[emitter]).argmax())
+        peaks[block] = (volts, device, data["time"][index] * 1e9)
+    return peaks
+
+
+def powerup(arguments):
+    out = ROOT / "build/records/powerup"
+    commit = source_state()
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
+    arguments_ = [POWERUP_CONFIG, "powerup", "--corner", SIGNOFF_CORNERS, "-j", str(arguments.jobs),
+                  "--out", str(out.relative_to(ROOT))]
+    status, text, cpu, wall = run_signoff(arguments_, out.parent / "powerup.log")
+    verdict = row_lines(text).get("vce_peak_powerup")
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
+             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time on {arguments.jobs} cores.", "",
+             f"signoff's verdict on vce_peak_powerup (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.",
+             "", "| corner | ramp | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
+    folders = run_folders(out, "powerup")
+    failed = status != 0 or verdict is None or verdict[0] != "met" or len(folders) != 6
+    probes = ROOT / "build/benches/hbt_probes.json"
+    for folder in folders:
+        figures, notes = run_figures(folder)
+        corner = folder.name.split("_ramp_")[0]
+        ramp = re.search(r"ramp_([0-9.e+-]+)", folder.name)
+        if "vce_peak_v" not in figures:
+            lines.append(f"| {corner} | {ramp.group(1) if ramp else '?'} | failed: no figure | | | |")
+            failed = True
+            continue
+        try:
+            peaks = block_peaks(folder, probes)
+            over = [f"{block} {volts:.2f} V ({device.rsplit('.', 1)[1]}, {ns:.0f} ns)"
+                    for block, (volts, device, ns) in sorted(peaks.items(), key=lambda item: -item[1][0]) if volts > 1.5]
+        except MeasureError as error:
+            over, failed = [f"failed: {error}"], True
+        lines.append(f"| {corner} | {float(ramp.group(1)) * 1e9:g} ns | {figures['vce_peak_v']:.3f} V | "
+                     f"{notes.get('worst_device', '?')} | {figures.get('peak_time_ns', float('nan')):.1f} ns | "
+                     f"{'; '.join(over) or 'none'} |")
+    write_block("doc/crossings.md", "powerup", "\n".join(lines))
+    print(f"records: power-up: {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+# TEST MODE UNDER MISMATCH
+
+def test_mode_mismatch(arguments):
+    out = ROOT / "build/records/test_mode_mismatch"
+    commit = source_state()
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
+    calibration = json.loads((ROOT / "measure/test_mode_calibration.json").read_text())
+    arguments_ = [MISMATCH_CONFIG, "test_mode", "--corner", "tt", "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
+    status, text, cpu, wall = run_signoff(arguments_, out.parent / "test_mode_mismatch.log")
+    verdicts = row_lines(text)
+    verdict = verdicts.get("test_mode_error_mismatch")
+    folders = run_folders(out, "test_mode")
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic, with the committed calibration "
+             f"(constant {calibration['constant_db']:.3f} dB); exit {status}; {minutes(cpu)} CPU min in "
+             f"{minutes(wall)} min of wall time on {arguments.jobs} cores.", "",
+             f"signoff's verdict on test_mode_error_mismatch (at most 1.5 dB, every sample): "
+             f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.", "",
+             "| run | estimate error | signed | estimated gain | simulated gain | combiner centre |", "|---|---|---|---|---|---|"]
+    failed = status != 0 or verdict is None or verdict[0] != "met"
+    errors = []
+    for folder in folders:
+        figures, _ = run_figures(folder)
+        seed = seed_of(folder)
+        name = f"seed {seed}" if seed is not None else "nominal (no mismatch)"
+        if "estimate_error_db" not in figures:
+            failed = True
+            lines.append(f"| {name} | failed: no figure | | | | |")
+            continue
+        if seed is not None:
+            errors.append(figures["estimate_error_db"])
+        lines.append(f"| {name} | {figures['estimate_error_db']:.3f} dB | {figures['estimate_signed_db']:+.3f} dB | "
+                     f"{figures['estimated_gain_db']:.2f} dB | {figures['simulated_gain_db']:.2f} dB | "
+                     f"{figures['combiner_f0_ghz']:.3f} GHz |")
+    if len(errors) != 8:
+        failed = True
+    worst = f"{max(errors):.3f} dB" if errors else "none"
+    lines += ["", f"Worst estimate error over the {len(errors)} mismatch samples: {worst} (limit 1.5 dB)."]
+    write_block("doc/mismatch.md", "test_mode_mismatch", "\n".join(lines))
+    print(f"records: test mode under mismatch: worst error {worst}; {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="tools/records.py")
+    parser.add_argument("target", choices=["crossings", "isolation-corners", "powerup", "test-mode-mismatch"])
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
+    parser.add_argument("--corners", help="crossings only: these crossings")
+    parser.add_argument("--benches", help="crossings only: these benches")
+    arguments = parser.parse_args(argv[1:])
+    target = {"crossings": crossings, "isolation-corners": isolation_corners, "powerup": powerup,
+              "test-mode-mismatch": test_mode_mismatch}[arguments.target]
+    return target(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
