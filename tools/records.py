@@ -147,7 +147,7 @@ def run_folders(out, bench):
 
 
 def seed_of(folder):
-    match = re.search(r"seed_?(\d+)", folder.name)
+    match = re.search(r"(?:sample|seed)_?(\d+)$", folder.name)
     return int(match.group(1)) if match else None
 
 
