@@ -178,6 +178,10 @@ def number(value, digits=4):
     return f"{value:.{digits}g}" if isinstance(value, float) else str(value)
 
 
+def side_by_side(jobs):
+    return "one run at a time" if jobs == 1 else f"{jobs} runs side by side"
+
+
 def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
@@ -295,24 +299,44 @@ def crossings(arguments):
     # Longest benches first, so the last runs to finish are short.
     order = {bench: index for index, bench in enumerate(("test_mode", "vce_safety", "conversion", "supply_spur", "dvdd_absent", "stability"))}
     chosen.sort(key=lambda entry: order[entry[1]])
-    with pool(arguments.jobs) as workers:
-        list(workers.map(lambda entry: run_crossing(config, entry, commit), chosen))
+    if not arguments.write_only:
+        with pool(arguments.jobs) as workers:
+            list(workers.map(lambda entry: run_crossing(config, entry, commit), chosen))
     table, failed = crossings_table(config, corners, everything)
     write_block("doc/crossings.md", "crossings", table)
     print(f"records: {failed} of {len(everything)} crossing entries failed, missed or were not run")
     return 1 if failed else 0
 
 
+def sampled_run(name, arguments_, jobs, write_only):
+    """Runs one `signoff sim` of many samples, or with write_only takes the last one recorded.
+
+    Returns (status, output, CPU s, wall s, commit, jobs, arguments); the record is build/records/NAME.json.
+    """
+    record = ROOT / "build/records" / f"{name}.json"
+    log = ROOT / "build/records" / f"{name}.log"
+    if write_only:
+        if not record.is_file() or not log.is_file():
+            raise SystemExit(f"records: no recorded run of {name} to write from")
+        saved = json.loads(record.read_text())
+        return (saved["status"], log.read_text(errors="replace"), saved["cpu_s"], saved["wall_s"], saved["commit"],
+                saved["jobs"], saved["arguments"])
+    if not 1 <= jobs <= MAX_JOBS:
+        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
+    commit = source_state()
+    status, text, cpu, wall = run_signoff(arguments_, log)
+    record.write_text(json.dumps({"arguments": arguments_, "commit": commit, "status": status, "cpu_s": cpu,
+                                  "wall_s": wall, "jobs": jobs}, indent=1) + "\n")
+    return status, text, cpu, wall, commit, jobs, arguments_
+
+
 # ISOLATION AT THE CORNERS
 
 def isolation_corners(arguments):
     out = ROOT / "build/records/isolation_corners"
-    commit = source_state()
     arguments_ = [MAIN_CONFIG, "isolation", "--corner", "slow_cold,fast_hot", "-j", str(arguments.jobs),
                   "--out", str(out.relative_to(ROOT))]
-    if not 1 <= arguments.jobs <= MAX_JOBS:
-        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
-    status, text, cpu, wall = run_signoff(arguments_, out.parent / "isolation_corners.log")
+    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("isolation_corners", arguments_, arguments.jobs, arguments.write_only)
     verdict = row_lines(text).get("lo_rf_isolation")
     samples = {}
     for folder in run_folders(out, "isolation"):
@@ -320,7 +344,7 @@ def isolation_corners(arguments):
         figures, _ = run_figures(folder)
         samples.setdefault(corner, {})[seed_of(folder)] = figures
     lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
-             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time on {arguments.jobs} cores.", ""]
+             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""]
     failed = status != 0 or verdict is None or verdict[0] != "met"
     lines.append(f"signoff's verdict on lo_rf_isolation (at least 30 dB, every sample): "
                  f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.")
@@ -338,7 +362,7 @@ def isolation_corners(arguments):
         lines.append(f"| {corner} | 24 | {min(isolations):.2f} dB | {statistics.median(isolations):.2f} dB | "
                      f"{max(isolations):.2f} dB | 33 dB: {'met' if min(isolations) >= 33 else 'missed'} | {rms:.1f} uA |")
     seeds = sorted({seed for found in samples.values() for seed in found if seed is not None})
-    lines += ["", "| seed | slow_cold isolation | slow_cold if_gm offset | fast_hot isolation | fast_hot if_gm offset |",
+    lines += ["", "| sample | slow_cold isolation | slow_cold if_gm offset | fast_hot isolation | fast_hot if_gm offset |",
               "|---|---|---|---|---|"]
     for seed in seeds:
         cells = []
@@ -379,15 +403,12 @@ def block_peaks(folder, probes):
 
 def powerup(arguments):
     out = ROOT / "build/records/powerup"
-    commit = source_state()
-    if not 1 <= arguments.jobs <= MAX_JOBS:
-        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
     arguments_ = [POWERUP_CONFIG, "powerup", "--corner", SIGNOFF_CORNERS, "-j", str(arguments.jobs),
                   "--out", str(out.relative_to(ROOT))]
-    status, text, cpu, wall = run_signoff(arguments_, out.parent / "powerup.log")
+    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("powerup", arguments_, arguments.jobs, arguments.write_only)
     verdict = row_lines(text).get("vce_peak_powerup")
     lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
-             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time on {arguments.jobs} cores.", "",
+             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on vce_peak_powerup (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.",
              "", "| corner | ramp | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
     folders = run_folders(out, "powerup")
@@ -419,18 +440,15 @@ def powerup(arguments):
 
 def test_mode_mismatch(arguments):
     out = ROOT / "build/records/test_mode_mismatch"
-    commit = source_state()
-    if not 1 <= arguments.jobs <= MAX_JOBS:
-        raise SystemExit(f"records: --jobs must be 1 to {MAX_JOBS}")
     calibration = json.loads((ROOT / "measure/test_mode_calibration.json").read_text())
     arguments_ = [MISMATCH_CONFIG, "test_mode", "--corner", "tt", "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    status, text, cpu, wall = run_signoff(arguments_, out.parent / "test_mode_mismatch.log")
+    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("test_mode_mismatch", arguments_, arguments.jobs, arguments.write_only)
     verdicts = row_lines(text)
     verdict = verdicts.get("test_mode_error_mismatch")
     folders = run_folders(out, "test_mode")
     lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic, with the committed calibration "
              f"(constant {calibration['constant_db']:.3f} dB); exit {status}; {minutes(cpu)} CPU min in "
-             f"{minutes(wall)} min of wall time on {arguments.jobs} cores.", "",
+             f"{minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on test_mode_error_mismatch (at most 1.5 dB, every sample): "
              f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.", "",
              "| run | estimate error | signed | estimated gain | simulated gain | combiner centre |", "|---|---|---|---|---|---|"]
@@ -439,7 +457,7 @@ def test_mode_mismatch(arguments):
     for folder in folders:
         figures, _ = run_figures(folder)
         seed = seed_of(folder)
-        name = f"seed {seed}" if seed is not None else "nominal (no mismatch)"
+        name = f"sample {seed}" if seed is not None else "nominal (no mismatch)"
         if "estimate_error_db" not in figures:
             failed = True
             lines.append(f"| {name} | failed: no figure | | | | |")
@@ -464,6 +482,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
     parser.add_argument("--corners", help="crossings only: these crossings")
     parser.add_argument("--benches", help="crossings only: these benches")
+    parser.add_argument("--write-only", action="store_true", help="run nothing: write the tables from the last recorded runs")
     arguments = parser.parse_args(argv[1:])
     target = {"crossings": crossings, "isolation-corners": isolation_corners, "powerup": powerup,
               "test-mode-mismatch": test_mode_mismatch}[arguments.target]
