@@ -1,16 +1,3 @@
-"""Recorded runs kept outside CI, each through `signoff sim`, each writing its tables into a document.
-
-    python3 tools/records.py crossings [--jobs N] [--corners A,B] [--benches X,Y]
-    python3 tools/records.py isolation-corners [--jobs N]
-    python3 tools/records.py powerup [--jobs N]
-    python3 tools/records.py test-mode-mismatch [--jobs N]
-
-signoff judges every row; this script only runs it, keeps each run's figures and signoff's verdict,
-and types them into doc/crossings.md and doc/mismatch.md between the markers of each table. A run
-that fails, or whose row gets no figure, is a failed entry. The exit status is 1 if any entry
-failed or missed its row.
-"""
-
 import argparse
 import json
 import os
@@ -18,7 +5,6 @@ import re
 import statistics
 import subprocess
 import sys
-import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -411,7 +397,12 @@ def powerup(arguments):
              f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on vce_peak_powerup (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.",
              "", "| corner | ramp | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
-    folders = run_folders(out, "powerup")
+    corner_order = SIGNOFF_CORNERS.split(",")
+    def run_order(folder):
+        corner, _, rest = folder.name.partition("_ramp_")
+        return (corner_order.index(corner) if corner in corner_order else len(corner_order), float(rest.split("_")[0] or 0))
+
+    folders = sorted(run_folders(out, "powerup"), key=run_order)
     failed = status != 0 or verdict is None or verdict[0] != "met" or len(folders) != 6
     probes = ROOT / "build/benches/hbt_probes.json"
     for folder in folders:
@@ -477,7 +468,11 @@ def test_mode_mismatch(arguments):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="tools/records.py")
+    parser = argparse.ArgumentParser(
+        prog="tools/records.py",
+        description="Recorded runs outside CI through `signoff sim`, typed into doc/crossings.md and doc/mismatch.md. "
+                    "signoff judges every row; a run that fails or whose row gets no figure is a failed entry. "
+                    "Exits 1 if any entry failed or missed its row.")
     parser.add_argument("target", choices=["crossings", "isolation-corners", "powerup", "test-mode-mismatch"])
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
     parser.add_argument("--corners", help="crossings only: these crossings")
