@@ -217,6 +217,27 @@ CPU time of these runs: 207.9 min.
 | tt_cap_bcs | test_mode | 2.5 V | d49_on = 0.812, d49_off = 0.8407, d55_on = 0.82, d55_off = 0.8636, ref = 0.9802, zero = 1.417, estimate_error_db = 0.3922, estimate_signed_db = -0.3922, estimated_gain_db = 9.453, simulated_gain_db = 9.845, combiner_f0_ghz = 5.451 |
 <!-- end crossings -->
 
+Every row is met at every crossing, so no block stops working there and nothing is added to
+signoff/pending. The entries that come closest to a limit or a budget are these:
+
+- The lowest gain is 6.29 dB, with resistors and capacitors at wcs against fast, hot devices
+  (rc_wcs_ff_hot_2v5). It is 2.5 dB under fast_hot's 8.83 dB and still above the architecture's
+  4.5 dB for the worst schematic corner, but extraction will lower it further (second review,
+  case 3), so this crossing is the one to rerun on the extracted core.
+- The test-mode error reaches 1.008 dB at the same crossing, over the architecture's 1.0 dB
+  budget (design review DR3) and within the 1.5 dB row. Over all crossings the signed error
+  follows the combiner's fitted centre: +0.69 to +1.01 dB where it sits at 5.01 to 5.03 GHz
+  (capacitance wcs) and -0.67 to -0.95 dB where it sits at 5.44 to 5.45 GHz (capacitance bcs,
+  cold). The image correction assumes one loaded Q of 9.4, so the residual is probably the Q
+  moving with the resistor corner and temperature. Centring C_1 (R2) shrinks both ends.
+- The image is only 1.7 dB under the wanted tone at ss_cold_2v65 (-22.4 against -20.7 dBm),
+  the detuning that R2 describes.
+- The highest peak Vce is 1.321 V (quad) at rc_wcs_ff_hot, under the architecture's 1.45 V
+  transient budget. The level shifters enter and leave test mode at both of their extremes,
+  and TEST leaks at most 0.063 uA with DVDD absent.
+- The supply spur is -54.9 dBc at worst, inside the -40 dBc row and short of the -60 dBc
+  design budget, as at the sign-off corners.
+
 ## Power-up with fast VCC ramps
 
 benches/powerup.sp ramps VCC to 2.65 V and DVDD to its corner value together in `ramp` seconds
