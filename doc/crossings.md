@@ -225,11 +225,12 @@ signoff/pending. The entries that come closest to a limit or a budget are these:
   4.5 dB for the worst schematic corner, but extraction will lower it further (second review,
   case 3), so this crossing is the one to rerun on the extracted core.
 - The test-mode error reaches 1.008 dB at the same crossing, over the architecture's 1.0 dB
-  budget (design review DR3) and within the 1.5 dB row. Over all crossings the signed error
-  follows the combiner's fitted centre: +0.69 to +1.01 dB where it sits at 5.01 to 5.03 GHz
-  (capacitance wcs) and -0.67 to -0.95 dB where it sits at 5.44 to 5.45 GHz (capacitance bcs,
-  cold). The image correction assumes one loaded Q of 9.4, so the residual is probably the Q
-  moving with the resistor corner and temperature. Centring C_1 (R2) shrinks both ends.
+  budget (design review DR3) and within the 1.5 dB row. The signed error has two parts. At each
+  temperature it falls by about 1.1 dB as the fitted centre of the combiner moves from 5.01 GHz
+  (capacitance wcs) to 5.45 GHz (capacitance bcs), and at a given centre it is about 0.3 dB
+  higher hot and 0.5 dB lower cold than at tt. The first points at the one loaded Q of 9.4 that
+  the image correction assumes, the second at a temperature term that the 1/Vt^2 law leaves. The
+  worst case adds both (hot, capacitance wcs). Centring C_1 (R2) shrinks the first.
 - The image is only 1.7 dB under the wanted tone at ss_cold_2v65 (-22.4 against -20.7 dBm),
   the detuning that R2 describes.
 - The highest peak Vce is 1.321 V (quad) at rc_wcs_ff_hot, under the architecture's 1.45 V
