@@ -34,9 +34,10 @@ The crossings were chosen as follows:
   85 C, and the reverse at -40 C, each at 2.5 V and at one supply extreme. Before choosing the
   extreme we ran the conversion bench at 2.35, 2.5 and 2.65 V on both (`signoff sim
   crossings/crossings.toml conversion --corner rc_wcs_ff_hot_2v5,rc_bcs_ss_cold_2v5 --at
-  vdd=2.35,2.5,2.65` at 6e3ee8e, with a first draft of this configuration, uncommitted, in crossings/). Hot, the gain was
-  6.34, 6.29 and 6.33 dB, so the supply barely matters there and 2.65 V is taken for the widest
-  Vce. Cold, it was 12.61, 12.70 and 12.69 dB, and 2.35 V is taken for the least headroom.
+  vdd=2.35,2.5,2.65` at 6e3ee8e, with an uncommitted first draft of this configuration in
+  crossings/). Hot, the gain was 6.34, 6.29 and 6.33 dB, so the supply barely matters there and
+  2.65 V is taken for the widest Vce. Cold, it was 12.61, 12.70 and 12.69 dB, and 2.35 V is
+  taken for the least headroom.
 - Capacitance alone at tt, wcs and bcs, for the test mode (design review DR3).
 
 The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those benches at
@@ -284,10 +285,10 @@ below are from the tt run at 10 ns.
   current-limited. While EN is high VBQ is still 2.16 to 2.18 V, so the VBQ hold does not keep
   the quad's emitters low enough.
 
-A trial in a scratch copy of b80d594 (not committed) tested one way to fix all three: CQ1 from
+A trial in a scratch copy of 58a7626 (not committed) tested one way to fix all three: CQ1 from
 1 pF to 12 pF (89 x 89 um), a 1 pF cap_cmim from EN to VCC with MSU four times wider (40 um),
 and CVB, CBB and CBR each split into equal halves to VSS and to VCC. Run with `signoff sim
-records/powerup.toml powerup --corner tt,slow_cold,fast_hot -j 1`, it gave:
+records/powerup.toml powerup --corner tt,slow_cold,fast_hot -j 1` in that copy, it gave:
 
 | corner | 10 ns | 100 ns |
 |---|---|---|
@@ -296,10 +297,10 @@ records/powerup.toml powerup --corner tt,slow_cold,fast_hot -j 1`, it gave:
 | fast_hot | 1.581 V (if_gm, 16 ns) | 1.336 V (quad, 302 ns, LO on) |
 
 The 100 ns ramps then pass everywhere and the detector is at 1.37 V or less. At 10 ns the quad
-and the if_gm pull VBQ in opposite directions. Until VBIF is up, the if_gm carries no current
-and the quad's emitters float at VBQ less a small Vbe, so both devices hold below 1.5 V only if
-those emitters stay between 1.15 V and 1.5 V at 2.65 V. That window closes at fast_hot
-unless VBIF comes up faster (EP reaches 1.6 V at 15 ns, when VBIF is at 0.6 V), and opens at
-slow_cold only if VBQ follows the ramp more closely. A final fix needs both (a larger charger,
-or a VBQ target held near 1.9 V until VBIF is up) and a check that the new VBQ coupling leaves
-supply_spur and the 2xLO figures unchanged.
+and the if_gm still pull VBQ in opposite directions. Until VBIF is up the if_gm carries no
+current, and the quad's emitters float at VBQ less a small Vbe. Both devices stay under 1.5 V
+only while those emitters sit between about 1.15 V and 1.5 V at 2.65 V. At fast_hot the
+emitters reach 1.6 V at 15 ns with VBIF at 0.6 V (the if_gm misses), and at slow_cold the quad's
+bases still lag VBQ at the top of the ramp (the quad misses). A final fix needs VBIF to come up
+faster (a larger charger) or VBQ held near 1.9 V until it does, and a check that the new
+coupling of VBQ to VCC leaves supply_spur and the 2xLO figure unchanged.
