@@ -3,6 +3,8 @@
 #   make sim      the main job: the conversion bench at typical (schematic), printing its figures
 #   make headroom the operating point of design review DR9 at both resistor corners (tools/headroom.py)
 #   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
+#   make crossings, isolation-corners, powerup, test-mode-mismatch
+#                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -13,7 +15,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean
+.PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
+	crossings isolation-corners powerup test-mode-mismatch
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -59,6 +62,22 @@ rules: $(RULES_GDS)
 	@rc=0; python3 tools/rules/lu_b.py $(RULES_GDS) || rc=1; \
 	  python3 tools/rules/wide_metal.py --require Metal1,Metal2,Metal3,Metal4,Metal5 $(RULES_GDS) || rc=1; \
 	  exit $$rc
+
+# RECORDED RUNS
+# At most 3 runs side by side, one ngspice thread each. CROSSINGS and BENCHES narrow `make crossings`
+# to some crossings or benches (comma-separated); the other entries keep their last results.
+JOBS ?= 3
+crossings: all
+	python3 tools/records.py crossings --jobs $(JOBS) $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
+
+isolation-corners: all
+	python3 tools/records.py isolation-corners --jobs $(JOBS)
+
+powerup: all
+	python3 tools/records.py powerup --jobs $(JOBS)
+
+test-mode-mismatch: all
+	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
 
 logic-sim: logic
 	logic/run_logic.sh
