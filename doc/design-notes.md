@@ -156,6 +156,47 @@ made that worse, and lowering the detector's 20 kohm base feeds to 5 kohm change
 costing 0.5 dB of gain (QA's feed loads CN through CC), so both were taken back. The select
 switches are now 6 um.
 
+**Fast VCC ramps break the 1.5 V device-safety limit.** Recorded run (`make powerup`, schematic,
+first cut): 10 ns ramps give 2.47 / 2.61 / 2.32 V (tt, slow_cold, fast_hot) on the quad, 100 ns
+ramps 2.03 / 1.99 / 1.91 V on the detector's pair, while vce_safety's 1 us ramp holds 1.31 V.
+Causes: VBQ lags a fast step (R1 charges CQ2 and both C_c against 1 pF of CQ1 to VCC); V_BB climbs
+through the 100 kohm bleeder; VBIF charges the IF DC blocks late because its charger follows EN on
+1 uA. Attempt 1 (a scratch copy: CQ1 12 pF, 1 pF from EN to VCC with MSU 40 um, the detector's
+base capacitors split to VSS and VCC): 100 ns ramps 1.34-1.37 V, 10 ns ramps 1.49 / 1.55 / 1.58 V.
+Open (signoff/pending, fast_vcc_ramp).
+
+## Layout
+
+**pSD.j at the if_gm tail.** Layout run (if_gm alone): 60 errors. Magic's MOS generator with its own
+guard ring and no bottom gate contacts shifts the device down 0.095 um but not the ring, leaving
+pSD 0.22 um from the gates (0.30 um needed). Fix: a ptap ring of our own, 0.33 um clear of the
+channel.
+
+**Minimum metal area at the resistor heads and vias.** Layout run (if_gm alone): 107 M2.d and 10
+M3.d errors. The rsil heads' Metal2 pads (0.104 um2), the gate pads (0.081 um2) and bare
+Via2/Via3 stacks (0.084 um2 of Metal3) are below the kit's minimum area where nothing extends
+them. Fix: 0.6 um Metal2 stubs on the heads, the gates joined on Metal1, 0.4 x 0.4 um Metal3 pads.
+
+**Unequal loads on the pairs.** Layout runs (if_gm; quad): OUTP had 12.7 fF to VSS against OUTN's
+15.0 fF (OUTP ran beside IFP twice, the top collector track had no neighbour), and BP 21.0 fF
+against BN's 17.3 fF (BP ran 0.27 um beside the ring grid). Fixes: grounded Metal2 shields over
+every horizontal ring of the if_gm array (21.98 / 22.24 fF); in the quad each pair swaps tracks
+at the centre line (within 2 %). In c1 a single MIM for C_1 put 0.4 fF more of CN on the common
+node than CP, so C_1 became two halves turned opposite ways.
+
+**A base strap stopped short of its via.** `signoff extract` of the first gm_core: two of the
+quad's bases on a net of their own, the BP port holding the other two. The Metal2 strap from the
+quad's BP pin to the core's edge ended 0.5 um before the via1 that joins it. Fix: the strap runs to
+the via's far side on both sides.
+
+**The own wide-metal check saw nothing.** On c1, where lines 0.4 um apart are wide, KLayout's
+separation check with shielding on (its default) hid every neighbour when both lines are wide.
+Fix: shielding off, and a case of two wide Metal4 lines that must fail.
+
+**A stale cell in the output folder.** Redrawing c1 into a folder that already held c1.mag gave an
+empty GDS: `load c1` read the old cell. layout/gm_core.tcl draws every cell in memory and writes
+only the GDS, so it meets no such file.
+
 ## Benches and tools
 
 **A ground named GND shorted the ground bond wire.** ngspice takes a node named gnd for node 0
