@@ -24,6 +24,8 @@ MISMATCH_CONFIG = "records/test_mode_mismatch.toml"
 MAIN_CONFIG = "signoff/tabard_upmix.toml"
 CROSSING_BENCHES = ("conversion", "stability", "supply_spur", "dvdd_absent", "vce_safety", "test_mode")
 SIGNOFF_CORNERS = "tt,slow_cold,fast_hot"
+# What the runs simulate: signoff/tabard_upmix.toml gives gm_core its layout key.
+VIEW = "gm_core extracted, the other cells schematic"
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|measured|not measured)( on the schematic)?: (.*)$")
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 NOTE = re.compile(r"^\*\s*(\w+):\s*(.+)$")
@@ -238,7 +240,7 @@ def crossings_table(config, corners, entries):
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner_words(corner)} | {corner['vdd']:g} V | "
                      f"{corner.get('params', {}).get('dvdd', 1.2):g} V | {corner['temp']:g} C |")
-    lines += ["", "| crossing | bench | VCC | row | figure (schematic) | limit | state | CPU s | run |",
+    lines += ["", f"| crossing | bench | VCC | row | figure ({VIEW}) | limit | state | CPU s | run |",
               "|---|---|---|---|---|---|---|---|---|"]
     others, total, failed = [], 0.0, 0
     vdd_of = {corner["name"]: corner["vdd"] for corner in corners}
@@ -264,7 +266,7 @@ def crossings_table(config, corners, entries):
         words = [f"{name} = {number(value)}" for name, value in shown.items()] + [f"{name}: {text}" for name, text in result["notes"].items()]
         others.append(f"| {corner} | {bench} | {supply:g} V | {', '.join(words)} |")
     lines += ["", f"CPU time of these runs: {minutes(total)} min.", "",
-              "| crossing | bench | VCC | every figure printed (schematic) |", "|---|---|---|---|"] + others
+              f"| crossing | bench | VCC | every figure printed ({VIEW}) |", "|---|---|---|---|"] + others
     return "\n".join(lines), failed
 
 
@@ -329,7 +331,7 @@ def isolation_corners(arguments):
         corner = "slow_cold" if folder.name.startswith("slow_cold") else "fast_hot" if folder.name.startswith("fast_hot") else None
         figures, _ = run_figures(folder)
         samples.setdefault(corner, {})[seed_of(folder)] = figures
-    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}; exit {status}; "
              f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""]
     failed = status != 0 or verdict is None or verdict[0] != "met"
     lines.append(f"signoff's verdict on lo_rf_isolation (at least 30 dB, every sample): "
@@ -393,7 +395,7 @@ def powerup(arguments):
                   "--out", str(out.relative_to(ROOT))]
     status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("powerup", arguments_, arguments.jobs, arguments.write_only)
     verdict = row_lines(text).get("vce_peak_powerup")
-    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic; exit {status}; "
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}; exit {status}; "
              f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on vce_peak_powerup (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.",
              "", "| corner | ramp | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
@@ -437,7 +439,7 @@ def test_mode_mismatch(arguments):
     verdicts = row_lines(text)
     verdict = verdicts.get("test_mode_error_mismatch")
     folders = run_folders(out, "test_mode")
-    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, schematic, with the committed calibration "
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}, with the committed calibration "
              f"(constant {calibration['constant_db']:.3f} dB); exit {status}; {minutes(cpu)} CPU min in "
              f"{minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on test_mode_error_mismatch (at most 1.5 dB, every sample): "
