@@ -75,6 +75,17 @@ on the extracted netlist put the differential peak at 5.075 GHz: the layout adds
 the 407 fF of the tank. C_1 retuned on that extraction to 64.2 fF (two halves of 4.57 um): peak at
 5.2 GHz (405.7 ohm), trap unchanged at 4.0 ohm.
 
+**LO-RF isolation under 30 dB at slow_cold.** Recorded run (`make isolation-corners` at 762d527,
+extracted core): 4 of 24 seeds under 30 dB at slow_cold, the worst 28.30 dB (tt 31.46 dB, fast_hot
+34.61 dB). The weakest seeds are those with the largest if_gm offset (15-21 uA), so the leak is the
+offset current switched to 4.9 GHz, and at slow_cold the combiner's centre (5.0 GHz) passes more of
+it than at tt. The offset current and the gain both scale with the transconductor, so an absolute
+isolation figure improves one for one with gain given up, and the gain had margin to give (8.26 dB
+at fast_hot). Fix: a 27 ohm back-termination in ef_buf between the emitters and the pad: 3.5 dB
+less at RFOUT for the wanted tone and the leak alike (gain 7.69 / 6.65 / 4.75 dB, macro runs at
+2a884b7), the same 2xLO in dBc, the supply spur 1 dB lower, and an output near 32 ohm. More if_gm
+devices would have helped by 10 log N only, with the rsil bank growing as N squared in area.
+
 ## Bias and test mode
 
 **PMOS mirror at 84 uA.** Block run: the hv cascode (Vgs 1.05 V) left the mirror device in
