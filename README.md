@@ -8,17 +8,22 @@ quad's differential current into one single-ended node with current doubling and
 resistance of R_P/2 (R_P = Q w_R L_S). A test mode lets a production tester that supplies the IF
 and LO but measures only DC screen the RF gain through one analog pin.
 
-This is the first cut: the whole macro in transistors (schematic), every bench, the test-mode
-logic through the stock OpenROAD flow. Nothing is drawn yet; what is not met or not built stands
-in `signoff/pending`.
+The signal core is drawn: the IF transconductor, the Gilbert quad and C_1 form one layout cell,
+gm_core (`layout/gm_core.tcl`, about 110 x 119 um), which is DRC and LVS clean and is simulated
+extracted, with the inductor models attached, in every bench of the macro. The other blocks are
+transistor-level schematics with estimated wire loads; the test-mode logic goes through the stock
+OpenROAD flow. What is not met or not built stands in `signoff/pending`.
+
+![gm_core, the drawn core](doc/gm_core_layout.png)
 
 ```
         VCC (2.5 V, bond wire)                                  DVDD (1.2 V, bond wire)
           |                                                       |
- LOP/LON -+-[lo_in: 100R term, C_c, base feeds from VBQ]--+        |  RST_N TEST_EN TEST_SEL TEST_CAL
+ LOP/LON -+-[lo_in: 100R term, tap, C_c, feeds from VBQ]--+        |  RST_N TEST_EN TEST_SEL TEST_CAL
           |                                              v        |    |      |       |       |
- IFP/IFN -[if_gm: 100R term, npn pairs, rsil Re]->[quad]->[combiner L_S, C_1, L_S]->[ef_buf]-> RFOUT
-          |      ^ VBIF   ^ VTAIL (sg13_lv tail)           |  CN
+ IFP/IFN -[if_gm: 100R term, npn pairs, rsil Re]->[quad]->[combiner L_S, C_1, L_S]->[ef_buf, 27R]-> RFOUT
+          |      ^ VBIF   ^ VTAIL (sg13_lv tail)           |  CN    |CM: 0.55 nH 2xLO trap
+          |  [gm_core: if_gm, quad, C_1 drawn as one cell]
  IREF ->[bias: mirror tree, start-up]--VBQ--VSINK--VDB--IREP  +->[det: detector, reference, follower]--+
                                                                                                       v
           [tm_ctrl (sg13g2 cells, DVDD)]->[lvl_shift x4]->[test_sw (break-before-make)]-----------> TEST
