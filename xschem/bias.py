@@ -16,7 +16,11 @@ current the quad emitters float up to VBQ and the if_gm spans them to ~0 V (1.86
   every current (VTAIL, VSINK, IREP, VBIF, VBQ unchanged).
 - VBIF charger: EN is high while the VBIF stack carries less than about half its current (VCC
   ramping, IREF just arrived, VBIF charging the bench's two 100 pF IF DC blocks); MSU, a follower
-  from EN, then drives VBIF with mA, and turns off as the stack takes over.
+  from EN, then drives VBIF with up to ~20 mA, and turns off as the stack takes over. CEK lifts EN
+  with VCC, so the charger already runs during a 10 ns ramp.
+- VBQ coupling: CQ1 ties VBQ to VCC alone, so a fast VCC step moves VBQ by ~0.9 of it and the
+  quad's bases follow the collectors up. The window is narrow while the IF pads charge: the quad
+  needs its emitters above VCC - 1.5 V, the if_gm needs them less than 1.5 V above its own.
 - VBQ hold: while EN is high a switched sink holds VBQ ~0.15 V low, so the quad spans <= ~1.3 V
   as the tail jumps to 3 mA before VBIF is up. Holding VBQ at VSS instead starves VBIF.
 IREP is a 1:10 replica of the if_gm tail (3 VTAIL units), an open drain for test_sw.
@@ -122,10 +126,14 @@ A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "VSS"}, w="2u",
 A("rppd", "RH", {"P": "NH", "M": "VSS"}, w="0.5u", l=rppd_l(25000, 0.5),
   why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
       "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
-A("sg13_hv_nmos", "MSU", {"D": "VCC", "G": "EN", "S": "VBIF", "B": "VSS"}, w="10u", l="0.45u", ng="1",
-  why="VBIF start-up charger, a follower from EN, on while the stack carries < ~50 %: 10u/0.45u gives mA "
-      "into the bench's 200 pF of IF DC blocks, so VBIF keeps within ~0.1 V of a 1 us VCC ramp (4u lagged "
-      "0.3 V at slow_cold, if_gm 1.32 V); EN low (VBIF up) holds it off")
+A("sg13_hv_nmos", "MSU", {"D": "VCC", "G": "EN", "S": "VBIF", "B": "VSS"}, w="1000u", l="0.45u", ng="50",
+  why="VBIF start-up charger, a follower from EN, on while the stack carries < ~50 %: ~20 mA at Vgs ~1.1 V into "
+      "the bench's two 100 pF IF DC blocks, so the IF pads reach ~0.8 V by the top of a 10 ns VCC ramp and the "
+      "if_gm emitters follow before the quad's emitters rise (200u left the pads at 0.7 V and the if_gm at 1.6 V, "
+      "fast_hot); EN low (VBIF up) holds it off")
+A("cap_cmim", "CEK", {"c0": "EN", "c1": "VCC"}, w="63u", l="63u",
+  why="6 pF kick: EN rises with VCC against MSU's ~1.5 pF gate, so the charger runs during a fast ramp "
+      "(3 pF left EN 0.45 V under VCC and VBIF 0.15 V lower); MPW's 1 uA alone took 50 ns")
 A("cap_cpara", "CPEN", {"c0": "EN", "c1": "VSS"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
@@ -137,9 +145,10 @@ A("npn13G2", "Q2", {"C": "QM", "B": "QM", "E": "QK", "S": "VSS"}, Nx="1", why="c
 A("rppd", "R2", {"P": "QK", "M": "VSS"}, w="1u", l=rppd_l(2559, 1),
   why="2.56 k: with R3 the bottom divider, R2/(R2+R3) = 0.253 sets the 0.5 VCC slope")
 A("rppd", "R3", {"P": "VCC", "M": "QK"}, w="1u", l=rppd_l(7542, 1), why="7.54 k: see R2")
-A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="26u", l="26u",
-  why="1 pF to VCC + 1 pF to VSS: VBQ follows half of fast VCC steps, as the formula")
-A("cap_cmim", "CQ2", {"c0": "VBQ", "c1": "VSS"}, w="26u", l="26u", why="see CQ1")
+A("cap_cmim", "CQ1", {"c0": "VBQ", "c1": "VCC"}, w="100u", l="100u",
+  why="15 pF to VCC and none to VSS: a fast VCC step moves VBQ by ~0.88 of it against lo_in's two 1 pF C_c, "
+      "so the quad's bases reach ~2.1 V at the top of a 10 ns ramp (1 pF + 1 pF to VSS gave a quarter, "
+      "quad 2.6 V at slow_cold; 12 pF with 1 pF to VSS left 1.56 V)")
 
 # --- VCAS and VDB: always on, no IREF needed
 A("rppd", "RCAS", {"P": "VCC", "M": "VCAS"}, w="0.5u", l=rppd_l(40000, 0.5),

@@ -40,8 +40,11 @@ A("rppd", "RBL", {"P": "VCC", "M": "VBB"}, w="0.5u", l="194.343u",
   why="100 kohm bleeder: V_BB comes up with VCC (2 Vbe at a few uA) before the pmos mirror can run "
       "(VCC under ~2.3 V): without it the pair's bases sat near 0 while CT followed VCC, QRA 1.57 V Vce "
       "(vce_safety, slow_cold); adds ~10 uA to I_s, which the reference branch shares")
-A("cap_cmim", "CVB", {"c0": "VBB", "c1": "VSS"}, w="26u", l="26u",
-  why="1 pF: V_BB quiet for the three base feeds; with the stack's ~1 kohm it settles in ~1 ns")
+A("cap_cmim", "CVB", {"c0": "VBB", "c1": "VSS"}, w="18.4u", l="18.4u",
+  why="0.5 pF, half of V_BB's 1 pF: V_BB quiet for the three base feeds, settling in ~1 ns through the stack's ~1 kohm")
+A("cap_cmim", "CVB2", {"c0": "VBB", "c1": "VCC"}, w="18.4u", l="18.4u",
+  why="the other half to VCC: V_BB follows half of a fast VCC step, as CT does one Vbe down (all of it to VSS "
+      "left the pair's bases at 0.2 V under a risen CT, QRA 2.2 V on a 10 ns ramp)")
 # --- pair collectors: one Vbe below VCC
 A("npn13G2", "QL1", {"C": "VCC", "B": "VCC", "E": "CT", "S": "VSS"}, Nx="2",
   why="HBT diode: CT = VCC - Vbe tracks the pair's 2 Vbe bases: pair Vce 0.68 V (slow_cold 2.35 V) to 1.24 V (fast_hot 2.65 V)")
@@ -54,8 +57,10 @@ A("rppd", "RBA", {"P": "VBB", "M": "BA"}, w="0.5u", l="38.8u",
   why="20 kohm base feed from V_BB: >> 612 ohm of CC, so the RF stays on the base; its 0.2 uA base current drops 4 mV, as RBB and RBR do for QB and QRA")
 A("rppd", "RBB", {"P": "VBB", "M": "BB"}, w="0.5u", l="38.8u",
   why="QB's feed, same as RBA: the pair stays balanced (an offset would give the law an odd part)")
-A("cap_cmim", "CBB", {"c0": "BB", "c1": "VSS"}, w="18u", l="18u",
-  why="~0.5 pF: QB's base an RF ground (61 ohm at 5.2 GHz against the 20 kohm feed)")
+A("cap_cmim", "CBB", {"c0": "BB", "c1": "VSS"}, w="12.9u", l="12.9u",
+  why="~0.25 pF, half of QB's 0.5 pF RF ground (61 ohm at 5.2 GHz against the 20 kohm feed)")
+A("cap_cmim", "CBB2", {"c0": "BB", "c1": "VCC"}, w="12.9u", l="12.9u",
+  why="the other half to VCC, so QB's base follows V_BB on a fast VCC step instead of lagging 10 ns behind its feed")
 A("npn13G2", "QA", {"C": "CT", "B": "BA", "E": "E", "S": "VSS"}, Nx="1",
   why="pair device with the RF, Nx 1 as QS1/QS2 and QD (translinear loop)")
 A("npn13G2", "QB", {"C": "CT", "B": "BB", "E": "E", "S": "VSS"}, Nx="1",
@@ -76,7 +81,8 @@ A("cap_cmim", "CFD", {"c0": "DN", "c1": "VCC"}, w="8u", l="8u",
   why="~97 fF to VCC: 0.7 ns with RLD (QD's current is already filtered), follows VCC as the load does")
 # --- reference branch: the same loop, no RF
 A("rppd", "RBR", {"P": "VBB", "M": "BR"}, w="0.5u", l="38.8u", why="QRA's feed, same as RBA and RBB")
-A("cap_cmim", "CBR", {"c0": "BR", "c1": "VSS"}, w="18u", l="18u", why="same as CBB")
+A("cap_cmim", "CBR", {"c0": "BR", "c1": "VSS"}, w="12.9u", l="12.9u", why="same as CBB")
+A("cap_cmim", "CBR2", {"c0": "BR", "c1": "VCC"}, w="12.9u", l="12.9u", why="same as CBB2")
 A("npn13G2", "QRA", {"C": "CT", "B": "BR", "E": "ER", "S": "VSS"}, Nx="1",
   why="reference pair: one device at half the tail, QA/QB's current density, so ER = E without RF")
 A("npn13G2", "QRT1", {"C": "ER", "B": "VDB", "E": "VSS", "S": "VSS"}, Nx="1", why="reference tail unit, 2 x 30 uA = I_T/2")
