@@ -125,15 +125,16 @@ A("sg13_hv_nmos", "MNH", {"D": "VBQ", "G": "EN", "S": "NH", "B": "VSS"}, w="2u",
   why="hold switch: while EN is high (VCC ramping, or IREF present and VBIF not yet up) it sinks ~60-80 uA from VBQ")
 A("rppd", "RH", {"P": "NH", "M": "VSS"}, w="0.5u", l=rppd_l(25000, 0.5),
   why="25 k: hold current (VCC - Vgs)/RH x VBQ's 1.8 k source = -0.15 V, quad emitters near VCC/2: "
-      "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up")
+      "if_gm and quad each <= ~1.35 V while the tail pulls before VBIF is up; 8 k held VBQ too low while EN "
+      "stays up after IREF arrives (quad 1.45 V as the LO starts, 10 ns ramp, tt)")
 A("sg13_hv_nmos", "MSU", {"D": "VCC", "G": "EN", "S": "VBIF", "B": "VSS"}, w="1000u", l="0.45u", ng="50",
-  why="VBIF start-up charger, a follower from EN, on while the stack carries < ~50 %: ~20 mA at Vgs ~1.1 V into "
+  why="VBIF start-up charger, a follower from EN, on while the stack carries < ~50 %: ~20 mA at Vgs ~1.2 V into "
       "the bench's two 100 pF IF DC blocks, so the IF pads reach ~0.8 V by the top of a 10 ns VCC ramp and the "
       "if_gm emitters follow before the quad's emitters rise (200u left the pads at 0.7 V and the if_gm at 1.6 V, "
-      "fast_hot); EN low (VBIF up) holds it off")
-A("cap_cmim", "CEK", {"c0": "EN", "c1": "VCC"}, w="63u", l="63u",
-  why="6 pF kick: EN rises with VCC against MSU's ~1.5 pF gate, so the charger runs during a fast ramp "
-      "(3 pF left EN 0.45 V under VCC and VBIF 0.15 V lower); MPW's 1 uA alone took 50 ns")
+      "fast_hot; 600u gives 0.02 V more); EN low (VBIF up) holds it off")
+A("cap_cmim", "CEK", {"c0": "EN", "c1": "VCC"}, w="82u", l="82u",
+  why="10 pF kick: EN rises with VCC against MSU's ~1.5 pF gate, so the charger runs during a fast ramp "
+      "(6 pF gave the if_gm 0.02-0.05 V more, 3 pF 0.1 V more; MPW's 1 uA alone took 50 ns)")
 A("cap_cpara", "CPEN", {"c0": "EN", "c1": "VSS"}, C="5f", why="wire load of EN")
 
 # --- VBQ chain: VBQ = 0.5 VCC + 0.14 V + Vbe(quad) from ratios (fitted at tt over 2.35-2.65 V)
