@@ -15,9 +15,10 @@
 .include rig.spice
 Xtester TEST tester_volts
 * KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
-* figures to 0.001 dB. It fails the operating point of some mismatch seeds (1 or 2 of 24, even with
-* a node shunt), so only the fixed-corner benches that set CI's length take it.
-.option klu
+* figures to 0.001 dB. Its operating point needs a 1e12 ohm shunt on every node (2.6 pA at 2.65 V)
+* where switches leave nodes floating (the zero reading at fast_hot), and still failed 1 of 24
+* mismatch seeds, so only the fixed-corner benches that set CI's length take it.
+.option klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

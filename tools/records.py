@@ -19,7 +19,7 @@ from measure.waves import read_wrdata  # noqa: E402
 
 MAX_JOBS = 3
 CROSSINGS_CONFIG = "records/crossings.toml"
-POWERUP_CONFIG = "records/powerup.toml"
+POWERUP_CONFIG = "signoff/tabard_upmix.toml"
 MISMATCH_CONFIG = "records/test_mode_mismatch.toml"
 MAIN_CONFIG = "signoff/tabard_upmix.toml"
 CROSSING_BENCHES = ("conversion", "stability", "supply_spur", "dvdd_absent", "vce_safety", "test_mode")
