@@ -355,3 +355,8 @@ bases follow VBQ through lo_in's 1 kohm feeds and 1 pF C_c, about 0.27 V behind.
 reaches 1.38 V at slow_cold a few ns later while its pads charge. A smaller CQ1 lowers the if_gm
 figure and raises the quad's (12 pF with 1 pF to VSS gave the quad 1.56 V at slow_cold), so more
 margin needs a shorter base feed in lo_in or a faster IF common mode, both outside the bias block.
+
+Two runs outside the row, of the same deck at 8262842 in ngspice directly up to 100 ns, show where
+the design stops. With resistors and capacitors at bcs under slow_cold's transistors the 10 ns
+ramp gives 1.393 V (if_gm). A 5 ns ramp takes the quad to 1.63 V at slow_cold, as its bases lag
+twice as far, so the design holds for ramps down to about 10 ns.
