@@ -8,7 +8,8 @@ wanted + image in frequency) and the law stays square with the LO on. QD, its ba
 turns that rise into current: I_D exp(dV_E/Vt), a relative rise x = k v^2/(4 Vt^2), the law the
 estimator assumes. A translinear loop fixes I_D: V_BB = 2 Vbe of the stack QS1/QS2 at I_s, so
 Vbe_A(I_T/2) + Vbe_D(I_D) = 2 Vbe(I_s) and I_D = I_s^2/(I_T/2). A 100 kohm bleeder from VCC lifts V_BB
-while VCC ramps, before the mirror runs, so the pair's bases never sit at 0 V under a risen CT. Every current mirrors QC in bias (VDB,
+while VCC ramps, before the mirror runs, and half of each base capacitance goes to VCC, so the pair's
+bases follow half of a fast step and never sit at 0 V under a risen CT. Every current mirrors QC in bias (VDB,
 always on: ~20 uA keep-alive + IDET 10 uA, ~30 uA a unit), so no HBT here is starved with test off or
 without IREF. The reference branch is the same loop without RF (QRA at half the tail). sg13_hv
 cascodes on VCAS (always on) hold QD, QR and the mirror at ~Vbe; the pair's collectors sit one Vbe
