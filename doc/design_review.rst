@@ -70,7 +70,7 @@ figures stand in the README with the run that made them. A finding still open is
      - VCC up before IREF: the if_gm at 1.86 V Vce
      - high
      - keep-alive into VTAIL and a VBIF charger while IREF is absent
-     - row vce_peak (IREF late, then lost); project row powerup_vce_peak (10 ns and 100 ns ramps)
+     - row vce_peak (IREF late, then lost); project row vce_peak_powerup (10 ns and 100 ns ramps)
    * - Case 3
      - blocks extracted apart lose the wiring between them (about 20 fF a combiner node)
      - high
@@ -90,7 +90,7 @@ figures stand in the README with the run that made them. A finding still open is
      - one die's own detector-to-reference mismatch, judged against a nominal calibration
      - medium
      - the procedure run on 8 fixed-seed samples at typical
-     - ``make test-mode-mismatch`` (recorded in doc/crossings.md)
+     - ``make test-mode-mismatch`` (recorded in doc/mismatch.md)
    * - R4
      - test_mode 1022 s at slow_cold, the length of CI
      - medium

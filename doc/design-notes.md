@@ -170,11 +170,27 @@ switches are now 6 um.
 **Fast VCC ramps break the 1.5 V device-safety limit.** Recorded run (`make powerup`, schematic,
 first cut): 10 ns ramps give 2.47 / 2.61 / 2.32 V (tt, slow_cold, fast_hot) on the quad, 100 ns
 ramps 2.03 / 1.99 / 1.91 V on the detector's pair, while vce_safety's 1 us ramp holds 1.31 V.
-Causes: VBQ lags a fast step (R1 charges CQ2 and both C_c against 1 pF of CQ1 to VCC); V_BB climbs
-through the 100 kohm bleeder; VBIF charges the IF DC blocks late because its charger follows EN on
-1 uA. Attempt 1 (a scratch copy: CQ1 12 pF, 1 pF from EN to VCC with MSU 40 um, the detector's
-base capacitors split to VSS and VCC): 100 ns ramps 1.34-1.37 V, 10 ns ramps 1.49 / 1.55 / 1.58 V.
-Open (signoff/pending, fast_vcc_ramp).
+Causes: VBQ moved by only a quarter of a fast step (R1 charges CQ2 and both C_c against 1 pF of
+CQ1 to VCC); V_BB and the detector's base nodes climbed through the 100 kohm bleeder from near
+0 V; VBIF charged the IF DC blocks (50 + 50 ohm into 100 pF, 10 ns) late, because its charger
+follows EN on 1 uA, and the if_gm's emitters trail the pads by 0.6-0.7 V while the quad's float
+at VBQ less a Vbe. Attempt 1 (a scratch copy: CQ1 12 pF, 1 pF from EN to VCC with MSU 40 um, the
+detector's base capacitors split to VSS and VCC): 100 ns ramps 1.34-1.37 V, 10 ns ramps 1.49 /
+1.55 / 1.58 V. Attempt 2: CQ1 15 pF to VCC alone (a fast step moves VBQ by 0.88 of it), MSU
+1000 um, 6 pF from EN to VCC: 1.40 V worst. Attempt 3, kept: 10 pF from EN to VCC. `make powerup`
+at 8262842 (extracted core): 1.366 / 1.379 / 1.366 V at 10 ns and 1.305 / 1.284 / 1.313 V at
+100 ns; the project row vce_peak_powerup now holds it. A stronger VBQ hold (8 kohm) was tried and
+dropped: EN stays partly high long after IREF arrives, and the quad reached 1.45 V as the LO
+started. The design holds for ramps down to about 10 ns: a 5 ns ramp puts the quad at 1.63 V at
+slow_cold (ngspice run of the powerup deck).
+
+**KLU could not find some operating points.** Macro runs: with KLU as the configuration's solver,
+2 of 24 isolation seeds and the dvdd_absent bench failed their operating point ("timestep too
+small"); with a 1e12 ohm shunt on every node, 1 of 24 seeds still failed; after the power-up
+capacitors, test_mode's zero reading at fast_hot failed without the shunt although those
+capacitors are open at DC. Sparse converges on all of them. Fix: the configurations stay on
+Sparse; test_mode and vce_safety, which CI runs only at the fixed corners and which set its
+length, take KLU with the shunt in their decks.
 
 ## Layout
 

@@ -17,7 +17,7 @@ them.
 | c1 | A B M | inside gm_core; C_1 between the combiner nodes CP (A) and CN (B), as two halves turned opposite ways, and CA, CB from A and B to the common-mode node M |
 | gm_core | IFP IFN BP BN CP CN CM VBIF VTAIL VSS | the drawn core (`layout/gm_core.tcl`, hand-drawn `xschem/gm_core.sch`): if_gm, quad and c1; EP and EN labelled inside; CP, CN and CM leave at its top edge to the inductors |
 | ind_q10 | P M | a lumped inductor with R_S = w L / 10 at 5.2 GHz (`spice/ind_q10.spice`): L_S (2.3 nH) CP->VCC and CN->VCC; the 2xLO trap (0.55 nH) CM->VSS |
-| ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad; sink of 80 units of the VSINK unit device |
+| ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad, behind a 27 ohm back-termination from the emitters; sink of 80 units of the VSINK unit device |
 | decap | VCC DVDD VSS | |
 | bias | IREF VCC VSS VTAIL VBIF VBQ VSINK VCAS VDB IREP | VCAS: the detector's always-on cascode bias; VDB: the detector's base bias; IREP: the 1:10 tail replica current |
 | det | IN VCC VSS VCAS VDB VSINK DBIAS SEL_REF SEL_ZERO FO | IN is the combiner output CN, AC-coupled (50 fF); FO the follower's output; DBIAS, SEL_REF, SEL_ZERO in the VCC domain |
