@@ -72,15 +72,18 @@ the design review's findings and their runs are in docs/review.md, the failures 
 in docs/design-notes.md.
 
 ## Test mode
-The tester sets RST_N and TEST_EN high and reads TEST (1 Mohm // 50 pF) with the LO on:
-the detector (TEST_SEL 0, TEST_CAL 0) with the IF on and off at LO 4.9 GHz and again at 5.5 GHz,
-the reference branch (TEST_SEL 0, TEST_CAL 1) and the follower's offset (TEST_SEL 1, TEST_CAL 1);
+The tester sets RST_N and TEST_EN high and reads TEST (1 Mohm // 50 pF) with the LO on: the
+detector (TEST_SEL 0, TEST_CAL 0) with the IF off and then on, at LO 4.9 GHz and again at 5.5 GHz;
+the reference branch (TEST_SEL 0, TEST_CAL 1) and the follower's offset (TEST_SEL 1, TEST_CAL 1).
 TEST_SEL 1, TEST_CAL 0 puts the 1:10 tail replica current on TEST, a bias screen. The estimate
 (`measure/testmode.py`, with its equations) divides each IF-on minus IF-off change by the
 reference drop (offset minus reference reading), applies the square law at the tester's
 temperature, separates the 5.2 GHz term from the images with the two LO frequencies, and adds one
 calibration constant fixed at typical (`measure/test_mode_calibration.json`, made by
-`python3 -m measure.calibrate_test_mode` from the typical run it names).
+`python3 -m measure.calibrate_test_mode` from the typical run and commit it names; it refuses
+readings that have not settled). A tester waits as long as it likes; the bench reads each state
+for 20 ns (IF off) or 30 ns (IF on) and prints each reading's residual drift, which a project row
+holds under 2 % of the change it measures.
 
 ## Building and testing
 Tools the project needs, on PATH: `signoff` (the project's sign-off: `signoff run
@@ -88,27 +91,39 @@ signoff/tabard_upmix.toml`; its last line is the verdict, and only SIGNOFF PASS 
 ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts ($FLOW_HOME),
 python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages: `requirements.txt`.
 
-    make          netlists of every leaf schematic, the logic's gates and their SPICE, bench probes
+    make          netlists of every schematic, the drawn core's GDS and its extraction (signoff extract),
+                  the logic's gates and their SPICE, bench probes
     make sim      the main job: the conversion bench at typical, printing its figures
     make test     the test command, which CI runs (.ci/run installs what it uses, then calls it):
-                  the tests of measure/, then `signoff run` on every configuration in signoff/
+                  the Python tests, the own layout rules, then `signoff run` on every configuration
+                  in signoff/, side by side
+    make layout   the drawn core alone (layout/gm_core.tcl in Magic, build/layout/gm_core.gds)
+    make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
     make flow     the logic through the stock OpenROAD flow alone
     make headroom design review DR9's operating point at 2.35 V, -40 C, both resistor corners
+    make crossings, isolation-corners, powerup, test-mode-mismatch
+                  recorded runs outside CI (tools/records.py), written into doc/crossings.md and
+                  doc/mismatch.md with the command and commit of each run
 
 ## Layout of the repository
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py |
-| spice/ | hand-written levels: ind_q10 (L_S, Q 10 at 5.2 GHz), upmix_core, tabard_upmix (the macro) |
+| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py; gm_core.sch and gm_core.sym, the drawn core, drawn by hand |
+| layout/ | the drawn core in Magic Tcl: gm_core.tcl places and routes if_gm.tcl, quad.tcl and c1.tcl |
+| spice/ | hand-written levels: ind_q10 (a lumped inductor, Q 10 at 5.2 GHz: L_S and the 2xLO trap), upmix_core, tabard_upmix (the macro) |
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
 | benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
 | measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate), with tests in tests/ |
-| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the list of the macro's HBTs, the DR9 headroom run, the bench timer |
-| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
-| docs/, doc/ | interfaces, design notes, the review table; the second review's cases |
+| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the recorded runs, the layout picture, the bench timer |
+| signoff/ | the two sign-off configurations (the macro, kind models; gm_core, kind analog), the locked limits' copy, the pending list |
+| records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch) |
+| tests/ | the Python tests; cases/ (the own rules' cases, written at test time), faults/ (the planted faults' patches) |
+| doc/ | interfaces, design notes, the design review's table, the crossings and mismatch records, the drawn core's picture |
 
 ## Notes on the schematics
 MOS junction areas: the kit's MOS subcircuits (sg13_lv_* and sg13_hv_*) compute as, ad, ps and pd
 from w and ng, with the kit's diffusion lengths, whenever a schematic gives none; the leaf cells
-rely on that and give none, so every MOS carries its junctions. Wire loads are estimated
-(cparasitic on the named nets, each with its reason) until the core is drawn and extracted.
+rely on that and give none, so every MOS carries its junctions. The blocks that are not drawn carry
+estimated wire loads (cparasitic on the named nets, each with its reason); gm_core's come from its
+extraction. The leaf schematics are still generated grids of labelled devices (design review R6,
+in `signoff/pending`).
