@@ -4,17 +4,24 @@ Each reading is the mean of TEST over the last window of its state (benches/test
 the waveforms and, in plan.txt, the times). Its residual drift is what the last three windows'
 means still leave to come, were they one decaying exponential: d2 r / (1 - r), with d1 and d2 the
 changes between the windows and r = d2 / d1, taken as 0.9 where the windows show no such decay.
-It is printed in % of the IF on-off change of its LO frequency (ref and zero: of the drop Z - R).
+It is printed in % of the IF on-off change of its LO frequency (ref and zero: of the smaller drop Z - D_off).
 
 Readings (volts on TEST, LO on throughout):
   d49_on, d49_off   detector with the IF on and off, LO 4.9 GHz (5.2 GHz upper sideband, 4.6 GHz image)
   d55_on, d55_off   the same at LO 5.5 GHz (5.2 GHz lower sideband, 5.8 GHz image)
-  ref               the reference branch, through the same follower
+  ref               the reference branch, through the same follower: a bias screen (it must lie below
+                    zero), not an input of the estimate
   zero              the follower with its input on the top of the loads (no drop)
 
 The equations:
-  Z - R = I R_L                  the reference branch's drop: the detector's bias current times its load
-  x = (D_off - D_on) / (Z - R)   the detector's relative current rise, for one LO frequency
+  Z - D_off = I_D R_L (1 + x_LO) the detector's own drop with the IF off: its bias current times its
+                                 load, with x_LO the LO's own squared term. The detector is its own
+                                 reference: the reference branch's drop Z - R carries the mismatch of
+                                 six other devices (Z - D_off over Z - R from 0.81 to 1.76 on 8 fixed
+                                 seeds at typical, doc/mismatch.md). Without mismatch the two drops,
+                                 which then differ only by x_LO and the loops' small systematic
+                                 difference, agree within 1 % (doc/crossings.md), so x_LO is small
+  x = (D_off - D_on) / (Z - D_off)  the detector's relative current rise, for one LO frequency
   x = k v^2 / (4 Vt^2)           the squaring law (the detector's own, measured on the block): v is the
                                  sum of the tones' squared amplitudes at the combiner's output, k the
                                  coupling, Vt = k_B T / q at the tester's known temperature T
@@ -134,9 +141,9 @@ def readings_from_runs(folder):
         data = read_wrdata(folder / f"tm_{name}.dat")
         levels[name] = window_means(data["time"], data["v(test)"], plan["level_end"], plan["level_window"])
         means[name] = levels[name][-1]
-    drop = abs(means["zero"] - means["ref"])
+    drop = min(means["zero"] - means["d49_off"], means["zero"] - means["d55_off"])
     if drop <= 0:
-        raise MeasureError("the reference and zero readings are equal")
+        raise MeasureError("a detector IF-off reading is not below the zero reading")
     for name in ("ref", "zero"):
         drifts[name] = 100 * residual_drift(*levels[name]) / drop
     return means, drifts
@@ -148,15 +155,22 @@ def thermal_voltage(temperature_c):
     return BOLTZMANN_OVER_Q * (temperature_c + 273.15)
 
 
-def detector_power(on, off, ref, zero, temperature_c):
-    """p = 4 Vt^2 (D_off - D_on) / (Z - R), in V^2: k times the squared tone amplitudes."""
-    drop = zero - ref
+def detector_power(on, off, zero, temperature_c):
+    """p = 4 Vt^2 (D_off - D_on) / (Z - D_off), in V^2: k times the squared tone amplitudes."""
+    drop = zero - off
     if drop <= 0:
-        raise MeasureError(f"the reference reading {ref:.4f} V is not below the zero reading {zero:.4f} V")
+        raise MeasureError(f"the detector's IF-off reading {off:.4f} V is not below the zero reading {zero:.4f} V")
     rise = (off - on) / drop
     if rise <= 0:
         raise MeasureError(f"the detector did not respond to the IF: on {on:.5f} V, off {off:.5f} V")
     return 4 * thermal_voltage(temperature_c) ** 2 * rise
+
+
+def bias_screen(readings):
+    """The reference branch below the zero reading: the detector's bias loop runs (not part of the estimate)."""
+    if readings["zero"] - readings["ref"] <= 0:
+        raise MeasureError(f"the reference reading {readings['ref']:.4f} V is not below the zero reading "
+                           f"{readings['zero']:.4f} V: the detector's bias is not there")
 
 
 def response(f, f0, q=LOADED_Q):
@@ -180,8 +194,9 @@ def wanted_power(p49, p55, q=LOADED_Q):
 def raw_estimate_db(readings, temperature_c):
     """10 log10(k w^2) and the centre f0, before the calibration constant."""
     r = readings
-    p49 = detector_power(r["d49_on"], r["d49_off"], r["ref"], r["zero"], temperature_c)
-    p55 = detector_power(r["d55_on"], r["d55_off"], r["ref"], r["zero"], temperature_c)
+    bias_screen(r)
+    p49 = detector_power(r["d49_on"], r["d49_off"], r["zero"], temperature_c)
+    p55 = detector_power(r["d55_on"], r["d55_off"], r["zero"], temperature_c)
     wanted, f0 = wanted_power(p49, p55)
     return 10 * math.log10(wanted), f0
 
@@ -217,6 +232,9 @@ def test_mode(folder, temperature_c=None, constant_db=None):
     constant = calibration_db() if constant_db is None else constant_db
     result = estimate(readings, temperature_c, gain, constant)
     result["settle_drift_pct"] = max(drifts.values())
+    # The detector's own drop over the reference branch's (not an input of the estimate): device
+    # mismatch and the LO's own squared term move it from 1.
+    result["detector_to_reference"] = (readings["zero"] - readings["d49_off"]) / (readings["zero"] - readings["ref"])
     result.update({f"reading_{name}_v": value for name, value in readings.items()})
     result.update({f"drift_{name}_pct": value for name, value in drifts.items()})
     return result

@@ -10,13 +10,16 @@ from measure import testmode as tm
 
 
 def make_readings(wanted_v, f0, temperature_c, k=0.6, drop=0.35, zero=1.466, off49=1.11, off55=1.12):
-    """The six readings that a detector of coupling k would give for a 5.2 GHz tone of wanted_v."""
+    """The six readings that a detector of coupling k would give for a 5.2 GHz tone of wanted_v.
+
+    Its change is its own IF-off drop (zero - off) times x; the reference sits `drop` below zero.
+    """
     vt = tm.thermal_voltage(temperature_c)
     h = tm.response(tm.F_WANTED, f0)
     p49 = wanted_v**2 * (h + tm.response(tm.F_IMAGE_49, f0)) / h
     p55 = wanted_v**2 * (h + tm.response(tm.F_IMAGE_55, f0)) / h
-    return {"d49_on": off49 - drop * k * p49 / (4 * vt**2), "d49_off": off49,
-            "d55_on": off55 - drop * k * p55 / (4 * vt**2), "d55_off": off55,
+    return {"d49_on": off49 - (zero - off49) * k * p49 / (4 * vt**2), "d49_off": off49,
+            "d55_on": off55 - (zero - off55) * k * p55 / (4 * vt**2), "d55_off": off55,
             "ref": zero - drop, "zero": zero}
 
 
@@ -55,6 +58,21 @@ def test_swapped_on_and_off_fail():
     readings = make_readings(0.03, 5.2e9, 27.0)
     readings["d49_on"], readings["d49_off"] = readings["d49_off"], readings["d49_on"]
     with pytest.raises(MeasureError, match="did not respond"):
+        tm.raw_estimate_db(readings, 27.0)
+
+
+@pytest.mark.parametrize("drop", [0.2, 0.35, 0.6])
+def test_reference_mismatch_does_not_move_the_estimate(drop):
+    # A reference branch that does not match the detector (its drop 0.2 or 0.6 V against the
+    # detector's 0.356 V) changes nothing: the detector is its own reference.
+    raw, _ = tm.raw_estimate_db(make_readings(0.03, 5.2e9, 27.0, drop=drop), 27.0)
+    assert raw == pytest.approx(10 * math.log10(0.6 * 0.03**2), abs=1e-3)
+
+
+def test_off_reading_above_zero_fails():
+    readings = make_readings(0.03, 5.2e9, 27.0)
+    readings["d55_off"] = readings["zero"] + 0.01
+    with pytest.raises(MeasureError, match="not below the zero"):
         tm.raw_estimate_db(readings, 27.0)
 
 
