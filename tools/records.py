@@ -444,7 +444,8 @@ def test_mode_mismatch(arguments):
              f"{minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
              f"signoff's verdict on test_mode_error_mismatch (at most 1.5 dB, every sample): "
              f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.", "",
-             "| run | estimate error | signed | estimated gain | simulated gain | combiner centre |", "|---|---|---|---|---|---|"]
+             "| run | estimate error | signed | estimated gain | simulated gain | combiner centre | detector drop / reference drop |",
+             "|---|---|---|---|---|---|---|"]
     failed = status != 0 or verdict is None or verdict[0] != "met"
     errors = []
     for folder in folders:
@@ -453,13 +454,13 @@ def test_mode_mismatch(arguments):
         name = f"sample {seed}" if seed is not None else "nominal (no mismatch)"
         if "estimate_error_db" not in figures:
             failed = True
-            lines.append(f"| {name} | failed: no figure | | | | |")
+            lines.append(f"| {name} | failed: no figure | | | | | |")
             continue
         if seed is not None:
             errors.append(figures["estimate_error_db"])
         lines.append(f"| {name} | {figures['estimate_error_db']:.3f} dB | {figures['estimate_signed_db']:+.3f} dB | "
                      f"{figures['estimated_gain_db']:.2f} dB | {figures['simulated_gain_db']:.2f} dB | "
-                     f"{figures['combiner_f0_ghz']:.3f} GHz |")
+                     f"{figures['combiner_f0_ghz']:.3f} GHz | {figures.get('detector_to_reference', float('nan')):.3f} |")
     if len(errors) != 8:
         failed = True
     worst = f"{max(errors):.3f} dB" if errors else "none"

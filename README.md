@@ -77,11 +77,13 @@ detector (TEST_SEL 0, TEST_CAL 0) with the IF off and then on, at LO 4.9 GHz and
 the reference branch (TEST_SEL 0, TEST_CAL 1) and the follower's offset (TEST_SEL 1, TEST_CAL 1).
 TEST_SEL 1, TEST_CAL 0 puts the 1:10 tail replica current on TEST, a bias screen. The estimate
 (`measure/testmode.py`, with its equations) divides each IF-on minus IF-off change by the
-reference drop (offset minus reference reading), applies the square law at the tester's
+detector's own IF-off drop (offset minus IF-off reading), applies the square law at the tester's
 temperature, separates the 5.2 GHz term from the images with the two LO frequencies, and adds one
 calibration constant fixed at typical (`measure/test_mode_calibration.json`, made by
 `python3 -m measure.calibrate_test_mode` from the typical run and commit it names; it refuses
-readings that have not settled). A tester waits as long as it likes; the bench reads each state
+readings that have not settled). The reference branch's reading is a bias screen: it is not
+divided by, since its devices are not the detector's and their mismatch moved the estimate by up
+to 2.4 dB on fixed-seed samples (doc/mismatch.md). A tester waits as long as it likes; the bench reads each state
 for 20 ns (IF off) or 30 ns (IF on) and prints each reading's residual drift, which a project row
 holds under 2 % of the change it measures.
 
