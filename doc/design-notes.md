@@ -184,6 +184,25 @@ dropped: EN stays partly high long after IREF arrives, and the quad reached 1.45
 started. The design holds for ramps down to about 10 ns: a 5 ns ramp puts the quad at 1.63 V at
 slow_cold (ngspice run of the powerup deck).
 
+**The reference branch's mismatch moved the test-mode estimate 2.4 dB.** Recorded run (`make
+test-mode-mismatch` at 003ec52, extracted core, 8 fixed seeds at tt): errors 0.14 to 2.41 dB,
+sample 6 failing the 1.5 dB limit. Cause: the estimate divided each IF on-off change, which is the
+detector's own bias current times its load times x, by the reference branch's drop, and the two
+branches share no device that sets their currents: QD against QR, the pair QA/QB against QRA, four
+tail units against two. The kit draws every npn13G2 instance's area with a 10 % sigma whatever
+its Nx, so their ratio had a spread of about 20 %. The detector's drop over the reference's was
+0.81 to 1.76 on the 8 seeds, and the error followed it within 0.13 dB. A DC operating point of the
+macro on 40 seeds (a scratch copy of the test_mode deck, test mode on, LO and IF off) put the ratio's
+spread at 0.74 dB sigma as drawn, 0.54 dB with every detector and reference device split into four
+instances, and 0.41 dB with degenerated tails on a local master added: the matching that R3 names
+would have needed a four-fold larger detector and would still leave about 1.3 dB on the worst of 40
+seeds. Fix, kept: the detector is its own reference. Each change is divided by the detector's own
+IF-off drop (zero minus IF-off reading), which carries its bias current, its load and the LO's own
+small squared term; the reference reading stays as a bias screen. On the readings of the same runs
+the errors became 0.03 to 0.21 dB, and at the crossings run so far they moved by at most 0.07 dB.
+This departs from the architecture's procedure, which divides by the reference level; the circuit
+is unchanged.
+
 **KLU could not find some operating points.** Macro runs: with KLU as the configuration's solver,
 2 of 24 isolation seeds and the dvdd_absent bench failed their operating point ("timestep too
 small"); with a 1e12 ohm shunt on every node, 1 of 24 seeds still failed; after the power-up

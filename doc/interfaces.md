@@ -45,4 +45,8 @@ them.
 | 1 | 1 | 1 | 0 | tail replica current | 0 | 0 | 0 | 1 |
 
 TEST_CAL is a pin added to the architecture's three: without it no pin state puts the reference
-branch on TEST, so a tester could not run the test-mode procedure (second review of the plan, case 1).
+branch or the follower's offset on TEST, so a tester could not run the test-mode procedure (second
+review of the plan, case 1). The estimate divides by the detector's own IF-off drop (offset minus
+IF-off reading); the reference branch's reading stays as a bias screen, since its devices' mismatch
+against the detector's moved the estimate by up to 2.4 dB on fixed-seed samples (design review R3,
+doc/mismatch.md).
