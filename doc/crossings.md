@@ -3,8 +3,9 @@
 The three sign-off corners move process, supply and temperature together. We also run each
 block's shortest bench at the combinations that the specification's ranges allow and those
 corners do not hold (2.35 to 2.65 V, -40 to 85 C, every kit corner of MOS, HBT, resistor and
-capacitor), and a power-up bench with fast VCC ramps. Every crossing figure here is from the
-schematic. None of these runs is a CI row. They are reproduced by `make crossings` and `make
+capacitor), and a power-up bench with fast VCC ramps. Every figure here simulates gm_core
+extracted, with the inductor models, and the other cells from their schematics, as CI does. None
+of the crossing runs is a CI row. They are reproduced by `make crossings` and `make
 powerup` (tools/records.py), which run `signoff sim` so that signoff builds the decks, picks the
 models and judges each row exactly as CI does.
 
@@ -16,12 +17,12 @@ they cover are:
 
 | bench | blocks | row |
 |---|---|---|
-| conversion | if_gm, quad, lo_in, c1 and the inductors, bias | conversion_gain |
+| conversion | gm_core (if_gm, quad, c1), lo_in, the inductors and the 2xLO trap, bias | conversion_gain, lo2_at_rfout |
 | stability | ef_buf with the combiner | output_stability |
 | supply_spur | decap, and the supply rejection of the whole path | supply_spur |
 | dvdd_absent | lvl_shift, test_sw | dvdd_absent_leak |
 | vce_safety | lvl_shift and test_sw (test_mode_seen), every npn13G2 (vce_peak_v) | vce_peak, test_mode_cycled |
-| test_mode | det, test_sw, lvl_shift | test_mode_error |
+| test_mode | det, test_sw, lvl_shift | test_mode_error, test_mode_settling |
 
 The crossings were chosen as follows:
 
@@ -57,165 +58,183 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_wcs | tt MOS, hbt typ, res typ, cap wcs | 2.5 V | 1.2 V | 27 C |
 | tt_cap_bcs | tt MOS, hbt typ, res typ, cap bcs | 2.5 V | 1.2 V | 27 C |
 
-| crossing | bench | VCC | row | figure (schematic) | limit | state | CPU s | run |
+| crossing | bench | VCC | row | figure (gm_core extracted, the other cells schematic) | limit | state | CPU s | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_rc_typ_2v35 | conversion | 2.35 V | conversion_gain | 12.98 | >= 0 dB | met | 37 | `signoff sim records/crossings.toml conversion --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/conversion` at 58a7626 |
-| ss_cold_rc_typ_2v35 | stability | 2.35 V | output_stability | 0.005061 | <= 0.1 | met | 15 | `signoff sim records/crossings.toml stability --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/stability` at 58a7626 |
-| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | supply_spur | -55.12 | <= -40 dBc | met | 37 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/supply_spur` at 58a7626 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.001261 | <= 1 uA | met | 70 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent` at 58a7626 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.06038 | <= 1 uA | met | 75 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | vce_peak | 1.28 | <= 1.5 V | met | 165 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety` at 58a7626 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 165 |  |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | vce_peak | 1.21 | <= 1.5 V | met | 184 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 184 |  |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.2333 | <= 1.5 dB | met | 1050 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 58a7626 |
-| ss_cold_2v65 | conversion | 2.65 V | conversion_gain | 9.323 | >= 0 dB | met | 41 | `signoff sim records/crossings.toml conversion --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/conversion` at 58a7626 |
-| ss_cold_2v65 | stability | 2.65 V | output_stability | 0.005115 | <= 0.1 | met | 13 | `signoff sim records/crossings.toml stability --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/stability` at 58a7626 |
-| ss_cold_2v65 | supply_spur | 2.65 V | supply_spur | -58.49 | <= -40 dBc | met | 38 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/supply_spur` at 58a7626 |
-| ss_cold_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.00818 | <= 1 uA | met | 82 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/dvdd_absent` at 58a7626 |
-| ss_cold_2v65 | vce_safety | 2.65 V | vce_peak | 1.285 | <= 1.5 V | met | 196 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/vce_safety` at 58a7626 |
-| ss_cold_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 196 |  |
-| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.2413 | <= 1.5 dB | met | 967 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 58a7626 |
-| ff_hot_2v35 | conversion | 2.35 V | conversion_gain | 8.728 | >= 0 dB | met | 40 | `signoff sim records/crossings.toml conversion --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/conversion` at 58a7626 |
-| ff_hot_2v35 | stability | 2.35 V | output_stability | 0.005666 | <= 0.1 | met | 15 | `signoff sim records/crossings.toml stability --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/stability` at 58a7626 |
-| ff_hot_2v35 | supply_spur | 2.35 V | supply_spur | -56.46 | <= -40 dBc | met | 37 | `signoff sim records/crossings.toml supply_spur --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/supply_spur` at 58a7626 |
-| ff_hot_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.0159 | <= 1 uA | met | 74 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent` at 58a7626 |
-| ff_hot_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.05761 | <= 1 uA | met | 65 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| ff_hot_2v35 | vce_safety | 2.65 V | vce_peak | 1.311 | <= 1.5 V | met | 134 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety` at 58a7626 |
-| ff_hot_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 134 |  |
-| ff_hot_2v35 | vce_safety | 2.35 V | vce_peak | 1.163 | <= 1.5 V | met | 149 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| ff_hot_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 149 |  |
-| ff_hot_2v35 | test_mode | 2.35 V | test_mode_error | 0.06324 | <= 1.5 dB | met | 878 | `signoff sim records/crossings.toml test_mode --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/test_mode` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | conversion_gain | 6.292 | >= 0 dB | met | 30 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/conversion` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | stability | 2.5 V | output_stability | 0.005626 | <= 0.1 | met | 11 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/stability` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | supply_spur | -55.15 | <= -40 dBc | met | 31 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/supply_spur` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.01586 | <= 1 uA | met | 61 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.01482 | <= 1 uA | met | 60 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | vce_peak | 1.321 | <= 1.5 V | met | 139 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 139 |  |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | vce_peak | 1.245 | <= 1.5 V | met | 136 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 136 |  |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 1.008 | <= 1.5 dB | met | 746 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | conversion_gain | 6.322 | >= 0 dB | met | 33 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/conversion` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | stability | 2.65 V | output_stability | 0.005601 | <= 0.1 | met | 17 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/stability` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | supply_spur | -54.93 | <= -40 dBc | met | 34 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/supply_spur` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.01586 | <= 1 uA | met | 59 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/dvdd_absent` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | vce_peak | 1.321 | <= 1.5 V | met | 145 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/vce_safety` at 58a7626 |
-| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 145 |  |
-| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_error | 0.8212 | <= 1.5 dB | met | 786 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/test_mode` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | conversion_gain | 12.7 | >= 0 dB | met | 35 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/conversion` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | stability | 2.5 V | output_stability | 0.005122 | <= 0.1 | met | 14 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/stability` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | supply_spur | -59.35 | <= -40 dBc | met | 32 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/supply_spur` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.004382 | <= 1 uA | met | 65 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.003847 | <= 1 uA | met | 68 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | vce_peak | 1.276 | <= 1.5 V | met | 172 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 172 |  |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | vce_peak | 1.232 | <= 1.5 V | met | 181 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 181 |  |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.9496 | <= 1.5 dB | met | 855 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | conversion_gain | 12.61 | >= 0 dB | met | 37 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/conversion` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | stability | 2.35 V | output_stability | 0.005145 | <= 0.1 | met | 14 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/stability` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | supply_spur | -57.35 | <= -40 dBc | met | 34 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/supply_spur` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.004382 | <= 1 uA | met | 76 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.06295 | <= 1 uA | met | 99 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | vce_peak | 1.276 | <= 1.5 V | met | 183 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 183 |  |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | vce_peak | 1.205 | <= 1.5 V | met | 194 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 58a7626 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 194 |  |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.6723 | <= 1.5 dB | met | 932 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 58a7626 |
-| tt_cap_wcs | conversion | 2.5 V | conversion_gain | 8.007 | >= 0 dB | met | 29 | `signoff sim records/crossings.toml conversion --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/conversion` at 58a7626 |
-| tt_cap_wcs | stability | 2.5 V | output_stability | 0.005404 | <= 0.1 | met | 12 | `signoff sim records/crossings.toml stability --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/stability` at 58a7626 |
-| tt_cap_wcs | supply_spur | 2.5 V | supply_spur | -54.9 | <= -40 dBc | met | 28 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/supply_spur` at 58a7626 |
-| tt_cap_wcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.001956 | <= 1 uA | met | 58 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent` at 58a7626 |
-| tt_cap_wcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.005107 | <= 1 uA | met | 60 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| tt_cap_wcs | vce_safety | 2.65 V | vce_peak | 1.292 | <= 1.5 V | met | 146 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety` at 58a7626 |
-| tt_cap_wcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 146 |  |
-| tt_cap_wcs | vce_safety | 2.5 V | vce_peak | 1.223 | <= 1.5 V | met | 147 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| tt_cap_wcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 147 |  |
-| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.691 | <= 1.5 dB | met | 885 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 58a7626 |
-| tt_cap_bcs | conversion | 2.5 V | conversion_gain | 9.845 | >= 0 dB | met | 35 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 58a7626 |
-| tt_cap_bcs | stability | 2.5 V | output_stability | 0.005203 | <= 0.1 | met | 14 | `signoff sim records/crossings.toml stability --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/stability` at 58a7626 |
-| tt_cap_bcs | supply_spur | 2.5 V | supply_spur | -54.93 | <= -40 dBc | met | 28 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/supply_spur` at 58a7626 |
-| tt_cap_bcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.007921 | <= 1 uA | met | 62 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent` at 58a7626 |
-| tt_cap_bcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.008199 | <= 1 uA | met | 60 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| tt_cap_bcs | vce_safety | 2.65 V | vce_peak | 1.299 | <= 1.5 V | met | 153 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety` at 58a7626 |
-| tt_cap_bcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 153 |  |
-| tt_cap_bcs | vce_safety | 2.5 V | vce_peak | 1.226 | <= 1.5 V | met | 150 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety_vdd_2.5 --at vdd=2.5` at 58a7626 |
-| tt_cap_bcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 150 |  |
-| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.3922 | <= 1.5 dB | met | 965 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 58a7626 |
+| ss_cold_rc_typ_2v35 | conversion | 2.35 V | conversion_gain | 9.666 | >= 0 dB | met | 109 | `signoff sim records/crossings.toml conversion --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/conversion` at 003ec52 |
+| ss_cold_rc_typ_2v35 | conversion | 2.35 V | lo2_at_rfout | -26.15 | <= -10 dBc | met | 109 |  |
+| ss_cold_rc_typ_2v35 | stability | 2.35 V | output_stability | 0.007158 | <= 0.1 | met | 39 | `signoff sim records/crossings.toml stability --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/stability` at 003ec52 |
+| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | supply_spur | -57.84 | <= -40 dBc | met | 113 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/supply_spur` at 003ec52 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04535 | <= 1 uA | met | 226 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent` at 003ec52 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.05101 | <= 1 uA | met | 221 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | vce_peak | 1.231 | <= 1.5 V | met | 137 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety` at 003ec52 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 137 |  |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | vce_peak | 1.173 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.03517 | <= 1.5 dB | met | 355 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 003ec52 |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1565 | <= 2 % | met | 355 |  |
+| ss_cold_2v65 | conversion | 2.65 V | conversion_gain | 6.73 | >= 0 dB | met | 122 | `signoff sim records/crossings.toml conversion --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/conversion` at 003ec52 |
+| ss_cold_2v65 | conversion | 2.65 V | lo2_at_rfout | -29.84 | <= -10 dBc | met | 122 |  |
+| ss_cold_2v65 | stability | 2.65 V | output_stability | 0.006079 | <= 0.1 | met | 40 | `signoff sim records/crossings.toml stability --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/stability` at 003ec52 |
+| ss_cold_2v65 | supply_spur | 2.65 V | supply_spur | -58.34 | <= -40 dBc | met | 123 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/supply_spur` at 003ec52 |
+| ss_cold_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.05217 | <= 1 uA | met | 284 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/dvdd_absent` at 003ec52 |
+| ss_cold_2v65 | vce_safety | 2.65 V | vce_peak | 1.239 | <= 1.5 V | met | 158 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/vce_safety` at 003ec52 |
+| ss_cold_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 158 |  |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.1889 | <= 1.5 dB | met | 370 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 003ec52 |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_settling | 0.4186 | <= 2 % | met | 370 |  |
+| ff_hot_2v35 | conversion | 2.35 V | conversion_gain | 4.776 | >= 0 dB | met | 90 | `signoff sim records/crossings.toml conversion --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/conversion` at 003ec52 |
+| ff_hot_2v35 | conversion | 2.35 V | lo2_at_rfout | -16.64 | <= -10 dBc | met | 90 |  |
+| ff_hot_2v35 | stability | 2.35 V | output_stability | 0.007699 | <= 0.1 | met | 27 | `signoff sim records/crossings.toml stability --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/stability` at 003ec52 |
+| ff_hot_2v35 | supply_spur | 2.35 V | supply_spur | -62.35 | <= -40 dBc | met | 92 | `signoff sim records/crossings.toml supply_spur --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/supply_spur` at 003ec52 |
+| ff_hot_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03449 | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent` at 003ec52 |
+| ff_hot_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03875 | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ff_hot_2v35 | vce_safety | 2.65 V | vce_peak | 1.243 | <= 1.5 V | met | 144 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety` at 003ec52 |
+| ff_hot_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 144 |  |
+| ff_hot_2v35 | vce_safety | 2.35 V | vce_peak | 1.099 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ff_hot_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
+| ff_hot_2v35 | test_mode | 2.35 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 | `signoff sim records/crossings.toml test_mode --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/test_mode` at 003ec52 |
+| ff_hot_2v35 | test_mode | 2.35 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 |  |
+| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | conversion_gain | 3.76 | >= 0 dB | met | 70 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/conversion` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | lo2_at_rfout | -27.47 | <= -10 dBc | met | 70 |  |
+| rc_wcs_ff_hot_2v5 | stability | 2.5 V | output_stability | 0.006045 | <= 0.1 | met | 30 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/stability` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | supply_spur | -57.63 | <= -40 dBc | met | 69 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/supply_spur` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 | <= 1 uA | met | 182 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03773 | <= 1 uA | met | 212 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | vce_peak | 1.262 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | vce_peak | 1.188 | <= 1.5 V | met | 140 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 140 |  |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 0.4828 | <= 1.5 dB | met | 339 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_settling | 1.251 | <= 2 % | met | 339 |  |
+| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | conversion_gain | 3.777 | >= 0 dB | met | 64 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/conversion` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | lo2_at_rfout | -27.48 | <= -10 dBc | met | 64 |  |
+| rc_wcs_ff_hot_2v65 | stability | 2.65 V | output_stability | 0.005998 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/stability` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | supply_spur | -59.08 | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/supply_spur` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 | <= 1 uA | met | 188 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/dvdd_absent` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | vce_peak | 1.262 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/vce_safety` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/test_mode` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 |  |
+| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | conversion_gain | 8.828 | >= 0 dB | met | 94 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/conversion` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | lo2_at_rfout | -19.61 | <= -10 dBc | met | 94 |  |
+| rc_bcs_ss_cold_2v5 | stability | 2.5 V | output_stability | 0.006997 | <= 0.1 | met | 42 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/stability` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | supply_spur | -59.85 | <= -40 dBc | met | 100 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/supply_spur` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 | <= 1 uA | met | 239 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03579 | <= 1 uA | met | 220 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | vce_peak | 1.223 | <= 1.5 V | met | 147 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 147 |  |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | vce_peak | 1.179 | <= 1.5 V | met | 146 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 146 |  |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.7417 | <= 1.5 dB | met | 333 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_settling | 0.1826 | <= 2 % | met | 333 |  |
+| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | conversion_gain | 8.838 | >= 0 dB | met | 99 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/conversion` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | lo2_at_rfout | -19.56 | <= -10 dBc | met | 99 |  |
+| rc_bcs_ss_cold_2v35 | stability | 2.35 V | output_stability | 0.007051 | <= 0.1 | met | 38 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/stability` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | supply_spur | -57.43 | <= -40 dBc | met | 104 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/supply_spur` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 | <= 1 uA | met | 217 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03656 | <= 1 uA | met | 206 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | vce_peak | 1.223 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | vce_peak | 1.166 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.5032 | <= 1.5 dB | met | 331 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1902 | <= 2 % | met | 331 |  |
+| tt_cap_wcs | conversion | 2.5 V | conversion_gain | 5.601 | >= 0 dB | met | 69 | `signoff sim records/crossings.toml conversion --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/conversion` at 003ec52 |
+| tt_cap_wcs | conversion | 2.5 V | lo2_at_rfout | -28.83 | <= -10 dBc | met | 69 |  |
+| tt_cap_wcs | stability | 2.5 V | output_stability | 0.006245 | <= 0.1 | met | 24 | `signoff sim records/crossings.toml stability --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/stability` at 003ec52 |
+| tt_cap_wcs | supply_spur | 2.5 V | supply_spur | -57.49 | <= -40 dBc | met | 66 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/supply_spur` at 003ec52 |
+| tt_cap_wcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04515 | <= 1 uA | met | 148 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent` at 003ec52 |
+| tt_cap_wcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04519 | <= 1 uA | met | 144 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_wcs | vce_safety | 2.65 V | vce_peak | 1.241 | <= 1.5 V | met | 143 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety` at 003ec52 |
+| tt_cap_wcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 143 |  |
+| tt_cap_wcs | vce_safety | 2.5 V | vce_peak | 1.173 | <= 1.5 V | met | 136 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_wcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 136 |  |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.03364 | <= 1.5 dB | met | 332 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 003ec52 |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 | <= 2 % | met | 332 |  |
+| tt_cap_bcs | conversion | 2.5 V | conversion_gain | 5.766 | >= 0 dB | met | 68 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 003ec52 |
+| tt_cap_bcs | conversion | 2.5 V | lo2_at_rfout | -16.83 | <= -10 dBc | met | 68 |  |
+| tt_cap_bcs | stability | 2.5 V | output_stability | 0.007244 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/stability` at 003ec52 |
+| tt_cap_bcs | supply_spur | 2.5 V | supply_spur | -62 | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/supply_spur` at 003ec52 |
+| tt_cap_bcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04114 | <= 1 uA | met | 146 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent` at 003ec52 |
+| tt_cap_bcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04209 | <= 1 uA | met | 149 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_bcs | vce_safety | 2.65 V | vce_peak | 1.236 | <= 1.5 V | met | 168 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety` at 003ec52 |
+| tt_cap_bcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 168 |  |
+| tt_cap_bcs | vce_safety | 2.5 V | vce_peak | 1.168 | <= 1.5 V | met | 162 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_bcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 162 |  |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.16 | <= 1.5 dB | met | 323 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 003ec52 |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 | <= 2 % | met | 323 |  |
 
-CPU time of these runs: 207.9 min.
+CPU time of these runs: 167.8 min.
 
-| crossing | bench | VCC | every figure printed (schematic) |
+| crossing | bench | VCC | every figure printed (gm_core extracted, the other cells schematic) |
 |---|---|---|---|
-| ss_cold_rc_typ_2v35 | conversion | 2.35 V | gain_db = 12.98, rf_dbm = -17.02, lo_leak_dbm = -71.72, image_dbm = -24.62 |
-| ss_cold_rc_typ_2v35 | stability | 2.35 V | decay_ratio = 0.005061 |
-| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | spur_dbc = -55.12, spur_ghz = 5.3, rf_dbm = -17.02 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | leak0 = 9.393e-10, leak1 = -6.349e-10, leak2 = -1.261e-09, test_leak_ua = 0.001261 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | leak0 = 6.038e-08, leak1 = 5.804e-08, leak2 = 5.764e-08, test_leak_ua = 0.06038 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | dbias_on = 2.661, dbias_off = 0.00972, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.28, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | dbias_on = 2.36, dbias_off = 0.009676, vcc_mid = 2.348, test_mode_seen = 1, vce_peak_v = 1.21, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | d49_on = 0.6712, d49_off = 0.7444, d55_on = 0.679, d55_off = 0.7691, ref = 0.903, zero = 1.222, estimate_error_db = 0.2333, estimate_signed_db = -0.2333, estimated_gain_db = 12.75, simulated_gain_db = 12.98, combiner_f0_ghz = 5.357 |
-| ss_cold_2v65 | conversion | 2.65 V | gain_db = 9.323, rf_dbm = -20.68, lo_leak_dbm = -71.33, image_dbm = -22.39 |
-| ss_cold_2v65 | stability | 2.65 V | decay_ratio = 0.005115 |
-| ss_cold_2v65 | supply_spur | 2.65 V | spur_dbc = -58.49, spur_ghz = 5.3, rf_dbm = -20.68 |
-| ss_cold_2v65 | dvdd_absent | 2.65 V | leak0 = -5.279e-09, leak1 = -7.495e-09, leak2 = -8.18e-09, test_leak_ua = 0.00818 |
-| ss_cold_2v65 | vce_safety | 2.65 V | dbias_on = 2.661, dbias_off = 0.009642, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.285, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| ss_cold_2v65 | test_mode | 2.65 V | d49_on = 0.7902, d49_off = 0.8506, d55_on = 0.8213, d55_off = 0.8715, ref = 1.038, zero = 1.482, estimate_error_db = 0.2413, estimate_signed_db = 0.2413, estimated_gain_db = 9.564, simulated_gain_db = 9.323, combiner_f0_ghz = 5.013 |
-| ff_hot_2v35 | conversion | 2.35 V | gain_db = 8.728, rf_dbm = -21.27, lo_leak_dbm = -76.73, image_dbm = -30.15 |
-| ff_hot_2v35 | stability | 2.35 V | decay_ratio = 0.005666 |
-| ff_hot_2v35 | supply_spur | 2.35 V | spur_dbc = -56.46, spur_ghz = 5.3, rf_dbm = -21.27 |
-| ff_hot_2v35 | dvdd_absent | 2.65 V | leak0 = 1.252e-08, leak1 = 1.422e-08, leak2 = 1.59e-08, test_leak_ua = 0.0159 |
-| ff_hot_2v35 | dvdd_absent | 2.35 V | leak0 = 5.618e-08, leak1 = 5.761e-08, leak2 = 5.41e-08, test_leak_ua = 0.05761 |
-| ff_hot_2v35 | vce_safety | 2.65 V | dbias_on = 2.659, dbias_off = 0.007964, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.311, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| ff_hot_2v35 | vce_safety | 2.35 V | dbias_on = 2.359, dbias_off = 0.007991, vcc_mid = 2.348, test_mode_seen = 1, vce_peak_v = 1.163, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| ff_hot_2v35 | test_mode | 2.35 V | d49_on = 0.8207, d49_off = 0.8374, d55_on = 0.8245, d55_off = 0.8511, ref = 0.9207, zero = 1.353, estimate_error_db = 0.06324, estimate_signed_db = -0.06324, estimated_gain_db = 8.665, simulated_gain_db = 8.728, combiner_f0_ghz = 5.467 |
-| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | gain_db = 6.292, rf_dbm = -23.71, lo_leak_dbm = -74.84, image_dbm = -26.2 |
-| rc_wcs_ff_hot_2v5 | stability | 2.5 V | decay_ratio = 0.005626 |
-| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | spur_dbc = -55.15, spur_ghz = 5.1, rf_dbm = -23.71 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | leak0 = 1.586e-08, leak1 = 1.149e-08, leak2 = 1.392e-08, test_leak_ua = 0.01586 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | leak0 = 1.482e-08, leak1 = 1.416e-08, leak2 = 1.46e-08, test_leak_ua = 0.01482 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | dbias_on = 2.659, dbias_off = 0.0086, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.321, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | dbias_on = 2.509, dbias_off = 0.008556, vcc_mid = 2.498, test_mode_seen = 1, vce_peak_v = 1.245, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | d49_on = 0.8416, d49_off = 0.859, d55_on = 0.8496, d55_off = 0.8645, ref = 0.9619, zero = 1.485, estimate_error_db = 1.008, estimate_signed_db = 1.008, estimated_gain_db = 7.301, simulated_gain_db = 6.292, combiner_f0_ghz = 5.026 |
-| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | gain_db = 6.322, rf_dbm = -23.68, lo_leak_dbm = -73.71, image_dbm = -26.18 |
-| rc_wcs_ff_hot_2v65 | stability | 2.65 V | decay_ratio = 0.005601 |
-| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | spur_dbc = -54.93, spur_ghz = 5.1, rf_dbm = -23.68 |
-| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | leak0 = 1.586e-08, leak1 = 1.149e-08, leak2 = 1.392e-08, test_leak_ua = 0.01586 |
-| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | dbias_on = 2.659, dbias_off = 0.008603, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.321, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | d49_on = 0.9, d49_off = 0.9191, d55_on = 0.9091, d55_off = 0.9252, ref = 1.029, zero = 1.615, estimate_error_db = 0.8212, estimate_signed_db = 0.8212, estimated_gain_db = 7.143, simulated_gain_db = 6.322, combiner_f0_ghz = 5.019 |
-| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | gain_db = 12.7, rf_dbm = -17.3, lo_leak_dbm = -74.59, image_dbm = -26.38 |
-| rc_bcs_ss_cold_2v5 | stability | 2.5 V | decay_ratio = 0.005122 |
-| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | spur_dbc = -59.35, spur_ghz = 5.3, rf_dbm = -17.3 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | leak0 = 4.382e-09, leak1 = 3.956e-09, leak2 = 3.35e-10, test_leak_ua = 0.004382 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | leak0 = 3.847e-09, leak1 = 1.408e-09, leak2 = 1.799e-09, test_leak_ua = 0.003847 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | dbias_on = 2.66, dbias_off = 0.009305, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.276, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | dbias_on = 2.51, dbias_off = 0.009266, vcc_mid = 2.498, test_mode_seen = 1, vce_peak_v = 1.232, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | d49_on = 0.7544, d49_off = 0.8211, d55_on = 0.7581, d55_off = 0.8557, ref = 0.9899, zero = 1.351, estimate_error_db = 0.9496, estimate_signed_db = -0.9496, estimated_gain_db = 11.75, simulated_gain_db = 12.7, combiner_f0_ghz = 5.438 |
-| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | gain_db = 12.61, rf_dbm = -17.39, lo_leak_dbm = -73.57, image_dbm = -26.45 |
-| rc_bcs_ss_cold_2v35 | stability | 2.35 V | decay_ratio = 0.005145 |
-| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | spur_dbc = -57.35, spur_ghz = 5.3, rf_dbm = -17.39 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | leak0 = 4.382e-09, leak1 = 3.956e-09, leak2 = 3.35e-10, test_leak_ua = 0.004382 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | leak0 = 6.295e-08, leak1 = 5.943e-08, leak2 = 5.968e-08, test_leak_ua = 0.06295 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | dbias_on = 2.661, dbias_off = 0.009313, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.276, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | dbias_on = 2.36, dbias_off = 0.009294, vcc_mid = 2.348, test_mode_seen = 1, vce_peak_v = 1.205, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | d49_on = 0.6986, d49_off = 0.7577, d55_on = 0.7023, d55_off = 0.7902, ref = 0.9155, zero = 1.222, estimate_error_db = 0.6723, estimate_signed_db = -0.6723, estimated_gain_db = 11.94, simulated_gain_db = 12.61, combiner_f0_ghz = 5.444 |
-| tt_cap_wcs | conversion | 2.5 V | gain_db = 8.007, rf_dbm = -21.99, lo_leak_dbm = -72.9, image_dbm = -24.03 |
-| tt_cap_wcs | stability | 2.5 V | decay_ratio = 0.005404 |
-| tt_cap_wcs | supply_spur | 2.5 V | spur_dbc = -54.9, spur_ghz = 5.3, rf_dbm = -21.99 |
-| tt_cap_wcs | dvdd_absent | 2.65 V | leak0 = 1.22e-09, leak1 = 5.757e-10, leak2 = 1.956e-09, test_leak_ua = 0.001956 |
-| tt_cap_wcs | dvdd_absent | 2.5 V | leak0 = 3.134e-09, leak1 = 2.711e-09, leak2 = 5.107e-09, test_leak_ua = 0.005107 |
-| tt_cap_wcs | vce_safety | 2.65 V | dbias_on = 2.66, dbias_off = 0.008692, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.292, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| tt_cap_wcs | vce_safety | 2.5 V | dbias_on = 2.51, dbias_off = 0.008653, vcc_mid = 2.498, test_mode_seen = 1, vce_peak_v = 1.223, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| tt_cap_wcs | test_mode | 2.5 V | d49_on = 0.8459, d49_off = 0.8753, d55_on = 0.8613, d55_off = 0.8858, ref = 0.98, zero = 1.417, estimate_error_db = 0.691, estimate_signed_db = 0.691, estimated_gain_db = 8.698, simulated_gain_db = 8.007, combiner_f0_ghz = 5.012 |
-| tt_cap_bcs | conversion | 2.5 V | gain_db = 9.845, rf_dbm = -20.16, lo_leak_dbm = -80.12, image_dbm = -29.12 |
-| tt_cap_bcs | stability | 2.5 V | decay_ratio = 0.005203 |
-| tt_cap_bcs | supply_spur | 2.5 V | spur_dbc = -54.93, spur_ghz = 5.3, rf_dbm = -20.16 |
-| tt_cap_bcs | dvdd_absent | 2.65 V | leak0 = 7.921e-09, leak1 = 6.191e-09, leak2 = 7.016e-09, test_leak_ua = 0.007921 |
-| tt_cap_bcs | dvdd_absent | 2.5 V | leak0 = 7.621e-09, leak1 = 8.199e-09, leak2 = 6.923e-09, test_leak_ua = 0.008199 |
-| tt_cap_bcs | vce_safety | 2.65 V | dbias_on = 2.66, dbias_off = 0.008878, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.299, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| tt_cap_bcs | vce_safety | 2.5 V | dbias_on = 2.51, dbias_off = 0.008855, vcc_mid = 2.498, test_mode_seen = 1, vce_peak_v = 1.226, devices = 83, worst_device: xdut.xcore.xquad.xqc2 |
-| tt_cap_bcs | test_mode | 2.5 V | d49_on = 0.812, d49_off = 0.8407, d55_on = 0.82, d55_off = 0.8636, ref = 0.9802, zero = 1.417, estimate_error_db = 0.3922, estimate_signed_db = -0.3922, estimated_gain_db = 9.453, simulated_gain_db = 9.845, combiner_f0_ghz = 5.451 |
+| ss_cold_rc_typ_2v35 | conversion | 2.35 V | gain_db = 9.666, rf_dbm = -20.33, lo_leak_dbm = -73.31, image_dbm = -28.86, image_dbc = -8.527, lo2_dbc = -26.15, lo4_dbc = -19.64 |
+| ss_cold_rc_typ_2v35 | stability | 2.35 V | decay_ratio = 0.007158 |
+| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | spur_dbc = -57.84, spur_ghz = 5.3, rf_dbm = -20.33 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | leak0 = 3.299e-08, leak1 = 4.1e-08, leak2 = 4.535e-08, test_leak_ua = 0.04535 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | leak0 = 3.592e-08, leak1 = 4.813e-08, leak2 = 5.101e-08, test_leak_ua = 0.05101 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | dbias_on = 2.68, dbias_off = 0.009559, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.231, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | dbias_on = 2.374, dbias_off = 0.00769, vcc_mid = 2.346, test_mode_seen = 1, vce_peak_v = 1.173, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | estimate_error_db = 0.03517, estimate_signed_db = -0.03517, estimated_gain_db = 9.629, simulated_gain_db = 9.665, combiner_f0_ghz = 5.243, settle_drift_pct = 0.1565, drift_d49_off_pct = 0.05377, drift_d49_on_pct = 0.1565, drift_d55_off_pct = 0.1424, drift_d55_on_pct = 0.1504, drift_ref_pct = 0.05205, drift_zero_pct = 0.0003936 |
+| ss_cold_2v65 | conversion | 2.65 V | gain_db = 6.73, rf_dbm = -23.27, lo_leak_dbm = -70.65, image_dbm = -27.23, image_dbc = -3.955, lo2_dbc = -29.84, lo4_dbc = -16 |
+| ss_cold_2v65 | stability | 2.65 V | decay_ratio = 0.006079 |
+| ss_cold_2v65 | supply_spur | 2.65 V | spur_dbc = -58.34, spur_ghz = 5.1, rf_dbm = -23.27 |
+| ss_cold_2v65 | dvdd_absent | 2.65 V | leak0 = 3.955e-08, leak1 = 4.524e-08, leak2 = 5.217e-08, test_leak_ua = 0.05217 |
+| ss_cold_2v65 | vce_safety | 2.65 V | dbias_on = 2.68, dbias_off = 0.009453, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.239, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| ss_cold_2v65 | test_mode | 2.65 V | estimate_error_db = 0.1889, estimate_signed_db = -0.1889, estimated_gain_db = 6.54, simulated_gain_db = 6.729, combiner_f0_ghz = 5.008, settle_drift_pct = 0.4186, drift_d49_off_pct = 0.107, drift_d49_on_pct = 0.09451, drift_d55_off_pct = 0.4186, drift_d55_on_pct = 0.09223, drift_ref_pct = 0.04834, drift_zero_pct = 0.0004654 |
+| ff_hot_2v35 | conversion | 2.35 V | gain_db = 4.776, rf_dbm = -25.22, lo_leak_dbm = -78.96, image_dbm = -34.05, image_dbc = -8.823, lo2_dbc = -16.64, lo4_dbc = -17.27 |
+| ff_hot_2v35 | stability | 2.35 V | decay_ratio = 0.007699 |
+| ff_hot_2v35 | supply_spur | 2.35 V | spur_dbc = -62.35, spur_ghz = 5.3, rf_dbm = -25.22 |
+| ff_hot_2v35 | dvdd_absent | 2.65 V | leak0 = 2.204e-08, leak1 = 2.925e-08, leak2 = 3.449e-08, test_leak_ua = 0.03449 |
+| ff_hot_2v35 | dvdd_absent | 2.35 V | leak0 = 2.292e-08, leak1 = 3.258e-08, leak2 = 3.875e-08, test_leak_ua = 0.03875 |
+| ff_hot_2v35 | vce_safety | 2.65 V | dbias_on = 2.674, dbias_off = 0.0127, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.243, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| ff_hot_2v35 | vce_safety | 2.35 V | dbias_on = 2.37, dbias_off = 0.01094, vcc_mid = 2.347, test_mode_seen = 1, vce_peak_v = 1.099, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| ff_hot_2v35 | test_mode | 2.35 V |  |
+| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | gain_db = 3.76, rf_dbm = -26.24, lo_leak_dbm = -71.23, image_dbm = -31.06, image_dbc = -4.818, lo2_dbc = -27.47, lo4_dbc = -14.42 |
+| rc_wcs_ff_hot_2v5 | stability | 2.5 V | decay_ratio = 0.006045 |
+| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | spur_dbc = -57.63, spur_ghz = 5.1, rf_dbm = -26.24 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | leak0 = 2.213e-08, leak1 = 2.935e-08, leak2 = 3.557e-08, test_leak_ua = 0.03557 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | leak0 = 2.267e-08, leak1 = 3.162e-08, leak2 = 3.773e-08, test_leak_ua = 0.03773 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | dbias_on = 2.672, dbias_off = 0.01295, vcc_mid = 2.647, test_mode_seen = 1, vce_peak_v = 1.262, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | dbias_on = 2.52, dbias_off = 0.01204, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.188, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | estimate_error_db = 0.4828, estimate_signed_db = 0.4828, estimated_gain_db = 4.242, simulated_gain_db = 3.759, combiner_f0_ghz = 5.035, settle_drift_pct = 1.251, drift_d49_off_pct = 0.3728, drift_d49_on_pct = 0.5403, drift_d55_off_pct = 1.251, drift_d55_on_pct = 0.4876, drift_ref_pct = 0.01478, drift_zero_pct = 0.0003915 |
+| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | gain_db = 3.777, rf_dbm = -26.22, lo_leak_dbm = -71.46, image_dbm = -31.06, image_dbc = -4.836, lo2_dbc = -27.48, lo4_dbc = -14.49 |
+| rc_wcs_ff_hot_2v65 | stability | 2.65 V | decay_ratio = 0.005998 |
+| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | spur_dbc = -59.08, spur_ghz = 5.1, rf_dbm = -26.22 |
+| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | leak0 = 2.213e-08, leak1 = 2.935e-08, leak2 = 3.557e-08, test_leak_ua = 0.03557 |
+| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | dbias_on = 2.672, dbias_off = 0.01245, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.262, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V |  |
+| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | gain_db = 8.828, rf_dbm = -21.17, lo_leak_dbm = -76.76, image_dbm = -30.19, image_dbc = -9.019, lo2_dbc = -19.61, lo4_dbc = -20.04 |
+| rc_bcs_ss_cold_2v5 | stability | 2.5 V | decay_ratio = 0.006997 |
+| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | spur_dbc = -59.85, spur_ghz = 5.1, rf_dbm = -21.17 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | leak0 = 2.138e-08, leak1 = 2.963e-08, leak2 = 3.604e-08, test_leak_ua = 0.03604 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | leak0 = 2.423e-08, leak1 = 3.415e-08, leak2 = 3.579e-08, test_leak_ua = 0.03579 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | dbias_on = 2.683, dbias_off = 0.01072, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.223, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | dbias_on = 2.529, dbias_off = 0.009919, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.179, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | estimate_error_db = 0.7417, estimate_signed_db = -0.7417, estimated_gain_db = 8.087, simulated_gain_db = 8.829, combiner_f0_ghz = 5.438, settle_drift_pct = 0.1826, drift_d49_off_pct = 0.04603, drift_d49_on_pct = 0.1826, drift_d55_off_pct = 0.05737, drift_d55_on_pct = 0.1675, drift_ref_pct = 0.05716, drift_zero_pct = 5.709e-05 |
+| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | gain_db = 8.838, rf_dbm = -21.16, lo_leak_dbm = -76.71, image_dbm = -30.21, image_dbc = -9.043, lo2_dbc = -19.56, lo4_dbc = -19.99 |
+| rc_bcs_ss_cold_2v35 | stability | 2.35 V | decay_ratio = 0.007051 |
+| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | spur_dbc = -57.43, spur_ghz = 5.3, rf_dbm = -21.16 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | leak0 = 2.138e-08, leak1 = 2.963e-08, leak2 = 3.604e-08, test_leak_ua = 0.03604 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | leak0 = 2.291e-08, leak1 = 3.096e-08, leak2 = 3.656e-08, test_leak_ua = 0.03656 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | dbias_on = 2.682, dbias_off = 0.01049, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.223, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | dbias_on = 2.376, dbias_off = 0.008554, vcc_mid = 2.346, test_mode_seen = 1, vce_peak_v = 1.166, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | estimate_error_db = 0.5032, estimate_signed_db = -0.5032, estimated_gain_db = 8.333, simulated_gain_db = 8.836, combiner_f0_ghz = 5.439, settle_drift_pct = 0.1902, drift_d49_off_pct = 0.05569, drift_d49_on_pct = 0.1902, drift_d55_off_pct = 0.06883, drift_d55_on_pct = 0.1879, drift_ref_pct = 0.05971, drift_zero_pct = 7.571e-05 |
+| tt_cap_wcs | conversion | 2.5 V | gain_db = 5.601, rf_dbm = -24.4, lo_leak_dbm = -70.54, image_dbm = -28.69, image_dbc = -4.288, lo2_dbc = -28.83, lo4_dbc = -15.76 |
+| tt_cap_wcs | stability | 2.5 V | decay_ratio = 0.006245 |
+| tt_cap_wcs | supply_spur | 2.5 V | spur_dbc = -57.49, spur_ghz = 5.1, rf_dbm = -24.4 |
+| tt_cap_wcs | dvdd_absent | 2.65 V | leak0 = 3.266e-08, leak1 = 3.875e-08, leak2 = 4.515e-08, test_leak_ua = 0.04515 |
+| tt_cap_wcs | dvdd_absent | 2.5 V | leak0 = 3.301e-08, leak1 = 4.073e-08, leak2 = 4.519e-08, test_leak_ua = 0.04519 |
+| tt_cap_wcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.0113, vcc_mid = 2.647, test_mode_seen = 1, vce_peak_v = 1.241, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| tt_cap_wcs | vce_safety | 2.5 V | dbias_on = 2.524, dbias_off = 0.01021, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.173, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| tt_cap_wcs | test_mode | 2.5 V | estimate_error_db = 0.03364, estimate_signed_db = 0.03364, estimated_gain_db = 5.635, simulated_gain_db = 5.601, combiner_f0_ghz = 5.018, settle_drift_pct = 0.5744, drift_d49_off_pct = 0.1427, drift_d49_on_pct = 0.284, drift_d55_off_pct = 0.5744, drift_d55_on_pct = 0.2576, drift_ref_pct = 0.02359, drift_zero_pct = 0.0004813 |
+| tt_cap_bcs | conversion | 2.5 V | gain_db = 5.766, rf_dbm = -24.23, lo_leak_dbm = -78.03, image_dbm = -33.13, image_dbc = -8.898, lo2_dbc = -16.83, lo4_dbc = -17 |
+| tt_cap_bcs | stability | 2.5 V | decay_ratio = 0.007244 |
+| tt_cap_bcs | supply_spur | 2.5 V | spur_dbc = -62, spur_ghz = 5.1, rf_dbm = -24.23 |
+| tt_cap_bcs | dvdd_absent | 2.65 V | leak0 = 3.015e-08, leak1 = 3.543e-08, leak2 = 4.114e-08, test_leak_ua = 0.04114 |
+| tt_cap_bcs | dvdd_absent | 2.5 V | leak0 = 3.163e-08, leak1 = 3.911e-08, leak2 = 4.209e-08, test_leak_ua = 0.04209 |
+| tt_cap_bcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.01164, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.236, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| tt_cap_bcs | vce_safety | 2.5 V | dbias_on = 2.525, dbias_off = 0.01038, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.168, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
+| tt_cap_bcs | test_mode | 2.5 V | estimate_error_db = 0.16, estimate_signed_db = -0.16, estimated_gain_db = 5.608, simulated_gain_db = 5.768, combiner_f0_ghz = 5.466, settle_drift_pct = 0.238, drift_d49_off_pct = 0.1653, drift_d49_on_pct = 0.2093, drift_d55_off_pct = 0.1939, drift_d55_on_pct = 0.238, drift_ref_pct = 0.03436, drift_zero_pct = 0.0001388 |
 <!-- end crossings -->
 
 Every row is met at every crossing, so no block stops working there and nothing is added to

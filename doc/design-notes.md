@@ -198,8 +198,8 @@ instances, and 0.41 dB with degenerated tails on a local master added: the match
 would have needed a four-fold larger detector and would still leave about 1.3 dB on the worst of 40
 seeds. Fix, kept: the detector is its own reference. Each change is divided by the detector's own
 IF-off drop (zero minus IF-off reading), which carries its bias current, its load and the LO's own
-small squared term; the reference reading stays as a bias screen. On the readings of the same runs
-the errors became 0.03 to 0.21 dB, and at the crossings run so far they moved by at most 0.07 dB.
+small squared term; the reference reading stays as a bias screen. `make test-mode-mismatch` at
+4909341 (the same seeds, the calibration remade): 0.03 to 0.21 dB.
 This departs from the architecture's procedure, which divides by the reference level; the circuit
 is unchanged.
 
