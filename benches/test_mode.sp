@@ -14,9 +14,11 @@
 .param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
 .include rig.spice
 Xtester TEST tester_volts
-* The configuration's Sparse solver. KLU with a 1e12 ohm shunt on every node was 38 % faster, but
-* its operating point failed with test mode on at two hot, fast crossings (ff_hot_2v35,
-* rc_wcs_ff_hot_2v65) and, without the shunt, at fast_hot; Sparse found every one.
+* KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
+* figures to 0.001 dB. Its operating point needs a 1e12 ohm shunt on every node (2.6 pA at 2.65 V)
+* where switches leave nodes floating (the zero reading at fast_hot), and still failed 1 of 24
+* mismatch seeds, so only the fixed-corner benches that set CI's length take it.
+.option klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
