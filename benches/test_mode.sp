@@ -17,7 +17,10 @@ Xtester TEST tester_volts
 * KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
 * figures to 0.001 dB. Its operating point needs a 1e12 ohm shunt on every node (2.6 pA at 2.65 V)
 * where switches leave nodes floating (the zero reading at fast_hot), and still failed 1 of 24
-* mismatch seeds, so only the fixed-corner benches that set CI's length take it.
+* mismatch seeds, so only the fixed-corner benches that set CI's length take it. It also fails
+* with test mode on at two hot, fast crossings (doc/crossings.md, where those two are run with
+* Sparse); with Sparse, slow_cold had spent 10 minutes, P5's budget for the whole bench, on the
+* first two of its five transients when the timing run was stopped.
 .option klu rshunt=1e12
 .control
 set wr_singlescale
