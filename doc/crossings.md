@@ -70,8 +70,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 137 |  |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | vce_peak | 1.173 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.03517 | <= 1.5 dB | met | 355 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 003ec52 |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1565 | <= 2 % | met | 355 |  |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.05587 | <= 1.5 dB | met | 467 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 8258487 |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1565 | <= 2 % | met | 467 |  |
 | ss_cold_2v65 | conversion | 2.65 V | conversion_gain | 6.73 | >= 0 dB | met | 122 | `signoff sim records/crossings.toml conversion --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/conversion` at 003ec52 |
 | ss_cold_2v65 | conversion | 2.65 V | lo2_at_rfout | -29.84 | <= -10 dBc | met | 122 |  |
 | ss_cold_2v65 | stability | 2.65 V | output_stability | 0.006079 | <= 0.1 | met | 40 | `signoff sim records/crossings.toml stability --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/stability` at 003ec52 |
@@ -79,8 +79,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | ss_cold_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.05217 | <= 1 uA | met | 284 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/dvdd_absent` at 003ec52 |
 | ss_cold_2v65 | vce_safety | 2.65 V | vce_peak | 1.239 | <= 1.5 V | met | 158 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/vce_safety` at 003ec52 |
 | ss_cold_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 158 |  |
-| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.1889 | <= 1.5 dB | met | 370 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 003ec52 |
-| ss_cold_2v65 | test_mode | 2.65 V | test_mode_settling | 0.4186 | <= 2 % | met | 370 |  |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.2603 | <= 1.5 dB | met | 489 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 8258487 |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_settling | 0.4186 | <= 2 % | met | 489 |  |
 | ff_hot_2v35 | conversion | 2.35 V | conversion_gain | 4.776 | >= 0 dB | met | 90 | `signoff sim records/crossings.toml conversion --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/conversion` at 003ec52 |
 | ff_hot_2v35 | conversion | 2.35 V | lo2_at_rfout | -16.64 | <= -10 dBc | met | 90 |  |
 | ff_hot_2v35 | stability | 2.35 V | output_stability | 0.007699 | <= 0.1 | met | 27 | `signoff sim records/crossings.toml stability --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/stability` at 003ec52 |
@@ -103,8 +103,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | vce_peak | 1.188 | <= 1.5 V | met | 140 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 140 |  |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 0.4828 | <= 1.5 dB | met | 339 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_settling | 1.251 | <= 2 % | met | 339 |  |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 0.4728 | <= 1.5 dB | met | 440 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 8258487 |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_settling | 1.251 | <= 2 % | met | 440 |  |
 | rc_wcs_ff_hot_2v65 | conversion | 2.65 V | conversion_gain | 3.777 | >= 0 dB | met | 64 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/conversion` at 003ec52 |
 | rc_wcs_ff_hot_2v65 | conversion | 2.65 V | lo2_at_rfout | -27.48 | <= -10 dBc | met | 64 |  |
 | rc_wcs_ff_hot_2v65 | stability | 2.65 V | output_stability | 0.005998 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/stability` at 003ec52 |
@@ -124,8 +124,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 147 |  |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | vce_peak | 1.179 | <= 1.5 V | met | 146 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 146 |  |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.7417 | <= 1.5 dB | met | 333 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_settling | 0.1826 | <= 2 % | met | 333 |  |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.7505 | <= 1.5 dB | met | 430 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 8258487 |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_settling | 0.1826 | <= 2 % | met | 430 |  |
 | rc_bcs_ss_cold_2v35 | conversion | 2.35 V | conversion_gain | 8.838 | >= 0 dB | met | 99 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/conversion` at 003ec52 |
 | rc_bcs_ss_cold_2v35 | conversion | 2.35 V | lo2_at_rfout | -19.56 | <= -10 dBc | met | 99 |  |
 | rc_bcs_ss_cold_2v35 | stability | 2.35 V | output_stability | 0.007051 | <= 0.1 | met | 38 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/stability` at 003ec52 |
@@ -136,8 +136,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | vce_peak | 1.166 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.5032 | <= 1.5 dB | met | 331 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1902 | <= 2 % | met | 331 |  |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.5141 | <= 1.5 dB | met | 424 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 8258487 |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1902 | <= 2 % | met | 424 |  |
 | tt_cap_wcs | conversion | 2.5 V | conversion_gain | 5.601 | >= 0 dB | met | 69 | `signoff sim records/crossings.toml conversion --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/conversion` at 003ec52 |
 | tt_cap_wcs | conversion | 2.5 V | lo2_at_rfout | -28.83 | <= -10 dBc | met | 69 |  |
 | tt_cap_wcs | stability | 2.5 V | output_stability | 0.006245 | <= 0.1 | met | 24 | `signoff sim records/crossings.toml stability --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/stability` at 003ec52 |
@@ -148,8 +148,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_wcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 143 |  |
 | tt_cap_wcs | vce_safety | 2.5 V | vce_peak | 1.173 | <= 1.5 V | met | 136 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | tt_cap_wcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 136 |  |
-| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.03364 | <= 1.5 dB | met | 332 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 003ec52 |
-| tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 | <= 2 % | met | 332 |  |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.009551 | <= 1.5 dB | met | 445 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 8258487 |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 | <= 2 % | met | 445 |  |
 | tt_cap_bcs | conversion | 2.5 V | conversion_gain | 5.766 | >= 0 dB | met | 68 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 003ec52 |
 | tt_cap_bcs | conversion | 2.5 V | lo2_at_rfout | -16.83 | <= -10 dBc | met | 68 |  |
 | tt_cap_bcs | stability | 2.5 V | output_stability | 0.007244 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/stability` at 003ec52 |
@@ -160,10 +160,10 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_bcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 168 |  |
 | tt_cap_bcs | vce_safety | 2.5 V | vce_peak | 1.168 | <= 1.5 V | met | 162 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | tt_cap_bcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 162 |  |
-| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.16 | <= 1.5 dB | met | 323 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 003ec52 |
-| tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 | <= 2 % | met | 323 |  |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.1593 | <= 1.5 dB | met | 403 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 8258487 |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 | <= 2 % | met | 403 |  |
 
-CPU time of these runs: 167.8 min.
+CPU time of these runs: 179.7 min.
 
 | crossing | bench | VCC | every figure printed (gm_core extracted, the other cells schematic) |
 |---|---|---|---|
@@ -174,13 +174,13 @@ CPU time of these runs: 167.8 min.
 | ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | leak0 = 3.592e-08, leak1 = 4.813e-08, leak2 = 5.101e-08, test_leak_ua = 0.05101 |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | dbias_on = 2.68, dbias_off = 0.009559, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.231, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | dbias_on = 2.374, dbias_off = 0.00769, vcc_mid = 2.346, test_mode_seen = 1, vce_peak_v = 1.173, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | estimate_error_db = 0.03517, estimate_signed_db = -0.03517, estimated_gain_db = 9.629, simulated_gain_db = 9.665, combiner_f0_ghz = 5.243, settle_drift_pct = 0.1565, drift_d49_off_pct = 0.05377, drift_d49_on_pct = 0.1565, drift_d55_off_pct = 0.1424, drift_d55_on_pct = 0.1504, drift_ref_pct = 0.05205, drift_zero_pct = 0.0003936 |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | estimate_error_db = 0.05587, estimate_signed_db = -0.05587, estimated_gain_db = 9.609, simulated_gain_db = 9.665, combiner_f0_ghz = 5.234, settle_drift_pct = 0.1565, detector_to_reference = 1.008, drift_d49_off_pct = 0.05377, drift_d49_on_pct = 0.1565, drift_d55_off_pct = 0.1424, drift_d55_on_pct = 0.1504, drift_ref_pct = 0.05165, drift_zero_pct = 0.0003906 |
 | ss_cold_2v65 | conversion | 2.65 V | gain_db = 6.73, rf_dbm = -23.27, lo_leak_dbm = -70.65, image_dbm = -27.23, image_dbc = -3.955, lo2_dbc = -29.84, lo4_dbc = -16 |
 | ss_cold_2v65 | stability | 2.65 V | decay_ratio = 0.006079 |
 | ss_cold_2v65 | supply_spur | 2.65 V | spur_dbc = -58.34, spur_ghz = 5.1, rf_dbm = -23.27 |
 | ss_cold_2v65 | dvdd_absent | 2.65 V | leak0 = 3.955e-08, leak1 = 4.524e-08, leak2 = 5.217e-08, test_leak_ua = 0.05217 |
 | ss_cold_2v65 | vce_safety | 2.65 V | dbias_on = 2.68, dbias_off = 0.009453, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.239, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| ss_cold_2v65 | test_mode | 2.65 V | estimate_error_db = 0.1889, estimate_signed_db = -0.1889, estimated_gain_db = 6.54, simulated_gain_db = 6.729, combiner_f0_ghz = 5.008, settle_drift_pct = 0.4186, drift_d49_off_pct = 0.107, drift_d49_on_pct = 0.09451, drift_d55_off_pct = 0.4186, drift_d55_on_pct = 0.09223, drift_ref_pct = 0.04834, drift_zero_pct = 0.0004654 |
+| ss_cold_2v65 | test_mode | 2.65 V | estimate_error_db = 0.2603, estimate_signed_db = -0.2603, estimated_gain_db = 6.469, simulated_gain_db = 6.729, combiner_f0_ghz = 5.002, settle_drift_pct = 0.4186, detector_to_reference = 1.008, drift_d49_off_pct = 0.107, drift_d49_on_pct = 0.09451, drift_d55_off_pct = 0.4186, drift_d55_on_pct = 0.09223, drift_ref_pct = 0.04795, drift_zero_pct = 0.0004616 |
 | ff_hot_2v35 | conversion | 2.35 V | gain_db = 4.776, rf_dbm = -25.22, lo_leak_dbm = -78.96, image_dbm = -34.05, image_dbc = -8.823, lo2_dbc = -16.64, lo4_dbc = -17.27 |
 | ff_hot_2v35 | stability | 2.35 V | decay_ratio = 0.007699 |
 | ff_hot_2v35 | supply_spur | 2.35 V | spur_dbc = -62.35, spur_ghz = 5.3, rf_dbm = -25.22 |
@@ -196,7 +196,7 @@ CPU time of these runs: 167.8 min.
 | rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | leak0 = 2.267e-08, leak1 = 3.162e-08, leak2 = 3.773e-08, test_leak_ua = 0.03773 |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | dbias_on = 2.672, dbias_off = 0.01295, vcc_mid = 2.647, test_mode_seen = 1, vce_peak_v = 1.262, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | dbias_on = 2.52, dbias_off = 0.01204, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.188, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | estimate_error_db = 0.4828, estimate_signed_db = 0.4828, estimated_gain_db = 4.242, simulated_gain_db = 3.759, combiner_f0_ghz = 5.035, settle_drift_pct = 1.251, drift_d49_off_pct = 0.3728, drift_d49_on_pct = 0.5403, drift_d55_off_pct = 1.251, drift_d55_on_pct = 0.4876, drift_ref_pct = 0.01478, drift_zero_pct = 0.0003915 |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | estimate_error_db = 0.4728, estimate_signed_db = 0.4728, estimated_gain_db = 4.232, simulated_gain_db = 3.759, combiner_f0_ghz = 5.033, settle_drift_pct = 1.251, detector_to_reference = 1.003, drift_d49_off_pct = 0.3728, drift_d49_on_pct = 0.5403, drift_d55_off_pct = 1.251, drift_d55_on_pct = 0.4876, drift_ref_pct = 0.01474, drift_zero_pct = 0.0003902 |
 | rc_wcs_ff_hot_2v65 | conversion | 2.65 V | gain_db = 3.777, rf_dbm = -26.22, lo_leak_dbm = -71.46, image_dbm = -31.06, image_dbc = -4.836, lo2_dbc = -27.48, lo4_dbc = -14.49 |
 | rc_wcs_ff_hot_2v65 | stability | 2.65 V | decay_ratio = 0.005998 |
 | rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | spur_dbc = -59.08, spur_ghz = 5.1, rf_dbm = -26.22 |
@@ -210,7 +210,7 @@ CPU time of these runs: 167.8 min.
 | rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | leak0 = 2.423e-08, leak1 = 3.415e-08, leak2 = 3.579e-08, test_leak_ua = 0.03579 |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | dbias_on = 2.683, dbias_off = 0.01072, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.223, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | dbias_on = 2.529, dbias_off = 0.009919, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.179, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | estimate_error_db = 0.7417, estimate_signed_db = -0.7417, estimated_gain_db = 8.087, simulated_gain_db = 8.829, combiner_f0_ghz = 5.438, settle_drift_pct = 0.1826, drift_d49_off_pct = 0.04603, drift_d49_on_pct = 0.1826, drift_d55_off_pct = 0.05737, drift_d55_on_pct = 0.1675, drift_ref_pct = 0.05716, drift_zero_pct = 5.709e-05 |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | estimate_error_db = 0.7505, estimate_signed_db = -0.7505, estimated_gain_db = 8.079, simulated_gain_db = 8.829, combiner_f0_ghz = 5.437, settle_drift_pct = 0.1826, detector_to_reference = 1.007, drift_d49_off_pct = 0.04603, drift_d49_on_pct = 0.1826, drift_d55_off_pct = 0.05737, drift_d55_on_pct = 0.1675, drift_ref_pct = 0.05676, drift_zero_pct = 5.668e-05 |
 | rc_bcs_ss_cold_2v35 | conversion | 2.35 V | gain_db = 8.838, rf_dbm = -21.16, lo_leak_dbm = -76.71, image_dbm = -30.21, image_dbc = -9.043, lo2_dbc = -19.56, lo4_dbc = -19.99 |
 | rc_bcs_ss_cold_2v35 | stability | 2.35 V | decay_ratio = 0.007051 |
 | rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | spur_dbc = -57.43, spur_ghz = 5.3, rf_dbm = -21.16 |
@@ -218,7 +218,7 @@ CPU time of these runs: 167.8 min.
 | rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | leak0 = 2.291e-08, leak1 = 3.096e-08, leak2 = 3.656e-08, test_leak_ua = 0.03656 |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | dbias_on = 2.682, dbias_off = 0.01049, vcc_mid = 2.646, test_mode_seen = 1, vce_peak_v = 1.223, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | dbias_on = 2.376, dbias_off = 0.008554, vcc_mid = 2.346, test_mode_seen = 1, vce_peak_v = 1.166, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | estimate_error_db = 0.5032, estimate_signed_db = -0.5032, estimated_gain_db = 8.333, simulated_gain_db = 8.836, combiner_f0_ghz = 5.439, settle_drift_pct = 0.1902, drift_d49_off_pct = 0.05569, drift_d49_on_pct = 0.1902, drift_d55_off_pct = 0.06883, drift_d55_on_pct = 0.1879, drift_ref_pct = 0.05971, drift_zero_pct = 7.571e-05 |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | estimate_error_db = 0.5141, estimate_signed_db = -0.5141, estimated_gain_db = 8.322, simulated_gain_db = 8.836, combiner_f0_ghz = 5.438, settle_drift_pct = 0.1902, detector_to_reference = 1.008, drift_d49_off_pct = 0.05569, drift_d49_on_pct = 0.1902, drift_d55_off_pct = 0.06883, drift_d55_on_pct = 0.1879, drift_ref_pct = 0.05925, drift_zero_pct = 7.513e-05 |
 | tt_cap_wcs | conversion | 2.5 V | gain_db = 5.601, rf_dbm = -24.4, lo_leak_dbm = -70.54, image_dbm = -28.69, image_dbc = -4.288, lo2_dbc = -28.83, lo4_dbc = -15.76 |
 | tt_cap_wcs | stability | 2.5 V | decay_ratio = 0.006245 |
 | tt_cap_wcs | supply_spur | 2.5 V | spur_dbc = -57.49, spur_ghz = 5.1, rf_dbm = -24.4 |
@@ -226,7 +226,7 @@ CPU time of these runs: 167.8 min.
 | tt_cap_wcs | dvdd_absent | 2.5 V | leak0 = 3.301e-08, leak1 = 4.073e-08, leak2 = 4.519e-08, test_leak_ua = 0.04519 |
 | tt_cap_wcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.0113, vcc_mid = 2.647, test_mode_seen = 1, vce_peak_v = 1.241, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_wcs | vce_safety | 2.5 V | dbias_on = 2.524, dbias_off = 0.01021, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.173, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| tt_cap_wcs | test_mode | 2.5 V | estimate_error_db = 0.03364, estimate_signed_db = 0.03364, estimated_gain_db = 5.635, simulated_gain_db = 5.601, combiner_f0_ghz = 5.018, settle_drift_pct = 0.5744, drift_d49_off_pct = 0.1427, drift_d49_on_pct = 0.284, drift_d55_off_pct = 0.5744, drift_d55_on_pct = 0.2576, drift_ref_pct = 0.02359, drift_zero_pct = 0.0004813 |
+| tt_cap_wcs | test_mode | 2.5 V | estimate_error_db = 0.009551, estimate_signed_db = 0.009551, estimated_gain_db = 5.61, simulated_gain_db = 5.601, combiner_f0_ghz = 5.015, settle_drift_pct = 0.5744, detector_to_reference = 1.004, drift_d49_off_pct = 0.1427, drift_d49_on_pct = 0.284, drift_d55_off_pct = 0.5744, drift_d55_on_pct = 0.2576, drift_ref_pct = 0.02349, drift_zero_pct = 0.0004793 |
 | tt_cap_bcs | conversion | 2.5 V | gain_db = 5.766, rf_dbm = -24.23, lo_leak_dbm = -78.03, image_dbm = -33.13, image_dbc = -8.898, lo2_dbc = -16.83, lo4_dbc = -17 |
 | tt_cap_bcs | stability | 2.5 V | decay_ratio = 0.007244 |
 | tt_cap_bcs | supply_spur | 2.5 V | spur_dbc = -62, spur_ghz = 5.1, rf_dbm = -24.23 |
@@ -234,7 +234,7 @@ CPU time of these runs: 167.8 min.
 | tt_cap_bcs | dvdd_absent | 2.5 V | leak0 = 3.163e-08, leak1 = 3.911e-08, leak2 = 4.209e-08, test_leak_ua = 0.04209 |
 | tt_cap_bcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.01164, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.236, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_bcs | vce_safety | 2.5 V | dbias_on = 2.525, dbias_off = 0.01038, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.168, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| tt_cap_bcs | test_mode | 2.5 V | estimate_error_db = 0.16, estimate_signed_db = -0.16, estimated_gain_db = 5.608, simulated_gain_db = 5.768, combiner_f0_ghz = 5.466, settle_drift_pct = 0.238, drift_d49_off_pct = 0.1653, drift_d49_on_pct = 0.2093, drift_d55_off_pct = 0.1939, drift_d55_on_pct = 0.238, drift_ref_pct = 0.03436, drift_zero_pct = 0.0001388 |
+| tt_cap_bcs | test_mode | 2.5 V | estimate_error_db = 0.1593, estimate_signed_db = -0.1593, estimated_gain_db = 5.608, simulated_gain_db = 5.768, combiner_f0_ghz = 5.465, settle_drift_pct = 0.238, detector_to_reference = 1.005, drift_d49_off_pct = 0.1653, drift_d49_on_pct = 0.2093, drift_d55_off_pct = 0.1939, drift_d55_on_pct = 0.238, drift_ref_pct = 0.03419, drift_zero_pct = 0.0001382 |
 <!-- end crossings -->
 
 Every row is met at every crossing, so no block stops working there and nothing is added to

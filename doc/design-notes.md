@@ -209,7 +209,14 @@ small"); with a 1e12 ohm shunt on every node, 1 of 24 seeds still failed; after 
 capacitors, test_mode's zero reading at fast_hot failed without the shunt although those
 capacitors are open at DC. Sparse converges on all of them. Fix: the configurations stay on
 Sparse; test_mode and vce_safety, which CI runs only at the fixed corners and which set its
-length, take KLU with the shunt in their decks.
+length, take KLU with the shunt in their decks. `make crossings` at 003ec52 then found test_mode's operating point with test
+mode on failing under KLU at ff_hot_2v35 and rc_wcs_ff_hot_2v65 (gmin stepping, source stepping and
+the transient op all failed). Tried on those decks, in ngspice directly: gmin 1e-11 moved the
+failure to another reading; a 1e10 ohm shunt failed; a 1e9 ohm shunt converged but moved the
+detector's drop by 0.6 %; KLU without the shunt failed at fast_hot; Sparse converged on all three,
+and so runs those two crossings (doc/crossings.md), but a timing run of Sparse at the sign-off corners
+spent 10 minutes at slow_cold on two of the five transients, so CI keeps KLU. Open, listed in
+signoff/pending: a bench operating point that KLU finds at every crossing.
 
 ## Layout
 
