@@ -11,6 +11,10 @@ Vdvdd dvdd_ext 0 PWL(0 0 {ramp} {dvdd})
 
 * SIGNALS
 * IREF arrives late at 200 ns and is lost at 325 ns; IF and LO run from 300 ns to the end at 330 ns.
+* Ramps under 50 ns end at 150 ns, before IREF arrives: those late events find VCC settled whatever
+* the ramp, and the 100 ns ramps run them at every corner. (At 003ec52, `make powerup`, the 10 ns
+* runs peaked 0.006 to 0.012 V under the 100 ns runs after 150 ns, and under their own ramp peaks.)
+.csparam tstop = {ramp < 50n ? 150n : 330n}
 Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board sig_delay=300n
 Xiref IREF iref_source late=200n lost=325n
 Xtester TEST tester_volts
@@ -32,7 +36,7 @@ Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TES
 set wr_singlescale
 set wr_vecnames
 * Steps of at most 0.5 ns put 20 points on the fastest ramp; the LO shortens them from 300 ns.
-tran 0.1n 330n 0 0.5n
+tran 0.1n $&tstop 0 0.5n
 wrdata powerup.dat all
 .endc
 .end

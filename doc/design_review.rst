@@ -29,7 +29,7 @@ figures stand in the README with the run that made them. A finding still open is
    * - DR3
      - slow_cold: the detector squares the image, LO and 2xLO, and the replica carries no process
      - high
-     - IF on minus off at two LO frequencies, divided by the reference branch, known temperature, one typical calibration
+     - IF on minus off at two LO frequencies, divided by the detector's own IF-off drop (R3), known temperature, one typical calibration
      - row test_mode_error at three corners; ``make crossings`` (capacitance crossings); ``make test-mode-mismatch``
    * - DR4
      - every test-off bench: a starved detector stalls self-heating and its collectors rise to VCC
@@ -88,9 +88,9 @@ figures stand in the README with the run that made them. A finding still open is
      - conversion's image_dbc at three corners; test_mode prints combiner_f0_ghz
    * - R3
      - one die's own detector-to-reference mismatch, judged against a nominal calibration
-     - medium
-     - the procedure run on 8 fixed-seed samples at typical
-     - ``make test-mode-mismatch`` (recorded in doc/mismatch.md)
+     - high
+     - the procedure run on 8 fixed-seed samples at typical: 2.41 dB worst when dividing by the reference branch (its devices share none with the detector's); the detector is now its own reference, 0.21 dB worst
+     - ``make test-mode-mismatch`` (doc/mismatch.md, both runs named); tests/test_testmode.py (a mismatched reference leaves the estimate)
    * - R4
      - test_mode 1022 s at slow_cold, the length of CI
      - medium

@@ -19,7 +19,7 @@ from .waves import read_wrdata, tones_dbm, window
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
 F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
 F_LO2, F_LO4 = 9.8e9, 19.6e9
-ISOLATION_PERIODS = 20  # of the LO: the isolation window, coherent for the LO and its harmonics
+ISOLATION_PERIODS = 10  # of the LO: the isolation window, coherent for the LO and its harmonics
 IF_AVAILABLE_DBM = -30.0  # the specification's IF: -30 dBm available
 LO_AVAILABLE_DBM = 0.0    # the specification's LO: 0 dBm available
 SPUR_FREQUENCIES = (4.8e9, 5.0e9, 5.1e9, 5.3e9)
@@ -52,7 +52,7 @@ def core_conversion(folder):
 
 def isolation(folder):
     """LO-to-RF isolation from the available LO power: 0 dBm minus the 4.9 GHz power at RFOUT, over
-    the run's last 20 LO periods (the IF is off, so the LO's harmonics are the only tones)."""
+    the run's last 10 LO periods (the IF is off, so the LO's harmonics are the only tones)."""
     path = Path(folder) / "isolation.dat"
     end = read_wrdata(path)["time"][-1]
     length = ISOLATION_PERIODS / F_LO

@@ -93,7 +93,7 @@ def test_conversion_uses_last_window_only(tmp_path):
 def test_isolation_known_answer(tmp_path):
     # -35 dBm of LO at RFOUT from 0 dBm available is 35 dB of isolation, not 32 or 38.
     amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (-35 / 10))
-    t = run_time(stop=8.98e-9, step=1e-12)
+    t = run_time(stop=6.94e-9, step=1e-12)
     write_wrdata(tmp_path / "isolation.dat", {"time": t, "v(rfload)": sine(t, amplitude, 4.9e9) + sine(t, 0.003, 9.8e9)})
     result = figures.isolation(tmp_path)
     assert result["lo_rf_isolation_db"] == pytest.approx(35.0, abs=0.02)
@@ -101,8 +101,8 @@ def test_isolation_known_answer(tmp_path):
 
 
 def test_isolation_ignores_the_settling(tmp_path):
-    # A large LO tone in the first 4.9 ns only must not count.
-    t = run_time(stop=8.98e-9, step=1e-12)
+    # A large LO tone in the first 4.8 ns only must not count.
+    t = run_time(stop=6.94e-9, step=1e-12)
     v = np.where(t < 4.8e-9, sine(t, 0.1, 4.9e9), sine(t, 0.001, 4.9e9))
     write_wrdata(tmp_path / "isolation.dat", {"time": t, "v(rfload)": v})
     assert figures.isolation(tmp_path)["lo_rf_isolation_db"] == pytest.approx(-waves.dbm(0.001), abs=0.02)

@@ -237,33 +237,54 @@ CPU time of these runs: 179.7 min.
 | tt_cap_bcs | test_mode | 2.5 V | estimate_error_db = 0.1593, estimate_signed_db = -0.1593, estimated_gain_db = 5.608, simulated_gain_db = 5.768, combiner_f0_ghz = 5.465, settle_drift_pct = 0.238, detector_to_reference = 1.005, drift_d49_off_pct = 0.1653, drift_d49_on_pct = 0.2093, drift_d55_off_pct = 0.1939, drift_d55_on_pct = 0.238, drift_ref_pct = 0.03419, drift_zero_pct = 0.0001382 |
 <!-- end crossings -->
 
-Every row is met at every crossing, so no block stops working there and nothing is added to
-signoff/pending. The entries that come closest to a limit or a budget are these:
+Every row is met at every crossing where its bench ran. Two entries did not run: test_mode at
+ff_hot_2v35 and at rc_wcs_ff_hot_2v65, where the bench's KLU solver found no operating point with
+test mode on (gmin stepping, source stepping and the transient op all failed; design notes). The
+same decks, as signoff wrote them at 003ec52, run in ngspice directly with only the `.option klu
+rshunt=1e12` line removed (Sparse), gave these figures, read with the committed estimator and
+calibration (measure/testmode.py). These runs are not CI's, and the two entries are listed in
+signoff/pending as test_mode_klu_crossings.
 
-- The lowest gain is 6.29 dB, with resistors and capacitors at wcs against fast, hot devices
-  (rc_wcs_ff_hot_2v5). It is 2.5 dB under fast_hot's 8.83 dB and still above the architecture's
-  4.5 dB for the worst schematic corner, but extraction will lower it further (second review,
-  case 3), so this crossing is the one to rerun on the extracted core.
-- The test-mode error reaches 1.008 dB at the same crossing, over the architecture's 1.0 dB
-  budget (design review DR3) and within the 1.5 dB row. The signed error has two parts. At each
-  temperature it falls by about 1.1 dB as the fitted centre of the combiner moves from 5.01 GHz
-  (capacitance wcs) to 5.45 GHz (capacitance bcs), and at a given centre it is about 0.3 dB
-  higher hot and 0.5 dB lower cold than at tt. The first points at the one loaded Q of 9.4 that
-  the image correction assumes, the second at a temperature term that the 1/Vt^2 law leaves. The
-  worst case adds both (hot, capacitance wcs). Centring C_1 (R2) shrinks the first.
-- The image is only 1.7 dB under the wanted tone at ss_cold_2v65 (-22.4 against -20.7 dBm),
-  the detuning that R2 describes.
-- The highest peak Vce is 1.321 V (quad) at rc_wcs_ff_hot, under the architecture's 1.45 V
+| crossing | test_mode_error | signed | simulated gain | combiner centre | test_mode_settling |
+|---|---|---|---|---|---|
+| ff_hot_2v35 | 0.13 dB | -0.13 dB | 4.78 dB | 5.483 GHz | 0.52 % |
+| rc_wcs_ff_hot_2v65 | 0.35 dB | +0.35 dB | 3.78 dB | 5.033 GHz | 1.13 % |
+
+No block stops working at a crossing, so no row is added to the configuration. The entries that
+come closest to a limit or a budget are these (each from the table above, with its run):
+
+- The lowest gain is 3.76 dB, with resistors and capacitors at wcs against fast, hot devices
+  (rc_wcs_ff_hot_2v5), against 4.75 dB at fast_hot. It is above the architecture's 3.5 dB for the
+  extracted core at its worst corner; the row's limit is 0 dB.
+- The capacitance corners sit either side of 5.2 GHz, as R2 asks: the test-mode fit puts the
+  combiner's centre at 5.015 GHz with capacitance at wcs and 5.465 GHz at bcs (tt_cap_wcs,
+  tt_cap_bcs), and the gain is 5.60 and 5.77 dB there against 7.74 dB at tt. With capacitance
+  at wcs the 4.6 GHz image is 4 dB under the wanted tone (conversion's image_dbc: -4.29 dBc at
+  tt_cap_wcs, -3.96 dBc at ss_cold_2v65); the first cut's schematic had it 1.7 dB under.
+- 2xLO at RFOUT is -16.6 dBc at worst (ff_hot_2v35), inside the project's -10 dBc row and short
+  of the architecture's -20 dBc design target; 4xLO reaches -14.4 dBc at rc_wcs_ff_hot_2v5.
+- The test-mode error is 0.75 dB at worst (rc_bcs_ss_cold_2v5, estimate low), within the
+  architecture's 1.0 dB budget (design review DR3). The signed error follows the combiner's
+  centre: low where the centre is high (5.44 GHz cold with capacitance at bcs), high where it is
+  low (5.03 GHz hot with capacitance at wcs, +0.47 dB), which points at the one loaded Q of 9.4
+  that the image correction assumes. The detector's drop and the reference's agree within 0.8 %
+  at every crossing (detector_to_reference 1.003 to 1.008), so the LO's own squared term in the
+  detector's IF-off reading, which the estimate now divides by, stays under 1 %.
+- Every reading settles to 1.25 % of its change or better (test_mode_settling, limit 2 %).
+- The highest peak Vce is 1.262 V (rc_wcs_ff_hot, 2.65 V), under the architecture's 1.45 V
   transient budget. The level shifters enter and leave test mode at both of their extremes,
-  and TEST leaks at most 0.063 uA with DVDD absent.
-- The supply spur is -54.9 dBc at worst, inside the -40 dBc row and short of the -60 dBc
-  design budget, as at the sign-off corners.
+  and TEST leaks at most 0.052 uA with DVDD absent.
+- The supply spur is -57.4 dBc at worst (rc_bcs_ss_cold_2v35), inside the -40 dBc row and short
+  of the -60 dBc design budget.
 
 ## Power-up with fast VCC ramps
 
 benches/powerup.sp ramps VCC to 2.65 V and DVDD to its corner value together in `ramp` seconds
 (10 ns and 100 ns), with RST_N following DVDD. IREF arrives late at 200 ns, the IF and LO start
-at 300 ns, IREF is lost at 325 ns and the run ends at 330 ns. Test mode stays off, since
+at 300 ns, IREF is lost at 325 ns and the run ends at 330 ns. Since 27bd690 the 10 ns ramps end at
+150 ns, before those late events, which the 100 ns ramps run at every corner: in the run below the
+10 ns ramps peaked after 150 ns 0.006 to 0.012 V under the 100 ns ramps, and well under their own
+peaks at the top of the ramp. This keeps CI under 100 CPU minutes. Test mode stays off, since
 vce_safety already cycles it. The figure is the peak Vce of every npn13G2 that
 tools/hbt_probes.py lists, with the device and the time of the peak. gm_core is simulated
 extracted, as in every macro bench, and the other blocks from their schematics. Each run takes
