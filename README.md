@@ -42,34 +42,59 @@ OpenROAD flow. What is not met or not built stands in `signoff/pending`.
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from the schematic (transistor level, no block drawn yet) and from one run:
-the CI run of commit a15a6f3 (`.ci/run` on a clean clone, 25 Dec 2026, `signoff run
-signoff/tabard_upmix.toml`, 18 min 54 s on 8 cores), worst over the three corners (tt 2.5 V 27 C;
-slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C) unless a corner is named. Its verdict was
-SIGNOFF OPEN: every row with a bench met, the model's two rows open (listed in `signoff/pending`).
-Nothing here is signed off: only SIGNOFF PASS is.
+Every figure below is from one run unless it names another: the CI run of commit 8e26514
+(`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026: 12 min 51 s on 8 cores, 90.7 CPU
+minutes, the two configurations side by side). In every bench of the macro gm_core (if_gm, the
+quad and C_1) is simulated **extracted** from its drawn layout, with the inductor models attached,
+and the other blocks from their schematics; signoff labels these rows "met on the schematic",
+since most cells are not drawn. Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff
+2.65 V 85 C. Verdicts: SIGNOFF PASS for gm_core, SIGNOFF OPEN for the macro (every row with a
+bench met, the model's two rows open and listed in `signoff/pending`). Nothing here is signed off
+but gm_core: only SIGNOFF PASS is.
 
-| row | limit | figure (schematic) | state |
-|---|---|---|---|
-| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 8.83 dB (fast_hot); 11.11 dB tt, 9.31 dB slow_cold | met on the schematic; the row is the extracted core's, which is not drawn yet |
-| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 32.98 dB; median 38.4 dB | met |
-| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -54.8 dBc (slow_cold, 5.1 GHz) | met; the architecture's -60 dBc design budget is missed |
-| test-mode gain estimate error | <= 1.5 dB | 0.92 dB (slow_cold); 0.00 dB tt (the calibration's corner), 0.22 dB fast_hot | met |
-| peak npn13G2 Vce in transient, VCC 2.65 V | <= 1.5 V | 1.311 V (fast_hot, quad) | met |
-| power at typical, test off | <= 40 mW | 30.6 mW | met |
-| output stability, envelope 3 ns after a kick | <= 0.1 | 0.0056 (fast_hot) | met |
-| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.016 uA (fast_hot) | met |
-| test mode entered and left in vce_safety (project row) | 1 | 1 at every corner | met |
-| test-mode logic: Icarus bench, reset, flow setup/hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | met |
-| OIP3 (model) | >= -2 dBm | not measured | open: the model is not built |
-| model gain against the transistors | <= 0.5 dB | not measured | open: the model is not built |
-| DSB noise figure (stretch, model) | <= 15 dB | not measured | open: the model is not built |
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.74 dB | 6.70 dB | 4.77 dB | gm_core extracted |
+| gm_core alone: IF to CN at 5.2 GHz, ind_q10, lo_in and ef_buf around it (signoff/gm_core.toml) | >= 4.9 dB | 12.33 dB | 11.98 dB | 8.57 dB | gm_core extracted; DRC 0, LVS match |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 35.29 dB (median 44.7 dB) | | | gm_core extracted |
+| 2xLO at RFOUT (project row, design review R1) | <= -10 dBc | -24.6 dBc | -29.8 dBc | -16.7 dBc | gm_core extracted |
+| image (4.6 GHz) at RFOUT, printed (R2) | none | -8.8 dBc | -3.9 dBc | -8.8 dBc | gm_core extracted |
+| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -57.6 dBc | -56.7 dBc | -62.4 dBc | gm_core extracted |
+| test-mode gain estimate error | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.17 dB | 0.38 dB | gm_core extracted |
+| test-mode readings' residual drift (project row, P4) | <= 2 % | 0.28 % | 0.54 % | 0.40 % | gm_core extracted |
+| peak npn13G2 Vce in transient at VCC 2.65 V (83 devices read) | <= 1.5 V | 1.238 V | 1.239 V | 1.243 V | gm_core extracted |
+| peak Vce on 10 ns / 100 ns VCC ramps to 2.65 V (project row) | <= 1.5 V | 1.366 / 1.304 V | 1.379 / 1.285 V | 1.366 / 1.312 V | gm_core extracted |
+| power at typical, test off | <= 40 mW | 30.57 mW | | | gm_core extracted |
+| output stability, envelope 3 ns after a kick | <= 0.1 | 0.0071 | 0.0062 | 0.0076 | gm_core extracted |
+| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.043 uA | 0.052 uA | 0.034 uA | gm_core extracted |
+| test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
+| test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
+| OIP3 (model) | >= -2 dBm | not measured | | | open: the model is not built |
+| model gain against the transistors | <= 0.5 dB | not measured | | | open: the model is not built |
+| DSB noise figure (stretch, model) | <= 15 dB | not measured | | | open: the model is not built |
 
-Operating point of design review DR9 (`make headroom`, tools/headroom.py run of 25 Dec, schematic, 2.35 V, -40 C, ss, both resistor
-corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail Vds >= 0.502 V. The open items and every
-part not built yet (drawn core, model, crossings, faults, datasheet) are in `signoff/pending`;
-the design review's findings and their runs are in docs/review.md, the failures met on the way
-in docs/design-notes.md.
+Recorded runs outside CI, each named in its document with its command and commit (gm_core
+extracted, the other cells schematic):
+
+- `make test-mode-mismatch` at 4909341: test-mode error on 8 fixed mismatch seeds at tt, 0.21 dB
+  worst (doc/mismatch.md). The same run before the estimate divided by the detector's own drop
+  (003ec52) gave 2.41 dB on one seed: design review R3, doc/design-notes.md.
+- `make isolation-corners` at 003ec52: the 24 seeds at slow_cold, 32.17 dB worst (the
+  architecture's 33 dB budget is missed on 4 seeds), and at fast_hot, 38.14 dB (doc/mismatch.md;
+  this run read 20 LO periods, CI's bench now reads 10).
+- `make crossings` at 003ec52 (test_mode at 8258487): every row met at nine crossings of
+  process, passives, supply and temperature; the lowest gain is 3.76 dB (resistors and capacitors
+  wcs against fast, hot devices), the largest test-mode error 0.75 dB. Two test_mode entries
+  could not run under the bench's KLU solver and were run with Sparse outside the bench (0.13 and
+  0.35 dB; listed in `signoff/pending`). doc/crossings.md.
+- `make powerup` at 003ec52: the power-up row's six runs, with the device and time of each peak
+  (doc/crossings.md).
+
+Operating point of design review DR9 (`make headroom` at 8e26514, tools/headroom.py, on the
+schematic, 2.35 V, -40 C, ss, both resistor corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail
+Vds >= 0.502 V, quad Vce >= 0.989 V. What is not met or not built is in `signoff/pending`; the
+design review's findings and the runs that cover them are in doc/design_review.rst, the failures
+met on the way in doc/design-notes.md.
 
 ## Test mode
 The tester sets RST_N and TEST_EN high and reads TEST (1 Mohm // 50 pF) with the LO on: the
@@ -83,15 +108,16 @@ calibration constant fixed at typical (`measure/test_mode_calibration.json`, mad
 `python3 -m measure.calibrate_test_mode` from the typical run and commit it names; it refuses
 readings that have not settled). The reference branch's reading is a bias screen: it is not
 divided by, since its devices are not the detector's and their mismatch moved the estimate by up
-to 2.4 dB on fixed-seed samples (doc/mismatch.md). A tester waits as long as it likes; the bench reads each state
-for 20 ns (IF off) or 30 ns (IF on) and prints each reading's residual drift, which a project row
-holds under 2 % of the change it measures.
+to 2.4 dB on fixed-seed samples (doc/mismatch.md). A tester waits as long as it likes; the bench
+reads each state for 20 ns (IF off) or 30 ns (IF on) and prints each reading's residual drift,
+which a project row holds under 2 % of the change it measures.
 
 ## Building and testing
 Tools the project needs, on PATH: `signoff` (the project's sign-off: `signoff run
 signoff/tabard_upmix.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off),
-ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts ($FLOW_HOME),
-python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages: `requirements.txt`.
+ngspice 45, xschem, Magic (the drawn core), Yosys (with read_slang), Icarus Verilog,
+OpenROAD-flow-scripts ($FLOW_HOME), python3; the IHP SG13G2 kit in $PDK_ROOT. Python packages,
+KLayout's module for the own layout rules among them: `requirements.txt`.
 
     make          netlists of every schematic, the drawn core's GDS and its extraction (signoff extract),
                   the logic's gates and their SPICE, bench probes

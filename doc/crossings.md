@@ -282,8 +282,8 @@ come closest to a limit or a budget are these (each from the table above, with i
 benches/powerup.sp ramps VCC to 2.65 V and DVDD to its corner value together in `ramp` seconds
 (10 ns and 100 ns), with RST_N following DVDD. IREF arrives late at 200 ns, the IF and LO start
 at 300 ns, IREF is lost at 325 ns and the run ends at 330 ns. The 10 ns ramps now end at
-150 ns, before those late events, which the 100 ns ramps run at every corner: in the run below the
-10 ns ramps peaked after 150 ns 0.006 to 0.012 V under the 100 ns ramps, and well under their own
+150 ns, before those late events, which the 100 ns ramps run at every corner: in the run below
+(at 003ec52, when every run ended at 330 ns) the 10 ns ramps peaked after 150 ns 0.006 to 0.012 V under the 100 ns ramps, and well under their own
 peaks at the top of the ramp. This keeps CI under 100 CPU minutes. Test mode stays off, since
 vce_safety already cycles it. The figure is the peak Vce of every npn13G2 that
 tools/hbt_probes.py lists, with the device and the time of the peak. gm_core is simulated
