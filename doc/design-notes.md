@@ -294,3 +294,11 @@ before the first bench; the readings were kept, and the post was rerun on them.
 which signoff prints unmeasured and gates nothing, so its pending row had nothing under it to
 fail, and signoff ended FAIL asking for its removal (CI run of commit ffc224f). Fix: the row is
 gone; the noise estimate stays an open part of the model's pending item.
+
+**CI took 104 CPU minutes.** CI run of commit 27bd690 (`.ci/run` on a clean clone): 15 min 9 s on
+8 cores but 104 CPU minutes, over the 100 that a 2-core machine allows. The extracted core and the
+power-up row (six runs, each with 30 ns of LO at the end) had added about 25. Fix: the isolation
+bench reads 10 LO periods instead of 20 (on the 72 seeds of the tt CI run and the corner record,
+within 0.04 dB on every sample under 40 dB), and the 10 ns power-up ramps end at 150 ns, before
+IREF, IF and LO arrive, which the 100 ns ramps run at every corner (their late peaks were 0.006 to
+0.012 V under the 100 ns ramps'). CI run of 8e26514: 12 min 51 s, 90.7 CPU minutes.

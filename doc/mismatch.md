@@ -13,7 +13,9 @@ judges the rows exactly as CI would. Each run's command, commit and CPU time hea
 
 ## LO-RF isolation at slow_cold and fast_hot
 
-The limit is 30 dB on every sample, and the architecture's budget is 33 dB. The if_gm offset is
+The limit is 30 dB on every sample, and the architecture's budget is 33 dB. This run read the
+last 20 LO periods of an 8.98 ns run; the bench now reads 10 periods of a 6.94 ns run, which on
+these samples reads within 0.04 dB wherever isolation is under 40 dB (benches/isolation.sp). The if_gm offset is
 the collector current of the IFP side minus the IFN side at the operating point, as the
 isolation bench prints it.
 
