@@ -95,7 +95,7 @@ figures stand in the README with the run that made them. A finding still open is
      - test_mode 1022 s at slow_cold, the length of CI
      - medium
      - readings shortened to their settling, with the residual drift printed
-     - project row test_mode_settling; bench times after each ``signoff run``
+     - project row test_mode_settling (0.54 % worst); bench times after each ``signoff run`` (test_mode at slow_cold 502 s in the CI run of 8e26514)
    * - R5
      - two document folders, a review table without severities, machine paths in generated files
      - low
@@ -129,5 +129,5 @@ figures stand in the README with the run that made them. A finding still open is
    * - P5
      - CI has little room: configurations one after another, faults rerunning long rows
      - medium
-     - configurations run side by side; test_mode shortened; the layout fault aimed at LVS
-     - bench times after each ``signoff run``; the length of ``.ci/run``
+     - configurations run side by side; test_mode shortened; the layout fault aimed at LVS; isolation reads 10 LO periods and the 10 ns power-up ramps end at 150 ns (design notes)
+     - bench times after each ``signoff run``; the length of ``.ci/run`` (12 min 51 s, 90.7 CPU minutes, run of 8e26514)
