@@ -255,10 +255,11 @@ def crossings_table(config, corners, entries):
             continue
         result = json.loads(result_file.read_text())
         total += result["cpu_s"]
+        units = {row["name"]: row.get("unit", "") for row in bench_rows(config, bench)}
         run = f"`{result['command']}` at {result['commit']}"
         for index, row in enumerate(result["rows"] or [{"row": "", "figure": "", "limit": "", "value": None, "state": ""}]):
             state = row["state"] if not result["fault"] else f"failed: {result['fault']}"
-            value = "" if row["value"] is None else number(row["value"])
+            value = "" if row["value"] is None else f"{number(row['value'])} {units.get(row['row'], '')}".strip()
             lines.append(f"| {corner} | {bench} | {supply:g} V | {row['row']} | {value} | {row['limit']} | {state} | "
                          f"{result['cpu_s']:.0f} | {run if index == 0 else ''} |")
         failed += bool(result["fault"]) or any(row["state"] != "met" for row in result["rows"])

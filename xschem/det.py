@@ -11,7 +11,9 @@ Vbe_A(I_T/2) + Vbe_D(I_D) = 2 Vbe(I_s) and I_D = I_s^2/(I_T/2). A 100 kohm bleed
 while VCC ramps, before the mirror runs, and half of each base capacitance goes to VCC, so the pair's
 bases follow half of a fast step and never sit at 0 V under a risen CT. Every current mirrors QC in bias (VDB,
 always on: ~20 uA keep-alive + IDET 10 uA, ~30 uA a unit), so no HBT here is starved with test off or
-without IREF. The reference branch is the same loop without RF (QRA at half the tail). sg13_hv
+without IREF. The reference branch is the same loop without RF (QRA at half the tail); since its
+devices are not the detector's, the estimate divides by the detector's own IF-off drop and reads
+the reference only as a bias screen (design notes: 2.4 dB on one mismatch seed otherwise). sg13_hv
 cascodes on VCAS (always on) hold QD, QR and the mirror at ~Vbe; the pair's collectors sit one Vbe
 below VCC (QL), so no HBT sees more than ~1.25 V. rppd loads from VCC give DN (detector) and RN
 (reference); an sg13_hv source follower reads DN, RN or VCC itself (the top of the loads: the

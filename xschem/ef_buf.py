@@ -14,7 +14,7 @@ CELL.add("rppd", "RSTOP", {"P": "IN", "M": "BI"}, w="2u", l="0.9u",
          why="base stopper 151 ohm: 15-30 ohm let the follower oscillate at 13.5 GHz, ~67 ohm rang at 14.6 GHz; 151 ohm is 2x that onset, costs ~0.5 dB")
 for k in range(6):
     CELL.add("npn13G2", f"QF{k + 1}", {"C": "VCC", "B": "BI", "E": "E", "S": "VSS"}, Nx="2",
-             why="one of 6 Nx 2 at 1.33 mA (near peak fT 270 GHz): re+RE ~5 ohm into 50 ohm, EF x0.87 at 5.2 GHz")
+             why="one of 6 Nx 2 at 1.33 mA (near peak fT 270 GHz): re+RE ~5 ohm, small against RBT and the 50 ohm load (77 ohm)")
 CELL.add("sg13_hv_nmos", "MSINK", {"D": "E", "G": "VSINK", "S": "VSS", "B": "VSS"}, w="10u", l="1u", ng="2", m="80",
          why="80 units of the VSINK reference (100 uA each): 8 mA, VSS-referenced; hv as E sits at ~1.6 V; saturated above 0.5 V")
 CELL.add("rppd", "RBT", {"P": "E", "M": "OUT"}, w="10u", l="0.77u",

@@ -60,108 +60,108 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 
 | crossing | bench | VCC | row | figure (gm_core extracted, the other cells schematic) | limit | state | CPU s | run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_rc_typ_2v35 | conversion | 2.35 V | conversion_gain | 9.666 | >= 0 dB | met | 109 | `signoff sim records/crossings.toml conversion --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/conversion` at 003ec52 |
-| ss_cold_rc_typ_2v35 | conversion | 2.35 V | lo2_at_rfout | -26.15 | <= -10 dBc | met | 109 |  |
+| ss_cold_rc_typ_2v35 | conversion | 2.35 V | conversion_gain | 9.666 dB | >= 0 dB | met | 109 | `signoff sim records/crossings.toml conversion --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/conversion` at 003ec52 |
+| ss_cold_rc_typ_2v35 | conversion | 2.35 V | lo2_at_rfout | -26.15 dBc | <= -10 dBc | met | 109 |  |
 | ss_cold_rc_typ_2v35 | stability | 2.35 V | output_stability | 0.007158 | <= 0.1 | met | 39 | `signoff sim records/crossings.toml stability --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/stability` at 003ec52 |
-| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | supply_spur | -57.84 | <= -40 dBc | met | 113 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/supply_spur` at 003ec52 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04535 | <= 1 uA | met | 226 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent` at 003ec52 |
-| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.05101 | <= 1 uA | met | 221 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | vce_peak | 1.231 | <= 1.5 V | met | 137 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety` at 003ec52 |
+| ss_cold_rc_typ_2v35 | supply_spur | 2.35 V | supply_spur | -57.84 dBc | <= -40 dBc | met | 113 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/supply_spur` at 003ec52 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04535 uA | <= 1 uA | met | 226 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent` at 003ec52 |
+| ss_cold_rc_typ_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.05101 uA | <= 1 uA | met | 221 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | vce_peak | 1.231 V | <= 1.5 V | met | 137 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety` at 003ec52 |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 137 |  |
-| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | vce_peak | 1.173 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | vce_peak | 1.173 V | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | ss_cold_rc_typ_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.05587 | <= 1.5 dB | met | 467 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 8258487 |
-| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1565 | <= 2 % | met | 467 |  |
-| ss_cold_2v65 | conversion | 2.65 V | conversion_gain | 6.73 | >= 0 dB | met | 122 | `signoff sim records/crossings.toml conversion --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/conversion` at 003ec52 |
-| ss_cold_2v65 | conversion | 2.65 V | lo2_at_rfout | -29.84 | <= -10 dBc | met | 122 |  |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_error | 0.05587 dB | <= 1.5 dB | met | 467 | `signoff sim records/crossings.toml test_mode --corner ss_cold_rc_typ_2v35 -j 1 --out build/crossings/ss_cold_rc_typ_2v35/test_mode` at 8258487 |
+| ss_cold_rc_typ_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1565 % | <= 2 % | met | 467 |  |
+| ss_cold_2v65 | conversion | 2.65 V | conversion_gain | 6.73 dB | >= 0 dB | met | 122 | `signoff sim records/crossings.toml conversion --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/conversion` at 003ec52 |
+| ss_cold_2v65 | conversion | 2.65 V | lo2_at_rfout | -29.84 dBc | <= -10 dBc | met | 122 |  |
 | ss_cold_2v65 | stability | 2.65 V | output_stability | 0.006079 | <= 0.1 | met | 40 | `signoff sim records/crossings.toml stability --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/stability` at 003ec52 |
-| ss_cold_2v65 | supply_spur | 2.65 V | supply_spur | -58.34 | <= -40 dBc | met | 123 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/supply_spur` at 003ec52 |
-| ss_cold_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.05217 | <= 1 uA | met | 284 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/dvdd_absent` at 003ec52 |
-| ss_cold_2v65 | vce_safety | 2.65 V | vce_peak | 1.239 | <= 1.5 V | met | 158 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/vce_safety` at 003ec52 |
+| ss_cold_2v65 | supply_spur | 2.65 V | supply_spur | -58.34 dBc | <= -40 dBc | met | 123 | `signoff sim records/crossings.toml supply_spur --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/supply_spur` at 003ec52 |
+| ss_cold_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.05217 uA | <= 1 uA | met | 284 | `signoff sim records/crossings.toml dvdd_absent --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/dvdd_absent` at 003ec52 |
+| ss_cold_2v65 | vce_safety | 2.65 V | vce_peak | 1.239 V | <= 1.5 V | met | 158 | `signoff sim records/crossings.toml vce_safety --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/vce_safety` at 003ec52 |
 | ss_cold_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 158 |  |
-| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.2603 | <= 1.5 dB | met | 489 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 8258487 |
-| ss_cold_2v65 | test_mode | 2.65 V | test_mode_settling | 0.4186 | <= 2 % | met | 489 |  |
-| ff_hot_2v35 | conversion | 2.35 V | conversion_gain | 4.776 | >= 0 dB | met | 90 | `signoff sim records/crossings.toml conversion --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/conversion` at 003ec52 |
-| ff_hot_2v35 | conversion | 2.35 V | lo2_at_rfout | -16.64 | <= -10 dBc | met | 90 |  |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_error | 0.2603 dB | <= 1.5 dB | met | 489 | `signoff sim records/crossings.toml test_mode --corner ss_cold_2v65 -j 1 --out build/crossings/ss_cold_2v65/test_mode` at 8258487 |
+| ss_cold_2v65 | test_mode | 2.65 V | test_mode_settling | 0.4186 % | <= 2 % | met | 489 |  |
+| ff_hot_2v35 | conversion | 2.35 V | conversion_gain | 4.776 dB | >= 0 dB | met | 90 | `signoff sim records/crossings.toml conversion --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/conversion` at 003ec52 |
+| ff_hot_2v35 | conversion | 2.35 V | lo2_at_rfout | -16.64 dBc | <= -10 dBc | met | 90 |  |
 | ff_hot_2v35 | stability | 2.35 V | output_stability | 0.007699 | <= 0.1 | met | 27 | `signoff sim records/crossings.toml stability --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/stability` at 003ec52 |
-| ff_hot_2v35 | supply_spur | 2.35 V | supply_spur | -62.35 | <= -40 dBc | met | 92 | `signoff sim records/crossings.toml supply_spur --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/supply_spur` at 003ec52 |
-| ff_hot_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03449 | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent` at 003ec52 |
-| ff_hot_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03875 | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
-| ff_hot_2v35 | vce_safety | 2.65 V | vce_peak | 1.243 | <= 1.5 V | met | 144 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety` at 003ec52 |
+| ff_hot_2v35 | supply_spur | 2.35 V | supply_spur | -62.35 dBc | <= -40 dBc | met | 92 | `signoff sim records/crossings.toml supply_spur --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/supply_spur` at 003ec52 |
+| ff_hot_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03449 uA | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent` at 003ec52 |
+| ff_hot_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03875 uA | <= 1 uA | met | 145 | `signoff sim records/crossings.toml dvdd_absent --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ff_hot_2v35 | vce_safety | 2.65 V | vce_peak | 1.243 V | <= 1.5 V | met | 144 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety` at 003ec52 |
 | ff_hot_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 144 |  |
-| ff_hot_2v35 | vce_safety | 2.35 V | vce_peak | 1.099 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| ff_hot_2v35 | vce_safety | 2.35 V | vce_peak | 1.099 V | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | ff_hot_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
 | ff_hot_2v35 | test_mode | 2.35 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 | `signoff sim records/crossings.toml test_mode --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/test_mode` at 003ec52 |
 | ff_hot_2v35 | test_mode | 2.35 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 |  |
-| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | conversion_gain | 3.76 | >= 0 dB | met | 70 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/conversion` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | lo2_at_rfout | -27.47 | <= -10 dBc | met | 70 |  |
+| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | conversion_gain | 3.76 dB | >= 0 dB | met | 70 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/conversion` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | conversion | 2.5 V | lo2_at_rfout | -27.47 dBc | <= -10 dBc | met | 70 |  |
 | rc_wcs_ff_hot_2v5 | stability | 2.5 V | output_stability | 0.006045 | <= 0.1 | met | 30 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/stability` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | supply_spur | -57.63 | <= -40 dBc | met | 69 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/supply_spur` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 | <= 1 uA | met | 182 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03773 | <= 1 uA | met | 212 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | vce_peak | 1.262 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | supply_spur | -57.63 dBc | <= -40 dBc | met | 69 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/supply_spur` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 uA | <= 1 uA | met | 182 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03773 uA | <= 1 uA | met | 212 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | vce_peak | 1.262 V | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety` at 003ec52 |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
-| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | vce_peak | 1.188 | <= 1.5 V | met | 140 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | vce_peak | 1.188 V | <= 1.5 V | met | 140 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | rc_wcs_ff_hot_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 140 |  |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 0.4728 | <= 1.5 dB | met | 440 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 8258487 |
-| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_settling | 1.251 | <= 2 % | met | 440 |  |
-| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | conversion_gain | 3.777 | >= 0 dB | met | 64 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/conversion` at 003ec52 |
-| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | lo2_at_rfout | -27.48 | <= -10 dBc | met | 64 |  |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_error | 0.4728 dB | <= 1.5 dB | met | 440 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/test_mode` at 8258487 |
+| rc_wcs_ff_hot_2v5 | test_mode | 2.5 V | test_mode_settling | 1.251 % | <= 2 % | met | 440 |  |
+| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | conversion_gain | 3.777 dB | >= 0 dB | met | 64 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/conversion` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | conversion | 2.65 V | lo2_at_rfout | -27.48 dBc | <= -10 dBc | met | 64 |  |
 | rc_wcs_ff_hot_2v65 | stability | 2.65 V | output_stability | 0.005998 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/stability` at 003ec52 |
-| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | supply_spur | -59.08 | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/supply_spur` at 003ec52 |
-| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 | <= 1 uA | met | 188 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/dvdd_absent` at 003ec52 |
-| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | vce_peak | 1.262 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/vce_safety` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | supply_spur | -59.08 dBc | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/supply_spur` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 uA | <= 1 uA | met | 188 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/dvdd_absent` at 003ec52 |
+| rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | vce_peak | 1.262 V | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/vce_safety` at 003ec52 |
 | rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
 | rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/test_mode` at 003ec52 |
 | rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 |  |
-| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | conversion_gain | 8.828 | >= 0 dB | met | 94 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/conversion` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | lo2_at_rfout | -19.61 | <= -10 dBc | met | 94 |  |
+| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | conversion_gain | 8.828 dB | >= 0 dB | met | 94 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/conversion` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | conversion | 2.5 V | lo2_at_rfout | -19.61 dBc | <= -10 dBc | met | 94 |  |
 | rc_bcs_ss_cold_2v5 | stability | 2.5 V | output_stability | 0.006997 | <= 0.1 | met | 42 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/stability` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | supply_spur | -59.85 | <= -40 dBc | met | 100 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/supply_spur` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 | <= 1 uA | met | 239 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03579 | <= 1 uA | met | 220 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | vce_peak | 1.223 | <= 1.5 V | met | 147 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | supply_spur | -59.85 dBc | <= -40 dBc | met | 100 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/supply_spur` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 uA | <= 1 uA | met | 239 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.03579 uA | <= 1 uA | met | 220 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | vce_peak | 1.223 V | <= 1.5 V | met | 147 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety` at 003ec52 |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 147 |  |
-| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | vce_peak | 1.179 | <= 1.5 V | met | 146 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | vce_peak | 1.179 V | <= 1.5 V | met | 146 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | rc_bcs_ss_cold_2v5 | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 146 |  |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.7505 | <= 1.5 dB | met | 430 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 8258487 |
-| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_settling | 0.1826 | <= 2 % | met | 430 |  |
-| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | conversion_gain | 8.838 | >= 0 dB | met | 99 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/conversion` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | lo2_at_rfout | -19.56 | <= -10 dBc | met | 99 |  |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_error | 0.7505 dB | <= 1.5 dB | met | 430 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/test_mode` at 8258487 |
+| rc_bcs_ss_cold_2v5 | test_mode | 2.5 V | test_mode_settling | 0.1826 % | <= 2 % | met | 430 |  |
+| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | conversion_gain | 8.838 dB | >= 0 dB | met | 99 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/conversion` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | conversion | 2.35 V | lo2_at_rfout | -19.56 dBc | <= -10 dBc | met | 99 |  |
 | rc_bcs_ss_cold_2v35 | stability | 2.35 V | output_stability | 0.007051 | <= 0.1 | met | 38 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/stability` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | supply_spur | -57.43 | <= -40 dBc | met | 104 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/supply_spur` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 | <= 1 uA | met | 217 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03656 | <= 1 uA | met | 206 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | vce_peak | 1.223 | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | supply_spur | 2.35 V | supply_spur | -57.43 dBc | <= -40 dBc | met | 104 | `signoff sim records/crossings.toml supply_spur --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/supply_spur` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03604 uA | <= 1 uA | met | 217 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | dvdd_absent | 2.35 V | dvdd_absent_leak | 0.03656 uA | <= 1 uA | met | 206 | `signoff sim records/crossings.toml dvdd_absent --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/dvdd_absent_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | vce_peak | 1.223 V | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety` at 003ec52 |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
-| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | vce_peak | 1.166 | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
+| rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | vce_peak | 1.166 V | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | rc_bcs_ss_cold_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.5141 | <= 1.5 dB | met | 424 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 8258487 |
-| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1902 | <= 2 % | met | 424 |  |
-| tt_cap_wcs | conversion | 2.5 V | conversion_gain | 5.601 | >= 0 dB | met | 69 | `signoff sim records/crossings.toml conversion --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/conversion` at 003ec52 |
-| tt_cap_wcs | conversion | 2.5 V | lo2_at_rfout | -28.83 | <= -10 dBc | met | 69 |  |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_error | 0.5141 dB | <= 1.5 dB | met | 424 | `signoff sim records/crossings.toml test_mode --corner rc_bcs_ss_cold_2v35 -j 1 --out build/crossings/rc_bcs_ss_cold_2v35/test_mode` at 8258487 |
+| rc_bcs_ss_cold_2v35 | test_mode | 2.35 V | test_mode_settling | 0.1902 % | <= 2 % | met | 424 |  |
+| tt_cap_wcs | conversion | 2.5 V | conversion_gain | 5.601 dB | >= 0 dB | met | 69 | `signoff sim records/crossings.toml conversion --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/conversion` at 003ec52 |
+| tt_cap_wcs | conversion | 2.5 V | lo2_at_rfout | -28.83 dBc | <= -10 dBc | met | 69 |  |
 | tt_cap_wcs | stability | 2.5 V | output_stability | 0.006245 | <= 0.1 | met | 24 | `signoff sim records/crossings.toml stability --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/stability` at 003ec52 |
-| tt_cap_wcs | supply_spur | 2.5 V | supply_spur | -57.49 | <= -40 dBc | met | 66 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/supply_spur` at 003ec52 |
-| tt_cap_wcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04515 | <= 1 uA | met | 148 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent` at 003ec52 |
-| tt_cap_wcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04519 | <= 1 uA | met | 144 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
-| tt_cap_wcs | vce_safety | 2.65 V | vce_peak | 1.241 | <= 1.5 V | met | 143 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety` at 003ec52 |
+| tt_cap_wcs | supply_spur | 2.5 V | supply_spur | -57.49 dBc | <= -40 dBc | met | 66 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/supply_spur` at 003ec52 |
+| tt_cap_wcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04515 uA | <= 1 uA | met | 148 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent` at 003ec52 |
+| tt_cap_wcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04519 uA | <= 1 uA | met | 144 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_wcs | vce_safety | 2.65 V | vce_peak | 1.241 V | <= 1.5 V | met | 143 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety` at 003ec52 |
 | tt_cap_wcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 143 |  |
-| tt_cap_wcs | vce_safety | 2.5 V | vce_peak | 1.173 | <= 1.5 V | met | 136 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_wcs | vce_safety | 2.5 V | vce_peak | 1.173 V | <= 1.5 V | met | 136 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | tt_cap_wcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 136 |  |
-| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.009551 | <= 1.5 dB | met | 445 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 8258487 |
-| tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 | <= 2 % | met | 445 |  |
-| tt_cap_bcs | conversion | 2.5 V | conversion_gain | 5.766 | >= 0 dB | met | 68 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 003ec52 |
-| tt_cap_bcs | conversion | 2.5 V | lo2_at_rfout | -16.83 | <= -10 dBc | met | 68 |  |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.009551 dB | <= 1.5 dB | met | 445 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 8258487 |
+| tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 % | <= 2 % | met | 445 |  |
+| tt_cap_bcs | conversion | 2.5 V | conversion_gain | 5.766 dB | >= 0 dB | met | 68 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 003ec52 |
+| tt_cap_bcs | conversion | 2.5 V | lo2_at_rfout | -16.83 dBc | <= -10 dBc | met | 68 |  |
 | tt_cap_bcs | stability | 2.5 V | output_stability | 0.007244 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/stability` at 003ec52 |
-| tt_cap_bcs | supply_spur | 2.5 V | supply_spur | -62 | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/supply_spur` at 003ec52 |
-| tt_cap_bcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04114 | <= 1 uA | met | 146 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent` at 003ec52 |
-| tt_cap_bcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04209 | <= 1 uA | met | 149 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
-| tt_cap_bcs | vce_safety | 2.65 V | vce_peak | 1.236 | <= 1.5 V | met | 168 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety` at 003ec52 |
+| tt_cap_bcs | supply_spur | 2.5 V | supply_spur | -62 dBc | <= -40 dBc | met | 67 | `signoff sim records/crossings.toml supply_spur --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/supply_spur` at 003ec52 |
+| tt_cap_bcs | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.04114 uA | <= 1 uA | met | 146 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent` at 003ec52 |
+| tt_cap_bcs | dvdd_absent | 2.5 V | dvdd_absent_leak | 0.04209 uA | <= 1 uA | met | 149 | `signoff sim records/crossings.toml dvdd_absent --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/dvdd_absent_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_bcs | vce_safety | 2.65 V | vce_peak | 1.236 V | <= 1.5 V | met | 168 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety` at 003ec52 |
 | tt_cap_bcs | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 168 |  |
-| tt_cap_bcs | vce_safety | 2.5 V | vce_peak | 1.168 | <= 1.5 V | met | 162 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
+| tt_cap_bcs | vce_safety | 2.5 V | vce_peak | 1.168 V | <= 1.5 V | met | 162 | `signoff sim records/crossings.toml vce_safety --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/vce_safety_vdd_2.5 --at vdd=2.5` at 003ec52 |
 | tt_cap_bcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 162 |  |
-| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.1593 | <= 1.5 dB | met | 403 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 8258487 |
-| tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 | <= 2 % | met | 403 |  |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.1593 dB | <= 1.5 dB | met | 403 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 8258487 |
+| tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 % | <= 2 % | met | 403 |  |
 
 CPU time of these runs: 179.7 min.
 

@@ -191,12 +191,14 @@ detector's own bias current times its load times x, by the reference branch's dr
 branches share no device that sets their currents: QD against QR, the pair QA/QB against QRA, four
 tail units against two. The kit draws every npn13G2 instance's area with a 10 % sigma whatever
 its Nx, so their ratio had a spread of about 20 %. The detector's drop over the reference's was
-0.81 to 1.76 on the 8 seeds, and the error followed it within 0.13 dB. A DC operating point of the
-macro on 40 seeds (a scratch copy of the test_mode deck, test mode on, LO and IF off) put the ratio's
-spread at 0.74 dB sigma as drawn, 0.54 dB with every detector and reference device split into four
-instances, and 0.41 dB with degenerated tails on a local master added: the matching that R3 names
-would have needed a four-fold larger detector and would still leave about 1.3 dB on the worst of 40
-seeds. Fix, kept: the detector is its own reference. Each change is divided by the detector's own
+0.81 to 1.76 on the 8 seeds, and each error was 10 log10 of that ratio (over its nominal 1.004)
+within 0.21 dB. A DC operating point of the macro on 40 seeds (scratch copies of the test_mode deck
+that signoff wrote at 003ec52, extracted core, tt, test mode on, LO and IF off; one seed's operating
+point failed in two of the three variants) put the ratio's spread at 0.74 dB sigma as drawn (39
+seeds), 0.54 dB with every detector and reference device split into four instances (40 seeds,
+1.52 dB worst), and 0.41 dB with degenerated tails on a local master added (39 seeds, 1.32 dB
+worst): the matching that R3 names would have needed a four-fold larger detector and would still
+leave over 1.3 dB on the worst seed. Fix, kept: the detector is its own reference. Each change is divided by the detector's own
 IF-off drop (zero minus IF-off reading), which carries its bias current, its load and the LO's own
 small squared term; the reference reading stays as a bias screen. `make test-mode-mismatch` at
 4909341 (the same seeds, the calibration remade): 0.03 to 0.21 dB.
