@@ -3,7 +3,7 @@
 * test_leak_ua is the largest magnitude of the current into TEST over the last 5 ns of each step.
 * IF and LO on, the logic pins low (their driver is unpowered with DVDD).
 .param vdd=2.65 dvdd=1.2
-.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=0 rst=0 ten=0 tsel=0 tcal=0
+.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=0 rst=0 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .include rig.spice
 Vtester test_s 0 PWL(0 0 10n 0 10.1n 1.0 20n 1.0 20.1n {vdd})
 Vsense test_s TEST 0

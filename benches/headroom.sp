@@ -6,7 +6,7 @@
 * Budgets (architecture, Budgets, headroom at 2.35 V, -40 C): if_gm Vce >= 0.75 V, Vbc <= +0.2 V,
 * tail Vds >= 0.3 V, at both rppd corners.
 .param vdd=2.35 dvdd=1.08
-.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
+.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .include rig.spice
 Xtester TEST tester_volts
 * (tools/headroom.py appends the control block, one line a device of build/benches/hbt_probes.json)

@@ -8,7 +8,7 @@
 * Prints lo_rf_isolation_db and, from the operating point, ifgm_offset_ua: the if_gm's collector
 * current on its IFP side minus its IFN side (the mismatch offset that leaks the LO).
 .param vdd=2.5 dvdd=1.2
-.param if_on=0 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
+.param if_on=0 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .include rig.spice
 Xtester TEST tester_volts
 .include ../build/benches/ifgm_offset.spice

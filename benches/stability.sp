@@ -2,7 +2,7 @@
 * into the combiner's output node CN at 2 ns; the envelope of the ringing on CN 3 ns after the kick
 * over the envelope at the kick (measure/figures.py). Prints decay_ratio.
 .param vdd=2.5 dvdd=1.2
-.param if_on=0 lo_on=0 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
+.param if_on=0 lo_on=0 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .include rig.spice
 Xtester TEST tester_volts
 * The kick: a bench current source (through a 0 V sense source) into CN, 20 ps edges.

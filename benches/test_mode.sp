@@ -11,7 +11,7 @@
 * and two of the 600 MHz; 2.5 ns with it off; 2 ns for ref and zero), the drift from the two
 * windows before it, and makes the gain estimate (estimate_error_db) and settle_drift_pct.
 .param vdd=2.5 dvdd=1.2
-.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0
+.param if_on=1 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .include rig.spice
 Xtester TEST tester_volts
 * KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
