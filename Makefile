@@ -5,6 +5,8 @@
 #   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
 #   make crossings, isolation-corners, powerup, test-mode-mismatch
 #                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
+#   make two-tone the transistors' OIP3 and OP1dB at tt beside the model's (tools/two_tone.py, doc/characterisation.md)
+#   make slow-powerup  the bias's start-up on a 20 us VCC ramp, figures printed
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -16,7 +18,7 @@ RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
-	crossings isolation-corners powerup test-mode-mismatch
+	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -78,6 +80,14 @@ powerup: all
 
 test-mode-mismatch: all
 	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
+
+# the bias's start-up on a 20 us VCC ramp at the three corners (figures printed; design notes)
+slow-powerup: all
+	signoff sim records/slow_powerup.toml slow_powerup --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/records/slow_powerup
+
+# the transistors' two-tone and output power sweep at tt beside the model's (doc/characterisation.md)
+two-tone: all
+	python3 tools/two_tone.py --jobs $(JOBS)
 
 logic-sim: logic
 	logic/run_logic.sh

@@ -60,6 +60,30 @@ def isolation(folder):
     return {"lo_rf_isolation_db": LO_AVAILABLE_DBM - tones[F_LO], "lo2_dbm": tones[F_LO2]}
 
 
+TWO_TONE_WINDOW = 40e-9  # s, coherent on the two-tone bench's 25 MHz grid
+TWO_TONE_IF = (275e6, 325e6)
+
+
+def intercept(wanted_dbm, im3_dbm):
+    """Output third-order intercept from one tone and its neighbouring IM3 product: P + (P - P_IM3) / 2."""
+    if im3_dbm >= wanted_dbm:
+        raise MeasureError(f"the IM3 product ({im3_dbm:.2f} dBm) is not below its tone ({wanted_dbm:.2f} dBm)")
+    return wanted_dbm + (wanted_dbm - im3_dbm) / 2
+
+
+def two_tone(folder):
+    """Two IF tones at 275 and 325 MHz: the RF tones at 5.175 and 5.225 GHz, their IM3 products at
+    5.125 and 5.275 GHz, and OIP3 as the lower of the two sides' intercepts."""
+    low, high = (F_LO + f for f in TWO_TONE_IF)
+    im3_low, im3_high = 2 * low - high, 2 * high - low
+    path = Path(folder) / "two_tone.dat"
+    end = read_wrdata(path)["time"][-1]
+    tones = tones_dbm(path, "v(rfload)", end - TWO_TONE_WINDOW, TWO_TONE_WINDOW, (low, high, im3_low, im3_high))
+    sides = [intercept(tones[low], tones[im3_low]), intercept(tones[high], tones[im3_high])]
+    return {"tone_low_dbm": tones[low], "tone_high_dbm": tones[high], "im3_low_dbm": tones[im3_low],
+            "im3_high_dbm": tones[im3_high], "oip3_dbm": min(sides)}
+
+
 def worst_spur(wanted_dbm, spurs_dbm):
     """(dBc, frequency) of the highest spur against the wanted tone."""
     if not spurs_dbm:
@@ -192,7 +216,7 @@ def power(folder):
     return {"power_mw": 1e3 * (vcc + dvdd), "vcc_mw": 1e3 * vcc, "dvdd_mw": 1e3 * dvdd}
 
 
-BENCHES = {"conversion": conversion, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
+BENCHES = {"conversion": conversion, "two_tone": two_tone, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
            "stability": stability, "power": power}
 
 

@@ -214,3 +214,32 @@ def test_missing_vector_fails(tmp_path):
 def test_cli_fails_on_missing_input(tmp_path, capsys):
     assert figures.main(["measure", "conversion", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def dbm_amplitude(power_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def test_two_tone_intercept_known_answer(tmp_path):
+    # Tones at -10 dBm, IM3 at -50 and -46 dBm: intercepts +10 and +8 dBm, the lower one counts.
+    t = run_time(45e-9, 2e-12)
+    v = (sine(t, dbm_amplitude(-10), 5.175e9) + sine(t, dbm_amplitude(-10), 5.225e9)
+         + sine(t, dbm_amplitude(-50), 5.125e9) + sine(t, dbm_amplitude(-46), 5.275e9) + sine(t, 0.01, 4.9e9))
+    write_wrdata(tmp_path / "two_tone.dat", {"time": t, "v(rfload)": v})
+    result = figures.two_tone(tmp_path)
+    assert result["tone_low_dbm"] == pytest.approx(-10, abs=0.02)
+    assert result["im3_high_dbm"] == pytest.approx(-46, abs=0.02)
+    assert result["oip3_dbm"] == pytest.approx(8, abs=0.05)
+
+
+def test_intercept_refuses_an_im3_above_its_tone():
+    assert figures.intercept(-10, -40) == pytest.approx(5)
+    with pytest.raises(MeasureError):
+        figures.intercept(-40, -10)
+
+
+def test_two_tone_needs_its_window(tmp_path):
+    t = run_time(15e-9, 2e-12)
+    write_wrdata(tmp_path / "two_tone.dat", {"time": t, "v(rfload)": sine(t, 0.1, 5.175e9)})
+    with pytest.raises(MeasureError):
+        figures.two_tone(tmp_path)

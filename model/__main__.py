@@ -1,0 +1,152 @@
+"""The model bench: block runs at the corner, the model's figures, and the macro's own gain.
+
+Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_TEMP and the corner's parameters set);
+prints 'name = value' lines and exits 1 when a run or a figure fails.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.figures import conversion
+
+from . import blocks
+from .mixer import F_IF, F_LO, ModelError, Mixer, combiner_abcd, combiner_network, combiner_transimpedance, \
+    harmonic, inductor_impedance, input_divider, mean_square, node_admittances, noise_figure_dsb_db, resonance, \
+    source_impedance, switching_waveform
+
+L_S, L_TRAP = 2.3e-9, 0.55e-9  # spice/upmix_core.spice
+Q_INDUCTOR, F_Q = 10, 5.2e9  # spice/ind_q10.spice: R_S = w L / Q at 5.2 GHz
+F_RF = F_LO + F_IF
+SETTLE, PERIODS = 3e-9, 2  # the switching run's window: 2 LO periods after 3 ns
+OFFSET = 0.01  # V, the switching run's +- vid
+
+
+def inductor(frequency, inductance=L_S):
+    return inductor_impedance(frequency, inductance, 2 * math.pi * F_Q * inductance / Q_INDUCTOR)
+
+
+def transfer_curves(folder, quad):
+    vid, currents = blocks.read_real(folder / "ifgm_dc.dat", [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]])
+    i_d = sum(currents[:4]) - sum(currents[4:])
+    sweep, (v_cn, v_out) = blocks.read_real(folder / "follower_dc.dat", ["v(xdut.cn)", "v(rfout)"])
+    rest = int(np.argmin(np.abs(sweep)))
+    if abs(sweep[rest]) > 1e-9:
+        raise ModelError("the follower sweep has no point at CN = VCC")
+    return (vid, i_d), (v_cn - v_cn[rest], v_out - v_out[rest])
+
+
+def network(folder, quad):
+    state = blocks.read_figures(folder / "network_op.txt")
+    if state.get("v(xdut.vbq)", 0) < 1.0:
+        raise ModelError(f"the bias sits in its start-up state (VBQ {state.get('v(xdut.vbq)')} V)")
+    nodes = ["v(xdut.xcore.cp)", "v(xdut.cn)", "v(rfload)"]
+    frequency, into_cp = blocks.read_complex(folder / "inject_cp.dat", nodes)
+    check, into_cn = blocks.read_complex(folder / "inject_cn.dat", nodes)
+    if not np.array_equal(frequency, check):
+        raise ModelError("the two injections were swept over different frequencies")
+    z = np.array([[into_cp[0], into_cn[0]], [into_cp[1], into_cn[1]]]).transpose(2, 0, 1)
+    follower_gain = into_cn[2] / into_cn[1]
+    _, (pad_p, pad_n) = blocks.read_complex(folder / "inject_if.dat", ["v(ifp)", "v(ifn)"])
+    divider = input_divider(pad_p[0] - pad_n[0])
+    return frequency, z, follower_gain, divider
+
+
+def switching(folder, quad, gm_curve):
+    names = [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]]
+    runs = []
+    for name in ("switch_plus", "switch_minus"):
+        time, currents = blocks.read_real(folder / f"{name}.dat", names)
+        runs.append((time, sum(currents[:4]) - sum(currents[4:])))
+    window = np.linspace(SETTLE, SETTLE + PERIODS / F_LO, 2048 + 1)
+    plus, minus = (np.interp(window, time, values) for time, values in runs)
+    vid, i_d = gm_curve
+    s = switching_waveform(plus, minus, np.interp(OFFSET, vid, i_d), np.interp(-OFFSET, vid, i_d))
+    return harmonic(window, s, F_LO), mean_square(window, s)
+
+
+def noise(folder):
+    _, (load,) = blocks.read_complex(folder / "noise_path.dat", ["v(rfload)"])
+    _, (spectrum,) = blocks.read_real(folder / "noise_out.dat", ["onoise_spectrum"])
+    return load[0] / source_impedance(F_RF), spectrum[0] ** 2
+
+
+def macro_gain(folder):
+    """The whole macro's conversion gain at the corner: the conversion bench's deck, as it is."""
+    title, body = (blocks.ROOT / "benches" / "conversion.sp").read_text().split("\n", 1)
+    body = body.replace(".include rig.spice", ".include $ROOT/benches/rig.spice")
+    text = "\n".join([title, ".include header.spice", ".include cells.spice", body])
+    blocks.run("conversion", folder, None, text=text)
+    try:
+        return conversion(folder)["gain_db"]
+    except MeasureError as error:
+        raise ModelError(f"conversion: {error}") from None
+
+
+def read_blocks(folder, quad):
+    """The Mixer and the combiner's figures from the block runs already in the folder."""
+    gm_curve, follower_curve = transfer_curves(folder, quad)
+    frequency, z, follower_gain, divider = network(folder, quad)
+    s1, s_square = switching(folder, quad, gm_curve)
+
+    y_p, y_series, y_n = node_admittances(z, inductor(frequency))
+    abcd = combiner_abcd(inductor(frequency), y_p, y_series, y_n)
+    transimpedance, z_out = combiner_transimpedance(abcd)
+    omega = 2 * math.pi * frequency
+    c_series = np.imag(y_series) / omega
+    rf = int(np.argmin(np.abs(frequency - F_RF)))
+    paper = combiner_abcd(inductor(frequency), 0 * y_p, 1j * omega * c_series[rf], 0 * y_n)
+    paper_transimpedance, _ = combiner_transimpedance(paper)
+
+    mixer = Mixer(gm_curve, follower_curve, divider, s1, frequency, transimpedance, follower_gain)
+    figures = {
+        "gm_ms": 1e3 * mixer.gm, "ifgm_iip3_vid_v": math.sqrt(4 / 3 * abs(mixer.gm / mixer.a3)),
+        "input_divider": abs(divider), "switching_s1": abs(s1), "switching_mean_square": s_square,
+        "combiner_f0_ghz": resonance(frequency, transimpedance) / 1e9,
+        "paper_combiner_f0_ghz": 1 / (2 * math.pi * math.sqrt(2 * L_S * c_series[rf])) / 1e9,
+        "paper_gain_error_db": abs(20 * math.log10(abs(paper_transimpedance[rf]) / abs(transimpedance[rf]))),
+        "transimpedance_ohm": abs(transimpedance[rf]), "z_out_ohm": z_out[rf].real,
+        "c_series_ff": 1e15 * c_series[rf], "c_node_cp_ff": 1e15 * np.imag(y_p[rf]) / omega[rf],
+        "c_node_cn_ff": 1e15 * np.imag(y_n[rf]) / omega[rf], "follower_gain": abs(follower_gain[rf]),
+    }
+    return mixer, combiner_network(frequency, abcd), figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir() or "SIGNOFF_TEMP" not in os.environ:
+        print("model: run it as signoff's model bench (SIGNOFF_DIR and the corner's variables unset)", file=sys.stderr)
+        return 2
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    try:
+        blocks.spiceinit(folder)
+        quad = blocks.quad_devices()
+        for deck in ("transfer_dc", "network_ac", "switching", "noise"):
+            blocks.run(deck, folder, quad)
+        mixer, combiner, details = read_blocks(folder, quad)
+        combiner.write_touchstone(str(folder / "combiner"))
+        figures = {"gain_db": mixer.gain_db(F_RF)}
+        path_gain, output_noise = noise(folder)
+        figures["nf_dsb_db"] = noise_figure_dsb_db(output_noise, path_gain, figures["gain_db"], temperature)
+        figures["oip3_dbm"] = mixer.oip3_dbm()
+        figures["op1db_dbm"] = mixer.op1db_dbm()
+        figures["macro_gain_db"] = macro_gain(folder)
+        figures["gain_error_db"] = abs(figures["gain_db"] - figures["macro_gain_db"])
+        figures.update(details)
+    except (ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Mixer, ModelError, combiner_abcd,
+                         combiner_transimpedance, harmonic, inductor_impedance, input_divider, mean_square,
+                         node_admittances, noise_figure_dsb_db, odd_fit, open_circuit_volts, resonance,
+                         source_impedance, switching_waveform)
+
+L_S, Q = 2.3e-9, 10
+F_R = 5.2e9
+
+
+def r_s(frequency=F_R):
+    return 2 * math.pi * frequency * L_S / Q
+
+
+# IF TRANSCONDUCTOR
+
+def test_odd_fit_recovers_both_terms():
+    v = np.linspace(-0.1, 0.1, 101)
+    c1, c3 = odd_fit(v, 0.0128 * v - 0.0175 * v ** 3 + 1e-6 * v ** 2, 0.06)
+    assert c1 == pytest.approx(0.0128, rel=1e-6)
+    assert c3 == pytest.approx(-0.0175, rel=1e-4)
+
+
+def test_odd_fit_needs_points():
+    with pytest.raises(ModelError):
+        odd_fit(np.linspace(-1, 1, 5), np.zeros(5), 0.06)
+
+
+def test_input_divider_of_a_matched_chip_is_near_half():
+    z_source = source_impedance(F_IF)
+    z_chip = 100.0
+    z_pads = z_chip * z_source / (z_chip + z_source)
+    assert abs(input_divider(z_pads)) == pytest.approx(abs(z_chip / (z_chip + z_source)), rel=1e-12)
+    assert abs(input_divider(z_pads)) == pytest.approx(0.5, abs=0.01)
+
+
+def test_open_circuit_volts_at_minus_30_dbm():
+    assert open_circuit_volts(-30) == pytest.approx(0.02828, rel=1e-3)
+
+
+# SWITCHING QUAD
+
+def test_harmonic_of_a_square_wave_is_two_over_pi():
+    time = np.linspace(0, 10 / F_LO, 20001)
+    square = np.sign(np.cos(2 * math.pi * F_LO * time))
+    assert abs(harmonic(time, square, F_LO)) == pytest.approx(2 / math.pi, rel=2e-3)
+    assert mean_square(time, square) == pytest.approx(1, rel=1e-3)
+
+
+def test_harmonic_of_a_cosine_is_half_its_amplitude():
+    time = np.linspace(0, 3 / F_LO, 3001)
+    assert abs(harmonic(time, 0.4 * np.cos(2 * math.pi * F_LO * time + 1), F_LO)) == pytest.approx(0.2, rel=1e-4)
+
+
+def test_harmonic_refuses_a_partial_period():
+    time = np.linspace(0, 2.5 / F_LO, 1001)
+    with pytest.raises(ModelError):
+        harmonic(time, np.ones_like(time), F_LO)
+
+
+def test_switching_waveform_sign_and_scale():
+    s = switching_waveform(np.array([1e-3, -1e-3]), np.array([-1e-3, 1e-3]), 2e-3, -2e-3)
+    assert s.tolist() == pytest.approx([0.5, -0.5])
+    with pytest.raises(ModelError):
+        switching_waveform(np.zeros(2), np.zeros(2), 1e-3, 1e-3)
+
+
+# LC CURRENT COMBINER
+
+def paper_network(frequency):
+    c_1 = 1 / (2 * L_S * (2 * math.pi * F_R) ** 2)
+    z_l = inductor_impedance(frequency, L_S, r_s())
+    zero = np.zeros_like(frequency, dtype=complex)
+    return combiner_abcd(z_l, zero, 2j * math.pi * frequency * c_1, zero)
+
+
+def test_combiner_doubles_the_current_into_r_p_over_2():
+    frequency = np.linspace(4e9, 6.5e9, 251)
+    transimpedance, z_out = combiner_transimpedance(paper_network(frequency))
+    k = int(np.argmin(np.abs(frequency - F_R)))
+    r_p = r_s() * (1 + Q ** 2)
+    assert z_out[k].real == pytest.approx(r_p / 2, rel=0.02)
+    assert abs(transimpedance[k]) == pytest.approx(r_p / 2, rel=0.02)
+    assert resonance(frequency, transimpedance) == pytest.approx(F_R, rel=0.01)
+
+
+def test_node_admittances_recover_a_pi_network():
+    frequency = np.linspace(4e9, 6.5e9, 11)
+    omega = 2 * math.pi * frequency
+    y_p, y_s, y_n = 1j * omega * 270e-15 + 1e-4, 1j * omega * 52e-15, 1j * omega * 320e-15 + 3e-4
+    z_l = inductor_impedance(frequency, L_S, r_s())
+    y = np.array([[y_p + y_s + 1 / z_l, -y_s], [-y_s, y_n + y_s + 1 / z_l]]).transpose(2, 0, 1)
+    p, s, n = node_admittances(np.linalg.inv(y), z_l)
+    assert np.allclose(p, y_p) and np.allclose(s, y_s) and np.allclose(n, y_n)
+
+
+def test_resonance_at_the_edge_fails():
+    with pytest.raises(ModelError):
+        resonance(np.array([1.0, 2.0, 3.0]), np.array([3.0, 2.0, 1.0]))
+
+
+# CHAIN
+
+def linear_mixer(gm=0.0128, a3=0.0, follower=0.6, transimpedance=400.0, s1=0.58, divider=0.5):
+    vid = np.linspace(-0.5, 0.5, 1001)
+    v_cn = np.linspace(-1.2, 1.2, 601)
+    frequency = np.linspace(4e9, 6.5e9, 51)
+    return Mixer((vid, gm * vid + a3 * vid ** 3), (v_cn, follower * v_cn), divider, s1, frequency,
+                 np.full(51, transimpedance, dtype=complex), np.full(51, follower, dtype=complex))
+
+
+def test_gain_of_a_linear_chain():
+    mixer = linear_mixer()
+    voltage = 0.5 * 0.0128 * 0.58 * 400 * 0.6
+    expected = 10 * math.log10(voltage ** 2 * 8 * R_SOURCE / (2 * R_LOAD))
+    assert mixer.gain_db() == pytest.approx(expected, abs=1e-9)
+    assert mixer.output_dbm(-30) - (-30) == pytest.approx(expected, abs=0.01)
+
+
+def test_gain_falls_by_6_db_with_half_the_switching():
+    assert linear_mixer().gain_db() - linear_mixer(s1=0.29).gain_db() == pytest.approx(6.02, abs=0.01)
+
+
+def test_oip3_of_a_cubic_transconductor():
+    gm, a3 = 0.0128, -0.0175
+    mixer = linear_mixer(gm=gm, a3=a3)
+    amplitude = math.sqrt(4 / 3 * gm / -a3)  # vid at the intercept
+    oip3 = 10 * math.log10((amplitude * gm * 0.58 * 400 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
+    assert mixer.oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
+    # an expanding cubic gives the same intercept; twice the a3 lowers it by 3 dB
+    assert linear_mixer(gm=gm, a3=2 * a3).oip3_dbm(-30) == pytest.approx(oip3 - 3.01, abs=0.1)
+
+
+def test_op1db_of_a_clipping_follower():
+    vid = np.linspace(-0.5, 0.5, 1001)
+    v_cn = np.linspace(-1.2, 1.2, 2401)
+    frequency = np.linspace(4e9, 6.5e9, 51)
+    image_free = np.where(frequency > 5e9, 400.0, 0.0).astype(complex)
+    mixer = Mixer((vid, 0.0128 * vid), (v_cn, 0.6 * np.clip(v_cn, -0.5, 0.5)), 0.5, 0.58, frequency,
+                  image_free, np.full(51, 0.6, dtype=complex))
+    # a hard clip at L compresses 1 dB at an input of 1.26 L (its describing function 0.891)
+    expected = 10 * math.log10((0.891 * 1.26 * 0.5 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
+    assert mixer.op1db_dbm() == pytest.approx(expected, abs=0.3)
+
+
+# NOISE
+
+def test_noise_figure_of_a_noiseless_circuit_is_zero_db():
+    path = 3.0
+    source = 4 * BOLTZMANN * 300 * R_SOURCE * path ** 2
+    with pytest.raises(ModelError):
+        noise_figure_dsb_db(source, path, 8.0, 300)
+
+
+def test_noise_figure_known_answer():
+    gain_db, path, temperature = 8.0, 3.0, 300.15
+    added = 2 * BOLTZMANN * T0 * 10 ** (gain_db / 10) * 9  # nine times the source's two sidebands
+    total = 4 * BOLTZMANN * temperature * R_SOURCE * path ** 2 + added * R_LOAD
+    assert noise_figure_dsb_db(total, path, gain_db, temperature) == pytest.approx(10.0, abs=1e-9)
+
+
+# READING
+
+def test_read_table_refuses_garbled_rows(tmp_path):
+    bad = tmp_path / "bad.dat"
+    bad.write_text(" v-sweep i(vcp)\n 0.1 0.2\n 0.2 zz\n")
+    with pytest.raises(ModelError):
+        blocks.read_table(bad)
+    with pytest.raises(ModelError):
+        blocks.read_table(tmp_path / "missing.dat")
+
+
+def test_read_complex_pairs_columns(tmp_path):
+    table = tmp_path / "ac.dat"
+    table.write_text(" frequency v(a) v(a) v(b) v(b)\n 1e9 1 2 3 4\n 2e9 5 6 7 8\n")
+    frequency, (a, b) = blocks.read_complex(table, ["v(a)", "v(b)"])
+    assert frequency.tolist() == [1e9, 2e9] and a.tolist() == [1 + 2j, 5 + 6j] and b.tolist() == [3 + 4j, 7 + 8j]
+    with pytest.raises(ModelError):
+        blocks.read_complex(table, ["v(c)"])
+
+
+def test_quad_devices_refuses_a_collector_off_the_combiner(tmp_path):
+    devices = {f"q{k}": ["xdut.xcore.cp" if k < 4 else "xdut.cn", "e"] for k in range(8)}
+    probes = tmp_path / "probes.json"
+    probes.write_text(json.dumps({"devices": devices, "quad": sorted(devices)}))
+    assert len(blocks.quad_devices(probes)["cn"]) == 4
+    devices["q0"][0] = "xdut.xcore.xgmc.ep"
+    probes.write_text(json.dumps({"devices": devices, "quad": sorted(devices)}))
+    with pytest.raises(ModelError):
+        blocks.quad_devices(probes)
