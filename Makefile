@@ -5,6 +5,8 @@
 #   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
 #   make crossings, isolation-corners, powerup, test-mode-mismatch
 #                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
+#   make sparams, operating-range
+#                 recorded runs outside CI (tools/rf_ports.py), written into doc/characterisation.md
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -16,7 +18,7 @@ RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
-	crossings isolation-corners powerup test-mode-mismatch
+	crossings isolation-corners powerup test-mode-mismatch sparams operating-range
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -78,6 +80,13 @@ powerup: all
 
 test-mode-mismatch: all
 	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
+
+# The ports' Touchstone files go to build/sparams/, the return-loss plot to doc/return_loss.png.
+sparams: all
+	python3 tools/rf_ports.py sparams --jobs $(JOBS)
+
+operating-range: all
+	python3 tools/rf_ports.py operating-range --jobs $(JOBS)
 
 logic-sim: logic
 	logic/run_logic.sh

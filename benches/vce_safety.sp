@@ -1,5 +1,6 @@
 * vce_safety: the peak collector-emitter voltage of every npn13G2 of the macro in transient, at
-* VCC 2.65 V (the row sets vdd). Sequence, from all supplies off:
+* VCC 2.65 V (the row sets vdd), with the specification's IF and LO (if_dbm, lo_dbm: available
+* powers). Sequence, from all supplies off:
 *    0-1 us       VCC and DVDD ramp up; IF, LO and IREF off (coarse steps)
 *    1.5 us       IREF arrives late (second review of the plan, case 2)
 *    3.000 us     IF and LO on, to the end (the timestep falls to a few ps)
@@ -9,12 +10,14 @@
 * Prints vce_peak_v (measure/figures.py over every device that tools/hbt_probes.py lists) and
 * test_mode_seen: 1 if the VCC-side detector enable rose above VCC/2 in test mode and fell after.
 .param vdd=2.65 dvdd=1.2
+.param if_dbm=-30 lo_dbm=0
 .include ../spice/tabard_upmix.spice
 .include board.spice
 .include ../build/benches/hbt_probes.spice
 Vvcc vcc_ext 0 PWL(0 0 1u {vdd})
 Vdvdd dvdd_ext 0 PWL(0 0 1u {dvdd})
 Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board sig_delay=3u
++ if_dbm={if_dbm} lo_dbm={lo_dbm}
 Xiref IREF iref_source late=1.5u lost=3.035u
 Xtester TEST tester_volts
 Vrst rst_s 0 PWL(0 0 1u {dvdd})
