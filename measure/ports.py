@@ -213,7 +213,7 @@ def rfout_probe(folder, frequency=F_RF):
     for suffix, node in (("", "v(rfout)"), ("_board", "v(rfload)")):
         impedance = phasors[node] / current
         figures[f"s22_db{suffix}"] = float(db((impedance - R_BOARD) / (impedance + R_BOARD)))
-    figures["probe_dbm"] = 10 * math.log10(abs(phasors["v(rfload)"]) ** 2 / (2 * R_BOARD) / 1e-3)
+    figures["probe_at_load_dbm"] = 10 * math.log10(abs(phasors["v(rfload)"]) ** 2 / (2 * R_BOARD) / 1e-3)
     return figures
 
 

@@ -76,7 +76,7 @@ def test_sparams_known_loads_at_the_pads(tmp_path):
     # Resistive loads: the return loss holds over the whole sweep at the pads.
     assert figures["if_band_open"] == "the low and high edges are the sweep's end"
     assert (tmp_path / "if_differential.s1p").is_file() and (tmp_path / "rfout.s1p").is_file()
-    assert (tmp_path / "tabard_upmix_pads.s3p").is_file()
+    assert (tmp_path / "tabard_upmix_pads.s3p").is_file() and (tmp_path / "tabard_upmix_board.s3p").is_file()
 
 
 def test_sparams_board_plane_keeps_the_dc_blocks(tmp_path):

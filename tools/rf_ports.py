@@ -92,15 +92,15 @@ def copy_touchstones(folder, corner):
 
 def sparams_table(out, saved):
     lines = [run_line(saved), "",
-             "The ports' reference planes are the die's pads, with their 100 fF + 46 fF, and the board side of the "
+             "The reference planes are the die's pads, with their 100 fF + 46 fF, and the board side of the "
              "bench's DC blocks (100 pF on IFP and IFN, 20 pF on RFOUT). The IF port is differential against "
              "100 ohm, RFOUT single-ended against 50 ohm. The AC analysis holds the LO source attached at 0 V, "
-             "so the quad sits balanced; the last columns drive a -30 dBm 5.2 GHz probe into RFOUT with the LO "
-             "on at 0 dBm and the IF off, in transient.", "",
-             "| corner | IF \\|S11\\| at 300 MHz, pads | behind the DC blocks | IF return loss >= 10 dB, pads | "
-             "behind the DC blocks | RFOUT \\|S22\\| at 5.2 GHz, pads | behind the DC block | "
-             "RFOUT return loss >= 10 dB, pads | behind the DC block | \\|S22\\| with the LO on, pads | behind the DC block |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "so the quad sits balanced. The last two columns of the RFOUT table check that against a transient "
+             "with the LO on at 0 dBm and the IF off, in which a -30 dBm probe at 5.2 GHz is driven into RFOUT."]
+    if_rows = ["| corner | \\|S11\\| at 300 MHz, pads | behind the DC blocks | return loss >= 10 dB, pads | "
+               "behind the DC blocks |", "|---|---|---|---|---|"]
+    rf_rows = ["| corner | \\|S22\\| at 5.2 GHz, pads | behind the DC block | return loss >= 10 dB, pads | "
+               "behind the DC block | \\|S22\\| with the LO on, pads | behind the DC block |", "|---|---|---|---|---|---|---|"]
     failed = saved["status"] != 0
     worst_s22 = None
     for corner in CORNERS:
@@ -110,33 +110,37 @@ def sparams_table(out, saved):
         probed, _ = run_figures(probe) if probe else ({}, {})
         if "s11_db" not in figures or "s22_db" not in figures:
             failed = True
-            lines.append(f"| {corner} | failed: no figure | | | | | | | | | |")
+            if_rows.append(f"| {corner} | failed: no figure | | | |")
+            rf_rows.append(f"| {corner} | failed: no figure | | | | | |")
             continue
         try:
             copy_touchstones(folder, corner)
         except MeasureError as error:
             failed = True
-            notes["if_band"] = f"failed: {error}"
+            notes["if_band"] = notes["rf_band"] = f"failed: {error}"
         failed |= "s22_db" not in probed
         worst_s22 = max(worst_s22 if worst_s22 is not None else -1e9, figures["s22_db"])
-        lines.append(f"| {corner} | {db_text(figures, 's11_db')} | {db_text(figures, 's11_db_board')} | "
-                     f"{band_text(figures, notes, 'if', 'mhz')} | {band_text(figures, notes, 'if_board', 'mhz')} | "
-                     f"{db_text(figures, 's22_db')} | {db_text(figures, 's22_db_board')} | "
-                     f"{band_text(figures, notes, 'rf', 'ghz')} | {band_text(figures, notes, 'rf_board', 'ghz')} | "
-                     f"{db_text(probed, 's22_db')} | {db_text(probed, 's22_db_board')} |")
-    lines += ["", "The sweep runs from 10 MHz to 12 GHz in 10 MHz steps; an edge written < or > is the sweep's end.",
-              f"The reference upconverter's measured output return loss is {REFERENCE_OUTPUT_RETURN_LOSS_DB:g} dB "
-              f"(\\|S22\\| {-REFERENCE_OUTPUT_RETURN_LOSS_DB:g} dB), from C. Meng, T.-H. Wu and M. Lin, \"Compact "
-              "5.2-GHz GaInP/GaAs HBT Gilbert Upconverter Using Lumped Rat-Race Hybrid and Current Combiner\"."
-              + (f" The worst \\|S22\\| here, {worst_s22:.1f} dB at the pads, is "
-                 f"{REFERENCE_OUTPUT_RETURN_LOSS_DB + worst_s22:.1f} dB short of it." if worst_s22 is not None
-                 and worst_s22 > -REFERENCE_OUTPUT_RETURN_LOSS_DB else ""),
-              "", "Touchstone files of each corner (not committed) are in build/sparams/: tabard_upmix_pads_CORNER.s3p "
-              "and tabard_upmix_board_CORNER.s3p (IFP, IFN, RFOUT, 50 ohm each), if_differential_CORNER.s1p "
-              "(100 ohm) and rfout_CORNER.s1p (50 ohm), at the pads.", "",
+        if_rows.append(f"| {corner} | {db_text(figures, 's11_db')} | {db_text(figures, 's11_db_board')} | "
+                       f"{band_text(figures, notes, 'if', 'mhz')} | {band_text(figures, notes, 'if_board', 'mhz')} |")
+        rf_rows.append(f"| {corner} | {db_text(figures, 's22_db')} | {db_text(figures, 's22_db_board')} | "
+                       f"{band_text(figures, notes, 'rf', 'ghz')} | {band_text(figures, notes, 'rf_board', 'ghz')} | "
+                       f"{db_text(probed, 's22_db')} | {db_text(probed, 's22_db_board')} |")
+    reference = (f"The reference upconverter's measured output return loss is {REFERENCE_OUTPUT_RETURN_LOSS_DB:g} dB "
+                 f"(C. Meng, T.-H. Wu and M. Lin, \"Compact 5.2-GHz GaInP/GaAs HBT Gilbert Upconverter Using Lumped "
+                 f"Rat-Race Hybrid and Current Combiner\").")
+    if worst_s22 is not None:
+        reference += (f" The worst return loss here is {-worst_s22:.1f} dB at the pads, "
+                      f"{abs(REFERENCE_OUTPUT_RETURN_LOSS_DB + worst_s22):.1f} dB "
+                      f"{'under' if worst_s22 > -REFERENCE_OUTPUT_RETURN_LOSS_DB else 'over'} it.")
+    lines += ["", "IF input:", "", *if_rows, "", "RFOUT:", "", *rf_rows, "",
+              "The sweep runs from 10 MHz to 12 GHz in 10 MHz steps, and an edge written with < or > is the sweep's end. "
+              + reference, "",
+              "Touchstone files of each corner (not committed) are in build/sparams/: tabard_upmix_pads_CORNER.s3p "
+              "and tabard_upmix_board_CORNER.s3p (IFP, IFN, RFOUT, 50 ohm each), and at the pads "
+              "if_differential_CORNER.s1p (100 ohm) and rfout_CORNER.s1p (50 ohm).", "",
               "![Return losses at tt](return_loss.png)", "",
               f"Return losses at tt from the run above (`signoff sim {' '.join(saved['arguments'])}` at "
-              f"{saved['commit']}, {VIEW}): at the pads (solid) and behind the DC blocks (dashed), drawn by "
+              f"{saved['commit']}, {VIEW}), at the pads (solid) and behind the DC blocks (dashed), drawn by "
               f"`python3 {GENERATOR} plot` from build/sparams/."]
     return "\n".join(lines), failed
 
@@ -174,7 +178,7 @@ def plot_return_loss(corner="tt"):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
     right.axhline(REFERENCE_OUTPUT_RETURN_LOSS_DB, color="C3", linewidth=0.8, linestyle="-.")
-    right.text(4.05, REFERENCE_OUTPUT_RETURN_LOSS_DB + 0.5, "reference, measured", fontsize=7, color="C3")
+    right.text(4.05, REFERENCE_OUTPUT_RETURN_LOSS_DB + 0.5, "reference upconverter, measured", fontsize=7, color="C3")
     left.set_ylabel("return loss (dB)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / PLOT)
@@ -218,9 +222,10 @@ def drive_name(lo, if_):
 
 
 def drive_run(lo, if_, write_only):
+    """(out, saved) of one drive's run, or with write_only its last record (None if it has none)."""
     name = drive_name(lo, if_)
     if write_only:
-        return recorded(name)
+        return recorded(name) if (ROOT / "build/records" / f"{name}.json").is_file() else None
     return record(name, [CONFIG, "vce_safety", "--corner", "fast_hot", "-j", "1", "--at", "vdd=2.65",
                          "--at", f"lo_dbm={lo:g}", "--at", f"if_dbm={if_:g}", "--out", f"build/records/{name}"], 1)
 
@@ -236,37 +241,50 @@ def drive_result(out, saved):
         volts, device, seconds, count = run_peak_vce(folders[0] / "vce_safety.dat", ROOT / "build/benches/hbt_probes.json")
     except MeasureError as error:
         return {"fault": str(error)}
-    return {"volts": figures["vce_peak_v"], "device": notes.get("worst_device", device), "ns": seconds * 1e9,
+    return {"volts": figures["vce_peak_v"], "device": device_text(notes.get("worst_device", device)), "ns": seconds * 1e9,
             "devices": count, "test_mode_seen": figures.get("test_mode_seen")}
+
+
+def device_text(device):
+    """The device with its drawn block (the probes list gm_core's extracted devices by block) and its nodes."""
+    probes = json.loads((ROOT / "build/benches/hbt_probes.json").read_text())
+    collector, emitter = probes["devices"].get(device, ("?", "?"))
+    block = next((name for name in ("quad", "if_gm") if f'"{device}"' in json.dumps(probes.get(name, []))), "")
+    words = ", ".join(word for word in (block, f"collector {collector}, emitter {emitter}") if word)
+    return f"{device} ({words})"
 
 
 def operating_range(arguments):
     jobs = jobs_checked(arguments.jobs)
     points = [SPEC_DRIVE] + drive_points()
     results, holding = {}, None
-    # The specification's drive first, as the reference; then the stress points in order, `jobs`
-    # at a time, until one holds.
-    batches = [[SPEC_DRIVE]] + [drive_points()[k:k + jobs] for k in range(0, len(drive_points()), jobs)]
-    for batch in batches:
+
+    def run_batch(batch):
         with ThreadPoolExecutor(max_workers=jobs) as workers:
-            for point, (out, saved) in zip(batch, workers.map(lambda p: drive_run(*p, arguments.write_only), batch)):
-                results[point] = (saved, drive_result(out, saved))
-        stress = [point for point in batch if point != SPEC_DRIVE]
-        for point in stress:
-            result = results[point][1]
-            if "fault" not in result and result["volts"] <= VCE_LIMIT:
-                holding = point
-                break
+            for point, run in zip(batch, workers.map(lambda p: drive_run(*p, arguments.write_only), batch)):
+                if run is not None:
+                    results[point] = (run[1], drive_result(*run))
+
+    # The specification's drive first, as the reference, then the stress points in order, `jobs` at
+    # a time, until one holds; last, the strongest LO at the IF that held.
+    for start in range(0, len(points), jobs):
+        run_batch(points[start:start + jobs])
+        holding = next((point for point in points[start:start + jobs] if point in results and point != SPEC_DRIVE
+                        and "fault" not in results[point][1] and results[point][1]["volts"] <= VCE_LIMIT), None)
         if holding:
             break
+    if holding and holding[0] < drive_points()[0][0]:
+        strongest = (drive_points()[0][0], holding[1])
+        run_batch([strongest])
+        points.append(strongest)
     lines = ["The device-safety bench (benches/vce_safety.sp) at fast_hot and VCC 2.65 V, with the IF and LO "
              "available powers raised: the peak Vce of every npn13G2 over the ramp, test mode entered and left, "
-             f"and the IF and LO on. {VIEW}. The limit is {VCE_LIMIT:g} V, the architecture's budget "
-             f"{VCE_BUDGET:g} V.", "",
+             f"and the IF and LO on from 3.000 us. {VIEW}. The limit is {VCE_LIMIT:g} V, the architecture's budget "
+             f"{VCE_BUDGET:g} V. The first row is the specification's drive, for reference.", "",
              "| LO available | IF available | peak Vce | device | at | test mode seen | limit 1.5 V | budget 1.45 V | run |",
              "|---|---|---|---|---|---|---|---|---|"]
     failed = False
-    for point in points:
+    for point in dict.fromkeys(points):
         if point not in results:
             continue
         saved, result = results[point]
@@ -284,7 +302,12 @@ def operating_range(arguments):
     if holding == first:
         lines.append(f"The limit holds at LO {first[0]:+g} dBm and IF {first[1]:+g} dBm available, so no lower drive was run.")
     elif holding:
-        lines.append(f"The highest drive tried that holds the limit is LO {holding[0]:+g} dBm with IF {holding[1]:+g} dBm available.")
+        strongest = results.get((first[0], holding[1]))
+        lines.append(f"The highest drive on the path that holds the limit is LO {holding[0]:+g} dBm with IF "
+                     f"{holding[1]:+g} dBm available.")
+        if strongest and "fault" not in strongest[1]:
+            state = "holds" if strongest[1]["volts"] <= VCE_LIMIT else "does not hold"
+            lines.append(f"At that IF the LO at {first[0]:+g} dBm {state} the limit ({strongest[1]['volts']:.3f} V).")
     else:
         failed = True
         lines.append("No drive tried holds the limit.")
