@@ -7,6 +7,8 @@
 #                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
 #   make two-tone the transistors' OIP3 and OP1dB at tt beside the model's (tools/two_tone.py, doc/characterisation.md)
 #   make slow-powerup  the bias's start-up on a 20 us VCC ramp, figures printed
+#   make sparams, operating-range
+#                 recorded runs outside CI (tools/rf_ports.py), written into doc/characterisation.md
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -18,7 +20,7 @@ RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
-	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup
+	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup sparams operating-range
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -88,6 +90,13 @@ slow-powerup: all
 # the transistors' two-tone and output power sweep at tt beside the model's (doc/characterisation.md)
 two-tone: all
 	python3 tools/two_tone.py --jobs $(JOBS)
+
+# The ports' Touchstone files go to build/sparams/, the return-loss plot to doc/return_loss.png.
+sparams: all
+	python3 tools/rf_ports.py sparams --jobs $(JOBS)
+
+operating-range: all
+	python3 tools/rf_ports.py operating-range --jobs $(JOBS)
 
 logic-sim: logic
 	logic/run_logic.sh
