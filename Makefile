@@ -5,6 +5,8 @@
 #   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
 #   make crossings, isolation-corners, powerup, test-mode-mismatch
 #                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
+#   make gain-frequency, gain-lo-power, spectrum, test-mode-plot
+#                 the datasheet's curves (tools/characterise.py), written into doc/characterisation.md and doc/*.png
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -16,7 +18,7 @@ RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
-	crossings isolation-corners powerup test-mode-mismatch
+	crossings isolation-corners powerup test-mode-mismatch gain-frequency gain-lo-power spectrum test-mode-plot
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -78,6 +80,21 @@ powerup: all
 
 test-mode-mismatch: all
 	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
+
+# CHARACTERISATION
+# WRITE_ONLY=1 runs nothing and redraws from the last recorded run; CORNERS narrows the two sweeps.
+CHARACTERISE = python3 tools/characterise.py --jobs $(JOBS) $(if $(WRITE_ONLY),--write-only) $(if $(CORNERS),--corners $(CORNERS))
+gain-frequency: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) gain-frequency
+
+gain-lo-power: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) gain-lo-power
+
+spectrum: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) spectrum
+
+test-mode-plot: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) test-mode-plot
 
 logic-sim: logic
 	logic/run_logic.sh

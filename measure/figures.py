@@ -17,6 +17,7 @@ from . import MeasureError
 from .waves import read_wrdata, tones_dbm, window
 
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
+F_IF = 300e6
 F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
 F_LO2, F_LO4 = 9.8e9, 19.6e9
 ISOLATION_PERIODS = 10  # of the LO: the isolation window, coherent for the LO and its harmonics
@@ -39,6 +40,16 @@ def conversion(folder):
             "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE],
             "image_dbc": tones[F_IMAGE] - tones[F_RF], "lo2_dbc": tones[F_LO2] - tones[F_RF],
             "lo4_dbc": tones[F_LO4] - tones[F_RF]}
+
+
+def conversion_swept(folder, lo_frequency):
+    """Conversion gain with the LO moved and the IF fixed: the upper sideband LO + 300 MHz over the
+    available IF power, with the LO leak and the image LO - 300 MHz at RFOUT."""
+    lo = float(lo_frequency)
+    rf, image = lo + F_IF, lo - F_IF
+    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (rf, lo, image))
+    return {"gain_db": tones[rf] - IF_AVAILABLE_DBM, "rf_dbm": tones[rf], "rf_ghz": rf / 1e9,
+            "lo_leak_dbm": tones[lo], "image_dbm": tones[image], "image_dbc": tones[image] - tones[rf]}
 
 
 def core_conversion(folder):
@@ -211,13 +222,22 @@ def main(argv):
         if bench == "test_mode":
             from .testmode import test_mode
             figures = test_mode(folder)
+        elif bench == "conversion_swept":
+            # The LO frequency comes from signoff's environment, set by `--at lo_freq=...`.
+            if not os.environ.get("SIGNOFF_LO_FREQ"):
+                raise MeasureError("no LO frequency: run this bench with --at lo_freq=F")
+            try:
+                lo_frequency = float(os.environ["SIGNOFF_LO_FREQ"])
+            except ValueError:
+                raise MeasureError(f"the LO frequency {os.environ['SIGNOFF_LO_FREQ']!r} is not a number") from None
+            figures = conversion_swept(folder, lo_frequency)
         elif bench in ("vce_safety", "powerup"):
             probes = Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json"
             figures = (vce_safety if bench == "vce_safety" else powerup)(folder, probes)
         elif bench in BENCHES:
             figures = BENCHES[bench](folder)
         else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'vce_safety', 'powerup', 'test_mode']))}")
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'conversion_swept', 'vce_safety', 'powerup', 'test_mode']))}")
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

@@ -89,3 +89,23 @@ def tones_dbm(path, node, start, length, frequencies, points=None, resistance=R_
     points = points or int(round(length / 5e-12))
     samples = window(data["time"], data[node.lower()], start, length, points)
     return {f: dbm(tone_amplitude(samples, length, f), resistance) for f in frequencies}
+
+
+def line_spectrum(samples, length, top, resistance=R_LOAD):
+    """(frequencies, dBm) of every bin of a coherent window from DC up to `top`, bins 1/length apart.
+
+    A bin's power is that of its sine in `resistance`; the DC bin's is the mean squared over it.
+    Bins with nothing in them are -inf.
+    """
+    points = len(samples)
+    bins = int(round(top * length))
+    if bins < 1 or abs(top * length - bins) > 1e-6:
+        raise MeasureError(f"{top:.6g} Hz is not a bin of a {length:.6g} s window")
+    if bins >= points / 2:
+        raise MeasureError(f"{top:.6g} Hz is above half the sample rate of {points} points in {length:.6g} s")
+    spectrum = np.abs(np.fft.rfft(samples)[:bins + 1]) / points
+    watts = 2 * spectrum**2 / resistance
+    watts[0] = spectrum[0] ** 2 / resistance
+    with np.errstate(divide="ignore"):
+        levels = 10 * np.log10(watts / 1e-3)
+    return np.arange(bins + 1) / length, levels

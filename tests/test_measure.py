@@ -214,3 +214,54 @@ def test_missing_vector_fails(tmp_path):
 def test_cli_fails_on_missing_input(tmp_path, capsys):
     assert figures.main(["measure", "conversion", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_conversion_swept_follows_the_lo(tmp_path):
+    # LO at 5.3 GHz: the wanted tone is 5.6 GHz and the image 5.0 GHz; a 5.2 GHz tone is no part of it.
+    wanted = math.sqrt(2 * 50 * 1e-3 * 10 ** (-24 / 10))
+    t = run_time()
+    v = sine(t, wanted, 5.6e9) + sine(t, wanted / 10, 5.0e9) + sine(t, 0.003, 5.3e9) + sine(t, 0.05, 5.2e9)
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": v})
+    result = figures.conversion_swept(tmp_path, 5.3e9)
+    assert result["gain_db"] == pytest.approx(6.0, abs=0.02)
+    assert result["rf_ghz"] == pytest.approx(5.6)
+    assert result["image_dbc"] == pytest.approx(-20.0, abs=0.02)
+    assert result["lo_leak_dbm"] == pytest.approx(waves.dbm(0.003), abs=0.02)
+
+
+def test_conversion_swept_off_the_grid_fails(tmp_path):
+    t = run_time()
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, 0.01, 5.2e9)})
+    with pytest.raises(MeasureError, match="coherent"):
+        figures.conversion_swept(tmp_path, 4.95e9)
+
+
+def test_conversion_swept_cli_needs_the_lo(tmp_path, monkeypatch, capsys):
+    t = run_time()
+    write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, 0.01, 5.2e9)})
+    monkeypatch.delenv("SIGNOFF_LO_FREQ", raising=False)
+    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 1
+    assert "no LO frequency" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9 GHz")
+    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 1
+    monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9e9")
+    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rf_dbm"]) == pytest.approx(waves.dbm(0.01), abs=0.02)
+
+
+def test_line_spectrum_known_answer():
+    # 0.1 V peak at 5.2 GHz is -10 dBm in 50 ohm, 0.5 V DC is +6.99 dBm; bins lie 100 MHz apart.
+    t = np.arange(2000) * 5e-12
+    frequencies, levels = waves.line_spectrum(0.1 * np.sin(2 * np.pi * 5.2e9 * t) + 0.5, 10e-9, 20e9)
+    assert len(frequencies) == 201
+    assert frequencies[52] == pytest.approx(5.2e9)
+    assert levels[52] == pytest.approx(-10.0, abs=1e-6)
+    assert levels[0] == pytest.approx(10 * math.log10(0.25 / 50 / 1e-3), abs=1e-6)
+    assert np.max(np.delete(levels, [0, 52])) < -150
+
+
+@pytest.mark.parametrize("top, length, points", [(20.05e9, 10e-9, 2000), (120e9, 10e-9, 2000), (0.0, 10e-9, 2000)])
+def test_line_spectrum_bad_top_fails(top, length, points):
+    with pytest.raises(MeasureError):
+        waves.line_spectrum(np.zeros(points), length, top)

@@ -1,0 +1,375 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.figures import F_IF, WINDOW  # noqa: E402
+from measure.waves import line_spectrum, read_wrdata, window  # noqa: E402
+from tools.records import (MAIN_CONFIG, MAX_JOBS, VIEW, minutes, run_figures, run_folders,  # noqa: E402
+                           sampled_run, side_by_side, write_block)
+
+CONFIG = "records/characterisation.toml"
+DOCUMENT = "doc/characterisation.md"
+GENERATOR = "tools/characterise.py"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+LO_FREQUENCIES = tuple(round(4.5e9 + step * 0.1e9) for step in range(9))  # RF 4.8 to 5.6 GHz
+LO_POWERS = (-6, -3, 0, 3, 6)  # dBm available
+SPECTRUM_TOP = 20e9
+GAIN_MIN_DB = 0.0  # the conversion gain row
+ESTIMATE_LIMIT_DB = 1.5  # the test-mode row
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:cyan", "fast_hot": "tab:red"}
+FIGURE_SIZE = (6.4, 4.2)  # inches at 100 dpi: 640 x 420 px
+
+
+# RUNS
+
+def sweep_points(out, bench, parameter):
+    """{(corner, value): (figures, notes, folder)} of a sweep's runs, from its folder names."""
+    points = {}
+    for folder in run_folders(out, bench):
+        corner, separator, value = folder.name.partition(f"_{parameter}_")
+        if not separator:
+            raise SystemExit(f"characterise: run folder {folder.name} names no {parameter}")
+        figures, notes = run_figures(folder)
+        points[(corner, float(value))] = (figures, notes, folder)
+    return points
+
+
+def run_line(arguments, status, cpu, wall, commit, jobs):
+    return (f"Run: `signoff sim {' '.join(arguments)}` at {commit}, {VIEW}; exit {status}; "
+            f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.")
+
+
+def plot(path, draw):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=100)
+    draw(axes)
+    axes.grid(True, linewidth=0.4, alpha=0.6)
+    figure.tight_layout()
+    figure.savefig(ROOT / path, dpi=100)
+    plt.close(figure)
+    print(f"characterise: drew {path}")
+
+
+def gain_cell(figures):
+    return f"{figures['gain_db']:.2f}" if "gain_db" in figures else "failed"
+
+
+# GAIN ACROSS RF FREQUENCY
+
+def gain_frequency(arguments):
+    out = ROOT / "build/characterisation/gain_vs_rf_frequency"
+    corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
+    frequencies = ",".join(f"{f:.4g}" for f in LO_FREQUENCIES)
+    command = [CONFIG, "conversion_swept", "--corner", ",".join(corners), "--at", f"lo_freq={frequencies}",
+               "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
+    status, _, cpu, wall, commit, jobs, command = sampled_run("gain_vs_rf_frequency", command, arguments.jobs,
+                                                               arguments.write_only)
+    corners = command[command.index("--corner") + 1].split(",")
+    points = sweep_points(out, "conversion_swept", "lo_freq")
+    failed = status != 0
+    lines = [run_line(command, status, cpu, wall, commit, jobs), "",
+             "The LO moves from 4.5 to 5.3 GHz with the IF fixed at 300 MHz (-30 dBm available) and the LO at "
+             "0 dBm available, so the wanted upper sideband runs from 4.8 to 5.6 GHz. Gain is the RF power "
+             "into 50 ohm over the available IF power.", "",
+             "| RF | LO | " + " | ".join(f"gain {corner}" for corner in corners) + " | " +
+             " | ".join(f"LO leak {corner}" for corner in corners) + " |",
+             "|---|---|" + "---|" * (2 * len(corners))]
+    curves = {corner: [] for corner in corners}
+    for lo in LO_FREQUENCIES:
+        gains, leaks = [], []
+        for corner in corners:
+            figures, _, _ = points.get((corner, float(lo)), ({}, {}, None))
+            if "gain_db" not in figures or abs(figures.get("rf_ghz", 0) - (lo + F_IF) / 1e9) > 1e-6:
+                failed = True
+                gains.append("failed")
+                leaks.append("")
+                continue
+            gains.append(f"{figures['gain_db']:.2f} dB")
+            leaks.append(f"{figures['lo_leak_dbm']:.1f} dBm")
+            curves[corner].append(((lo + F_IF) / 1e9, figures["gain_db"]))
+        lines.append(f"| {(lo + F_IF) / 1e9:.1f} GHz | {lo / 1e9:.1f} GHz | " + " | ".join(gains + leaks) + " |")
+    summary = []
+    for corner, curve in curves.items():
+        if not curve:
+            continue
+        best = max(curve, key=lambda point: point[1])
+        above = [f for f, gain in curve if gain >= best[1] - 3]
+        summary.append(f"- {corner}: highest gain {best[1]:.2f} dB at {best[0]:.1f} GHz, within 3 dB of it from "
+                       f"{min(above):.1f} to {max(above):.1f} GHz (on the 100 MHz grid), "
+                       f"{'at least' if min(g for _, g in curve) >= GAIN_MIN_DB else 'below'} 0 dB over the whole sweep.")
+    lines += [""] + summary
+    write_block(DOCUMENT, "gain_vs_rf_frequency", "\n".join(lines), GENERATOR)
+
+    def draw(axes):
+        for corner, curve in curves.items():
+            if curve:
+                axes.plot(*zip(*curve), marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
+        axes.axhline(GAIN_MIN_DB, color="black", linewidth=0.8, linestyle="--", label="0 dB limit at 5.2 GHz")
+        axes.axvline(5.2, color="grey", linewidth=0.8, linestyle=":")
+        axes.set_xlabel("RF frequency (GHz), LO = RF - 300 MHz")
+        axes.set_ylabel("conversion gain (dB)")
+        axes.set_title("Conversion gain across RF frequency (LO 0 dBm, IF -30 dBm)", fontsize=10)
+        axes.legend(fontsize=8)
+
+    plot("doc/gain_vs_rf_frequency.png", draw)
+    print(f"characterise: gain across RF frequency: {'FAILED' if failed else 'done'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+# GAIN AGAINST LO POWER
+
+def gain_lo_power(arguments):
+    out = ROOT / "build/characterisation/gain_vs_lo_power"
+    corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
+    command = [CONFIG, "conversion", "--corner", ",".join(corners), "--at", "lo_dbm=" + ",".join(map(str, LO_POWERS)),
+               "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
+    status, _, cpu, wall, commit, jobs, command = sampled_run("gain_vs_lo_power", command, arguments.jobs,
+                                                               arguments.write_only)
+    corners = command[command.index("--corner") + 1].split(",")
+    points = sweep_points(out, "conversion", "lo_dbm")
+    failed = status != 0
+    lines = [run_line(command, status, cpu, wall, commit, jobs), "",
+             "The LO's available power moves from -6 to +6 dBm at 4.9 GHz, with the IF at 300 MHz and -30 dBm "
+             "available; the gain is measured at 5.2 GHz.", "",
+             "| LO available | " + " | ".join(f"gain {corner}" for corner in corners) + " | " +
+             " | ".join(f"LO leak {corner}" for corner in corners) + " |",
+             "|---|" + "---|" * (2 * len(corners))]
+    curves = {corner: [] for corner in corners}
+    for power in LO_POWERS:
+        gains, leaks = [], []
+        for corner in corners:
+            figures, _, _ = points.get((corner, float(power)), ({}, {}, None))
+            if "gain_db" not in figures:
+                failed = True
+                gains.append("failed")
+                leaks.append("")
+                continue
+            gains.append(f"{figures['gain_db']:.2f} dB")
+            leaks.append(f"{figures['lo_leak_dbm']:.1f} dBm")
+            curves[corner].append((power, figures["gain_db"]))
+        lines.append(f"| {power:+d} dBm | " + " | ".join(gains + leaks) + " |")
+    summary = []
+    for corner, curve in curves.items():
+        if len(curve) == len(LO_POWERS):
+            gains = dict(curve)
+            summary.append(f"- {corner}: {gains[-6] - gains[0]:+.2f} dB at -6 dBm and {gains[6] - gains[0]:+.2f} dB "
+                           f"at +6 dBm against the gain at 0 dBm.")
+    lines += [""] + summary
+    write_block(DOCUMENT, "gain_vs_lo_power", "\n".join(lines), GENERATOR)
+
+    def draw(axes):
+        for corner, curve in curves.items():
+            if curve:
+                axes.plot(*zip(*curve), marker="o", markersize=3, color=COLOURS.get(corner), label=corner)
+        axes.axhline(GAIN_MIN_DB, color="black", linewidth=0.8, linestyle="--", label="0 dB limit")
+        axes.set_xlabel("LO available power (dBm)")
+        axes.set_ylabel("conversion gain at 5.2 GHz (dB)")
+        axes.set_title("Conversion gain against LO power (4.9 GHz LO, IF -30 dBm)", fontsize=10)
+        axes.set_xticks(LO_POWERS)
+        axes.legend(fontsize=8)
+
+    plot("doc/gain_vs_lo_power.png", draw)
+    print(f"characterise: gain against LO power: {'FAILED' if failed else 'done'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+# RFOUT SPECTRUM
+
+TONES = (("wanted (LO + IF)", 5.2e9), ("LO", 4.9e9), ("image (LO - IF)", 4.6e9), ("2xLO", 9.8e9),
+         ("4xLO", 19.6e9), ("IF", 0.3e9), ("2xLO + IF", 10.1e9), ("3xLO", 14.7e9))
+
+
+def spectrum(arguments):
+    out = ROOT / "build/characterisation/rfout_spectrum"
+    command = [MAIN_CONFIG, "conversion", "--corner", "tt", "-j", "1", "--out", str(out.relative_to(ROOT))]
+    status, _, cpu, wall, commit, jobs, command = sampled_run("rfout_spectrum", command, 1, arguments.write_only)
+    folders = run_folders(out, "conversion")
+    if status != 0 or len(folders) != 1:
+        write_block(DOCUMENT, "rfout_spectrum", run_line(command, status, cpu, wall, commit, jobs) +
+                    f"\n\nFailed: {len(folders)} run folders, exit {status}.", GENERATOR)
+        return 1
+    folder = folders[0]
+    figures, _ = run_figures(folder)
+    try:
+        data = read_wrdata(folder / "conversion.dat")
+        end = data["time"][-1]
+        samples = window(data["time"], data["v(rfload)"], end - WINDOW, WINDOW, int(round(WINDOW / 5e-12)))
+        frequencies, levels = line_spectrum(samples, WINDOW, SPECTRUM_TOP)
+    except (MeasureError, KeyError) as error:
+        raise SystemExit(f"characterise: {folder}: {error}")
+    level_at = {round(f / 1e8): level for f, level in zip(frequencies, levels)}
+    wanted = level_at[52]
+    # The post measured the same run: its wanted tone must be this bin.
+    if "rf_dbm" not in figures or abs(figures["rf_dbm"] - wanted) > 0.01:
+        raise SystemExit(f"characterise: the 5.2 GHz bin ({wanted:.2f} dBm) differs from the post's rf_dbm "
+                         f"({figures.get('rf_dbm')})")
+    named = {round(f / 1e8) for _, f in TONES}
+    others = sorted(((level, f) for f, level in zip(frequencies, levels) if round(f / 1e8) not in named and f > 0),
+                    reverse=True)[:3]
+    lines = [run_line(command, status, cpu, wall, commit, jobs), "",
+             "RFOUT (the 50 ohm load) over the run's last 10 ns, after 5 ns of settling: every 100 MHz bin from DC to "
+             "20 GHz, from an FFT of the window resampled at 5 ps. IF 300 MHz at -30 dBm available, LO 4.9 GHz at "
+             "0 dBm available.", "",
+             "| tone | frequency | level | relative to the wanted tone |", "|---|---|---|---|"]
+    for name, f in TONES:
+        level = level_at[round(f / 1e8)]
+        lines.append(f"| {name} | {f / 1e9:.1f} GHz | {level:.1f} dBm | {level - wanted:+.1f} dBc |")
+    lines += ["", "The highest other bins: " + ", ".join(f"{f / 1e9:.1f} GHz at {level:.1f} dBm" for level, f in others)
+              + ".", f"The DC bin reads {levels[0]:.1f} dBm (the 20 pF block leaves none to speak of)."]
+    write_block(DOCUMENT, "rfout_spectrum", "\n".join(lines), GENERATOR)
+
+    floor = math.floor(min(level for level in levels if math.isfinite(level)) / 10) * 10
+
+    def draw(axes):
+        shown = [max(level, floor) for level in levels]
+        axes.vlines(frequencies / 1e9, floor, shown, color="tab:blue", linewidth=1.2)
+        for name, f in TONES[:5]:
+            level = level_at[round(f / 1e8)]
+            axes.annotate(f"{name.split(' ')[0]}\n{f / 1e9:.1f} GHz", (f / 1e9, level), xytext=(0, 6),
+                          textcoords="offset points", ha="center", fontsize=7)
+        axes.set_ylim(floor, wanted + 18)
+        axes.set_xlim(-0.3, SPECTRUM_TOP / 1e9 + 0.3)
+        axes.set_xlabel("frequency (GHz), 100 MHz bins")
+        axes.set_ylabel("power into 50 ohm (dBm)")
+        axes.set_title("RFOUT spectrum at tt (IF -30 dBm at 300 MHz, LO 0 dBm at 4.9 GHz)", fontsize=10)
+
+    plot("doc/rfout_spectrum.png", draw)
+    return 0
+
+
+# TEST-MODE ESTIMATE
+
+CROSSINGS_DOCUMENT = "doc/crossings.md"
+CROSSING_RUN = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| test_mode_error \|.*\| `(signoff sim [^`]+)` at (\w+) \|$")
+CROSSING_FIGURES = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| (.*) \|$")
+FAILED_CROSSING = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| test_mode_error \| *\| [^|]+ \| (failed: [^|]+) \|")
+
+
+def crossing_estimates(text):
+    """{crossing: {'figures', 'command', 'commit', 'failed'}} of the test_mode entries in doc/crossings.md."""
+    found = {}
+    for line in text.splitlines():
+        if match := CROSSING_RUN.match(line):
+            found.setdefault(match.group(1), {}).update(command=match.group(2), commit=match.group(3))
+        if match := FAILED_CROSSING.match(line):
+            found.setdefault(match.group(1), {})["failed"] = match.group(2).split(";")[0].strip()
+        elif (match := CROSSING_FIGURES.match(line)) and "estimated_gain_db =" in match.group(2):
+            figures = {}
+            for word in match.group(2).split(", "):
+                name, separator, value = word.partition(" = ")
+                if separator:
+                    try:
+                        figures[name] = float(value)
+                    except ValueError:
+                        raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT}: '{word}' is not a figure") from None
+            found.setdefault(match.group(1), {})["figures"] = figures
+    return found
+
+
+def test_mode_plot(arguments):
+    out = ROOT / "build/characterisation/test_mode_corners"
+    command = [MAIN_CONFIG, "test_mode", "--corner", ",".join(CORNERS), "-j", str(arguments.jobs),
+               "--out", str(out.relative_to(ROOT))]
+    status, _, cpu, wall, commit, jobs, command = sampled_run("test_mode_corners", command, arguments.jobs,
+                                                               arguments.write_only)
+    failed = status != 0
+    points = []
+    lines = ["The test mode's gain estimate (`python3 -m measure test_mode`, the committed calibration at typical) "
+             "against the conversion gain simulated in the same run, at the three sign-off corners and at the "
+             f"crossings of {CROSSINGS_DOCUMENT}. The limit is {ESTIMATE_LIMIT_DB} dB either way.", "",
+             "Corners: " + run_line(command, status, cpu, wall, commit, jobs)[5:], "",
+             "| point | source | simulated gain | estimated gain | error | run |", "|---|---|---|---|---|---|"]
+    folders = {folder.name: folder for folder in run_folders(out, "test_mode")}
+    for corner in CORNERS:
+        figures, _ = run_figures(folders[corner]) if corner in folders else ({}, {})
+        if "estimated_gain_db" not in figures or "simulated_gain_db" not in figures:
+            failed = True
+            lines.append(f"| {corner} | sign-off corner | failed | | | `signoff sim {' '.join(command)}` |")
+            continue
+        points.append((corner, "corner", figures["simulated_gain_db"], figures["estimated_gain_db"]))
+        lines.append(f"| {corner} | sign-off corner | {figures['simulated_gain_db']:.2f} dB | "
+                     f"{figures['estimated_gain_db']:.2f} dB | {figures['estimate_signed_db']:+.2f} dB | "
+                     f"above, at {commit} |")
+    crossings = crossing_estimates((ROOT / CROSSINGS_DOCUMENT).read_text())
+    if not crossings:
+        raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT} holds no test_mode entry")
+    commits = set()
+    for name, entry in crossings.items():
+        figures = entry.get("figures", {})
+        run = f"`{entry['command']}` at {entry['commit']}" if "command" in entry else "no run named"
+        commits.add(entry.get("commit"))
+        if "estimated_gain_db" not in figures or "simulated_gain_db" not in figures:
+            lines.append(f"| {name} | crossing | {entry.get('failed', 'no figure')} | | | {run} |")
+            continue
+        points.append((name, "crossing", figures["simulated_gain_db"], figures["estimated_gain_db"]))
+        lines.append(f"| {name} | crossing | {figures['simulated_gain_db']:.2f} dB | {figures['estimated_gain_db']:.2f} dB | "
+                     f"{figures['estimate_signed_db']:+.2f} dB | {run} |")
+    worst = max(points, key=lambda point: abs(point[3] - point[2]))
+    missing = [name for name, entry in crossings.items() if "estimated_gain_db" not in entry.get("figures", {})]
+    lines += ["", f"The largest error is {worst[3] - worst[2]:+.2f} dB, at {worst[0]}, over {len(points)} points."]
+    if missing:
+        lines.append(f"The crossings {', '.join(missing)} have no test-mode figure in {CROSSINGS_DOCUMENT} "
+                     "(their runs failed), so they are not plotted.")
+    if len(commits - {None}) > 1 or commits - {None} != {commit.split()[0]}:
+        lines.append(f"Note that the crossings' figures come from the commits {', '.join(sorted(commits - {None}))} "
+                     f"recorded there, not from {commit.split()[0]}.")
+    write_block(DOCUMENT, "test_mode_plot", "\n".join(lines), GENERATOR)
+
+    def draw(axes):
+        low = math.floor(min(min(p[2], p[3]) for p in points)) - 1
+        high = math.ceil(max(max(p[2], p[3]) for p in points)) + 1
+        line = [low, high]
+        axes.fill_between(line, [low - ESTIMATE_LIMIT_DB, high - ESTIMATE_LIMIT_DB],
+                          [low + ESTIMATE_LIMIT_DB, high + ESTIMATE_LIMIT_DB], color="tab:green", alpha=0.15,
+                          label=f"+-{ESTIMATE_LIMIT_DB} dB limit")
+        axes.plot(line, line, color="black", linewidth=0.8, label="estimate = simulated")
+        for kind, marker, colour in (("corner", "o", "tab:blue"), ("crossing", "s", "tab:orange")):
+            chosen = [p for p in points if p[1] == kind]
+            axes.scatter([p[2] for p in chosen], [p[3] for p in chosen], marker=marker, color=colour, s=22,
+                         label="sign-off corners" if kind == "corner" else "crossings", zorder=3)
+        for name, kind, simulated, estimated in points:
+            if kind == "corner":
+                axes.annotate(name, (simulated, estimated), xytext=(5, -10), textcoords="offset points", fontsize=7)
+        axes.set_xlim(low, high)
+        axes.set_ylim(low, high)
+        axes.set_aspect("equal")
+        axes.set_xlabel("simulated conversion gain (dB)")
+        axes.set_ylabel("test-mode estimate (dB)")
+        axes.set_title("Test-mode gain estimate against simulated gain", fontsize=10)
+        axes.legend(fontsize=8, loc="upper left")
+
+    plot("doc/test_mode_estimate.png", draw)
+    print(f"characterise: test-mode estimate: {'FAILED' if failed else 'done'}, worst {worst[3] - worst[2]:+.2f} dB")
+    return 1 if failed else 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(
+        prog="tools/characterise.py",
+        description=f"The datasheet's characterisation runs through `signoff sim`, written into {DOCUMENT} with a "
+                    "plot each in doc/. Exits 1 if a run failed or a point has no figure.")
+    parser.add_argument("target", choices=["gain-frequency", "gain-lo-power", "spectrum", "test-mode-plot"])
+    parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
+    parser.add_argument("--corners", help="gain-frequency and gain-lo-power: these corners (comma-separated)")
+    parser.add_argument("--write-only", action="store_true",
+                        help="run nothing: write the table and redraw the plot from the last recorded run")
+    arguments = parser.parse_args(argv[1:])
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        raise SystemExit(f"characterise: --jobs must be 1 to {MAX_JOBS}")
+    target = {"gain-frequency": gain_frequency, "gain-lo-power": gain_lo_power, "spectrum": spectrum,
+              "test-mode-plot": test_mode_plot}[arguments.target]
+    return target(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
