@@ -4,11 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -51,6 +46,11 @@ def run_line(arguments, status, cpu, wall, commit, jobs):
 
 
 def plot(path, draw):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=100)
     draw(axes)
     axes.grid(True, linewidth=0.4, alpha=0.6)
@@ -253,6 +253,8 @@ CROSSINGS_DOCUMENT = "doc/crossings.md"
 CROSSING_RUN = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| test_mode_error \|.*\| `(signoff sim [^`]+)` at (\w+) \|$")
 CROSSING_FIGURES = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| (.*) \|$")
 FAILED_CROSSING = re.compile(r"^\| (\w+) \| test_mode \| [\d.]+ V \| test_mode_error \| *\| [^|]+ \| (failed: [^|]+) \|")
+SPARSE_HEADER = "| crossing | test_mode_error | signed | simulated gain |"
+SPARSE_ROW = re.compile(r"^\| (\w+) \| ([-+\d.]+) dB \| ([-+\d.]+) dB \| ([-+\d.]+) dB \|")
 
 
 def crossing_estimates(text):
@@ -273,6 +275,25 @@ def crossing_estimates(text):
                     except ValueError:
                         raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT}: '{word}' is not a figure") from None
             found.setdefault(match.group(1), {})["figures"] = figures
+    return found
+
+
+def sparse_estimates(text):
+    """{crossing: (simulated, estimated)} of the hand-run Sparse table that doc/crossings.md keeps for
+    the crossings whose bench found no operating point."""
+    lines = text.splitlines()
+    found = {}
+    starts = [index for index, line in enumerate(lines) if line.startswith(SPARSE_HEADER)]
+    if len(starts) > 1:
+        raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT} has {len(starts)} Sparse tables")
+    for line in lines[starts[0] + 2:] if starts else []:
+        if not line.startswith("|"):
+            break
+        match = SPARSE_ROW.match(line)
+        if not match:
+            raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT}: cannot read the Sparse row '{line}'")
+        simulated, signed = float(match.group(4)), float(match.group(3))
+        found[match.group(1)] = (simulated, simulated + signed)
     return found
 
 
@@ -300,7 +321,8 @@ def test_mode_plot(arguments):
         lines.append(f"| {corner} | sign-off corner | {figures['simulated_gain_db']:.2f} dB | "
                      f"{figures['estimated_gain_db']:.2f} dB | {figures['estimate_signed_db']:+.2f} dB | "
                      f"above, at {commit} |")
-    crossings = crossing_estimates((ROOT / CROSSINGS_DOCUMENT).read_text())
+    record = (ROOT / CROSSINGS_DOCUMENT).read_text()
+    crossings, sparse = crossing_estimates(record), sparse_estimates(record)
     if not crossings:
         raise SystemExit(f"characterise: {CROSSINGS_DOCUMENT} holds no test_mode entry")
     commits = set()
@@ -310,6 +332,11 @@ def test_mode_plot(arguments):
         commits.add(entry.get("commit"))
         if "estimated_gain_db" not in figures or "simulated_gain_db" not in figures:
             lines.append(f"| {name} | crossing | {entry.get('failed', 'no figure')} | | | {run} |")
+            if name in sparse:
+                simulated, estimated = sparse[name]
+                points.append((name, "sparse", simulated, estimated))
+                lines.append(f"| {name} | crossing, Sparse outside signoff | {simulated:.2f} dB | {estimated:.2f} dB | "
+                             f"{estimated - simulated:+.2f} dB | the hand-run table of {CROSSINGS_DOCUMENT} |")
             continue
         points.append((name, "crossing", figures["simulated_gain_db"], figures["estimated_gain_db"]))
         lines.append(f"| {name} | crossing | {figures['simulated_gain_db']:.2f} dB | {figures['estimated_gain_db']:.2f} dB | "
@@ -318,8 +345,10 @@ def test_mode_plot(arguments):
     missing = [name for name, entry in crossings.items() if "estimated_gain_db" not in entry.get("figures", {})]
     lines += ["", f"The largest error is {worst[3] - worst[2]:+.2f} dB, at {worst[0]}, over {len(points)} points."]
     if missing:
-        lines.append(f"The crossings {', '.join(missing)} have no test-mode figure in {CROSSINGS_DOCUMENT} "
-                     "(their runs failed), so they are not plotted.")
+        lines.append(f"The test_mode bench failed at the crossings {', '.join(missing)} in {CROSSINGS_DOCUMENT}. "
+                     + ("Where that document gives the same deck's figures from Sparse run outside signoff, they are "
+                        "plotted as hollow squares; they are not CI's runs." if set(missing) & set(sparse) else
+                        "They are not plotted."))
     if len(commits - {None}) > 1 or commits - {None} != {commit.split()[0]}:
         lines.append(f"Note that the crossings' figures come from the commits {', '.join(sorted(commits - {None}))} "
                      f"recorded there, not from {commit.split()[0]}.")
@@ -333,10 +362,13 @@ def test_mode_plot(arguments):
                           [low + ESTIMATE_LIMIT_DB, high + ESTIMATE_LIMIT_DB], color="tab:green", alpha=0.15,
                           label=f"+-{ESTIMATE_LIMIT_DB} dB limit")
         axes.plot(line, line, color="black", linewidth=0.8, label="estimate = simulated")
-        for kind, marker, colour in (("corner", "o", "tab:blue"), ("crossing", "s", "tab:orange")):
+        for kind, label, style in (("corner", "sign-off corners", {"marker": "o", "color": "tab:blue"}),
+                                   ("crossing", "crossings", {"marker": "s", "color": "tab:orange"}),
+                                   ("sparse", "crossings, Sparse outside signoff",
+                                    {"marker": "s", "facecolors": "none", "edgecolors": "tab:orange"})):
             chosen = [p for p in points if p[1] == kind]
-            axes.scatter([p[2] for p in chosen], [p[3] for p in chosen], marker=marker, color=colour, s=22,
-                         label="sign-off corners" if kind == "corner" else "crossings", zorder=3)
+            if chosen:
+                axes.scatter([p[2] for p in chosen], [p[3] for p in chosen], s=22, label=label, zorder=3, **style)
         for name, kind, simulated, estimated in points:
             if kind == "corner":
                 axes.annotate(name, (simulated, estimated), xytext=(5, -10), textcoords="offset points", fontsize=7)

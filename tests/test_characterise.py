@@ -1,0 +1,55 @@
+"""Tests of tools/characterise.py's reading of the crossings record."""
+
+import pytest
+
+from tools import characterise
+
+RECORD = """\
+| crossing | bench | VCC | row | figure | limit | state | CPU s | run |
+|---|---|---|---|---|---|---|---|---|
+| cold_a | test_mode | 2.35 V | test_mode_error | 0.25 dB | <= 1.5 dB | met | 467 | `signoff sim records/crossings.toml test_mode --corner cold_a -j 1` at 1234abc |
+| cold_a | test_mode | 2.35 V | test_mode_settling | 0.1565 % | <= 2 % | met | 467 |  |
+| hot_b | test_mode | 2.65 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: no operating point; see run.log | 75 | `signoff sim records/crossings.toml test_mode --corner hot_b -j 1` at 5678def |
+
+| crossing | bench | VCC | every figure printed |
+|---|---|---|---|
+| cold_a | conversion | 2.35 V | gain_db = 9.7, rf_dbm = -20.3 |
+| cold_a | test_mode | 2.35 V | estimate_error_db = 0.25, estimate_signed_db = -0.25, estimated_gain_db = 9.4, simulated_gain_db = 9.65 |
+| hot_b | test_mode | 2.65 V |  |
+
+| crossing | test_mode_error | signed | simulated gain | combiner centre | test_mode_settling |
+|---|---|---|---|---|---|
+| hot_b | 0.35 dB | +0.35 dB | 3.78 dB | 5.033 GHz | 1.13 % |
+
+Text after the table.
+"""
+
+
+def test_crossing_estimates_known_answer():
+    found = characterise.crossing_estimates(RECORD)
+    assert set(found) == {"cold_a", "hot_b"}
+    assert found["cold_a"]["commit"] == "1234abc"
+    assert found["cold_a"]["figures"]["estimated_gain_db"] == pytest.approx(9.4)
+    assert found["cold_a"]["figures"]["simulated_gain_db"] == pytest.approx(9.65)
+    assert "figures" not in found["hot_b"]
+    assert found["hot_b"]["failed"].startswith("failed: ngspice")
+
+
+def test_sparse_estimates_sign():
+    # +0.35 dB signed on 3.78 dB simulated: the estimate is 4.13 dB, not 3.43 dB.
+    assert characterise.sparse_estimates(RECORD) == {"hot_b": pytest.approx((3.78, 4.13))}
+    assert characterise.sparse_estimates(RECORD.replace("+0.35 dB |", "-0.35 dB |")) == {"hot_b": pytest.approx((3.78, 3.43))}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(SystemExit, match="not a figure"):
+        characterise.crossing_estimates(RECORD.replace("estimated_gain_db = 9.4", "estimated_gain_db = nine"))
+
+
+def test_garbled_sparse_row_fails():
+    with pytest.raises(SystemExit, match="Sparse row"):
+        characterise.sparse_estimates(RECORD.replace("| 3.78 dB |", "| n/a |"))
+
+
+def test_no_sparse_table_is_empty():
+    assert characterise.sparse_estimates(RECORD.split("| crossing | test_mode_error")[0]) == {}
