@@ -45,6 +45,11 @@ def run_line(arguments, status, cpu, wall, commit, jobs):
             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.")
 
 
+def caption(path, title, runs):
+    """The plot's image line and its caption, naming the runs it was drawn from."""
+    return f"\n![{title}]({Path(path).name})\n\n*{title}: drawn by {GENERATOR} from {runs}, {VIEW}.*"
+
+
 def plot(path, draw):
     import matplotlib
 
@@ -58,10 +63,6 @@ def plot(path, draw):
     figure.savefig(ROOT / path, dpi=100)
     plt.close(figure)
     print(f"characterise: drew {path}")
-
-
-def gain_cell(figures):
-    return f"{figures['gain_db']:.2f}" if "gain_db" in figures else "failed"
 
 
 # GAIN ACROSS RF FREQUENCY
@@ -103,11 +104,16 @@ def gain_frequency(arguments):
         if not curve:
             continue
         best = max(curve, key=lambda point: point[1])
+        worst = min(curve, key=lambda point: point[1])
         above = [f for f, gain in curve if gain >= best[1] - 3]
-        summary.append(f"- {corner}: highest gain {best[1]:.2f} dB at {best[0]:.1f} GHz, within 3 dB of it from "
-                       f"{min(above):.1f} to {max(above):.1f} GHz (on the 100 MHz grid), "
-                       f"{'at least' if min(g for _, g in curve) >= GAIN_MIN_DB else 'below'} 0 dB over the whole sweep.")
+        ends = [word for word, cut in (("lower", min(above) <= curve[0][0]), ("upper", max(above) >= curve[-1][0])) if cut]
+        edge = f" (cut by the sweep's {' and '.join(ends)} end)" if ends else ""
+        summary.append(f"- {corner}: highest gain {best[1]:.2f} dB at {best[0]:.1f} GHz, lowest {worst[1]:.2f} dB at "
+                       f"{worst[0]:.1f} GHz. The points within 3 dB of the highest run from {min(above):.1f} to "
+                       f"{max(above):.1f} GHz{edge}.")
     lines += [""] + summary
+    lines.append(caption("doc/gain_vs_rf_frequency.png", "Conversion gain across RF frequency",
+                         f"`signoff sim {' '.join(command)}` at {commit}"))
     write_block(DOCUMENT, "gain_vs_rf_frequency", "\n".join(lines), GENERATOR)
 
     def draw(axes):
@@ -165,6 +171,8 @@ def gain_lo_power(arguments):
             summary.append(f"- {corner}: {gains[-6] - gains[0]:+.2f} dB at -6 dBm and {gains[6] - gains[0]:+.2f} dB "
                            f"at +6 dBm against the gain at 0 dBm.")
     lines += [""] + summary
+    lines.append(caption("doc/gain_vs_lo_power.png", "Conversion gain against LO power",
+                         f"`signoff sim {' '.join(command)}` at {commit}"))
     write_block(DOCUMENT, "gain_vs_lo_power", "\n".join(lines), GENERATOR)
 
     def draw(axes):
@@ -226,6 +234,8 @@ def spectrum(arguments):
         lines.append(f"| {name} | {f / 1e9:.1f} GHz | {level:.1f} dBm | {level - wanted:+.1f} dBc |")
     lines += ["", "The highest other bins: " + ", ".join(f"{f / 1e9:.1f} GHz at {level:.1f} dBm" for level, f in others)
               + ".", f"The DC bin reads {levels[0]:.1f} dBm (the 20 pF block leaves none to speak of)."]
+    lines.append(caption("doc/rfout_spectrum.png", "RFOUT spectrum at tt",
+                         f"`signoff sim {' '.join(command)}` at {commit}"))
     write_block(DOCUMENT, "rfout_spectrum", "\n".join(lines), GENERATOR)
 
     floor = math.floor(min(level for level in levels if math.isfinite(level)) / 10) * 10
@@ -352,6 +362,8 @@ def test_mode_plot(arguments):
     if len(commits - {None}) > 1 or commits - {None} != {commit.split()[0]}:
         lines.append(f"Note that the crossings' figures come from the commits {', '.join(sorted(commits - {None}))} "
                      f"recorded there, not from {commit.split()[0]}.")
+    lines.append(caption("doc/test_mode_estimate.png", "Test-mode estimate against simulated gain",
+                         f"`signoff sim {' '.join(command)}` at {commit} and the runs of {CROSSINGS_DOCUMENT} named above"))
     write_block(DOCUMENT, "test_mode_plot", "\n".join(lines), GENERATOR)
 
     def draw(axes):
