@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.figures import F_IF, WINDOW  # noqa: E402
 from measure.waves import line_spectrum, read_wrdata, window  # noqa: E402
-from tools.records import (MAIN_CONFIG, MAX_JOBS, VIEW, minutes, run_figures, run_folders,  # noqa: E402
-                           sampled_run, side_by_side, write_block)
+from tools.records import (MAIN_CONFIG, MAX_JOBS, VIEW, minutes, row_lines, run_figures,  # noqa: E402
+                           run_folders, sampled_run, side_by_side, write_block)
 
 CONFIG = "records/characterisation.toml"
 DOCUMENT = "doc/characterisation.md"
@@ -139,38 +139,44 @@ def gain_lo_power(arguments):
     corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
     command = [CONFIG, "conversion", "--corner", ",".join(corners), "--at", "lo_dbm=" + ",".join(map(str, LO_POWERS)),
                "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    status, _, cpu, wall, commit, jobs, command = sampled_run("gain_vs_lo_power", command, arguments.jobs,
-                                                               arguments.write_only)
+    status, text, cpu, wall, commit, jobs, command = sampled_run("gain_vs_lo_power", command, arguments.jobs,
+                                                                  arguments.write_only)
     corners = command[command.index("--corner") + 1].split(",")
     points = sweep_points(out, "conversion", "lo_dbm")
-    failed = status != 0
+    verdicts = row_lines(text)
+    # The conversion rows hold at 0 dBm; beyond it a missed row is a result of the sweep, not a failed run.
+    failed = status != 0 and not any(state == "missed" for state, _ in verdicts.values())
     lines = [run_line(command, status, cpu, wall, commit, jobs), "",
              "The LO's available power moves from -6 to +6 dBm at 4.9 GHz, with the IF at 300 MHz and -30 dBm "
-             "available; the gain is measured at 5.2 GHz.", "",
-             "| LO available | " + " | ".join(f"gain {corner}" for corner in corners) + " | " +
-             " | ".join(f"LO leak {corner}" for corner in corners) + " |",
-             "|---|" + "---|" * (2 * len(corners))]
+             "available. The gain is measured at 5.2 GHz, and the LO tones at RFOUT in the same window.", "",
+             "| LO available | " + " | ".join(f"gain {corner}" for corner in corners) + " |",
+             "|---|" + "---|" * len(corners)]
+    tones = ["", "| LO available | corner | LO leak | 2xLO | 4xLO | image |", "|---|---|---|---|---|---|"]
     curves = {corner: [] for corner in corners}
     for power in LO_POWERS:
-        gains, leaks = [], []
+        gains = []
         for corner in corners:
             figures, _, _ = points.get((corner, float(power)), ({}, {}, None))
-            if "gain_db" not in figures:
+            if any(name not in figures for name in ("gain_db", "lo_leak_dbm", "lo2_dbc", "lo4_dbc", "image_dbc")):
                 failed = True
                 gains.append("failed")
-                leaks.append("")
+                tones.append(f"| {power:+d} dBm | {corner} | failed | | | |")
                 continue
             gains.append(f"{figures['gain_db']:.2f} dB")
-            leaks.append(f"{figures['lo_leak_dbm']:.1f} dBm")
+            tones.append(f"| {power:+d} dBm | {corner} | {figures['lo_leak_dbm']:.1f} dBm | {figures['lo2_dbc']:.1f} dBc | "
+                         f"{figures['lo4_dbc']:.1f} dBc | {figures['image_dbc']:.1f} dBc |")
             curves[corner].append((power, figures["gain_db"]))
-        lines.append(f"| {power:+d} dBm | " + " | ".join(gains + leaks) + " |")
-    summary = []
+        lines.append(f"| {power:+d} dBm | " + " | ".join(gains) + " |")
+    lines += tones + [""]
     for corner, curve in curves.items():
         if len(curve) == len(LO_POWERS):
             gains = dict(curve)
-            summary.append(f"- {corner}: {gains[-6] - gains[0]:+.2f} dB at -6 dBm and {gains[6] - gains[0]:+.2f} dB "
-                           f"at +6 dBm against the gain at 0 dBm.")
-    lines += [""] + summary
+            lines.append(f"- {corner}: {gains[-6] - gains[0]:+.2f} dB at -6 dBm and {gains[6] - gains[0]:+.2f} dB "
+                         f"at +6 dBm against the gain at 0 dBm.")
+    lines += ["", "signoff judges the conversion bench's rows over every point of the sweep, although they hold at "
+              "0 dBm. Its verdicts:", ""]
+    lines += [f"- {name}: {state}, {detail}" for name, (state, detail) in verdicts.items()] or ["- none printed"]
+    failed = failed or not verdicts
     lines.append(caption("doc/gain_vs_lo_power.png", "Conversion gain against LO power",
                          f"`signoff sim {' '.join(command)}` at {commit}"))
     write_block(DOCUMENT, "gain_vs_lo_power", "\n".join(lines), GENERATOR)
