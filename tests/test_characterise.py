@@ -53,3 +53,9 @@ def test_garbled_sparse_row_fails():
 
 def test_no_sparse_table_is_empty():
     assert characterise.sparse_estimates(RECORD.split("| crossing | test_mode_error")[0]) == {}
+
+
+@pytest.mark.parametrize("ghz, name", [(5.2, "LO + IF"), (4.6, "LO - IF"), (14.4, "3xLO - IF"), (15.0, "3xLO + IF"),
+                                       (5.8, "LO + 3xIF"), (0.6, "2xIF"), (9.8, "2xLO")])
+def test_mixing_product_known_answers(ghz, name):
+    assert characterise.mixing_product(ghz * 1e9) == name

@@ -199,8 +199,26 @@ def gain_lo_power(arguments):
 
 # RFOUT SPECTRUM
 
-TONES = (("wanted (LO + IF)", 5.2e9), ("LO", 4.9e9), ("image (LO - IF)", 4.6e9), ("2xLO", 9.8e9),
-         ("4xLO", 19.6e9), ("IF", 0.3e9), ("2xLO + IF", 10.1e9), ("3xLO", 14.7e9))
+F_LO = 4.9e9
+# name, frequency, and where the plot puts its label (points right and up of the line's top)
+TONES = (("wanted (LO + IF)", 5.2e9, (16, 4)), ("LO", 4.9e9, (-4, 4)), ("image (LO - IF)", 4.6e9, (-20, 4)),
+         ("2xLO", 9.8e9, (0, 6)), ("4xLO", 19.6e9, (-10, 6)), ("IF", 0.3e9, None), ("2xLO + IF", 10.1e9, None),
+         ("3xLO - IF", 14.4e9, None), ("3xLO + IF", 15.0e9, None))
+
+
+def mixing_product(frequency, orders=4):
+    """The lowest-order m xLO + n xIF that lands on `frequency` (100 MHz grid), as text."""
+    found = []
+    for m in range(orders + 1):
+        for n in range(-3 * orders, 3 * orders + 1):
+            if abs(m * F_LO + n * F_IF - frequency) < 1e6 and (m or n > 0):
+                found.append((m + abs(n), m, n))
+    if not found:
+        return "no product of low order"
+    _, m, n = min(found)
+    lo = {0: "", 1: "LO"}.get(m, f"{m}xLO")
+    intermediate = {1: "IF"}.get(abs(n), f"{abs(n)}xIF") if n else ""
+    return f"{lo} {'+' if n > 0 else '-'} {intermediate}".strip(" +") if lo and intermediate else lo or intermediate
 
 
 def spectrum(arguments):
@@ -227,19 +245,21 @@ def spectrum(arguments):
     if "rf_dbm" not in figures or abs(figures["rf_dbm"] - wanted) > 0.01:
         raise SystemExit(f"characterise: the 5.2 GHz bin ({wanted:.2f} dBm) differs from the post's rf_dbm "
                          f"({figures.get('rf_dbm')})")
-    named = {round(f / 1e8) for _, f in TONES}
+    named = {round(f / 1e8) for _, f, _ in TONES}
     others = sorted(((level, f) for f, level in zip(frequencies, levels) if round(f / 1e8) not in named and f > 0),
-                    reverse=True)[:3]
+                    reverse=True)[:4]
     lines = [run_line(command, status, cpu, wall, commit, jobs), "",
              "RFOUT (the 50 ohm load) over the run's last 10 ns, after 5 ns of settling: every 100 MHz bin from DC to "
              "20 GHz, from an FFT of the window resampled at 5 ps. IF 300 MHz at -30 dBm available, LO 4.9 GHz at "
              "0 dBm available.", "",
              "| tone | frequency | level | relative to the wanted tone |", "|---|---|---|---|"]
-    for name, f in TONES:
+    for name, f, _ in TONES:
         level = level_at[round(f / 1e8)]
         lines.append(f"| {name} | {f / 1e9:.1f} GHz | {level:.1f} dBm | {level - wanted:+.1f} dBc |")
-    lines += ["", "The highest other bins: " + ", ".join(f"{f / 1e9:.1f} GHz at {level:.1f} dBm" for level, f in others)
-              + ".", f"The DC bin reads {levels[0]:.1f} dBm (the 20 pF block leaves none to speak of)."]
+    lines += ["", "The highest other bins are " + ", ".join(
+        f"{f / 1e9:.1f} GHz ({mixing_product(f)}) at {level:.1f} dBm" for level, f in others) + ". "
+        f"The DC bin reads {levels[0]:.1f} dBm behind the 20 pF block. The bins under about -90 dBm are not "
+        "resolved as tones by this run: telling them from the transient's numerical error would take a tighter one."]
     lines.append(caption("doc/rfout_spectrum.png", "RFOUT spectrum at tt",
                          f"`signoff sim {' '.join(command)}` at {commit}"))
     write_block(DOCUMENT, "rfout_spectrum", "\n".join(lines), GENERATOR)
@@ -249,10 +269,10 @@ def spectrum(arguments):
     def draw(axes):
         shown = [max(level, floor) for level in levels]
         axes.vlines(frequencies / 1e9, floor, shown, color="tab:blue", linewidth=1.2)
-        for name, f in TONES[:5]:
-            level = level_at[round(f / 1e8)]
-            axes.annotate(f"{name.split(' ')[0]}\n{f / 1e9:.1f} GHz", (f / 1e9, level), xytext=(0, 6),
-                          textcoords="offset points", ha="center", fontsize=7)
+        for name, f, offset in TONES:
+            if offset:
+                axes.annotate(f"{name.split(' ')[0]}\n{f / 1e9:.1f} GHz", (f / 1e9, level_at[round(f / 1e8)]),
+                              xytext=offset, textcoords="offset points", ha="center", fontsize=7)
         axes.set_ylim(floor, wanted + 18)
         axes.set_xlim(-0.3, SPECTRUM_TOP / 1e9 + 0.3)
         axes.set_xlabel("frequency (GHz), 100 MHz bins")
@@ -260,6 +280,7 @@ def spectrum(arguments):
         axes.set_title("RFOUT spectrum at tt (IF -30 dBm at 300 MHz, LO 0 dBm at 4.9 GHz)", fontsize=10)
 
     plot("doc/rfout_spectrum.png", draw)
+    print(f"characterise: RFOUT spectrum: wanted {wanted:.2f} dBm, 2xLO {level_at[98] - wanted:+.1f} dBc")
     return 0
 
 
