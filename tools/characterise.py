@@ -45,6 +45,11 @@ def run_line(arguments, status, cpu, wall, commit, jobs):
             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.")
 
 
+def words(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
+
 def caption(path, title, runs):
     """The plot's image line and its caption, naming the runs it was drawn from."""
     return f"\n![{title}]({Path(path).name})\n\n*{title}: drawn by {GENERATOR} from {runs}, {VIEW}.*"
@@ -368,7 +373,7 @@ def test_mode_plot(arguments):
         run = f"`{entry['command']}` at {entry['commit']}" if "command" in entry else "no run named"
         commits.add(entry.get("commit"))
         if "estimated_gain_db" not in figures or "simulated_gain_db" not in figures:
-            lines.append(f"| {name} | crossing | {entry.get('failed', 'no figure')} | | | {run} |")
+            lines.append(f"| {name} | crossing | {entry.get('failed', 'no figure').split(', Error:')[0]} | | | {run} |")
             if name in sparse:
                 simulated, estimated = sparse[name]
                 points.append((name, "sparse", simulated, estimated))
@@ -382,12 +387,12 @@ def test_mode_plot(arguments):
     missing = [name for name, entry in crossings.items() if "estimated_gain_db" not in entry.get("figures", {})]
     lines += ["", f"The largest error is {worst[3] - worst[2]:+.2f} dB, at {worst[0]}, over {len(points)} points."]
     if missing:
-        lines.append(f"The test_mode bench failed at the crossings {', '.join(missing)} in {CROSSINGS_DOCUMENT}. "
+        lines.append(f"The test_mode bench failed at the crossings {words(missing)} in {CROSSINGS_DOCUMENT}. "
                      + ("Where that document gives the same deck's figures from Sparse run outside signoff, they are "
                         "plotted as hollow squares; they are not CI's runs." if set(missing) & set(sparse) else
                         "They are not plotted."))
     if len(commits - {None}) > 1 or commits - {None} != {commit.split()[0]}:
-        lines.append(f"Note that the crossings' figures come from the commits {', '.join(sorted(commits - {None}))} "
+        lines.append(f"Note that the crossings' figures come from the commits {words(sorted(commits - {None}))} "
                      f"recorded there, not from {commit.split()[0]}.")
     lines.append(caption("doc/test_mode_estimate.png", "Test-mode estimate against simulated gain",
                          f"`signoff sim {' '.join(command)}` at {commit} and the runs of {CROSSINGS_DOCUMENT} named above"))
@@ -413,11 +418,10 @@ def test_mode_plot(arguments):
                 axes.annotate(name, (simulated, estimated), xytext=(5, -10), textcoords="offset points", fontsize=7)
         axes.set_xlim(low, high)
         axes.set_ylim(low, high)
-        axes.set_aspect("equal")
         axes.set_xlabel("simulated conversion gain (dB)")
         axes.set_ylabel("test-mode estimate (dB)")
         axes.set_title("Test-mode gain estimate against simulated gain", fontsize=10)
-        axes.legend(fontsize=8, loc="upper left")
+        axes.legend(fontsize=8, loc="lower right")
 
     plot("doc/test_mode_estimate.png", draw)
     print(f"characterise: test-mode estimate: {'FAILED' if failed else 'done'}, worst {worst[3] - worst[2]:+.2f} dB")
