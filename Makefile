@@ -9,6 +9,8 @@
 #   make slow-powerup  the bias's start-up on a 20 us VCC ramp, figures printed
 #   make sparams, operating-range
 #                 recorded runs outside CI (tools/rf_ports.py), written into doc/characterisation.md
+#   make gain-frequency, gain-lo-power, spectrum, test-mode-plot
+#                 the datasheet's curves (tools/characterise.py), written into doc/characterisation.md and doc/*.png
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
@@ -20,7 +22,8 @@ RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
-	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup sparams operating-range
+	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup sparams operating-range \
+	gain-frequency gain-lo-power spectrum test-mode-plot
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -97,6 +100,21 @@ sparams: all
 
 operating-range: all
 	python3 tools/rf_ports.py operating-range --jobs $(JOBS)
+
+# CHARACTERISATION
+# WRITE_ONLY=1 runs nothing and redraws from the last recorded run; CORNERS narrows the two sweeps.
+CHARACTERISE = python3 tools/characterise.py --jobs $(JOBS) $(if $(WRITE_ONLY),--write-only) $(if $(CORNERS),--corners $(CORNERS))
+gain-frequency: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) gain-frequency
+
+gain-lo-power: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) gain-lo-power
+
+spectrum: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) spectrum
+
+test-mode-plot: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) test-mode-plot
 
 logic-sim: logic
 	logic/run_logic.sh
