@@ -1,6 +1,7 @@
 * two_tone: the whole macro with two IF tones of equal available power, test off (a recorded run, not CI)
-* 275 and 325 MHz at tone_dbm each from the 100 ohm source, 4.9 GHz LO at 0 dBm; 5 ns to settle,
-* then a 40 ns window, coherent on the 25 MHz grid (measure/figures.py). The bench's IF source is
+* 275 and 325 MHz at tone_dbm each from the 100 ohm source, 4.9 GHz LO at 0 dBm; 25 ns to settle,
+* then a 40 ns window, coherent on the 25 MHz grid (measure/figures.py). After 5 ns only, the
+* products at -30 and -25 dBm a tone sat at about -55 dBc, with no 3:1 slope between them. The bench's IF source is
 * silent and the tones enter as Norton currents beside its 50 ohm halves, so the source impedance
 * and DC blocks are the bench's own. Each tone starts as a cosine, its step cancelled by a PWL.
 .param vdd=2.5 dvdd=1.2
@@ -23,7 +24,7 @@ I2nc 0 xboard.xif.bn PWL(0 {tone_amps} 1p {tone_amps} 6p 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 45n 0 5p
+tran 1p 65n 0 5p
 wrdata two_tone.dat v(rfload)
 .endc
 .end

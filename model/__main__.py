@@ -31,13 +31,28 @@ def inductor(frequency, inductance=L_S):
 
 
 def transfer_curves(folder, quad):
+    """if_gm's curve (vid, i_d), and the quad's CN-side current against CN about VCC (v, i)."""
     vid, currents = blocks.read_real(folder / "ifgm_dc.dat", [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]])
     i_d = sum(currents[:4]) - sum(currents[4:])
-    sweep, (v_cn, v_out) = blocks.read_real(folder / "follower_dc.dat", ["v(xdut.cn)", "v(rfout)"])
+    sweep, columns = blocks.read_real(folder / "quad_dc.dat", ["v(xdut.cn)"] + [blocks.current_vector(d) for d in quad["cn"]])
     rest = int(np.argmin(np.abs(sweep)))
     if abs(sweep[rest]) > 1e-9:
-        raise ModelError("the follower sweep has no point at CN = VCC")
-    return (vid, i_d), (v_cn - v_cn[rest], v_out - v_out[rest])
+        raise ModelError("the CN sweep has no point at CN = VCC")
+    return (vid, i_d), (columns[0] - columns[0][rest], sum(columns[1:]))
+
+
+def follower_rf(folder):
+    """(CN amplitude, V(load) / V(CN)) of the follower at 5.2 GHz, over the last two periods of each run."""
+    amplitudes, gains = [], []
+    for path in sorted(folder.glob("follower_rf_0*")):
+        time, (cn, load) = blocks.read_real(path, ["v(xdut.cn)", "v(rfload)"])
+        window = np.linspace(time[-1] - 2 / F_RF, time[-1], 801)
+        c, o = (harmonic(window, np.interp(window, time, values), F_RF) for values in (cn, load))
+        amplitudes.append(2 * abs(c))
+        gains.append(o / c)
+    if len(amplitudes) != 7:
+        raise ModelError(f"{len(amplitudes)} follower RF runs, not 7")
+    return np.array(amplitudes), np.array(gains)
 
 
 def network(folder, quad):
@@ -89,7 +104,7 @@ def macro_gain(folder):
 
 def read_blocks(folder, quad):
     """The Mixer and the combiner's figures from the block runs already in the folder."""
-    gm_curve, follower_curve = transfer_curves(folder, quad)
+    gm_curve, quad_curve = transfer_curves(folder, quad)
     frequency, z, follower_gain, divider = network(folder, quad)
     s1, s_square = switching(folder, quad, gm_curve)
 
@@ -102,7 +117,8 @@ def read_blocks(folder, quad):
     paper = combiner_abcd(inductor(frequency), 0 * y_p, 1j * omega * c_series[rf], 0 * y_n)
     paper_transimpedance, _ = combiner_transimpedance(paper)
 
-    mixer = Mixer(gm_curve, follower_curve, divider, s1, frequency, transimpedance, follower_gain)
+    combiner = combiner_network(frequency, abcd)
+    mixer = Mixer(gm_curve, quad_curve, follower_rf(folder), divider, s1, frequency, combiner.z, follower_gain)
     figures = {
         "gm_ms": 1e3 * mixer.gm, "ifgm_iip3_vid_v": math.sqrt(4 / 3 * abs(mixer.gm / mixer.a3)),
         "input_divider": abs(divider), "switching_s1": abs(s1), "switching_mean_square": s_square,
@@ -113,7 +129,7 @@ def read_blocks(folder, quad):
         "c_series_ff": 1e15 * c_series[rf], "c_node_cp_ff": 1e15 * np.imag(y_p[rf]) / omega[rf],
         "c_node_cn_ff": 1e15 * np.imag(y_n[rf]) / omega[rf], "follower_gain": abs(follower_gain[rf]),
     }
-    return mixer, combiner_network(frequency, abcd), figures
+    return mixer, combiner, figures
 
 
 def main():
@@ -125,7 +141,7 @@ def main():
     try:
         blocks.spiceinit(folder)
         quad = blocks.quad_devices()
-        for deck in ("transfer_dc", "network_ac", "switching", "noise"):
+        for deck in ("transfer_dc", "network_ac", "switching", "follower_rf", "noise"):
             blocks.run(deck, folder, quad)
         mixer, combiner, details = read_blocks(folder, quad)
         combiner.write_touchstone(str(folder / "combiner"))

@@ -40,6 +40,22 @@ def odd_fit(v, y, span):
     return coefficients[4], coefficients[2]
 
 
+def even_fit(amplitudes, gains, order=3):
+    """Complex c_n of g(A) / g(0) = 1 + c_1 A^2 + c_2 A^4 + c_3 A^6, from gains measured at amplitudes.
+
+    g(0) is taken from the fit itself (the smallest amplitude need not be zero). An even series keeps
+    the curve smooth at small A, so a two-tone through it shows third-order products falling 3 dB
+    for each dB of drive, which a piecewise-linear table would not.
+    """
+    if len(amplitudes) < order + 2:
+        raise ModelError(f"{len(amplitudes)} amplitudes cannot fix a gain curve of order {order}")
+    basis = np.array([amplitudes ** (2 * n) for n in range(order + 1)]).T
+    coefficients, *_ = np.linalg.lstsq(basis.astype(complex), np.asarray(gains, complex), rcond=None)
+    if abs(coefficients[0]) == 0:
+        raise ModelError("the follower's gain curve has no small-signal gain")
+    return coefficients[1:] / coefficients[0]
+
+
 def source_impedance(frequency):
     """The IF source's differential impedance: 2 x 50 ohm and the two DC blocks in series."""
     return R_SOURCE + 2 / (2j * math.pi * frequency * C_BLOCK)
@@ -150,22 +166,29 @@ class Mixer:
     """The chain of the four blocks at one corner.
 
     gm_curve (v, i): if_gm's differential collector current against vid, through the quad held switched.
-    follower_curve (v, v_out): RFOUT against CN, both about their quiescent values, 50 ohm load.
+    quad_curve (v, i): the current of the quad's conducting device pair against its collector
+    voltage about VCC (it falls as the collector swings down towards saturation).
+    follower_rf (a, g): the follower's complex gain V(load) / V(CN) at 5.2 GHz against CN's amplitude.
     divider: vid / v_oc at the IF. s1: the quad's c_1 at the LO (ideal switching 2/pi).
-    frequency, transimpedance, follower_gain: the combiner's V(CN) per differential quad current
-    and the follower's V(load) / V(CN), over the RF sweep.
+    frequency, z_nodes, follower_gain: the impedance matrix of CP and CN (combiner, node
+    admittances and loads) and the follower's small-signal V(load) / V(CN), over the RF sweep.
     """
 
-    def __init__(self, gm_curve, follower_curve, divider, s1, frequency, transimpedance, follower_gain):
+    def __init__(self, gm_curve, quad_curve, follower_rf, divider, s1, frequency, z_nodes, follower_gain):
         self.gm_v, self.gm_i = (np.asarray(a, float) for a in gm_curve)
-        self.follower_v, self.follower_out = (np.asarray(a, float) for a in follower_curve)
+        self.quad_v, self.quad_i = (np.asarray(a, float) for a in quad_curve)
+        self.quad_rest = np.interp(0, self.quad_v, self.quad_i)
+        if self.quad_rest <= 0:
+            raise ModelError("the quad's collector curve carries no current at VCC")
+        amplitudes, gains = (np.asarray(a) for a in follower_rf)
+        self.follower_top = float(np.max(amplitudes))
+        self.follower_fit = even_fit(amplitudes.astype(float), gains)
         self.divider, self.s1 = divider, s1
         self.frequency = np.asarray(frequency, float)
-        self.transimpedance = np.asarray(transimpedance)
+        self.z_nodes = np.asarray(z_nodes)
+        self.transimpedance = (self.z_nodes[:, 1, 1] - self.z_nodes[:, 1, 0]) / 2
         self.follower_gain = np.asarray(follower_gain)
         self.gm, self.a3 = odd_fit(self.gm_v, self.gm_i - np.interp(0, self.gm_v, self.gm_i), 0.06)
-        slope, _ = odd_fit(self.follower_v, self.follower_out, 0.1)
-        self.follower_slope = slope
 
     def at(self, values, frequency):
         if frequency < self.frequency[0] or frequency > self.frequency[-1]:
@@ -185,31 +208,60 @@ class Mixer:
     def _gm(self, vid):
         return np.interp(vid, self.gm_v, self.gm_i) - np.interp(0, self.gm_v, self.gm_i)
 
-    def _follower(self, v_cn):
-        if np.max(np.abs(v_cn)) > min(-self.follower_v[0], self.follower_v[-1]):
-            raise ModelError("the follower's swing leaves its DC sweep")
-        return np.interp(v_cn, self.follower_v, self.follower_out) / self.follower_slope
+    def _follower(self, envelope):
+        """The follower's relative gain at each instant, from the amplitude of CN's RF envelope."""
+        magnitude = np.abs(envelope)
+        if np.max(magnitude) > self.follower_top:
+            raise ModelError("CN's swing leaves the follower's RF run")
+        return 1 + sum(c * magnitude ** (2 * n + 2) for n, c in enumerate(self.follower_fit))
 
-    def tones(self, if_tones, pavail_dbm_each, points=4096, window=40e-9):
+    def _quad(self, v):
+        if np.max(np.abs(v)) > min(-self.quad_v[0], self.quad_v[-1]):
+            raise ModelError("a combiner node's swing leaves the quad's DC sweep")
+        return np.interp(v, self.quad_v, self.quad_i) / self.quad_rest
+
+    def tones(self, if_tones, pavail_dbm_each, points=4096, window=40e-9, iterations=30):
         """{RF frequency: load dBm} for IF tones of equal available power through the chain.
 
-        if_gm acts on the IF waveform; the quad multiplies by 2 |s1| cos(w_LO t) (harmonics of the
-        LO left out); the combiner shapes each line in frequency; the follower's static curve acts
-        on the RF waveform, and its own response is applied after it.
+        if_gm acts on the IF waveform; the quad multiplies it by 2 |s1| cos(w_LO t) (harmonics of
+        the LO left out). Each side of the quad draws its share of the tail and of the signal,
+        scaled by its collector curve at that node's voltage; the node voltages are the impedance
+        matrix times those currents, line by line in frequency, found by iteration. The follower
+        scales CN's RF lines by its large-signal gain at the envelope's amplitude at each instant
+        (the envelope taken about the LO), and its small-signal response is applied after it.
         """
         time = np.arange(points) * window / points
         v_oc = open_circuit_volts(pavail_dbm_each)
         vid = sum(abs(self.divider) * v_oc * np.cos(2 * math.pi * f * time) for f in if_tones)
         i_rf = self._gm(vid) * 2 * abs(self.s1) * np.cos(2 * math.pi * F_LO * time)
-        spectrum = np.fft.rfft(i_rf)
         bins = np.fft.rfftfreq(points, window / points)
-        inside = (bins >= self.frequency[0]) & (bins <= self.frequency[-1])
-        shaped = np.zeros_like(spectrum)
-        shaped[inside] = spectrum[inside] * np.array([self.at(self.transimpedance, f) for f in bins[inside]])
-        v_cn = np.fft.irfft(shaped, points)
-        out = np.fft.rfft(self._follower(v_cn)) / points * 2
+        inside = np.nonzero((bins >= self.frequency[0]) & (bins <= self.frequency[-1]))[0]
+        z = np.array([[self.at(self.z_nodes[:, j, k], bins[b]) for b in inside] for j in range(2) for k in range(2)])
+        z = z.reshape(2, 2, len(inside))
+        side_p, side_n = self.quad_rest + i_rf / 2, self.quad_rest - i_rf / 2
+        v_p, v_n = np.zeros(points), np.zeros(points)
+        for _ in range(iterations):
+            j_p = np.fft.rfft(-side_p * self._quad(v_p))[inside]
+            j_n = np.fft.rfft(-side_n * self._quad(v_n))[inside]
+            spectrum_p, spectrum_n = np.zeros(len(bins), complex), np.zeros(len(bins), complex)
+            spectrum_p[inside] = z[0, 0] * j_p + z[0, 1] * j_n
+            spectrum_n[inside] = z[1, 0] * j_p + z[1, 1] * j_n
+            new_p, new_n = np.fft.irfft(spectrum_p, points), np.fft.irfft(spectrum_n, points)
+            change = max(np.max(np.abs(new_p - v_p)), np.max(np.abs(new_n - v_n)))
+            v_p, v_n = 0.5 * (v_p + new_p), 0.5 * (v_n + new_n)
+            if change < 1e-7:
+                break
+        else:
+            raise ModelError("the combiner nodes' swing did not converge")
+        # follower: a band-pass curve on CN's RF lines, as its analytic signal
+        lines = np.fft.rfft(v_n)
+        analytic = np.zeros(points, complex)
+        analytic[inside] = 2 * lines[inside]
+        analytic = np.fft.ifft(analytic)
+        envelope = analytic * np.exp(-2j * math.pi * F_LO * time)
+        out = np.fft.fft(analytic * self._follower(envelope)) / points
         result = {}
-        for k in np.nonzero(inside)[0]:
+        for k in inside:
             amplitude = abs(out[k] * self.at(self.follower_gain, bins[k]))
             result[round(bins[k] / 1e6) * 1e6] = dbm(amplitude ** 2 / (2 * R_LOAD)) if amplitude > 0 else -math.inf
         return result

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import blocks
-from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Mixer, ModelError, combiner_abcd,
+from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Mixer, ModelError, combiner_abcd, even_fit,
                          combiner_transimpedance, harmonic, inductor_impedance, input_divider, mean_square,
                          node_admittances, noise_figure_dsb_db, odd_fit, open_circuit_volts, resonance,
                          source_impedance, switching_waveform)
@@ -107,16 +107,36 @@ def test_resonance_at_the_edge_fails():
 
 # CHAIN
 
-def linear_mixer(gm=0.0128, a3=0.0, follower=0.6, transimpedance=400.0, s1=0.58, divider=0.5):
+AMPLITUDES = np.array([0.02, 0.2, 0.35, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2])
+
+
+def differential(transimpedance):
+    """An impedance matrix of CP and CN whose CN voltage is transimpedance x the quad's current."""
+    t = np.asarray(transimpedance, dtype=complex)
+    return np.array([[t, -t], [-t, t]]).transpose(2, 0, 1)
+
+
+def mixer_of(gm=0.0128, a3=0.0, follower=0.6, compression=0.0, transimpedance=None, s1=0.58, divider=0.5):
     vid = np.linspace(-0.5, 0.5, 1001)
-    v_cn = np.linspace(-1.2, 1.2, 601)
+    v_cn = np.linspace(-1.0, 1.0, 201)
     frequency = np.linspace(4e9, 6.5e9, 51)
-    return Mixer((vid, gm * vid + a3 * vid ** 3), (v_cn, follower * v_cn), divider, s1, frequency,
-                 np.full(51, transimpedance, dtype=complex), np.full(51, follower, dtype=complex))
+    if transimpedance is None:
+        transimpedance = np.full(51, 400.0)
+    return Mixer((vid, gm * vid + a3 * vid ** 3), (v_cn, np.full(201, 1.5e-3)),
+                 (AMPLITUDES, follower * (1 + compression * AMPLITUDES ** 2)), divider, s1, frequency,
+                 differential(transimpedance), np.full(51, follower, dtype=complex))
+
+
+def test_even_fit_recovers_a_cubic_curve():
+    gains = 0.6 * (1 - 0.2 * AMPLITUDES ** 2 + 0.01 * AMPLITUDES ** 4)
+    fit = even_fit(AMPLITUDES, gains)
+    assert fit[0] == pytest.approx(-0.2, abs=1e-9) and fit[1] == pytest.approx(0.01, abs=1e-9)
+    with pytest.raises(ModelError):
+        even_fit(AMPLITUDES[:3], gains[:3])
 
 
 def test_gain_of_a_linear_chain():
-    mixer = linear_mixer()
+    mixer = mixer_of()
     voltage = 0.5 * 0.0128 * 0.58 * 400 * 0.6
     expected = 10 * math.log10(voltage ** 2 * 8 * R_SOURCE / (2 * R_LOAD))
     assert mixer.gain_db() == pytest.approx(expected, abs=1e-9)
@@ -124,29 +144,35 @@ def test_gain_of_a_linear_chain():
 
 
 def test_gain_falls_by_6_db_with_half_the_switching():
-    assert linear_mixer().gain_db() - linear_mixer(s1=0.29).gain_db() == pytest.approx(6.02, abs=0.01)
+    assert mixer_of().gain_db() - mixer_of(s1=0.29).gain_db() == pytest.approx(6.02, abs=0.01)
 
 
 def test_oip3_of_a_cubic_transconductor():
     gm, a3 = 0.0128, -0.0175
-    mixer = linear_mixer(gm=gm, a3=a3)
     amplitude = math.sqrt(4 / 3 * gm / -a3)  # vid at the intercept
     oip3 = 10 * math.log10((amplitude * gm * 0.58 * 400 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
-    assert mixer.oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
-    # an expanding cubic gives the same intercept; twice the a3 lowers it by 3 dB
-    assert linear_mixer(gm=gm, a3=2 * a3).oip3_dbm(-30) == pytest.approx(oip3 - 3.01, abs=0.1)
+    assert mixer_of(gm=gm, a3=a3).oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
+    # twice the a3 lowers it by 3 dB
+    assert mixer_of(gm=gm, a3=2 * a3).oip3_dbm(-30) == pytest.approx(oip3 - 3.01, abs=0.1)
 
 
-def test_op1db_of_a_clipping_follower():
-    vid = np.linspace(-0.5, 0.5, 1001)
-    v_cn = np.linspace(-1.2, 1.2, 2401)
-    frequency = np.linspace(4e9, 6.5e9, 51)
-    image_free = np.where(frequency > 5e9, 400.0, 0.0).astype(complex)
-    mixer = Mixer((vid, 0.0128 * vid), (v_cn, 0.6 * np.clip(v_cn, -0.5, 0.5)), 0.5, 0.58, frequency,
-                  image_free, np.full(51, 0.6, dtype=complex))
-    # a hard clip at L compresses 1 dB at an input of 1.26 L (its describing function 0.891)
-    expected = 10 * math.log10((0.891 * 1.26 * 0.5 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
-    assert mixer.op1db_dbm() == pytest.approx(expected, abs=0.3)
+def test_oip3_of_a_compressing_follower():
+    # g(A) = 1 - 0.2 A^2 is a cubic's describing function: its input intercept is A = sqrt(1 / 0.2)
+    image_free = np.where(np.linspace(4e9, 6.5e9, 51) > 5e9, 400.0, 0.0)
+    oip3 = 10 * math.log10((math.sqrt(5) * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
+    assert mixer_of(compression=-0.2, transimpedance=image_free).oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
+
+
+def test_op1db_of_a_compressing_follower():
+    # 1 - 0.2 A^2 is 1 dB down (0.891) at A = 0.738 V on CN
+    image_free = np.where(np.linspace(4e9, 6.5e9, 51) > 5e9, 400.0, 0.0)
+    expected = 10 * math.log10((0.891 * 0.738 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
+    assert mixer_of(compression=-0.2, transimpedance=image_free).op1db_dbm() == pytest.approx(expected, abs=0.15)
+
+
+def test_swing_beyond_the_follower_run_fails():
+    with pytest.raises(ModelError):
+        mixer_of().output_dbm(10)
 
 
 # NOISE

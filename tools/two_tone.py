@@ -103,7 +103,12 @@ def main(argv):
     try:
         mixer, _, _ = read_blocks(model_folder, blocks.quad_devices())
         model_oip3 = {level: mixer.oip3_dbm(level) for level in TONE_LEVELS}
-        model_sweep = {level: mixer.output_dbm(level) for level in SWEEP_LEVELS}
+        model_sweep = {}
+        for level in SWEEP_LEVELS:
+            try:
+                model_sweep[level] = mixer.output_dbm(level)
+            except ModelError:
+                model_sweep[level] = None  # beyond the model's block runs
         model_op1db = mixer.op1db_dbm()
         model_printed = command_figures(model_folder)
     except (ModelError, OSError) as error:
@@ -134,13 +139,14 @@ def main(argv):
               "| IF level | output, transistors | gain, transistors | output, model | gain, model |", "|---|---|---|---|---|"]
     levels = sorted(sweep)
     for level in SWEEP_LEVELS:
+        model = (f"{model_sweep[level]:.2f} dBm | {model_sweep[level] - level:.2f} dB" if model_sweep[level] is not None
+                 else "beyond the follower's RF run | ")
         if float(level) not in sweep:
             failed = True
-            lines.append(f"| {level} dBm | failed: no figure | | {model_sweep[level]:.2f} dBm | |")
+            lines.append(f"| {level} dBm | failed: no figure | | {model} |")
             continue
         out = sweep[float(level)]
-        lines.append(f"| {level} dBm | {out:.2f} dBm | {out - level:.2f} dB | {model_sweep[level]:.2f} dBm | "
-                     f"{model_sweep[level] - level:.2f} dB |")
+        lines.append(f"| {level} dBm | {out:.2f} dBm | {out - level:.2f} dB | {model} |")
     point = compression_point(levels, [sweep[v] for v in levels]) if len(levels) == len(SWEEP_LEVELS) else None
     lines += ["", f"OP1dB, transistors: {f'{point[1]:.2f} dBm (at {point[0]:.1f} dBm IF)' if point else 'not reached in the sweep'}; "
               f"model: {model_op1db:.2f} dBm. The model bench's own figures at {CORNER}: OIP3 {model_printed.get('oip3_dbm', math.nan):.2f} dBm, "

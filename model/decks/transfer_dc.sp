@@ -1,7 +1,7 @@
-* transfer_dc: if_gm's differential current against its input, and the follower's transfer
-* The macro on its board with LO and IF off. The quad is held switched (bases at VBQ +- 0.3 V), the
-* IF pads are driven differentially about VBIF, and CN is held at VCC (it moves only for the
-* follower's sweep). The quad's collector currents are the sum over its devices (quad.spice, written by the model).
+* transfer_dc: if_gm's differential current against its input, and the quad's against its collector
+* The macro on its board with LO and IF off. The quad is held switched (bases at VBQ +- 0.3 V) and
+* the IF pads are driven differentially about VBIF; CN is held at VCC, and then swept about it.
+* The quad's collector currents are the sum over its devices (quad.spice, written by the model).
 .include header.spice
 .include cells.spice
 .param if_on=0 lo_on=0 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
@@ -26,24 +26,14 @@ Rdcn ifn_dc IFN 1m
 Ecn xdut.cn cn0 VCC 0 1
 Vcn cn0 0 0
 
-* follower load: 50 ohm returned to RFOUT's quiescent voltage, as the DC block holds it at RF
-Rdc RFOUT rl 1e9
-Vrl rl 0 0
-
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-op
-let rfout_q = v(rfout)
-let vbq_q = v(xdut.vbq)
-echo "rfout_quiescent_v = $&rfout_q" > transfer_dc.txt
-echo "vbq_v = $&vbq_q" >> transfer_dc.txt
-alter vrl dc = rfout_q
-alter rdc = 50
 dc vid -0.5 0.5 0.002
 wrdata ifgm_dc.dat QUAD_CURRENTS
+* the sweep stalls beyond +-1.0 V at slow_cold (design notes)
 dc vcn -1.0 1.0 0.01
-wrdata follower_dc.dat v(xdut.cn) v(rfout)
+wrdata quad_dc.dat v(xdut.cn) QUAD_CURRENTS
 .endc
 .end
