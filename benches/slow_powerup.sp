@@ -32,8 +32,8 @@ meas tran vbq_end_v find v(xdut.vbq) at=24.9u
 meas tran en_end_v find v(xdut.xbias.en) at=24.9u
 meas tran ep_end_v find v(xdut.xcore.xgmc.ep) at=24.9u
 meas tran en_peak_v max v(xdut.xbias.en)
-meas tran vcc_ma find i(vvcc) at=24.9u
-let vcc_current_ma = -1000 * vcc_ma
+meas tran ivcc find i(vvcc) at=24.9u
+let vcc_current_ma = -1000 * ivcc
 print vcc_current_ma
 .endc
 .end

@@ -9,6 +9,7 @@ levels. A run that fails, or a figure that cannot be read, fails the record (exi
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -47,6 +48,16 @@ def command_figures(folder):
     return figures
 
 
+def readable_levels(tones):
+    """The tone levels whose IM3 products both lie at least 10 dB over the lowest level's (the floor)."""
+    levels = [level for level in TONE_LEVELS if "im3_low_dbm" in tones.get(float(level), {})]
+    if len(levels) < 2:
+        return []
+    sides = ("im3_low_dbm", "im3_high_dbm")
+    floor = {side: min(tones[float(level)][side] for level in levels) for side in sides}
+    return [level for level in levels if all(tones[float(level)][side] >= floor[side] + 10 for side in sides)]
+
+
 def compression_point(levels, outputs):
     """(input, output) dBm where the gain is 1 dB under the first level's, by linear interpolation."""
     small = outputs[0] - levels[0]
@@ -67,7 +78,13 @@ def main(argv):
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= MAX_JOBS:
         raise SystemExit(f"two_tone: --jobs must be 1 to {MAX_JOBS}")
-    commit = source_state()
+    stamp = OUT / "two_tone.json"
+    if arguments.write_only:
+        if not stamp.is_file():
+            raise SystemExit("two_tone: no recorded run to write from (build/records/two_tone.json)")
+        commit = json.loads(stamp.read_text())["commit"]
+    else:
+        commit = source_state()
     runs = {
         "two_tone": ["records/two_tone.toml", "two_tone", "--corner", CORNER, "--at",
                      "tone_dbm=" + ",".join(str(v) for v in TONE_LEVELS)],
@@ -84,6 +101,8 @@ def main(argv):
         status[name], _, seconds, _ = run_signoff(words, OUT / f"{name}.log")
         cpu += seconds
     failed = any(status.values())
+    if not arguments.write_only:
+        stamp.write_text(json.dumps({"commit": commit, "cpu_s": cpu}) + "\n")
 
     # transistors
     tones = {}
@@ -124,6 +143,7 @@ def main(argv):
              "| level a tone | RF tones (transistors) | IM3 products (transistors) | OIP3, transistors | OIP3, model | difference |",
              "|---|---|---|---|---|---|"]
     differences = []
+    third_order = readable_levels(tones)
     for level in TONE_LEVELS:
         figures = tones.get(float(level))
         if not figures or "oip3_dbm" not in figures:
@@ -131,9 +151,11 @@ def main(argv):
             lines.append(f"| {level} dBm | failed: no figure | | | {model_oip3[level]:.2f} dBm | |")
             continue
         difference = model_oip3[level] - figures["oip3_dbm"]
-        differences.append(difference)
+        if level in third_order:
+            differences.append(difference)
+        reading = f"{figures['oip3_dbm']:.2f} dBm" + ("" if level in third_order else " (products at the floor)")
         lines.append(f"| {level} dBm | {figures['tone_low_dbm']:.2f} / {figures['tone_high_dbm']:.2f} dBm | "
-                     f"{figures['im3_low_dbm']:.2f} / {figures['im3_high_dbm']:.2f} dBm | {figures['oip3_dbm']:.2f} dBm | "
+                     f"{figures['im3_low_dbm']:.2f} / {figures['im3_high_dbm']:.2f} dBm | {reading} | "
                      f"{model_oip3[level]:.2f} dBm | {difference:+.2f} dB |")
     lines += ["", "One tone at 300 MHz, output power at 5.2 GHz against available IF power:", "",
               "| IF level | output, transistors | gain, transistors | output, model | gain, model |", "|---|---|---|---|---|"]
@@ -152,8 +174,12 @@ def main(argv):
               f"model: {model_op1db:.2f} dBm. The model bench's own figures at {CORNER}: OIP3 {model_printed.get('oip3_dbm', math.nan):.2f} dBm, "
               f"OP1dB {model_printed.get('op1db_dbm', math.nan):.2f} dBm, gain {model_printed.get('gain_db', math.nan):.2f} dB "
               f"against the macro's {model_printed.get('macro_gain_db', math.nan):.2f} dB."]
+    lines.append("A level's OIP3 is read only where both IM3 products lie at least 10 dB over the lowest level's, "
+                 "which stay near the same level whatever the drive: the bench's floor.")
     if differences:
-        lines.append(f"Largest OIP3 difference, model less transistors: {max(differences, key=abs):+.2f} dB.")
+        lines.append(f"Largest OIP3 difference where the products are read, model less transistors: {max(differences, key=abs):+.2f} dB.")
+    else:
+        lines.append("No level put its products over the floor, so no OIP3 difference is stated.")
     write_block("doc/characterisation.md", "two_tone", "\n".join(lines), generator="tools/two_tone.py")
     print(f"two_tone: OIP3 differences {', '.join(f'{d:+.2f}' for d in differences)} dB; "
           f"OP1dB transistors {point[1] if point else 'none'}, model {model_op1db:.2f} dBm; {'FAILED' if failed else 'done'}")
