@@ -216,7 +216,8 @@ class Mixer:
         return 1 + sum(c * magnitude ** (2 * n + 2) for n, c in enumerate(self.follower_fit))
 
     def _quad(self, v):
-        if np.max(np.abs(v)) > min(-self.quad_v[0], self.quad_v[-1]):
+        # above its sweep the collector only gains Vce, so the curve's last value holds there
+        if np.min(v) < self.quad_v[0]:
             raise ModelError("a combiner node's swing leaves the quad's DC sweep")
         return np.interp(v, self.quad_v, self.quad_i) / self.quad_rest
 

@@ -26,10 +26,19 @@ Rdcn ifn_dc IFN 1m
 Ecn xdut.cn cn0 VCC 0 1
 Vcn cn0 0 0
 
+* RFOUT's 50 ohm returned to its quiescent voltage, as the DC block holds it at RF: without it the
+* CN sweep stops near +0.55 V at slow_cold
+Rdc RFOUT rl 1e9
+Vrl rl 0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+op
+let rfout_q = v(rfout)
+alter vrl dc = rfout_q
+alter rdc = 50
 dc vid -0.5 0.5 0.002
 wrdata ifgm_dc.dat QUAD_CURRENTS
 * the sweep stalls beyond +-1.0 V at slow_cold (design notes)
