@@ -12,7 +12,9 @@ The signal core is drawn: the IF transconductor, the Gilbert quad and C_1 form o
 gm_core (`layout/gm_core.tcl`, about 110 x 119 um), which is DRC and LVS clean and is simulated
 extracted, with the inductor models attached, in every bench of the macro. The other blocks are
 transistor-level schematics with estimated wire loads; the test-mode logic goes through the stock
-OpenROAD flow. What is not met or not built stands in `signoff/pending`.
+OpenROAD flow. A numpy, scipy and scikit-rf model built from block runs at each corner predicts the
+gain, OIP3, OP1dB and a noise-figure estimate. The datasheet, with the test-mode procedure for a
+production tester, is doc/datasheet.md. What is not met or not built stands in `signoff/pending`.
 
 ![gm_core, the drawn core](doc/gm_core_layout.png)
 
@@ -48,9 +50,12 @@ minutes, the two configurations side by side). In every bench of the macro gm_co
 quad and C_1) is simulated **extracted** from its drawn layout, with the inductor models attached,
 and the other blocks from their schematics; signoff labels these rows "met on the schematic",
 since most cells are not drawn. Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff
-2.65 V 85 C. Verdicts: SIGNOFF PASS for gm_core, SIGNOFF OPEN for the macro (every row with a
-bench met, the model's two rows open and listed in `signoff/pending`). Nothing here is signed off
-but gm_core: only SIGNOFF PASS is.
+2.65 V 85 C. That run's verdicts: SIGNOFF PASS for gm_core, SIGNOFF OPEN for the macro (every row
+with a bench met; the model's two rows had no bench yet). The model's rows
+come from `signoff sim signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at 3da70e6:
+block runs of the same netlists at each corner, and the macro's own conversion gain beside them
+(doc/datasheet.md describes the model). Nothing here is signed off but gm_core: only SIGNOFF PASS
+is.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
@@ -69,9 +74,10 @@ but gm_core: only SIGNOFF PASS is.
 | TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.043 uA | 0.052 uA | 0.034 uA | gm_core extracted |
 | test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
 | test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
-| OIP3 (model) | >= -2 dBm | not measured | | | open: the model is not built |
-| model gain against the transistors | <= 0.5 dB | not measured | | | open: the model is not built |
-| DSB noise figure (stretch, model) | <= 15 dB | not measured | | | open: the model is not built |
+| OIP3 | >= -2 dBm | 14.63 dBm | 13.59 dBm | 12.24 dBm | model (run below) |
+| model gain against the transistors' (model 8.00 / 7.04 / 4.78 dB) | <= 0.5 dB | 0.26 dB | 0.35 dB | 0.02 dB | model against gm_core extracted |
+| OP1dB, printed | none | -1.29 dBm | -3.30 dBm | -1.86 dBm | model |
+| DSB noise figure (stretch; an estimate from .noise with the quad held switched) | <= 15 dB | 13.55 dB | 12.01 dB | 14.83 dB | model |
 
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):
@@ -89,6 +95,16 @@ extracted, the other cells schematic):
   0.35 dB; listed in `signoff/pending`). doc/crossings.md.
 - `make powerup` at 003ec52: the power-up row's six runs, with the device and time of each peak
   (doc/crossings.md).
+- `make slow-powerup` at 9f42b9f: a 20 us VCC ramp with IREF present ends with the bias in its
+  working state at every corner (VBQ 2.21 to 2.24 V, VCC current 11.8 to 12.6 mA); design notes.
+- `make two-tone` at 9f42b9f: at tt the transistors' OIP3 is 8.0 dBm at -20 dBm a tone (the model's
+  11.4 dBm at that level; lower drives read the bench's floor) and their OP1dB -1.9 dBm (the model's
+  -1.3 dBm); doc/characterisation.md, and the design notes on the difference.
+- `make sparams` and `make operating-range` at 1893f86: the IF and RF return losses at the three
+  corners, Touchstone files in build/sparams/, and the drive that keeps every npn13G2 under 1.5 V at
+  fast_hot and 2.65 V (IF up to -13 dBm, LO up to +6 dBm); doc/characterisation.md.
+- `make gain-frequency`, `gain-lo-power`, `spectrum` and `test-mode-plot` (runs at de627b1, 6eb2ab9
+  and af5b484): the datasheet's curves, doc/characterisation.md.
 
 Operating point of design review DR9 (`make headroom` at 8e26514, tools/headroom.py, on the
 schematic, 2.35 V, -40 C, ss, both resistor corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail
@@ -132,6 +148,11 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
     make crossings, isolation-corners, powerup, test-mode-mismatch
                   recorded runs outside CI (tools/records.py), written into doc/crossings.md and
                   doc/mismatch.md with the command and commit of each run
+    make two-tone, sparams, operating-range, gain-frequency, gain-lo-power, spectrum, test-mode-plot
+                  the datasheet's recorded runs (tools/two_tone.py, tools/rf_ports.py,
+                  tools/characterise.py), written into doc/characterisation.md and its plots
+    make slow-powerup
+                  the bias's start-up on a 20 us VCC ramp at the three corners, figures printed
 
 ## Layout of the repository
 | folder | what |
@@ -141,12 +162,13 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
 | spice/ | hand-written levels: ind_q10 (a lumped inductor, Q 10 at 5.2 GHz: L_S and the 2xLO trap), upmix_core, tabard_upmix (the macro) |
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
 | benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
-| measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate), with tests in tests/ |
+| measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate, the ports' S-parameters), with tests in tests/ |
+| model/ | the error-and-noise model: its block decks (model/decks/), their runs and reading (blocks.py), the equations (mixer.py), the bench's command (`python3 -m model`) |
 | tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the recorded runs, the layout picture, the bench timer |
 | signoff/ | the two sign-off configurations (the macro, kind models; gm_core, kind analog), the locked limits' copy, the pending list |
-| records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch) |
+| records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch, the two-tone, the ports, the characterisation sweeps, the slow power-up) |
 | tests/ | the Python tests; cases/ (the own rules' cases, written at test time), faults/ (the planted faults' patches) |
-| doc/ | interfaces, design notes, the design review's table, the crossings and mismatch records, the drawn core's picture |
+| doc/ | the datasheet, interfaces, design notes, the design review's table, the crossings, mismatch and characterisation records, the plots and the drawn core's picture |
 
 ## Notes on the schematics
 MOS junction areas: the kit's MOS subcircuits (sg13_lv_* and sg13_hv_*) compute as, ad, ps and pd

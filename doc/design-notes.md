@@ -220,6 +220,74 @@ and so runs those two crossings (doc/crossings.md), but a timing run of Sparse a
 spent 10 minutes at slow_cold on two of the five transients, so CI keeps KLU. Open, listed in
 signoff/pending: a bench operating point that KLU finds at every crossing.
 
+## Model and characterisation
+
+**The model's first block decks found the bias in a second DC state.** Block run (the model's first
+decks, tt, gm_core extracted: the blocks around gm_core instanced one by one with the detector's and
+the switch's controls tied low and CP, CN held at VCC by sources): the operating point settled with
+the bias's EN node at 2.14 V, VBQ held at 0.17 V, the quad off and the if_gm saturated, so that the
+IF pads read 55 ohm differential at 300 MHz; a transient from that point stopped at its first step.
+The macro's benches, the same blocks on the benches' rig, all settle in the working state (VBQ 2.22
+V, EN 0.09 V at tt), and a 20 us VCC ramp with IREF present ends in it at every corner (`make
+slow-powerup`: VBQ 2.22 / 2.24 / 2.21 V and VCC current 12.2 / 11.8 / 12.6 mA at tt / slow_cold /
+fast_hot, EN under 0.1 V). Fix in the model: its block runs are the macro on the rig, with sources
+and probes on inner nodes, so they share the benches' operating point; the model stops if VBQ is
+under 1 V. The second state is a DC solution of the circuit; no bench has reached it from a supply
+ramp, and a supply glitch into it has not been run.
+
+**The CN sweep stalled at slow_cold.** Model block run (transfer_dc, slow_cold): CN swept +-1.2 V
+about VCC in 4 mV steps fell back to a transient operating point near +1.2 V and had not finished
+after 5 minutes; without a DC load on RFOUT the sweep failed near +0.55 V (the model bench at
+78c499b). Fix: +-1.0 V in 10 mV steps, with RFOUT's 50 ohm returned to its quiescent voltage as the
+DC block holds it at RF (37 s).
+
+**The model's first follower did not compress enough.** The first cut applied the follower's DC
+curve to CN's waveform. Against the transistors' output power sweep at tt (`make two-tone`), it
+compressed 0.34 dB at -9 dBm IF where the transistors compressed 0.85 dB, and put OP1dB at +1.0
+dBm against -1.9 dBm. A conversion run at -30 and -9 dBm with the if_gm's, the quad's and the
+combiner nodes' currents and voltages saved (scratch decks, tt, gm_core extracted) split the
+transistors' 0.85 dB as if_gm 0.26 dB (the model's DC curve gives 0.26 dB), quad 0.05 dB, combiner
+0.08 dB and follower 0.46 dB. The follower driven at 5.2 GHz compresses 0.1 dB at 0.34 V on CN,
+0.34 dB at 0.48 V and 0.74 dB at 0.58 V, while at -9 dBm CN carries the wanted line at 0.44 V and
+the image at 0.16 V, whose envelope reaches 0.6 V; its DC curve, without the pad's and emitter's
+capacitive current, compresses less. The same conversion run for 35 ns gave the same output power,
+so the transistors' compression is not a settling artefact. Fix: the follower's complex gain is
+measured at 5.2 GHz over seven CN amplitudes (follower_rf) and applied to CN's RF envelope; the
+model then compresses 0.80 dB at -9 dBm and puts OP1dB at -1.3 dBm.
+
+**The model's OIP3 is 3 dB over the transistors' at -20 dBm a tone, and not mended.** Records at tt
+(`make two-tone`, doc/characterisation.md): the transistors' two-tone gives 8.0 dBm at -20 dBm a tone,
+the model 11.4 dBm at the same level (its -30 dBm figure, which the oip3 row judges, is higher
+again). At -30 and -25 dBm a tone the transistors' IM3 lines sit near -78 dBm whatever the level,
+the bench's floor (a 25 ns settle changed nothing), so only the -20 dBm run reads a third-order
+product. The same two-tone with the stages' currents saved (scratch deck, tt, -20 and -25 dBm a tone,
+gm_core extracted) gives the IM3 in dBc of each stage's tones: the if_gm's output current -53.3 dBc
+at -20 dBm (the model's DC curve: -53.8 dBc), the quad's collector current -50.9 dBc, CN -46.7 /
+-43.7 dBc, the load -43.3 / -40.8 dBc; at -25 dBm each stage's IM3 is 10 to 11 dB lower, a
+third-order slope. So the combiner node adds 4 to 7 dB of IM3 to the quad's current. With the LO
+off, 0.41 V of 5.2 GHz on CN from injected currents shows no compression of CN's impedance (403.5
+against 403.9 ohm), nor with the quad's bases held at VBQ +- 0.225 V (409.6 against 408.8 ohm): the
+node is nonlinear only while the LO switches the quad, which no short block run of the model holds.
+Not mended: the model's oip3 row stays on its block runs, and its margin covers the difference
+(11.4 to 14.6 dBm against at least -2 dBm, and the transistors' 8.0 dBm at tt).
+
+**Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V): with
+the IF at -10 dBm the quad devices on CN peak at 1.606 to 1.609 V for any LO from 0 to +6 dBm.
+Cause: the stronger output swings CN about 0.43 V either side of VCC while the LO pulls the quad's
+emitters down to 1.40 V. No change, since this is outside the specification's drive: the datasheet
+bounds the IF at -13 dBm (1.497 V at +6 dBm LO) and gives -16 dBm for the architecture's 1.45 V
+budget.
+
+**2xLO at +6 dBm LO.** Records (`make gain-lo-power` at 6eb2ab9): at fast_hot with the LO at +6 dBm,
+2xLO at RFOUT reaches -9.0 dBc against the project row's -10 dBc; it rises about 4 dB for each 3
+dB of LO. The row holds at 0 dBm, where CI judges it, and at +3 dBm (-12.5 dBc). The datasheet gives
+the LO range as -6 to +3 dBm.
+
+**The output match at fast_hot.** Records (`make sparams` at 1893f86): the RF return loss at 5.2 GHz
+is 13.2 / 16.2 / 10.0 dB at tt / slow_cold / fast_hot, against the reference paper's measured 23 dB.
+At fast_hot the output is about 26 + 4j ohm: the 27 ohm back-termination at its bcs corner and the
+follower. No row asks for a match; no change.
+
 ## Layout
 
 **pSD.j at the if_gm tail.** Layout run (if_gm alone): 60 errors. Magic's MOS generator with its own
