@@ -26,8 +26,7 @@ Rdcn ifn_dc IFN 1m
 Ecn xdut.cn cn0 VCC 0 1
 Vcn cn0 0 0
 
-* RFOUT's 50 ohm returned to its quiescent voltage, as the DC block holds it at RF: without it the
-* CN sweep stops near +0.55 V at slow_cold
+* RFOUT's 50 ohm returned to its quiescent voltage, as the DC block holds it at RF
 Rdc RFOUT rl 1e9
 Vrl rl 0 0
 
@@ -41,8 +40,9 @@ alter vrl dc = rfout_q
 alter rdc = 50
 dc vid -0.5 0.5 0.002
 wrdata ifgm_dc.dat QUAD_CURRENTS
-* the sweep stalls beyond +-1.0 V at slow_cold (design notes)
-dc vcn -1.0 1.0 0.01
+* CN down towards saturation; above +0.4 V the sweep can stop at slow_cold (design notes), and the
+* model holds the curve's last value there
+dc vcn -1.0 0.4 0.01
 wrdata quad_dc.dat v(xdut.cn) QUAD_CURRENTS
 .endc
 .end
