@@ -120,7 +120,7 @@ figures stand in the README with the run that made them. A finding still open is
      - the paper's two-element combiner cannot match the transistors to 0.5 dB
      - high
      - the model's combiner is the paper's network with the node admittances of CP and CN, taken at each corner from the impedance matrix of the macro's own netlist (gm_core extracted), every load on CN included
-     - row model_gain_agreement at every corner: 0.26 / 0.35 / 0.02 dB (tt / slow_cold / fast_hot, model bench at 3da70e6); the model's combiner centre 5.226 / 5.012 / 5.473 GHz against the test-mode fit's 5.246 / 5.003 / 5.484 GHz; the paper's two elements alone resonate near 10.3 GHz
+     - row model_gain_agreement at every corner: 0.26 / 0.35 / 0.02 dB (tt / slow_cold / fast_hot, model bench at 08b3a00); the model's combiner centre 5.226 / 5.012 / 5.473 GHz against the test-mode fit's 5.246 / 5.003 / 5.484 GHz; the paper's two elements alone resonate near 10.3 GHz
    * - P4
      - a reading cut short is absorbed by a calibration made from the same short reads
      - medium

@@ -52,7 +52,7 @@ and the other blocks from their schematics; signoff labels these rows "met on th
 since most cells are not drawn. Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff
 2.65 V 85 C. That run's verdicts: SIGNOFF PASS for gm_core, SIGNOFF OPEN for the macro (every row
 with a bench met; the model's two rows had no bench yet). The model's rows
-come from `signoff sim signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at 3da70e6:
+come from `signoff sim signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at 08b3a00:
 block runs of the same netlists at each corner, and the macro's own conversion gain beside them
 (doc/datasheet.md describes the model). Nothing here is signed off but gm_core: only SIGNOFF PASS
 is.

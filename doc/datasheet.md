@@ -22,7 +22,7 @@ We name each figure's run and view in the tables. The runs are:
   configurations (25 Dec 2026). The macro's benches run at the three corners below; later CI runs
   of the same benches gave the same figures.
 - **model**: the model bench (`python3 -m model`, signoff's bench `model`), run by `signoff sim
-  signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at commit 3da70e6. The model
+  signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at commit 08b3a00. The model
   takes its parameters from block runs of the same netlist at the same corner and is described
   below. Its figures are the model's, except the macro's own conversion gain, which the same bench
   simulates on the transistors for the comparison.
@@ -162,7 +162,7 @@ s(t), 1 for a hard switch), the source's share is taken out at the corner's temp
 source is counted in the wanted band and its image (DSB). The quad's own noise in its transitions
 is not counted.
 
-The model's block figures at each corner (model run at 3da70e6):
+The model's block figures at each corner (model run at 08b3a00):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -202,8 +202,8 @@ conversion gain.
 | 2 | 0 | 0 | on | 4.9 GHz | D49_on |
 | 3 | 0 | 0 | off | 5.5 GHz | D55_off |
 | 4 | 0 | 0 | on | 5.5 GHz | D55_on |
-| 5 | 1 | 1 | either | either | Z, the follower with its input on the top of the loads |
-| 6 | 0 | 1 | off | 4.9 GHz | R, the reference branch: a bias screen (R must lie below Z) |
+| 5 | 0 | 1 | off | 4.9 GHz | R, the reference branch: a bias screen (R must lie below Z) |
+| 6 | 1 | 1 | off | 4.9 GHz | Z, the follower with its input on the top of the loads |
 | 7 | 1 | 0 | off | 4.9 GHz | the 1:10 tail replica, a current into TEST held at 1.0 V: a bias screen |
 
 The IF is -30 dBm at 300 MHz and the LO 0 dBm, as in operation. At LO 5.5 GHz the wanted 5.2 GHz

@@ -238,8 +238,11 @@ ramp, and a supply glitch into it has not been run.
 **The CN sweep stalled at slow_cold.** Model block run (transfer_dc, slow_cold): CN swept +-1.2 V
 about VCC in 4 mV steps fell back to a transient operating point near +1.2 V and had not finished
 after 5 minutes; without a DC load on RFOUT the sweep failed near +0.55 V (the model bench at
-78c499b). Fix: +-1.0 V in 10 mV steps, with RFOUT's 50 ohm returned to its quiescent voltage as the
-DC block holds it at RF (37 s).
+78c499b), and with RFOUT's 50 ohm returned to its quiescent voltage it still failed near +0.53 V
+under the planted fault vsink_unit_wide (the CI run of 1ebc847, whose faults check then failed: a
+model that cannot run is no catch). Fix: CN swept from -1.0 to +0.4 V about VCC in 10 mV steps.
+Only the downward swing takes the quad towards saturation; above the sweep the model holds the
+curve's last value, where the collector only gains Vce.
 
 **The model's first follower did not compress enough.** The first cut applied the follower's DC
 curve to CN's waveform. Against the transistors' output power sweep at tt (`make two-tone`), it
@@ -269,7 +272,7 @@ off, 0.41 V of 5.2 GHz on CN from injected currents shows no compression of CN's
 against 403.9 ohm), nor with the quad's bases held at VBQ +- 0.225 V (409.6 against 408.8 ohm): the
 node is nonlinear only while the LO switches the quad, which no short block run of the model holds.
 Not mended: the model's oip3 row stays on its block runs, and its margin covers the difference
-(11.4 to 14.6 dBm against at least -2 dBm, and the transistors' 8.0 dBm at tt).
+(12.2 to 14.6 dBm over the corners against at least -2 dBm, and the transistors' 8.0 dBm at tt).
 
 **Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V): with
 the IF at -10 dBm the quad devices on CN peak at 1.606 to 1.609 V for any LO from 0 to +6 dBm.
