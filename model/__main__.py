@@ -19,7 +19,7 @@ from .mixer import F_IF, F_LO, ModelError, Mixer, combiner_abcd, combiner_networ
     harmonic, inductor_impedance, input_divider, mean_square, node_admittances, noise_figure_dsb_db, resonance, \
     source_impedance, switching_waveform
 
-L_S, L_TRAP = 2.3e-9, 0.55e-9  # spice/upmix_core.spice
+L_S = 2.3e-9  # spice/upmix_core.spice
 Q_INDUCTOR, F_Q = 10, 5.2e9  # spice/ind_q10.spice: R_S = w L / Q at 5.2 GHz
 F_RF = F_LO + F_IF
 SETTLE, PERIODS = 3e-9, 2  # the switching run's window: 2 LO periods after 3 ns

@@ -60,7 +60,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def corner_parameters(folder):
+def corner_parameters():
     """The corner's supply parameters appended after the deck's own, as the sign-off does."""
     return [f".param vdd={os.environ['SIGNOFF_VDD']}", f".param dvdd={os.environ['SIGNOFF_DVDD']}"]
 
@@ -76,7 +76,7 @@ def run(name, folder, quad, text=None):
     lines = deck.read_text().rstrip().splitlines()
     if lines[-1].strip().lower() != ".end":
         raise ModelError(f"{deck.name} does not end with .end")
-    deck.write_text("\n".join(lines[:-1] + corner_parameters(folder) + [".end"]) + "\n")
+    deck.write_text("\n".join(lines[:-1] + corner_parameters() + [".end"]) + "\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
