@@ -120,7 +120,7 @@ figures stand in the README with the run that made them. A finding still open is
      - the paper's two-element combiner cannot match the transistors to 0.5 dB
      - high
      - the model's combiner is the paper's network with the node admittances of CP and CN, taken at each corner from the impedance matrix of the macro's own netlist (gm_core extracted), every load on CN included
-     - row model_gain_agreement at every corner: 0.26 / 0.35 / 0.02 dB (tt / slow_cold / fast_hot, model bench at 08b3a00); the model's combiner centre 5.226 / 5.012 / 5.473 GHz against the test-mode fit's 5.246 / 5.003 / 5.484 GHz; the paper's two elements alone resonate near 10.3 GHz
+     - row model_gain_agreement at every corner: 0.26 / 0.35 / 0.02 dB (tt / slow_cold / fast_hot, CI run of 528580e); the model's combiner centre 5.226 / 5.012 / 5.473 GHz against the test-mode fit's 5.246 / 5.003 / 5.484 GHz; the paper's two elements alone resonate near 10.3 GHz
    * - P4
      - a reading cut short is absorbed by a calibration made from the same short reads
      - medium
@@ -130,4 +130,4 @@ figures stand in the README with the run that made them. A finding still open is
      - CI has little room: configurations one after another, faults rerunning long rows
      - medium
      - configurations run side by side; test_mode shortened; the layout fault aimed at LVS; isolation reads 10 LO periods and the 10 ns power-up ramps end at 150 ns (design notes)
-     - bench times after each ``signoff run``; the length of ``.ci/run`` (12 min 51 s, 90.7 CPU minutes, run of 8e26514)
+     - bench times after each ``signoff run``; the length of ``.ci/run`` (23 min 40 s, 113 CPU minutes, run of 528580e, with the model bench and its fault)

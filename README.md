@@ -44,18 +44,18 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from one run unless it names another: the CI run of commit 8e26514
-(`.ci/run` on a clean clone with an empty HOME, 25 Dec 2026: 12 min 51 s on 8 cores, 90.7 CPU
-minutes, the two configurations side by side). In every bench of the macro gm_core (if_gm, the
-quad and C_1) is simulated **extracted** from its drawn layout, with the inductor models attached,
-and the other blocks from their schematics; signoff labels these rows "met on the schematic",
-since most cells are not drawn. Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff
-2.65 V 85 C. That run's verdicts: SIGNOFF PASS for gm_core, SIGNOFF OPEN for the macro (every row
-with a bench met; the model's two rows had no bench yet). The model's rows
-come from `signoff sim signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at 08b3a00:
-block runs of the same netlists at each corner, and the macro's own conversion gain beside them
-(doc/datasheet.md describes the model). Nothing here is signed off but gm_core: only SIGNOFF PASS
-is.
+Every figure below is from one run unless it names another: the CI run of commit 528580e (`.ci/run`
+on a clean clone with an empty HOME, 25 Dec 2026: 23 min 40 s on 8 cores, 113 CPU minutes, the two
+configurations side by side). In every bench of the macro gm_core (if_gm, the quad and C_1) is
+simulated **extracted** from its drawn layout, with the inductor models attached, and the other
+blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
+are not drawn. The model's rows come from its bench in the same run: block runs of the same
+netlists at each corner, and the macro's own conversion gain beside them (doc/datasheet.md
+describes the model). Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C.
+Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macro, with every row met and the four
+planted faults caught (the layout's in gm_core; a circuit slip on the power row, the logic's and the
+model's in the macro). The earlier CI runs of 8e26514 and 8efc65b gave the same figures for every
+row that had a bench then.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ is.
 | TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.043 uA | 0.052 uA | 0.034 uA | gm_core extracted |
 | test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
 | test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
-| OIP3 | >= -2 dBm | 14.63 dBm | 13.59 dBm | 12.24 dBm | model (run below) |
+| OIP3 | >= -2 dBm | 14.63 dBm | 13.59 dBm | 12.24 dBm | model |
 | model gain against the transistors' (model 8.00 / 7.04 / 4.78 dB) | <= 0.5 dB | 0.26 dB | 0.35 dB | 0.02 dB | model against gm_core extracted |
 | OP1dB, printed | none | -1.29 dBm | -3.30 dBm | -1.86 dBm | model |
 | DSB noise figure (stretch; an estimate from .noise with the quad held switched) | <= 15 dB | 13.55 dB | 12.01 dB | 14.83 dB | model |

@@ -18,14 +18,13 @@ lumped inductors with a Q of 10 at 5.2 GHz, outside the drawn core.
 ## Where the figures come from
 We name each figure's run and view in the tables. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit 8e26514, which runs `signoff run` on both
-  configurations (25 Dec 2026). The macro's benches run at the three corners below; later CI runs
-  of the same benches gave the same figures.
-- **model**: the model bench (`python3 -m model`, signoff's bench `model`), run by `signoff sim
-  signoff/tabard_upmix.toml model --corner tt,slow_cold,fast_hot` at commit 08b3a00. The model
-  takes its parameters from block runs of the same netlist at the same corner and is described
-  below. Its figures are the model's, except the macro's own conversion gain, which the same bench
-  simulates on the transistors for the comparison.
+- **CI**: `.ci/run` on a clean clone of commit 528580e, which runs `signoff run` on both
+  configurations (25 Dec 2026, SIGNOFF PASS on both). The macro's benches run at the three corners
+  below.
+- **model**: the model bench of the same CI run (`python3 -m model`, signoff's bench `model`). The
+  model takes its parameters from block runs of the same netlist at the same corner and is
+  described below. Its figures are the model's, except the macro's own conversion gain, which the
+  same bench simulates on the transistors for the comparison.
 - **records**: runs outside CI through `signoff sim`, each with its command and commit in
   doc/characterisation.md, doc/crossings.md or doc/mismatch.md.
 
@@ -162,7 +161,7 @@ s(t), 1 for a hard switch), the source's share is taken out at the corner's temp
 source is counted in the wanted band and its image (DSB). The quad's own noise in its transitions
 is not counted.
 
-The model's block figures at each corner (model run at 08b3a00):
+The model's block figures at each corner (the model bench of the CI run):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

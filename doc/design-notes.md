@@ -376,8 +376,8 @@ within 0.04 dB on every sample under 40 dB), and the 10 ns power-up ramps end at
 IREF, IF and LO arrive, which the 100 ns ramps run at every corner (their late peaks were 0.006 to
 0.012 V under the 100 ns ramps'). CI run of 8e26514: 12 min 51 s, 90.7 CPU minutes.
 
-**The model added 30 CPU minutes to CI.** CI run of 1ebc847 (`.ci/run` on a clean clone): 23 min 8 s
-on 8 cores and 109 CPU minutes, from 12 min 14 s and 85.4 at 8efc65b. The model bench takes 4 to 6
+**The model added 28 CPU minutes to CI.** CI run of 528580e (`.ci/run` on a clean clone): 23 min 40 s
+on 8 cores and 113 CPU minutes, from 12 min 14 s and 85.4 at 8efc65b. The model bench takes 4 to 6
 minutes a corner (its block runs about 3 minutes, the conversion deck beside them the rest), and its
 planted fault reruns it at every corner; the follower's RF run was cut to 14 periods and seven
 amplitudes and the switching run to 3 ns of settling and two LO periods (s1 within 0.02 % of its
