@@ -231,7 +231,7 @@ The error to expect, estimate less simulated gain, as a magnitude:
 | case | error | run |
 |---|---|---|
 | tt, slow_cold, fast_hot | 0.00, 0.17, 0.38 dB | CI, extracted |
-| nine crossings of process, passives, supply and temperature | 0.06 to 0.75 dB | records (`make crossings`, test_mode at 8258487), extracted; two crossings run with Sparse outside the bench |
+| nine crossings of process, passives, supply and temperature | 0.01 to 0.75 dB | records (`make crossings`, test_mode at 8258487), extracted; two crossings run with Sparse outside the bench |
 | 8 fixed mismatch seeds at tt | 0.03 to 0.21 dB | records (`make test-mode-mismatch` at 4909341), extracted |
 
 The specification's limit is 1.5 dB at every corner. Note that the estimate divides by the
