@@ -1,9 +1,10 @@
 * two_tone: the whole macro with two IF tones of equal available power, test off (a recorded run, not CI)
 * 275 and 325 MHz at tone_dbm each from the 100 ohm source, 4.9 GHz LO at 0 dBm; 25 ns to settle,
-* then a 40 ns window, coherent on the 25 MHz grid (measure/figures.py). After 5 ns only, the
-* products at -30 and -25 dBm a tone sat at about -55 dBc, with no 3:1 slope between them. The bench's IF source is
-* silent and the tones enter as Norton currents beside its 50 ohm halves, so the source impedance
-* and DC blocks are the bench's own. Each tone starts as a cosine, its step cancelled by a PWL.
+* then a 40 ns window, coherent on the 25 MHz grid (measure/figures.py). The products at -30 and
+* -25 dBm a tone sit near -78 dBm whatever the drive and the settling (5 or 25 ns): the bench's
+* floor. The bench's IF source is silent and the tones enter as Norton currents beside its 50 ohm
+* halves, so the source impedance and DC blocks are the bench's own. Each tone starts as a
+* cosine, its step cancelled by a PWL.
 .param vdd=2.5 dvdd=1.2
 .param if_on=0 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
 .param tone_dbm=-20 f1=275e6 f2=325e6

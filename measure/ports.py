@@ -16,7 +16,7 @@ import numpy as np
 import skrf
 
 from . import MeasureError
-from .waves import read_wrdata, window
+from .waves import read_table, read_wrdata, window
 
 R_BOARD = 50.0          # ohm: each board resistor at a port (benches/board.spice), and the reference
 F_IF, F_RF = 300e6, 5.2e9
@@ -32,20 +32,9 @@ PAD_NODES = ("v(ifp)", "v(ifn)", "v(rfout)")
 def read_ac(path):
     """(frequency, {name: complex array}) of an AC wrdata file, each vector as a real and an imaginary column."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
-    names = [name.lower() for name in lines[0]]
+    names, rows = read_table(path)
     if names[0] != "frequency" or len(names) % 2 != 1:
-        raise MeasureError(f"{path}: the header {lines[0][:3]} is not frequency and pairs of columns")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: a row is not numbers ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: rows do not have {len(names)} finite columns")
+        raise MeasureError(f"{path}: the header {names[:3]} is not frequency and pairs of columns")
     frequency = rows[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not rise")

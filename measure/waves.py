@@ -14,14 +14,15 @@ from . import MeasureError
 R_LOAD = 50.0  # ohm: the RF load of the benches
 
 
-def read_wrdata(path):
-    """{name: array} of a wrdata file; the time column is 'time'. Raises MeasureError on any fault."""
+def read_table(path, least_rows=2):
+    """(lower-case column names, rows) of a wrdata file: one header line of names, then rows of
+    numbers, every one finite. Raises MeasureError on any fault."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
+    if len(lines) < least_rows + 1:
+        raise MeasureError(f"{path}: fewer than {least_rows} rows of data")
     names = [name.lower() for name in lines[0]]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
@@ -31,6 +32,13 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: rows do not have {len(names)} columns")
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: a value is not finite")
+    return names, rows
+
+
+def read_wrdata(path):
+    """{name: array} of a wrdata file; the time column is 'time'. Raises MeasureError on any fault."""
+    path = Path(path)
+    names, rows = read_table(path)
     # ngspice may repeat the time column between groups of vectors; a repeat must equal the first.
     repeats = [index for index, name in enumerate(names) if name == "time" and index > 0]
     for index in repeats:
@@ -39,7 +47,7 @@ def read_wrdata(path):
     keep = [index for index in range(len(names)) if index not in repeats]
     names, rows = [names[index] for index in keep], rows[:, keep]
     if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: the header {lines[0][:4]} is not time and distinct vector names")
+        raise MeasureError(f"{path}: the header {names[:4]} is not time and distinct vector names")
     if np.any(np.diff(rows[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     return {name: rows[:, index] for index, name in enumerate(names)}

@@ -10,7 +10,7 @@ import os
 import subprocess
 from pathlib import Path
 
-import numpy as np
+from measure import MeasureError, waves
 
 from .mixer import ModelError
 
@@ -92,19 +92,10 @@ def run(name, folder, quad, text=None):
 
 def read_table(path):
     """(names, rows) of a wrdata file; complex vectors appear as two columns of the same name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ModelError(f"{path}: no rows")
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise ModelError(f"{path}: a row is not numbers ({error})") from None
-    if rows.shape[1] != len(lines[0]) or not np.all(np.isfinite(rows)):
-        raise ModelError(f"{path}: rows do not match the header, or a value is not finite")
-    return [name.lower() for name in lines[0]], rows
+        return waves.read_table(path, least_rows=1)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_real(path, names):

@@ -376,6 +376,16 @@ within 0.04 dB on every sample under 40 dB), and the 10 ns power-up ramps end at
 IREF, IF and LO arrive, which the 100 ns ramps run at every corner (their late peaks were 0.006 to
 0.012 V under the 100 ns ramps'). CI run of 8e26514: 12 min 51 s, 90.7 CPU minutes.
 
+**The ports' first network could not take a die without a common-mode path.** Test of
+measure/ports.py (a known die with no path for the IF common mode): the first cut built the network
+as Z = V I^-1, which that die has no finite value of. Fix: S is taken from the incident and
+reflected waves, S = (V - z0 I)(V + z0 I)^-1, which needs no impedance matrix.
+
+**Three readers of ngspice's table files.** measure/waves.py (transients), measure/ports.py (AC
+sweeps) and model/blocks.py each parsed wrdata files with their own checks. Fix: one reader,
+measure.waves.read_table, which the three use; its checks (missing file, too few rows, a word that is
+not a number, a short row, a value that is not finite) are the ones the tests already held.
+
 **The model added 28 CPU minutes to CI.** CI run of 528580e (`.ci/run` on a clean clone): 23 min 40 s
 on 8 cores and 113 CPU minutes, from 12 min 14 s and 85.4 at 8efc65b. The model bench takes 4 to 6
 minutes a corner (its block runs about 3 minutes, the conversion deck beside them the rest), and its
