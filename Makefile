@@ -16,7 +16,7 @@ SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
 CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/gm_core.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/gm_core.spice build/xschem/lo_balun.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -33,6 +33,10 @@ build/xschem/%.spice: xschem/%.py tools/schgen.py tools/netlist.sh
 # the drawn core's hand-drawn schematic, over the three cells it instances
 build/xschem/gm_core.spice: xschem/gm_core.sch xschem/gm_core.sym build/xschem/if_gm.spice build/xschem/quad.spice build/xschem/c1.spice
 	tools/netlist.sh gm_core
+
+# the single-ended macro's LO balun, drawn by hand
+build/xschem/lo_balun.spice: xschem/lo_balun.sch xschem/lo_balun.sym
+	tools/netlist.sh lo_balun
 
 layout: build/layout/gm_core.gds
 build/layout/gm_core.gds: layout/gm_core.tcl layout/if_gm.tcl layout/quad.tcl layout/c1.tcl

@@ -2,7 +2,9 @@
 * From the architecture's pin table: VCC and DVDD each through a 1.5 nH + 0.15 ohm bond wire, GND
 * through 0.1 nH (four downbonds of 0.4 nH); RF pads 100 fF + 46 fF ESD; IF and LO from 100 ohm
 * differential sources at their available powers; RFOUT into 50 ohm through a 20 pF DC block; IREF
-* 100 uA with 1 Mohm // 1 pF; TEST into a tester. These are the bench's parts, outside the IP.
+* 100 uA with 1 Mohm // 1 pF; TEST into a tester. The single-ended LO of tabard_upmix_se comes from
+* a 50 ohm source, and its ground LO_GND goes to the board through two downbonds of its own. These
+* are the bench's parts, outside the IP.
 
 * One supply bond wire: EXT is the board, PAD the die.
 .subckt bond_supply EXT PAD
@@ -47,6 +49,19 @@ Rp sp LOP 50
 Rn sn LON 50
 .ends lo_source
 
+* The single-ended LO source: 50 ohm at 0 V DC, 0.632 V pk open circuit at 0 dBm.
+.subckt lo_source_se LO pavail_dbm=0 freq=4.9e9 on=1 delay=0
+V1 s 0 DC 0 SIN(0 {on*sqrt(8*50*1e-3*pwr(10,pavail_dbm/10))} {freq} {delay})
+R1 s LO 50
+.ends lo_source_se
+
+* LO_GND's downbonds: two of 0.4 nH and 0.15 ohm in parallel. The LO pads sit on their own edge of
+* the die, away from VSS's four, so no mutual inductance to them is modelled.
+.subckt bond_lo_ground PAD EXT
+L1 PAD mid 0.2n
+R1 mid EXT 0.075
+.ends bond_lo_ground
+
 * The RF load: a 20 pF DC block into 50 ohm; LOAD is the node across the 50 ohm.
 .subckt rf_load RFOUT LOAD
 Cblock RFOUT LOAD 20p
@@ -73,23 +88,45 @@ C1 TEST 0 50p
 R1 SRC PIN 50
 .ends logic_drive
 
-* The whole board around the die, as every bench uses it. Its VSS is the die's ground pad (the
-* architecture's GND pin), which the decks name GND_DIE. No node of the project is named gnd: ngspice
-* takes that name for node 0 everywhere, subcircuit ports too, which would short the downbonds. The deck drives VCC_EXT and DVDD_EXT
-* (the supplies outside the bond wires) and the logic sources, and instantiates the macro as xdut.
+* The board's supplies, ground and RF load, shared by both macros' boards. Its VSS is the die's
+* ground pad (the architecture's GND pin), which the decks name GND_DIE. No node of the project is
+* named gnd: ngspice takes that name for node 0 everywhere, subcircuit ports too, which would short
+* the downbonds. The deck drives VCC_EXT and DVDD_EXT (the supplies outside the bond wires) and the
+* logic sources, and instantiates the macro as xdut.
+.subckt board_body VCC DVDD VSS RFOUT RFLOAD VCC_EXT DVDD_EXT
+Xbvcc VCC_EXT VCC bond_supply
+Xbdvdd DVDD_EXT DVDD bond_supply
+Xbgnd VSS 0 bond_ground
+Xprf RFOUT VSS rf_pad
+Xload RFOUT RFLOAD rf_load
+.ends board_body
+
+* The differential macro's board.
 *   if_on, lo_on: 1 or 0; lo_freq: the LO frequency; sig_delay: when IF and LO start; if_start:
 *   when the IF starts, if later.
 .subckt board VCC DVDD VSS IFP IFN LOP LON RFOUT RFLOAD VCC_EXT DVDD_EXT
 + if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0 if_start=0
-Xbvcc VCC_EXT VCC bond_supply
-Xbdvdd DVDD_EXT DVDD bond_supply
-Xbgnd VSS 0 bond_ground
+Xbody VCC DVDD VSS RFOUT RFLOAD VCC_EXT DVDD_EXT board_body
 Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={max(sig_delay, if_start)}
-Xlo LOP LON lo_source pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
 Xpifp IFP VSS rf_pad
 Xpifn IFN VSS rf_pad
+Xlo LOP LON lo_source pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
 Xplop LOP VSS rf_pad
 Xplon LON VSS rf_pad
-Xprf RFOUT VSS rf_pad
-Xload RFOUT RFLOAD rf_load
 .ends board
+
+* The single-ended macro's board, with the same parameters. The LO pad's ESD and the shield under it return to LO_GND, so its
+* 146 fF carries no LO into VSS; LO_GND's two pads, on either side of LO, load LO_GND against VSS
+* (the substrate, and the diodes between the two grounds) as RF pads do.
+.subckt board_se VCC DVDD VSS IFP IFN LO LO_GND RFOUT RFLOAD VCC_EXT DVDD_EXT
++ if_on=1 lo_on=1 lo_freq=4.9e9 if_dbm=-30 lo_dbm=0 sig_delay=0 if_start=0
+Xbody VCC DVDD VSS RFOUT RFLOAD VCC_EXT DVDD_EXT board_body
+Xif IFP IFN if_source pavail_dbm={if_dbm} freq=300e6 on={if_on} delay={max(sig_delay, if_start)}
+Xpifp IFP VSS rf_pad
+Xpifn IFN VSS rf_pad
+Xlo LO lo_source_se pavail_dbm={lo_dbm} freq={lo_freq} on={lo_on} delay={sig_delay}
+Xplo LO LO_GND rf_pad
+Xblg LO_GND 0 bond_lo_ground
+Xplg1 LO_GND VSS rf_pad
+Xplg2 LO_GND VSS rf_pad
+.ends board_se

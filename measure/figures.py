@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .waves import read_wrdata, tones_dbm, window
+from .waves import phasors, read_wrdata, tones_dbm, window
 
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
 F_IF = 300e6
@@ -35,11 +35,53 @@ def _last_window(path, node, frequencies):
 def conversion(folder):
     """Conversion gain: RF power into 50 ohm at 5.2 GHz over the available IF power, and the
     image (4.6 GHz) and LO harmonics (2xLO, 4xLO) at RFOUT in dBc of the wanted tone."""
-    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (F_RF, F_LO, F_IMAGE, F_LO2, F_LO4))
+    return conversion_tones(Path(folder) / "conversion.dat")
+
+
+def conversion_tones(path):
+    tones = _last_window(path, "v(rfload)", (F_RF, F_LO, F_IMAGE, F_LO2, F_LO4))
     return {"gain_db": tones[F_RF] - IF_AVAILABLE_DBM, "rf_dbm": tones[F_RF],
             "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE],
             "image_dbc": tones[F_IMAGE] - tones[F_RF], "lo2_dbc": tones[F_LO2] - tones[F_RF],
             "lo4_dbc": tones[F_LO4] - tones[F_RF]}
+
+
+def balance(plus, minus):
+    """(amplitude imbalance in dB, phase error in degrees) of two phasors meant to be equal and
+    opposite, both as magnitudes."""
+    if plus == 0 or minus == 0:
+        raise MeasureError("a side of the balanced pair carries no tone")
+    ratio = plus / -minus
+    return abs(20 * math.log10(abs(ratio))), abs(math.degrees(np.angle(ratio)))
+
+
+def return_loss_db(pad, source):
+    """Return loss of a port driven from a 50 ohm source whose open-circuit phasor is `source`, with
+    `pad` the phasor at the port: the reflection is (2 pad - source) / source."""
+    if source == 0:
+        raise MeasureError("the source carries no tone")
+    reflection = abs((2 * pad - source) / source)
+    return math.inf if reflection == 0 else -20 * math.log10(reflection)
+
+
+def se_conversion(folder):
+    """The single-ended LO macro's conversion run: gain, LO leak, image and LO harmonics at RFOUT as
+    the conversion bench's, and at the LO frequency the die's VSS against the board, the common mode
+    and the balance of the LO at the quad's bases, and the LO port's return loss (all in mV pk)."""
+    path = Path(folder) / "se_conversion.dat"
+    figures = conversion_tones(path)
+    lo = phasors(path, ("v_vss", "v_bp", "v_bn", "v_lo", "v_source"), WINDOW, F_LO)
+    imbalance, phase_error = balance(lo["v_bp"], lo["v_bn"])
+    figures.update({
+        "isolation_db": LO_AVAILABLE_DBM - figures["lo_leak_dbm"],
+        "vss_lo_mv": 1e3 * abs(lo["v_vss"]),
+        "bases_cm_mv": 1e3 * abs(lo["v_bp"] + lo["v_bn"]) / 2,
+        "bases_lo_mv": 1e3 * abs(lo["v_bp"] - lo["v_bn"]) / 2,
+        "bases_imbalance_db": imbalance,
+        "bases_phase_error_deg": phase_error,
+        "lo_return_loss_db": return_loss_db(lo["v_lo"], lo["v_source"]),
+    })
+    return figures
 
 
 def conversion_swept(folder, lo_frequency):
@@ -227,7 +269,7 @@ def power(folder):
     return {"power_mw": 1e3 * (vcc + dvdd), "vcc_mw": 1e3 * vcc, "dvdd_mw": 1e3 * dvdd}
 
 
-BENCHES = {"conversion": conversion, "two_tone": two_tone, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
+BENCHES = {"conversion": conversion, "se_conversion": se_conversion, "two_tone": two_tone, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
            "stability": stability, "power": power}
 
 

@@ -67,8 +67,9 @@ def window(time, values, start, length, points):
     return np.interp(grid, time, values)
 
 
-def tone_amplitude(samples, length, frequency):
-    """Peak amplitude of the tone at `frequency` in uniform samples over a window of `length` seconds.
+def tone_phasor(samples, length, frequency):
+    """Complex peak phasor of the tone at `frequency` in uniform samples over a window of `length`
+    seconds, its phase that of a cosine at the window's start.
 
     The window must hold a whole number of the tone's periods (coherent), so no leakage window is used.
     """
@@ -79,7 +80,12 @@ def tone_amplitude(samples, length, frequency):
     if round(cycles) >= points / 2:
         raise MeasureError(f"{frequency:.6g} Hz is above half the sample rate")
     spectrum = np.fft.rfft(samples) / points
-    return 2 * abs(spectrum[int(round(cycles))])
+    return 2 * complex(spectrum[int(round(cycles))])
+
+
+def tone_amplitude(samples, length, frequency):
+    """Peak amplitude of the tone at `frequency` in uniform samples over a coherent window of `length` seconds."""
+    return abs(tone_phasor(samples, length, frequency))
 
 
 def dbm(amplitude, resistance=R_LOAD):
@@ -97,6 +103,21 @@ def tones_dbm(path, node, start, length, frequencies, points=None, resistance=R_
     points = points or int(round(length / 5e-12))
     samples = window(data["time"], data[node.lower()], start, length, points)
     return {f: dbm(tone_amplitude(samples, length, f), resistance) for f in frequencies}
+
+
+def phasors(path, nodes, length, frequency, points=None):
+    """{node: complex peak phasor} at `frequency` of the named vectors of a wrdata file, over the
+    run's last `length` seconds (a coherent window)."""
+    data = read_wrdata(path)
+    end = data["time"][-1]
+    points = points or int(round(length / 5e-12))
+    result = {}
+    for node in nodes:
+        if node.lower() not in data:
+            raise MeasureError(f"{path}: no vector {node}; it holds {', '.join(list(data)[1:])}")
+        samples = window(data["time"], data[node.lower()], end - length, length, points)
+        result[node] = tone_phasor(samples, length, frequency)
+    return result
 
 
 def line_spectrum(samples, length, top, resistance=R_LOAD):

@@ -293,3 +293,78 @@ def test_line_spectrum_known_answer():
 def test_line_spectrum_bad_top_fails(top, length, points):
     with pytest.raises(MeasureError):
         waves.line_spectrum(np.zeros(points), length, top)
+
+
+# SINGLE-ENDED LO MACRO
+def cosine(t, amplitude, frequency, phase):
+    return amplitude * np.cos(2 * np.pi * frequency * t + phase)
+
+
+def test_tone_phasor_known_phase():
+    # A cosine of 0.1 V at +30 degrees reads 0.1 V at 30 degrees; a sine reads -90 degrees.
+    t = np.arange(2000) * 5e-12
+    phasor = waves.tone_phasor(cosine(t, 0.1, 4.9e9, math.radians(30)), 10e-9, 4.9e9)
+    assert abs(phasor) == pytest.approx(0.1, rel=1e-6)
+    assert math.degrees(np.angle(phasor)) == pytest.approx(30.0, abs=1e-6)
+    assert math.degrees(np.angle(waves.tone_phasor(sine(t, 0.1, 4.9e9, 0), 10e-9, 4.9e9))) == pytest.approx(-90.0, abs=1e-6)
+
+
+def test_balance_known_answer_both_orders():
+    # 0.1 V against 0.09 V, 177 degrees apart: 0.915 dB and 3 degrees, whichever side is larger.
+    plus, minus = 0.1, -0.09 * np.exp(1j * math.radians(3))
+    for a, b in ((plus, minus), (minus, plus)):
+        imbalance, phase_error = figures.balance(a, b)
+        assert imbalance == pytest.approx(20 * math.log10(0.1 / 0.09), abs=1e-9)
+        assert phase_error == pytest.approx(3.0, abs=1e-9)
+    assert figures.balance(0.1, -0.1) == pytest.approx((0.0, 0.0), abs=1e-12)
+
+
+def test_balance_of_a_dead_side_fails():
+    with pytest.raises(MeasureError, match="no tone"):
+        figures.balance(0.1, 0)
+
+
+def test_return_loss_known_answer():
+    # A matched port sits at half the open-circuit voltage; 75 ohm reflects 0.2 (14.0 dB), an open 1 (0 dB).
+    source = 0.632 * np.exp(1j * 0.4)
+    assert figures.return_loss_db(source / 2, source) == math.inf
+    assert figures.return_loss_db(source * 75 / 125, source) == pytest.approx(-20 * math.log10(0.2), abs=1e-9)
+    assert figures.return_loss_db(source, source) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasureError, match="no tone"):
+        figures.return_loss_db(0.1, 0)
+
+
+def se_run(t, bp=0.1, bn=-0.1, vss=0.001, pad_ratio=0.5):
+    """The vectors of an se_conversion run: 5.2 GHz at -21 dBm, the LO leak, the bases, VSS, the LO port."""
+    rf = math.sqrt(2 * 50 * 1e-3 * 10 ** (-21 / 10))
+    source = cosine(t, 0.632, 4.9e9, 0.2)
+    return {"time": t, "v(rfload)": sine(t, rf, 5.2e9) + sine(t, 0.001, 4.9e9) + sine(t, rf / 10, 9.8e9),
+            "v_vss": cosine(t, vss, 4.9e9, 1.0), "v_bp": 0.8 + cosine(t, bp, 4.9e9, 0.5),
+            "v_bn": 0.8 + cosine(t, abs(bn), 4.9e9, 0.5 + (math.pi if bn < 0 else 0)),
+            "v_lo": pad_ratio * source, "v_source": source}
+
+
+def test_se_conversion_known_answer(tmp_path):
+    # Bases at 0.1 and 0.09 V in antiphase: 5 mV of common mode, 95 mV a side, 0.915 dB; VSS 1 mV;
+    # the pad at 0.6 of the open-circuit voltage reflects 0.2 (14.0 dB); 2xLO 20 dB under the tone.
+    t = run_time()
+    write_wrdata(tmp_path / "se_conversion.dat", se_run(t, bn=-0.09, pad_ratio=0.6))
+    result = figures.se_conversion(tmp_path)
+    assert result["gain_db"] == pytest.approx(9.0, abs=0.02)
+    assert result["isolation_db"] == pytest.approx(-waves.dbm(0.001), abs=0.02)
+    assert result["lo2_dbc"] == pytest.approx(-20.0, abs=0.02)
+    assert result["vss_lo_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert result["bases_cm_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert result["bases_lo_mv"] == pytest.approx(95.0, rel=1e-3)
+    assert result["bases_imbalance_db"] == pytest.approx(20 * math.log10(0.1 / 0.09), abs=1e-2)
+    assert result["bases_phase_error_deg"] == pytest.approx(0.0, abs=1e-2)
+    assert result["lo_return_loss_db"] == pytest.approx(-20 * math.log10(0.2), abs=1e-2)
+
+
+def test_se_conversion_without_the_bases_fails(tmp_path):
+    t = run_time()
+    run = se_run(t)
+    del run["v_bn"]
+    write_wrdata(tmp_path / "se_conversion.dat", run)
+    with pytest.raises(MeasureError, match="v_bn"):
+        figures.se_conversion(tmp_path)
