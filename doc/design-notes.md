@@ -291,6 +291,55 @@ is 13.2 / 16.2 / 10.0 dB at tt / slow_cold / fast_hot, against the reference pap
 At fast_hot the output is about 26 + 4j ohm: the 27 ohm back-termination at its bcs corner and the
 follower. No row asks for a match; no change.
 
+## Single-ended LO
+
+The runs below are `signoff sim` runs of the single-ended macro on its board at one corner, gm_core
+extracted, each a variant of benches/se_conversion.sp (test off, IF and LO on, figures at 4.9 GHz
+from the last 10 ns). All but the last were scratch decks, not committed, whose macro differed from
+spice/tabard_upmix_se.spice only as each note says. Before them, the arithmetic of the design review
+(Q1, Q2) was redone with an AC sweep of the same macro about its operating point with the LO off.
+
+**LO_GND's bounce reached the quad's bases.** Scratch run (tt, the two-element lattice sized with
+the inductors' loss, lo_in's taps on LO_GND as the plan had them): LO-RF isolation 24.2 dB, 41 mV pk
+of common-mode LO at the bases, VSS 2.1 mV. Cause: the LO's 6.3 mA return through LO_GND's 0.2 nH
+(6.2 ohm at 4.9 GHz) moves LO_GND 42 mV pk against the board. With the taps there the whole LO
+network rides on LO_GND, and the quad's emitters follow that common mode into the if_gm's collector
+capacitance. Two fixes that kept the taps on LO_GND were tried. A 5.27 pF series capacitor with a
+200 ohm bleed, resonating the downbonds, left 8 mV on the inner LO_GND, because the LO pad's own
+capacitance still returns to the pad. With a common-mode trap at the bases as well (two 0.94 pF and
+0.5 nH to VSS), isolation was 41.5 dB, but the trap's capacitors loaded the LO and the gain fell to
+4.5 dB. Fix: the taps stay on VSS, as in the differential macro. In balance they carry no current,
+so the LO's return still flows through the balun's shunt arms into LO_GND alone. The two shunt arms
+(a capacitor at one output, an inductor at the other) are parallel-resonant for common mode, which
+keeps LO_GND's bounce off the outputs. Scratch run (tt, same lattice, taps on VSS): 49.9 dB, 2.6 mV,
+VSS 1.7 mV. The final lattice with its taps on LO_GND gave 25.2 dB and 36.6 mV.
+
+**The two-element lattice lost its balance at the capacitance corners.** Scratch runs (taps on VSS):
+1.0 dB and 8.1 degrees at slow_cold, 0.91 dB at fast_hot, with 9.0 and 5.0 mV of common mode at the
+bases against the 3 mV budget. The rows held (isolation 42.2 and 45.9 dB). Cause: with all
+capacitors at 0.9 or 1.1 of their value, the low-pass arm's output moves one way and the high-pass
+arm's the other, about 0.95 dB each way in the arms' own arithmetic. Two common-mode traps were
+tried. One at the bases (two 0.46 pF and 1 nH to VSS) cost 1.3 dB of gain. One at lo_in's taps (two
+0.94 pF and 0.5 nH) cut the common mode at the bases to 0.8-2.8 mV, yet isolation at slow_cold fell
+from 42.2 to 39.0 dB with VSS at 3.0 mV, so the bases' common mode did not set the leak there. It was
+not kept, since the imbalance is better removed where it arises. The reference paper's lumped rat-race
+holds its balance over capacitance in the same arithmetic (0.07 dB with ideal ports). But each of
+its nodes has a shunt capacitor to its ground, which puts LO_GND's bounce on its outputs, so it was
+not built. Fix: a third-order lattice, a tee in each arm (L1, C1, L3 low-pass; C2, L2, C3 high-pass).
+tools/lo_balun_fit.py fits its six values with ind_q10's loss at the three capacitance corners, in a
+nodal model that holds both grounds' bonds and the pads. The fit gives 0.6-1.0 mV of common mode at
+the outputs and 20-25 dB of return loss. Macro runs of the committed cell (commit 5c0d58b), at tt /
+slow_cold / fast_hot:
+
+| figure | tt | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| common-mode LO at the bases | 1.64 mV | 1.44 mV | 1.64 mV | 3 mV |
+| amplitude imbalance at the bases | 0.28 dB | 0.25 dB | 0.31 dB | 0.5 dB |
+| phase error at the bases | 0.60 deg | 0.35 deg | 0.25 deg | 5 deg |
+| die VSS at 4.9 GHz | 0.90 mV | 1.01 mV | 0.99 mV | 5 mV |
+| LO return loss | 23.5 dB | 29.6 dB | 17.9 dB | 10 dB |
+| LO at RFOUT below 0 dBm, no mismatch, IF on | 46.6 dB | 45.4 dB | 48.4 dB | 40 dB |
+
 ## Layout
 
 **pSD.j at the if_gm tail.** Layout run (if_gm alone): 60 errors. Magic's MOS generator with its own

@@ -16,7 +16,8 @@ them.
 | lo_in | LOP LON BP BN VBQ VSS | 100 ohm rppd across LOP-LON, centre-tapped to VSS (pads at 0 V DC), each half two 25 ohm in series; cap_cmim from the taps (half the LO swing) to BP and BN; rppd feeds VBQ->BP, VBQ->BN |
 | c1 | A B M | inside gm_core; C_1 between the combiner nodes CP (A) and CN (B), as two halves turned opposite ways, and CA, CB from A and B to the common-mode node M |
 | gm_core | IFP IFN BP BN CP CN CM VBIF VTAIL VSS | the drawn core (`layout/gm_core.tcl`, hand-drawn `xschem/gm_core.sch`): if_gm, quad and c1; EP and EN labelled inside; CP, CN and CM leave at its top edge to the inductors |
-| ind_q10 | P M | a lumped inductor with R_S = w L / 10 at 5.2 GHz (`spice/ind_q10.spice`): L_S (2.3 nH) CP->VCC and CN->VCC; the 2xLO trap (0.55 nH) CM->VSS |
+| ind_q10 | P M | a lumped inductor with R_S = w L / 10 at 5.2 GHz (`spice/ind_q10.spice`): L_S (2.3 nH) CP->VCC and CN->VCC; the 2xLO trap (0.55 nH) CM->VSS; the balun's L1, L3 and L2 in tabard_upmix_se |
+| lo_balun | LO A1 B1 LO_GND OUTP OUTN VSS | the single-ended macro's balun capacitors (hand-drawn `xschem/lo_balun.sch`): C1 A1->LO_GND, C2 LO->B1, C3 B1->OUTN, and wire loads to VSS; tabard_upmix_se places its inductors L1 LO->A1, L3 A1->OUTP (LOP), L2 B1->LO_GND |
 | ef_buf | IN OUT VSINK VCC VSS | IN is the combiner output CN; OUT is the RF pad, behind a 27 ohm back-termination from the emitters; sink of 80 units of the VSINK unit device |
 | decap | VCC DVDD VSS | |
 | bias | IREF VCC VSS VTAIL VBIF VBQ VSINK VCAS VDB IREP | VCAS: the detector's always-on cascode bias; VDB: the detector's base bias; IREP: the 1:10 tail replica current |
@@ -24,6 +25,17 @@ them.
 | test_sw | FO IREP DBIAS REP_ON TEST VCC VSS | break-before-make between the follower and the replica |
 | lvl_shift | A Y DVDD VCC VSS | 1.2 V logic in, VCC logic out; Y low when DVDD is absent; four instances (DBIAS, SEL_REF, SEL_ZERO, REP_ON), where the architecture planned two |
 | tm_ctrl | RST_N TEST_EN TEST_SEL TEST_CAL DBIAS SEL_REF SEL_ZERO REP_ON VDD VSS | gate netlist on DVDD |
+| tabard_upmix | VCC VSS DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL | the differential-LO macro (`spice/tabard_upmix.spice`) |
+| tabard_upmix_se | VCC VSS DVDD IFP IFN LO LO_GND RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL | the single-ended-LO macro (`spice/tabard_upmix_se.spice`): lo_balun and its inductors in front of the same blocks, with the same instance names |
+
+## The single-ended LO's ground
+LO_GND is the LO's own ground. It leaves the die through its own two downbonds (0.2 nH together in
+the benches) and is not joined to VSS on the die. The balun's two shunt arms (C1 and L2) return the
+LO's whole current there. The LO pad's ESD and the shield under the pad return to LO_GND too, so that
+the pad's 146 fF carries no LO into VSS, and LO_GND's two pads stand on either side of LO. lo_in's
+termination taps stay on VSS in both macros. In balance they carry no current, and on LO_GND they
+would put LO_GND's bounce (about 40 mV pk at 4.9 GHz) on the quad's bases as common mode (design
+notes).
 
 ## Bias references
 - VTAIL: the gate of a diode-connected unit `sg13_lv_nmos w=10u l=0.5u ng=2` carrying 100 uA in the
