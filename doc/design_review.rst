@@ -131,3 +131,68 @@ figures stand in the README with the run that made them. A finding still open is
      - medium
      - configurations run side by side; test_mode shortened; the layout fault aimed at LVS; isolation reads 10 LO periods and the 10 ns power-up ramps end at 150 ns (design notes)
      - bench times after each ``signoff run``; the length of ``.ci/run`` (23 min 40 s, 113 CPU minutes, run of 528580e, with the model bench and its fault)
+   * - S1
+     - tt: the model's OIP3 (14.6 dBm, its small-signal extrapolation) against the transistors' 8.0 dBm at -20 dBm a tone
+     - high
+     - open: a block run of the quad and combiner with the LO switching, driven by ideal IF currents up to compression, is the next work on the model
+     - signoff/pending (model_two_tone); ``make two-tone`` (doc/characterisation.md)
+   * - S2
+     - -25 dBm a tone: the two-tone bench's IM3 lines within 5 dB of its floor
+     - medium
+     - open: a fixed output step, a tighter reltol in that bench and a window of whole periods, with the OIP3 refused within 10 dB of the floor, next with S1
+     - signoff/pending (model_two_tone)
+   * - S3
+     - fast_hot, 2.65 V, IF at -10 dBm: the quad on CN at 1.61 V
+     - medium
+     - open, beyond the specification: the core safe up to its compression point comes with the combiner trim; the datasheet's range stops at -13 dBm IF
+     - ``make operating-range`` (doc/characterisation.md); the datasheet's operating range
+   * - S4
+     - the combiner's centre at 5.00 / 5.25 / 5.48 GHz over the corners: 4.77 dB at fast_hot, the image 3.9 dB under at slow_cold
+     - medium
+     - open, beyond the specification: the 2-bit trim of C_1, set from the test mode's fit
+     - rows conversion_gain and se_conversion_gain (met at every corner untrimmed); test_mode prints combiner_f0_ghz
+   * - S5
+     - 101 CPU minutes in CI with dvdd_absent at 612 s for a leakage reading, before the single-ended macro's rows
+     - medium
+     - dvdd_absent reads its levels with the signals off at coarse steps; every new bench timed with ``signoff sim`` before it landed; CI bounded at 35 minutes on 8 cores and 160 CPU minutes
+     - the bench times that ``make test`` prints after each ``signoff run``; README (CPU minutes of the CI run beside its figures)
+   * - S6
+     - a schematic writer types the leaf cells out as grids of labelled devices
+     - medium
+     - open: every leaf cell redrawn in xschem by hand and the writer removed; lo_balun, new here, is drawn by hand
+     - signoff/pending (schematics_redrawn)
+   * - S7
+     - measure/figures.py and measure/testmode.py import each other
+     - low
+     - open: the shared constants and the window into one module, with the redrawn schematics
+     - (code structure)
+   * - S8
+     - tt, 24 fixed seeds: no operating point for the test_mode bench on seeds 14 and 15
+     - medium
+     - open: the cause found and the DC solution made unique, then the mismatch record on all 24 seeds, next with S1
+     - signoff/pending (test_mode_klu_crossings); ``make test-mode-mismatch`` (seeds 1-8)
+   * - Q1
+     - the single-ended LO's 6.3 mA return through the shared 0.1 nH ground: about 30 dB of isolation before mismatch
+     - high
+     - LO_GND, the LO's own ground with its own bonds, takes the whole return current through the balun's shunt arms; lo_in's taps stay on VSS, since on LO_GND its 42 mV bounce reached the bases (24.2 dB, design notes)
+     - project rows se_vss_lo (at most 5 mV), se_lo_leak_no_mismatch (at least 40 dB), se_lo_rf_isolation (24 seeds at tt)
+   * - Q2
+     - the two-element lattice: 6 degrees at 4.9 GHz with the lossless values, 0.9 dB at the capacitance corners, common mode at the bases
+     - medium
+     - a third-order lattice fitted with ind_q10's loss at the three capacitance corners (tools/lo_balun_fit.py); the single-ended test mode run at the capacitance crossings
+     - project rows se_bases_common_mode, se_bases_imbalance, se_bases_phase_error, se_lo_return_loss, se_test_mode_error; ``make crossings`` (tt_cap_wcs, tt_cap_bcs)
+   * - Q3
+     - DVDD absent leaves a plain trim bank at code 00
+     - medium
+     - open, beyond the specification: a VCC-domain inverter after each shifter whose bit is 1 at the typical code, with the trim
+     - (the trim is not built)
+   * - Q4
+     - fast_hot at the input 1 dB compression point: the quad and if_gm together about 3.15 V against 2 x 1.5 V
+     - medium
+     - open, beyond the specification: matched schottky_nbl1 clamps from CN and CP to VCC with a small K step, the arithmetic first
+     - the datasheet's operating range
+   * - Q5
+     - the single-ended rows would add about 83 CPU minutes to CI
+     - medium
+     - gain, 2xLO, the LO leak and the LO path's budgets from one se_conversion run a corner; each new bench timed before it landed
+     - the bench times after each ``signoff run``; README (the CI run's length and CPU minutes)
