@@ -285,9 +285,9 @@ def main(argv):
         raise SystemExit("usage: python3 -m measure BENCH [FOLDER]")
     bench, folder = argv[1], Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if bench == "test_mode":
+        if bench in ("test_mode", "se_test_mode"):
             from .testmode import test_mode
-            figures = test_mode(folder)
+            figures = test_mode(folder, bench=bench)
         elif bench == "conversion_swept":
             # The LO frequency comes from signoff's environment, set by `--at lo_freq=...`.
             if not os.environ.get("SIGNOFF_LO_FREQ"):
@@ -303,7 +303,7 @@ def main(argv):
         elif bench in BENCHES:
             figures = BENCHES[bench](folder)
         else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'conversion_swept', 'vce_safety', 'powerup', 'test_mode']))}")
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'conversion_swept', 'vce_safety', 'powerup', 'test_mode', 'se_test_mode']))}")
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,10 @@
 """The test-mode gain estimate: the datasheet's procedure, from readings on the TEST pin only.
 
-Each reading is the mean of TEST over the last window of its state (benches/test_mode.sp writes
-the waveforms and, in plan.txt, the times). Its residual drift is what the last three windows'
-means still leave to come, were they one decaying exponential: d2 r / (1 - r), with d1 and d2 the
-changes between the windows and r = d2 / d1, taken as 0.9 where the windows show no such decay.
+Each reading is the mean of TEST over the last window of its state (benches/test_mode.sp and
+se_test_mode.sp write the waveforms and, in plan.txt, the times). Its residual drift is what the
+last three windows' means still leave to come, were they one decaying exponential: d2 r / (1 - r),
+with d1 and d2 the changes between the windows and r = d2 / d1, taken as 0.9 where the windows show
+no such decay.
 It is printed in % of the IF on-off change of its LO frequency (ref and zero: of the smaller drop Z - D_off).
 
 Readings (volts on TEST, LO on throughout):
@@ -52,6 +53,8 @@ F_WANTED, F_IMAGE_49, F_IMAGE_55 = 5.2e9, 4.6e9, 5.8e9
 READINGS = ("d49_on", "d49_off", "d55_on", "d55_off", "ref", "zero")
 PLAN = ("if_start", "detector_end", "off_window", "on_window", "level_end", "level_window")
 CALIBRATION = Path(__file__).with_name("test_mode_calibration.json")
+# Each macro has its own constant: the single-ended LO reaches the detector through the balun.
+CALIBRATIONS = {"test_mode": CALIBRATION, "se_test_mode": Path(__file__).with_name("test_mode_calibration_se.json")}
 
 
 def read_readings(path):
@@ -201,13 +204,30 @@ def raw_estimate_db(readings, temperature_c):
     return 10 * math.log10(wanted), f0
 
 
-def calibration_db(path=CALIBRATION):
-    if not Path(path).is_file():
-        raise MeasureError(f"{path}: no calibration; run measure/calibrate_test_mode.py on a typical test_mode run")
-    data = json.loads(Path(path).read_text())
-    if "constant_db" not in data or not math.isfinite(float(data["constant_db"])):
-        raise MeasureError(f"{path}: no constant_db")
-    return float(data["constant_db"])
+def calibration_bench(data):
+    """The bench a calibration record was made from: its own entry, or the run folder signoff named
+    (OUT/spec/BENCH/CORNER) in records written before the entry existed."""
+    if "bench" in data:
+        return data["bench"]
+    parts = Path(str(data.get("run", ""))).parts
+    return parts[-2] if len(parts) >= 3 and parts[-3] == "spec" else None
+
+
+def calibration_db(path=CALIBRATION, bench="test_mode"):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no calibration; run python3 -m measure.calibrate_test_mode --bench {bench} on a typical {bench} run")
+    try:
+        data = json.loads(path.read_text())
+        constant = float(data["constant_db"])
+    except (ValueError, TypeError, KeyError, AttributeError):
+        raise MeasureError(f"{path}: no readable constant_db") from None
+    if not math.isfinite(constant):
+        raise MeasureError(f"{path}: constant_db is not finite")
+    made_from = calibration_bench(data)
+    if made_from != bench:
+        raise MeasureError(f"{path}: made from a {made_from} run, not from {bench}")
+    return constant
 
 
 def estimate(readings, temperature_c, simulated_gain_db, constant_db):
@@ -217,7 +237,7 @@ def estimate(readings, temperature_c, simulated_gain_db, constant_db):
             "estimated_gain_db": estimate_db, "simulated_gain_db": simulated_gain_db, "combiner_f0_ghz": f0 / 1e9}
 
 
-def test_mode(folder, temperature_c=None, constant_db=None):
+def test_mode(folder, temperature_c=None, constant_db=None, bench="test_mode"):
     from .figures import F_RF, IF_AVAILABLE_DBM, _last_window
 
     folder = Path(folder)
@@ -225,11 +245,13 @@ def test_mode(folder, temperature_c=None, constant_db=None):
         if "SIGNOFF_TEMP" not in os.environ:
             raise MeasureError("SIGNOFF_TEMP is not set: the tester's temperature is unknown")
         temperature_c = float(os.environ["SIGNOFF_TEMP"])
+    if bench not in CALIBRATIONS:
+        raise MeasureError(f"no test-mode bench {bench}")
     readings, drifts = readings_from_runs(folder)
-    (folder / "readings.txt").write_text("* test_mode readings on TEST, volts (measure/testmode.py)\n" +
+    (folder / "readings.txt").write_text(f"* {bench} readings on TEST, volts (measure/testmode.py)\n" +
                                          "".join(f"{name} = {readings[name]:.9g}\n" for name in READINGS))
     gain = _last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
-    constant = calibration_db() if constant_db is None else constant_db
+    constant = calibration_db(CALIBRATIONS[bench], bench) if constant_db is None else constant_db
     result = estimate(readings, temperature_c, gain, constant)
     result["settle_drift_pct"] = max(drifts.values())
     # The detector's own drop over the reference branch's (not an input of the estimate): device
