@@ -22,7 +22,10 @@ CROSSINGS_CONFIG = "records/crossings.toml"
 POWERUP_CONFIG = "signoff/tabard_upmix.toml"
 MISMATCH_CONFIG = "records/test_mode_mismatch.toml"
 MAIN_CONFIG = "signoff/tabard_upmix.toml"
-CROSSING_BENCHES = ("conversion", "stability", "supply_spur", "dvdd_absent", "vce_safety", "test_mode")
+CROSSING_BENCHES = ("conversion", "stability", "supply_spur", "dvdd_absent", "vce_safety", "test_mode", "se_test_mode")
+# The single-ended macro's test mode runs only where capacitance alone moves the combiner's centre
+# furthest, since its 5.5 GHz reading lies near the combiner nodes' common-mode resonance.
+CROSSINGS_OF = {"se_test_mode": ("tt_cap_wcs", "tt_cap_bcs")}
 SIGNOFF_CORNERS = "tt,slow_cold,fast_hot"
 # What the runs simulate: signoff/tabard_upmix.toml gives gm_core its layout key.
 VIEW = "gm_core extracted, the other cells schematic"
@@ -182,6 +185,8 @@ def crossing_entries(config, corners, benches):
     entries = []
     for corner in corners:
         for bench in benches:
+            if corner["name"] not in CROSSINGS_OF.get(bench, (corner["name"],)):
+                continue
             entries.append((corner["name"], bench, None))
             fixed = {row.get("at", {}).get("vdd") for row in bench_rows(config, bench)} - {None}
             if fixed and corner["vdd"] not in fixed:
@@ -235,7 +240,27 @@ def corner_words(corner):
     return ", ".join(parts)
 
 
-def crossings_table(config, corners, entries):
+def previous_entries(document, name):
+    """{(crossing, bench, VCC): (table lines, figures line)} of the entries in the document's block,
+    so that an entry with no run in build/crossings keeps its last recorded result."""
+    path = ROOT / document
+    text = path.read_text() if path.is_file() else ""
+    begin, end = text.find(f"<!-- begin {name}:"), text.find(f"<!-- end {name} -->")
+    found = {}
+    if begin < 0 or end < 0:
+        return found
+    for line in text[begin:end].splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 9 and cells[3] and not cells[0].startswith(("crossing", "---")):
+            found.setdefault(tuple(cells[:3]), ([], None))[0].append(line)
+        elif len(cells) == 4 and not cells[0].startswith(("crossing", "---")):
+            key = tuple(cells[:3])
+            found[key] = (found.get(key, ([], None))[0], line)
+    return found
+
+
+def crossings_table(config, corners, entries, previous=None):
+    previous = previous or {}
     lines = ["| crossing | MOS, HBT, res, cap | VCC | DVDD | temp |", "|---|---|---|---|---|"]
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner_words(corner)} | {corner['vdd']:g} V | "
@@ -250,8 +275,16 @@ def crossings_table(config, corners, entries):
         fixed = {row.get("at", {}).get("vdd") for row in bench_rows(config, bench)} - {None}
         supply = vdd if vdd is not None else (next(iter(fixed)) if fixed else vdd_of[corner])
         if not result_file.is_file():
-            failed += 1
-            lines.append(f"| {corner} | {bench} | {supply:g} V | | | | not run | | |")
+            rows, figures = previous.get((corner, bench, f"{supply:g} V"), ([], None))
+            if not rows:
+                failed += 1
+                lines.append(f"| {corner} | {bench} | {supply:g} V | | | | not run | | |")
+                continue
+            lines += rows
+            states = [row.strip().strip("|").split("|")[6].strip() for row in rows]
+            failed += any(state != "met" for state in states)
+            total += float(rows[0].strip().strip("|").split("|")[7] or 0)
+            others += [figures] if figures else []
             continue
         result = json.loads(result_file.read_text())
         total += result["cpu_s"]
@@ -286,12 +319,13 @@ def crossings(arguments):
               and (not arguments.corners or entry[0] in arguments.corners.split(","))]
     commit = source_state()
     # Longest benches first, so the last runs to finish are short.
-    order = {bench: index for index, bench in enumerate(("test_mode", "vce_safety", "conversion", "supply_spur", "dvdd_absent", "stability"))}
+    order = {bench: index for index, bench in enumerate(("se_test_mode", "test_mode", "vce_safety", "conversion", "supply_spur",
+                                                         "dvdd_absent", "stability"))}
     chosen.sort(key=lambda entry: order[entry[1]])
     if not arguments.write_only:
         with pool(arguments.jobs) as workers:
             list(workers.map(lambda entry: run_crossing(config, entry, commit), chosen))
-    table, failed = crossings_table(config, corners, everything)
+    table, failed = crossings_table(config, corners, everything, previous_entries("doc/crossings.md", "crossings"))
     write_block("doc/crossings.md", "crossings", table)
     print(f"records: {failed} of {len(everything)} crossing entries failed, missed or were not run")
     return 1 if failed else 0
