@@ -42,13 +42,13 @@ def run_command(folder, bench):
 
 
 def source_commit():
-    """The commit, and the tracked files changed since it that a run reads (documents aside)."""
+    """The commit, and the tracked files changed since it that a run may read (documents and tests aside)."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode:
         raise MeasureError("no git commit to name the run by")
     status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
     changed = [line[3:] for line in status.stdout.splitlines() if line.strip()]
-    changed = [name for name in changed if not name.startswith("doc/") and Path(name).name not in
+    changed = [name for name in changed if not name.startswith(("doc/", "tests/")) and Path(name).name not in
                {path.name for path in CALIBRATIONS.values()} and not (name.startswith("xschem/") and name.endswith((".sch", ".sym")))]
     return head.stdout.strip() + (f" with local changes to {', '.join(changed)}" if changed else "")
 
