@@ -1,11 +1,13 @@
 """Tests of the test-mode estimate (measure/testmode.py): known readings, signs, and bad input."""
 
+import json
 import math
 
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, figures
+from measure import calibrate_test_mode as calibrate
 from measure import testmode as tm
 
 
@@ -183,3 +185,100 @@ def test_missing_waveform_fails(tmp_path):
     (tmp_path / "tm_lo55.dat").unlink()
     with pytest.raises(MeasureError, match="tm_lo55.dat"):
         tm.readings_from_runs(tmp_path)
+
+
+# CALIBRATION OF EACH MACRO
+
+def write_gain(folder, gain_db):
+    """tm_gain.dat with the 5.2 GHz tone at RFOUT that a conversion gain of gain_db gives."""
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** ((gain_db - 30) / 10))
+    t = np.arange(0, 15e-9 + 1e-12, 2e-12)
+    v = amplitude * np.sin(2 * np.pi * 5.2e9 * t + 0.3) + 0.001 * np.sin(2 * np.pi * 4.9e9 * t)
+    folder.joinpath("tm_gain.dat").write_text("time v(rfload)\n" + "".join(f"{a:.12e} {b:.12e}\n" for a, b in zip(t, v)))
+
+
+def typical_run(root, bench="se_test_mode", corner="tt", wanted_v=0.03, gain_db=9.0, tau=1e-9):
+    """A run folder as signoff leaves it, settled unless tau says otherwise, whose raw estimate is
+    10 log10(0.6 wanted_v^2) at 27 C."""
+    folder = root / "out" / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    r = make_readings(wanted_v, 5.3e9, 27.0)
+    write_run(folder, on49=r["d49_on"], off49=r["d49_off"], on55=r["d55_on"], off55=r["d55_off"], ref=r["ref"],
+              zero=r["zero"], tau=tau)
+    write_gain(folder, gain_db)
+    return folder
+
+
+def test_calibration_known_answer(tmp_path):
+    # Raw estimate 10 log10(0.6 * 0.03^2) = -27.67 dB against a 9 dB gain: the constant is 36.67 dB.
+    record = calibrate.calibrate(typical_run(tmp_path), "se_test_mode", "abc1234")
+    assert record["constant_db"] == pytest.approx(9.0 - 10 * math.log10(0.6 * 0.03**2), abs=0.02)
+    assert record["bench"] == "se_test_mode" and record["commit"] == "abc1234"
+    assert record["command"] == f"signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt --out {tmp_path / 'out'}"
+
+
+def test_calibrated_estimate_follows_the_gain(tmp_path, monkeypatch):
+    # Calibrated at 0.03 V and 9 dB, a run with twice the tone reads 6.02 dB more, not 3 or 12.
+    path = tmp_path / "se.json"
+    path.write_text(json.dumps(calibrate.calibrate(typical_run(tmp_path), "se_test_mode", "abc1234")))
+    monkeypatch.setitem(tm.CALIBRATIONS, "se_test_mode", path)
+    later = typical_run(tmp_path / "later", wanted_v=0.06, gain_db=15.0)
+    result = tm.test_mode(later, temperature_c=27.0, bench="se_test_mode")
+    assert result["estimated_gain_db"] == pytest.approx(9.0 + 20 * math.log10(2), abs=0.03)
+    assert result["estimate_error_db"] < 0.05
+
+
+def test_measure_prints_the_single_ended_figures(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "se.json"
+    path.write_text(json.dumps(calibrate.calibrate(typical_run(tmp_path), "se_test_mode", "abc1234")))
+    monkeypatch.setitem(tm.CALIBRATIONS, "se_test_mode", path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert figures.main(["measure", "se_test_mode", str(tmp_path / "out/spec/se_test_mode/tt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["estimate_error_db"]) < 0.05
+    assert float(printed["settle_drift_pct"]) < 0.01
+
+
+def test_each_bench_reads_its_own_committed_calibration():
+    assert tm.calibration_db(tm.CALIBRATIONS["test_mode"], "test_mode") == pytest.approx(43.8955, abs=1e-9)
+    assert math.isfinite(tm.calibration_db(tm.CALIBRATIONS["se_test_mode"], "se_test_mode"))
+
+
+@pytest.mark.parametrize("made_from, used_by", [("test_mode", "se_test_mode"), ("se_test_mode", "test_mode")])
+def test_calibration_of_the_other_macro_fails(made_from, used_by):
+    with pytest.raises(MeasureError, match=f"made from a {made_from} run"):
+        tm.calibration_db(tm.CALIBRATIONS[made_from], used_by)
+
+
+def test_missing_single_ended_calibration_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(tm.CALIBRATIONS, "se_test_mode", tmp_path / "none.json")
+    with pytest.raises(MeasureError, match="no calibration"):
+        tm.test_mode(typical_run(tmp_path), temperature_c=27.0, bench="se_test_mode")
+
+
+@pytest.mark.parametrize("text", ["{not json", "[]", '{"bench": "se_test_mode"}', '{"bench": "se_test_mode", "constant_db": "x"}',
+                                  '{"bench": "se_test_mode", "constant_db": NaN}', '{"constant_db": 40.0}'])
+def test_garbled_calibration_fails(tmp_path, text):
+    path = tmp_path / "se.json"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        tm.calibration_db(path, "se_test_mode")
+
+
+def test_calibration_refuses_unsettled_readings(tmp_path):
+    with pytest.raises(MeasureError, match="not settled"):
+        calibrate.calibrate(typical_run(tmp_path, tau=20e-9), "se_test_mode", "abc1234")
+
+
+@pytest.mark.parametrize("bench, corner, message", [("test_mode", "tt", "not a se_test_mode run"),
+                                                    ("se_test_mode", "slow_cold", "a run at slow_cold")])
+def test_calibration_refuses_another_bench_or_corner(tmp_path, bench, corner, message):
+    with pytest.raises(MeasureError, match=message):
+        calibrate.calibrate(typical_run(tmp_path, bench=bench, corner=corner), "se_test_mode", "abc1234")
+
+
+def test_failed_calibration_writes_nothing(tmp_path):
+    target = tmp_path / "se.json"
+    folder = typical_run(tmp_path, tau=20e-9)
+    assert calibrate.main(["calibrate", "--bench", "se_test_mode", "--to", str(target), str(folder)]) == 1
+    assert not target.exists()
