@@ -93,6 +93,9 @@ extracted, the other cells schematic):
   wcs against fast, hot devices), the largest test-mode error 0.75 dB. Two test_mode entries
   could not run under the bench's KLU solver and were run with Sparse outside the bench (0.13 and
   0.35 dB; listed in `signoff/pending`). doc/crossings.md.
+- `make crossings CROSSINGS=tt_cap_wcs,tt_cap_bcs BENCHES=se_test_mode` at 8587c62: the
+  single-ended macro's test mode at the two capacitance crossings, errors of 0.003 and 0.15 dB
+  with its own calibration, readings settled to 0.55 % (doc/crossings.md).
 - `make powerup` at 003ec52: the power-up row's six runs, with the device and time of each peak
   (doc/crossings.md).
 - `make slow-powerup` at 9f42b9f: a 20 us VCC ramp with IREF present ends with the bias in its
@@ -127,6 +130,12 @@ divided by, since its devices are not the detector's and their mismatch moved th
 to 2.4 dB on fixed-seed samples (doc/mismatch.md). A tester waits as long as it likes; the bench
 reads each state for 20 ns (IF off) or 30 ns (IF on) and prints each reading's residual drift,
 which a project row holds under 2 % of the change it measures.
+
+The single-ended LO macro runs the same procedure (benches/se_test_mode.sp, which shares its runs
+with benches/test_mode.sp through benches/test_mode_procedure.spice) with its own constant,
+`measure/test_mode_calibration_se.json`, made by `python3 -m measure.calibrate_test_mode --bench
+se_test_mode` from its typical run. The rows se_test_mode_error and se_test_mode_settling hold it
+to the same limits; its figures and their runs are in doc/datasheet.md.
 
 ## Building and testing
 Tools the project needs, on PATH: `signoff` (the project's sign-off: `signoff run

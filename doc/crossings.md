@@ -23,6 +23,7 @@ they cover are:
 | dvdd_absent | lvl_shift, test_sw | dvdd_absent_leak |
 | vce_safety | lvl_shift and test_sw (test_mode_seen), every npn13G2 (vce_peak_v) | vce_peak, test_mode_cycled |
 | test_mode | det, test_sw, lvl_shift | test_mode_error, test_mode_settling |
+| se_test_mode | the single-ended LO macro: lo_balun, det, test_sw, lvl_shift | se_test_mode_error, se_test_mode_settling |
 
 The crossings were chosen as follows:
 
@@ -39,7 +40,10 @@ The crossings were chosen as follows:
   crossings/). Hot, the gain was 6.34, 6.29 and 6.33 dB, so the supply barely matters there and
   2.65 V is taken for the widest Vce. Cold, it was 12.61, 12.70 and 12.69 dB, and 2.35 V is
   taken for the least headroom.
-- Capacitance alone at tt, wcs and bcs, for the test mode (design review DR3).
+- Capacitance alone at tt, wcs and bcs, for the test mode (design review DR3). The single-ended
+  macro's test mode runs at these two crossings only. They move the combiner's centre furthest
+  either side of 5.2 GHz, and at bcs towards the combiner nodes' common-mode resonance near 5.5 to
+  5.8 GHz, where the LO of the test mode's second reading lies.
 
 The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those benches at
 2.65 V at every crossing. Where the crossing's own supply differs, they run once more at it
@@ -150,6 +154,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_wcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 136 |  |
 | tt_cap_wcs | test_mode | 2.5 V | test_mode_error | 0.009551 dB | <= 1.5 dB | met | 445 | `signoff sim records/crossings.toml test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/test_mode` at 8258487 |
 | tt_cap_wcs | test_mode | 2.5 V | test_mode_settling | 0.5744 % | <= 2 % | met | 445 |  |
+| tt_cap_wcs | se_test_mode | 2.5 V | se_test_mode_error | 0.002649 dB | <= 1.5 dB | met | 321 | `signoff sim records/crossings.toml se_test_mode --corner tt_cap_wcs -j 1 --out build/crossings/tt_cap_wcs/se_test_mode` at 8587c62 |
+| tt_cap_wcs | se_test_mode | 2.5 V | se_test_mode_settling | 0.5454 % | <= 2 % | met | 321 |  |
 | tt_cap_bcs | conversion | 2.5 V | conversion_gain | 5.766 dB | >= 0 dB | met | 68 | `signoff sim records/crossings.toml conversion --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/conversion` at 003ec52 |
 | tt_cap_bcs | conversion | 2.5 V | lo2_at_rfout | -16.83 dBc | <= -10 dBc | met | 68 |  |
 | tt_cap_bcs | stability | 2.5 V | output_stability | 0.007244 | <= 0.1 | met | 26 | `signoff sim records/crossings.toml stability --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/stability` at 003ec52 |
@@ -162,8 +168,10 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_bcs | vce_safety | 2.5 V | test_mode_cycled | 1 | >= 1 | met | 162 |  |
 | tt_cap_bcs | test_mode | 2.5 V | test_mode_error | 0.1593 dB | <= 1.5 dB | met | 403 | `signoff sim records/crossings.toml test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/test_mode` at 8258487 |
 | tt_cap_bcs | test_mode | 2.5 V | test_mode_settling | 0.238 % | <= 2 % | met | 403 |  |
+| tt_cap_bcs | se_test_mode | 2.5 V | se_test_mode_error | 0.1461 dB | <= 1.5 dB | met | 307 | `signoff sim records/crossings.toml se_test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/se_test_mode` at 8587c62 |
+| tt_cap_bcs | se_test_mode | 2.5 V | se_test_mode_settling | 0.2309 % | <= 2 % | met | 307 |  |
 
-CPU time of these runs: 179.7 min.
+CPU time of these runs: 190.2 min.
 
 | crossing | bench | VCC | every figure printed (gm_core extracted, the other cells schematic) |
 |---|---|---|---|
@@ -227,6 +235,7 @@ CPU time of these runs: 179.7 min.
 | tt_cap_wcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.0113, vcc_mid = 2.647, test_mode_seen = 1, vce_peak_v = 1.241, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_wcs | vce_safety | 2.5 V | dbias_on = 2.524, dbias_off = 0.01021, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.173, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_wcs | test_mode | 2.5 V | estimate_error_db = 0.009551, estimate_signed_db = 0.009551, estimated_gain_db = 5.61, simulated_gain_db = 5.601, combiner_f0_ghz = 5.015, settle_drift_pct = 0.5744, detector_to_reference = 1.004, drift_d49_off_pct = 0.1427, drift_d49_on_pct = 0.284, drift_d55_off_pct = 0.5744, drift_d55_on_pct = 0.2576, drift_ref_pct = 0.02349, drift_zero_pct = 0.0004793 |
+| tt_cap_wcs | se_test_mode | 2.5 V | estimate_error_db = 0.002649, estimate_signed_db = 0.002649, estimated_gain_db = 5.399, simulated_gain_db = 5.396, combiner_f0_ghz = 5.013, settle_drift_pct = 0.5454, detector_to_reference = 1.003, drift_d49_off_pct = 0.1366, drift_d49_on_pct = 0.2874, drift_d55_off_pct = 0.5454, drift_d55_on_pct = 0.2683, drift_ref_pct = 0.02183, drift_zero_pct = 0.000347 |
 | tt_cap_bcs | conversion | 2.5 V | gain_db = 5.766, rf_dbm = -24.23, lo_leak_dbm = -78.03, image_dbm = -33.13, image_dbc = -8.898, lo2_dbc = -16.83, lo4_dbc = -17 |
 | tt_cap_bcs | stability | 2.5 V | decay_ratio = 0.007244 |
 | tt_cap_bcs | supply_spur | 2.5 V | spur_dbc = -62, spur_ghz = 5.1, rf_dbm = -24.23 |
@@ -235,6 +244,7 @@ CPU time of these runs: 179.7 min.
 | tt_cap_bcs | vce_safety | 2.65 V | dbias_on = 2.677, dbias_off = 0.01164, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.236, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_bcs | vce_safety | 2.5 V | dbias_on = 2.525, dbias_off = 0.01038, vcc_mid = 2.497, test_mode_seen = 1, vce_peak_v = 1.168, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | tt_cap_bcs | test_mode | 2.5 V | estimate_error_db = 0.1593, estimate_signed_db = -0.1593, estimated_gain_db = 5.608, simulated_gain_db = 5.768, combiner_f0_ghz = 5.465, settle_drift_pct = 0.238, detector_to_reference = 1.005, drift_d49_off_pct = 0.1653, drift_d49_on_pct = 0.2093, drift_d55_off_pct = 0.1939, drift_d55_on_pct = 0.238, drift_ref_pct = 0.03419, drift_zero_pct = 0.0001382 |
+| tt_cap_bcs | se_test_mode | 2.5 V | estimate_error_db = 0.1461, estimate_signed_db = -0.1461, estimated_gain_db = 5.535, simulated_gain_db = 5.681, combiner_f0_ghz = 5.456, settle_drift_pct = 0.2309, detector_to_reference = 1.004, drift_d49_off_pct = 0.1506, drift_d49_on_pct = 0.227, drift_d55_off_pct = 0.1949, drift_d55_on_pct = 0.2309, drift_ref_pct = 0.03051, drift_zero_pct = 3.545e-05 |
 <!-- end crossings -->
 
 Every row is met at every crossing where its bench ran. Two entries did not run: test_mode at
@@ -271,6 +281,13 @@ come closest to a limit or a budget are these (each from the table above, with i
   at every crossing (detector_to_reference 1.003 to 1.008), so the LO's own squared term in the
   detector's IF-off reading, which the estimate now divides by, stays under 1 %.
 - Every reading settles to 1.25 % of its change or better (test_mode_settling, limit 2 %).
+- The single-ended macro's test mode, with its own typical calibration, errs by 0.003 dB at
+  tt_cap_wcs (combiner centre 5.013 GHz) and 0.15 dB at tt_cap_bcs (5.456 GHz), against 0.01 and
+  0.16 dB for the differential macro, and its readings settle to 0.55 % or better. Moving the LO
+  from 4.9 to 5.5 GHz lowers the detector's IF-off reading by 0.51 % and 0.24 % of its drop
+  (from the runs' reading figures, which the table leaves out). The LO that reaches CN at
+  5.5 GHz thus moves the detector's operating point by well under 1 %, and the estimate shows no
+  sign of compression at either crossing.
 - The highest peak Vce is 1.262 V (rc_wcs_ff_hot, 2.65 V), under the architecture's 1.45 V
   transient budget. The level shifters enter and leave test mode at both of their extremes,
   and TEST leaks at most 0.052 uA with DVDD absent.

@@ -240,6 +240,24 @@ detector's, and their mismatch moved the estimate by up to 2.4 dB on one seed (d
 
 ![Test-mode estimate against simulated gain](test_mode_estimate.png)
 
+### The single-ended LO macro
+tabard_upmix_se takes the same steps, with the LO from its 50 ohm source through the on-chip balun
+at 4.9 and then 5.5 GHz, and has its own calibration constant of 43.9052 dB. It was made by
+`python3 -m measure.calibrate_test_mode --bench se_test_mode` from the tt run of the se_test_mode
+bench (`signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt --out
+/tmp/runs/h_testmode/se_tt`, extracted, commit 0efa76d) against that run's simulated gain of
+7.568 dB. It is committed in measure/test_mode_calibration_se.json with its run, and the estimator
+refuses the other macro's file. The two constants differ by 0.01 dB.
+
+| case | error | residual drift | run |
+|---|---|---|---|
+| tt | 0.00 dB (the calibration's corner) | 0.29 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt --out /tmp/runs/h_testmode/se_tt2` at 8587c62, extracted |
+| slow_cold | 0.17 dB | 0.49 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner slow_cold --out /tmp/runs/h_testmode/se_slow_cold` at 8587c62, extracted |
+| fast_hot | 0.37 dB | 0.40 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner fast_hot --out /tmp/runs/h_testmode/se_fast_hot` at 8587c62, extracted |
+| capacitance at wcs and at bcs (tt_cap_wcs, tt_cap_bcs) | 0.003, 0.15 dB | 0.55, 0.23 % | records (`make crossings`, se_test_mode at 8587c62), extracted |
+
+The limits are those of the differential macro, 1.5 dB and 2 %, at every corner.
+
 ## Against the reference paper
 The reference is C. Meng, T.-H. Wu and M. Lin, "Compact 5.2-GHz GaInP/GaAs HBT Gilbert Upconverter
 Using Lumped Rat-Race Hybrid and Current Combiner", IEEE Microwave and Wireless Components Letters,
