@@ -23,7 +23,7 @@ they cover are:
 | dvdd_absent | lvl_shift, test_sw | dvdd_absent_leak |
 | vce_safety | lvl_shift and test_sw (test_mode_seen), every npn13G2 (vce_peak_v) | vce_peak, test_mode_cycled |
 | test_mode | det, test_sw, lvl_shift | test_mode_error, test_mode_settling |
-| se_test_mode | the single-ended LO macro: lo_balun, det, test_sw, lvl_shift | se_test_mode_error, se_test_mode_settling |
+| se_test_mode | lo_balun, det, test_sw and lvl_shift of the single-ended LO macro | se_test_mode_error, se_test_mode_settling |
 
 The crossings were chosen as follows:
 
