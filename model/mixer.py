@@ -162,27 +162,17 @@ def resonance(frequency, values):
 
 # CHAIN
 
-class Mixer:
-    """The chain of the four blocks at one corner.
+class Chain:
+    """The chain's small-signal links at one corner.
 
     gm_curve (v, i): if_gm's differential collector current against vid, through the quad held switched.
-    quad_curve (v, i): the current of the quad's conducting device pair against its collector
-    voltage about VCC (it falls as the collector swings down towards saturation).
-    follower_rf (a, g): the follower's complex gain V(load) / V(CN) at 5.2 GHz against CN's amplitude.
     divider: vid / v_oc at the IF. s1: the quad's c_1 at the LO (ideal switching 2/pi).
     frequency, z_nodes, follower_gain: the impedance matrix of CP and CN (combiner, node
     admittances and loads) and the follower's small-signal V(load) / V(CN), over the RF sweep.
     """
 
-    def __init__(self, gm_curve, quad_curve, follower_rf, divider, s1, frequency, z_nodes, follower_gain):
+    def __init__(self, gm_curve, divider, s1, frequency, z_nodes, follower_gain):
         self.gm_v, self.gm_i = (np.asarray(a, float) for a in gm_curve)
-        self.quad_v, self.quad_i = (np.asarray(a, float) for a in quad_curve)
-        self.quad_rest = np.interp(0, self.quad_v, self.quad_i)
-        if self.quad_rest <= 0:
-            raise ModelError("the quad's collector curve carries no current at VCC")
-        amplitudes, gains = (np.asarray(a) for a in follower_rf)
-        self.follower_top = float(np.max(amplitudes))
-        self.follower_fit = even_fit(amplitudes.astype(float), gains)
         self.divider, self.s1 = divider, s1
         self.frequency = np.asarray(frequency, float)
         self.z_nodes = np.asarray(z_nodes)
@@ -204,6 +194,26 @@ class Mixer:
         """Conversion gain: RF power into 50 ohm over the IF source's available power."""
         k = self.voltage_gain(frequency)
         return 10 * math.log10(k ** 2 * 8 * R_SOURCE / (2 * R_LOAD))
+
+
+class Mixer(Chain):
+    """The chain of the four blocks at one corner, with the large-signal curves.
+
+    quad_curve (v, i): the current of the quad's conducting device pair against its collector
+    voltage about VCC (it falls as the collector swings down towards saturation).
+    follower_rf (a, g): the follower's complex gain V(load) / V(CN) at 5.2 GHz against CN's amplitude.
+    The other arguments are the Chain's.
+    """
+
+    def __init__(self, gm_curve, quad_curve, follower_rf, divider, s1, frequency, z_nodes, follower_gain):
+        super().__init__(gm_curve, divider, s1, frequency, z_nodes, follower_gain)
+        self.quad_v, self.quad_i = (np.asarray(a, float) for a in quad_curve)
+        self.quad_rest = np.interp(0, self.quad_v, self.quad_i)
+        if self.quad_rest <= 0:
+            raise ModelError("the quad's collector curve carries no current at VCC")
+        amplitudes, gains = (np.asarray(a) for a in follower_rf)
+        self.follower_top = float(np.max(amplitudes))
+        self.follower_fit = even_fit(amplitudes.astype(float), gains)
 
     def _gm(self, vid):
         return np.interp(vid, self.gm_v, self.gm_i) - np.interp(0, self.gm_v, self.gm_i)

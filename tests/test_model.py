@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import blocks
-from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Mixer, ModelError, combiner_abcd, even_fit,
+from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Chain, Mixer, ModelError, combiner_abcd, even_fit,
                          combiner_transimpedance, harmonic, inductor_impedance, input_divider, mean_square,
                          node_admittances, noise_figure_dsb_db, odd_fit, open_circuit_volts, resonance,
                          source_impedance, switching_waveform)
@@ -170,6 +170,18 @@ def test_op1db_of_a_compressing_follower():
     assert mixer_of(compression=-0.2, transimpedance=image_free).op1db_dbm() == pytest.approx(expected, abs=0.15)
 
 
+def test_chain_gain_is_the_mixers_small_signal_gain():
+    mixer = mixer_of()
+    chain = Chain((mixer.gm_v, mixer.gm_i), mixer.divider, mixer.s1, mixer.frequency, mixer.z_nodes, mixer.follower_gain)
+    assert chain.gain_db() == pytest.approx(mixer.gain_db(), abs=1e-12)
+
+
+def test_chain_gain_follows_the_switching():
+    mixer = mixer_of()
+    weaker = Chain((mixer.gm_v, mixer.gm_i), mixer.divider, 0.55, mixer.frequency, mixer.z_nodes, mixer.follower_gain)
+    assert weaker.gain_db() - mixer.gain_db() == pytest.approx(20 * math.log10(0.55 / 0.58), abs=1e-9)
+
+
 def test_swing_beyond_the_follower_run_fails():
     with pytest.raises(ModelError):
         mixer_of().output_dbm(10)
@@ -220,3 +232,4 @@ def test_quad_devices_refuses_a_collector_off_the_combiner(tmp_path):
     probes.write_text(json.dumps({"devices": devices, "quad": sorted(devices)}))
     with pytest.raises(ModelError):
         blocks.quad_devices(probes)
+
