@@ -1,21 +1,24 @@
-"""The model bench: block runs at the corner, the model's figures, and the macro's own gain.
+"""The model benches: block runs at the corner, the model's figures, and the macro's own gain.
 
-Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_TEMP and the corner's parameters set);
-prints 'name = value' lines and exits 1 when a run or a figure fails.
+Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_TEMP and the corner's parameters set):
+`python3 -m model` for the differential LO macro, `python3 -m model single_ended` for the SE gain.
+Prints 'name = value' lines and exits 1 when a run or a figure fails.
 """
 
 import math
 import os
+import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError
-from measure.figures import conversion
+from measure.figures import conversion_tones
 
 from . import blocks
-from .mixer import F_IF, F_LO, ModelError, Mixer, combiner_abcd, combiner_network, combiner_transimpedance, \
+from .mixer import F_IF, F_LO, Chain, ModelError, Mixer, combiner_abcd, combiner_network, combiner_transimpedance, \
     harmonic, inductor_impedance, input_divider, mean_square, node_admittances, noise_figure_dsb_db, resonance, \
     source_impedance, switching_waveform
 
@@ -71,11 +74,12 @@ def network(folder, quad):
     return frequency, z, follower_gain, divider
 
 
-def switching(folder, quad, gm_curve):
+def switching(folder, quad, gm_curve, prefix="switch"):
+    """s1 and the mean square of s(t) from the switching run's two files, PREFIX_plus and PREFIX_minus."""
     names = [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]]
     runs = []
-    for name in ("switch_plus", "switch_minus"):
-        time, currents = blocks.read_real(folder / f"{name}.dat", names)
+    for sign in ("plus", "minus"):
+        time, currents = blocks.read_real(folder / f"{prefix}_{sign}.dat", names)
         runs.append((time, sum(currents[:4]) - sum(currents[4:])))
     window = np.linspace(SETTLE, SETTLE + PERIODS / F_LO, 2048 + 1)
     plus, minus = (np.interp(window, time, values) for time, values in runs)
@@ -90,23 +94,31 @@ def noise(folder):
     return load[0] / source_impedance(F_RF), spectrum[0] ** 2
 
 
-def macro_gain(folder):
-    """The whole macro's conversion gain at the corner: the conversion bench's deck, as it is."""
-    title, body = (blocks.ROOT / "benches" / "conversion.sp").read_text().split("\n", 1)
-    body = body.replace(".include rig.spice", ".include $ROOT/benches/rig.spice")
-    text = "\n".join([title, ".include header.spice", ".include cells.spice", body])
-    blocks.run("conversion", folder, None, text=text)
+def bench_deck(bench):
+    """A conversion bench's deck as it is, with the corner's header and the cells, its rig found from the run folder."""
+    title, body = (blocks.ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    body, rigs = re.subn(r"^\.include (rig\w*\.spice)\s*$", r".include $ROOT/benches/\1", body, flags=re.MULTILINE)
+    if rigs != 1:
+        raise ModelError(f"benches/{bench}.sp includes {rigs} rigs, not one")
+    return "\n".join([title, ".include header.spice", ".include cells.spice", body])
+
+
+def macro_gain(folder, bench="conversion"):
+    """A macro's conversion gain at the corner, from its conversion bench's deck."""
+    blocks.run(bench, folder, None, text=bench_deck(bench))
     try:
-        return conversion(folder)["gain_db"]
+        return conversion_tones(folder / f"{bench}.dat")["gain_db"]
     except MeasureError as error:
-        raise ModelError(f"conversion: {error}") from None
+        raise ModelError(f"{bench}: {error}") from None
 
 
-def read_blocks(folder, quad):
-    """The Mixer and the combiner's figures from the block runs already in the folder."""
+Links = namedtuple("Links", "gm_curve quad_curve divider frequency combiner follower_gain")
+
+
+def read_links(folder, quad):
+    """The links that both LO modes share, and the combiner's figures, from the block runs in the folder."""
     gm_curve, quad_curve = transfer_curves(folder, quad)
     frequency, z, follower_gain, divider = network(folder, quad)
-    s1, s_square = switching(folder, quad, gm_curve)
 
     y_p, y_series, y_n = node_admittances(z, inductor(frequency))
     abcd = combiner_abcd(inductor(frequency), y_p, y_series, y_n)
@@ -117,11 +129,8 @@ def read_blocks(folder, quad):
     paper = combiner_abcd(inductor(frequency), 0 * y_p, 1j * omega * c_series[rf], 0 * y_n)
     paper_transimpedance, _ = combiner_transimpedance(paper)
 
-    combiner = combiner_network(frequency, abcd)
-    mixer = Mixer(gm_curve, quad_curve, follower_rf(folder), divider, s1, frequency, combiner.z, follower_gain)
+    links = Links(gm_curve, quad_curve, divider, frequency, combiner_network(frequency, abcd), follower_gain)
     figures = {
-        "gm_ms": 1e3 * mixer.gm, "ifgm_iip3_vid_v": math.sqrt(4 / 3 * abs(mixer.gm / mixer.a3)),
-        "input_divider": abs(divider), "switching_s1": abs(s1), "switching_mean_square": s_square,
         "combiner_f0_ghz": resonance(frequency, transimpedance) / 1e9,
         "paper_combiner_f0_ghz": 1 / (2 * math.pi * math.sqrt(2 * L_S * c_series[rf])) / 1e9,
         "paper_gain_error_db": abs(20 * math.log10(abs(paper_transimpedance[rf]) / abs(transimpedance[rf]))),
@@ -129,10 +138,63 @@ def read_blocks(folder, quad):
         "c_series_ff": 1e15 * c_series[rf], "c_node_cp_ff": 1e15 * np.imag(y_p[rf]) / omega[rf],
         "c_node_cn_ff": 1e15 * np.imag(y_n[rf]) / omega[rf], "follower_gain": abs(follower_gain[rf]),
     }
-    return mixer, combiner, figures
+    return links, figures
 
 
-def main():
+def read_blocks(folder, quad):
+    """The Mixer, the combiner and the model's block figures from the block runs already in the folder."""
+    links, combiner_figures = read_links(folder, quad)
+    s1, s_square = switching(folder, quad, links.gm_curve)
+    mixer = Mixer(links.gm_curve, links.quad_curve, follower_rf(folder), links.divider, s1, links.frequency,
+                  links.combiner.z, links.follower_gain)
+    figures = {
+        "gm_ms": 1e3 * mixer.gm, "ifgm_iip3_vid_v": math.sqrt(4 / 3 * abs(mixer.gm / mixer.a3)),
+        "input_divider": abs(links.divider), "switching_s1": abs(s1), "switching_mean_square": s_square,
+        **combiner_figures,
+    }
+    return mixer, links.combiner, figures
+
+
+def differential(folder, quad, temperature):
+    """The differential macro's figures: the model's gain, noise figure, OIP3 and OP1dB, and the transistors' gain."""
+    for deck in ("transfer_dc", "network_ac", "switching", "follower_rf", "noise"):
+        blocks.run(deck, folder, quad)
+    mixer, combiner, details = read_blocks(folder, quad)
+    combiner.write_touchstone(str(folder / "combiner"))
+    figures = {"gain_db": mixer.gain_db(F_RF)}
+    path_gain, output_noise = noise(folder)
+    figures["nf_dsb_db"] = noise_figure_dsb_db(output_noise, path_gain, figures["gain_db"], temperature)
+    figures["oip3_dbm"] = mixer.oip3_dbm()
+    figures["op1db_dbm"] = mixer.op1db_dbm()
+    figures["macro_gain_db"] = macro_gain(folder)
+    figures["gain_error_db"] = abs(figures["gain_db"] - figures["macro_gain_db"])
+    figures.update(details)
+    return figures
+
+
+def single_ended(folder, quad):
+    """The SE macro's gain: the differential macro's links with the quad switched through lo_balun."""
+    for deck in ("transfer_dc", "network_ac", "se_switching"):
+        blocks.run(deck, folder, quad)
+    links, _ = read_links(folder, quad)
+    s1, s_square = switching(folder, quad, links.gm_curve, "se_switch")
+    chain = Chain(links.gm_curve, links.divider, s1, links.frequency, links.combiner.z, links.follower_gain)
+    figures = {"se_gain_db": chain.gain_db(F_RF), "se_transistor_gain_db": macro_gain(folder, "se_conversion")}
+    figures["se_gain_difference_db"] = figures["se_gain_db"] - figures["se_transistor_gain_db"]
+    figures["se_gain_error_db"] = abs(figures["se_gain_difference_db"])
+    figures["se_switching_s1"] = abs(s1)
+    figures["se_switching_mean_square"] = s_square
+    return figures
+
+
+MODES = ("differential", "single_ended")
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "differential"
+    if len(argv) > 2 or mode not in MODES:
+        print(f"usage: python3 -m model [{' | '.join(MODES)}]", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     if not folder.is_dir() or "SIGNOFF_TEMP" not in os.environ:
         print("model: run it as signoff's model bench (SIGNOFF_DIR and the corner's variables unset)", file=sys.stderr)
@@ -141,18 +203,10 @@ def main():
     try:
         blocks.spiceinit(folder)
         quad = blocks.quad_devices()
-        for deck in ("transfer_dc", "network_ac", "switching", "follower_rf", "noise"):
-            blocks.run(deck, folder, quad)
-        mixer, combiner, details = read_blocks(folder, quad)
-        combiner.write_touchstone(str(folder / "combiner"))
-        figures = {"gain_db": mixer.gain_db(F_RF)}
-        path_gain, output_noise = noise(folder)
-        figures["nf_dsb_db"] = noise_figure_dsb_db(output_noise, path_gain, figures["gain_db"], temperature)
-        figures["oip3_dbm"] = mixer.oip3_dbm()
-        figures["op1db_dbm"] = mixer.op1db_dbm()
-        figures["macro_gain_db"] = macro_gain(folder)
-        figures["gain_error_db"] = abs(figures["gain_db"] - figures["macro_gain_db"])
-        figures.update(details)
+        if mode == "differential":
+            figures = differential(folder, quad, temperature)
+        else:
+            figures = single_ended(folder, quad)
     except (ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -165,4 +219,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

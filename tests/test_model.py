@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from model import __main__ as model_bench
 from model import blocks
 from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Chain, Mixer, ModelError, combiner_abcd, even_fit,
                          combiner_transimpedance, harmonic, inductor_impedance, input_divider, mean_square,
@@ -233,3 +234,65 @@ def test_quad_devices_refuses_a_collector_off_the_combiner(tmp_path):
     with pytest.raises(ModelError):
         blocks.quad_devices(probes)
 
+
+# THE BENCHES
+
+QUAD = {"cp": ["q1", "q2", "q3", "q4"], "cn": ["q5", "q6", "q7", "q8"]}
+
+
+def write_switching_run(path, sign, feedthrough):
+    """A switching run whose quad steers sign x 10 uA by a square LO, over the LO's own feedthrough."""
+    time = np.linspace(0, model_bench.SETTLE + model_bench.PERIODS / F_LO, 8001)
+    steered = sign * 10e-6 * np.sign(np.cos(2 * math.pi * F_LO * time))
+    cp = 1e-3 + feedthrough * np.cos(2 * math.pi * F_LO * time) + steered / 2
+    cn = 1e-3 - steered / 2
+    names = [blocks.current_vector(d) for d in QUAD["cp"] + QUAD["cn"]]
+    rows = np.column_stack([time] + [cp / 4] * 4 + [cn / 4] * 4)
+    lines = [" time " + " ".join(names)] + [" ".join(f"{v:.12e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_switching_reads_the_named_run(tmp_path):
+    write_switching_run(tmp_path / "se_switch_plus.dat", 1, 2e-4)
+    write_switching_run(tmp_path / "se_switch_minus.dat", -1, 2e-4)
+    vid = np.linspace(-0.5, 0.5, 1001)
+    s1, mean_square_s = model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid), "se_switch")
+    # 20 uA of difference per 20 uA of if_gm current: a hard switch, the feedthrough gone
+    assert abs(s1) == pytest.approx(2 / math.pi, rel=2e-3)
+    assert mean_square_s == pytest.approx(1, rel=5e-3)
+    with pytest.raises(ModelError):
+        model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid))
+
+
+def test_bench_deck_reaches_the_single_ended_rig():
+    lines = model_bench.bench_deck("se_conversion").splitlines()
+    assert lines[0].startswith("* se_conversion")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert ".include $ROOT/benches/rig_se.spice" in lines
+    assert ".include $ROOT/benches/rig.spice" in model_bench.bench_deck("conversion").splitlines()
+
+
+def test_bench_deck_refuses_a_deck_without_its_rig(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "bare.sp").write_text("* bare\n.include board.spice\n.end\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(ModelError):
+        model_bench.bench_deck("bare")
+
+
+def test_main_refuses_an_unknown_mode(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert model_bench.main(["model", "both"]) == 2
+    assert model_bench.main(["model", "single_ended", "differential"]) == 2
+
+
+def test_a_failed_single_ended_run_fails_the_bench(tmp_path, monkeypatch):
+    def failed(name, folder, quad, text=None):
+        raise ModelError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(blocks, "quad_devices", lambda: QUAD)
+    monkeypatch.setattr(blocks, "run", failed)
+    assert model_bench.main(["model", "single_ended"]) == 1
