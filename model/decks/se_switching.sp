@@ -1,7 +1,7 @@
 * se_switching: the quad's commutation of a DC input current by the LO at 0 dBm through lo_balun
 * The single-ended LO macro on its board (rig_se.spice), LO from its 50 ohm source, IF source off;
 * otherwise the switching deck: the IF pads at VBIF +- vd/2, vd = +10 mV and then -10 mV, 3 ns to
-* settle (s1 within 0.02 % of its value after 5 ns at tt), then 2 LO periods.
+* settle (s1 within 0.03 % of its value after 5 ns at tt and at slow_cold), then 2 LO periods.
 .include header.spice
 .include cells.spice
 .param if_on=0 lo_on=1 lo_freq=4.9e9 if_start=0 tone=0 dvdd_on=1 rst=1 ten=0 tsel=0 tcal=0 if_dbm=-30 lo_dbm=0
