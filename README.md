@@ -163,7 +163,7 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
 | benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
 | measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate, the ports' S-parameters), with tests in tests/ |
-| model/ | the error-and-noise model: its block decks (model/decks/), their runs and reading (blocks.py), the equations (mixer.py), the bench's command (`python3 -m model`) |
+| model/ | the error-and-noise model: its block decks (model/decks/), their runs and reading (blocks.py), the equations (mixer.py), the benches' commands (`python3 -m model`, and `python3 -m model single_ended` for the single-ended macro's gain) |
 | tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the recorded runs, the layout picture, the bench timer |
 | signoff/ | the two sign-off configurations (the macro, kind models; gm_core, kind analog), the locked limits' copy, the pending list |
 | records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch, the two-tone, the ports, the characterisation sweeps, the slow power-up) |

@@ -179,6 +179,13 @@ The model's combiner centres lie within 0.4 % of the test-mode fit's, about 0.8 
 The largest gain difference, 0.35 dB at slow_cold, is where the centre lies furthest below
 5.2 GHz and the gain falls fastest with capacitance.
 
+The single-ended LO macro's gain is the same chain with s1 taken from one switching run of
+tabard_upmix_se, its LO coming from the 50 ohm source through lo_balun (the bench se_model, `signoff
+sim signoff/tabard_upmix.toml se_model --corner CORNER` at commit 1b9d048). There s1 is 0.571,
+0.582 and 0.551 at tt, slow_cold and fast_hot, and the model gives 7.86, 6.94 and 4.59 dB against
+the transistors' 7.57, 6.51 and 4.64 dB in the same bench. The largest difference, 0.44 dB at
+slow_cold, is mostly the differential model's own 0.35 dB there.
+
 Against the transistors at tt (`make two-tone`, records, extracted): the output power sweep agrees
 within 0.35 dB up to -9 dBm of IF, and OP1dB is -1.9 dBm on the transistors against -1.3 dBm in
 the model. The transistors' two-tone reads its IM3 products only at -20 dBm a tone (below, they sit
