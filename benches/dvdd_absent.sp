@@ -10,7 +10,7 @@
 .include rig_pins.spice
 
 * The IF and LO start late, at the last level only: their ps steps would cost 4 s a nanosecond at tt
-* through all three levels. VCC is the level where the steady leak is largest.
+* through all three levels.
 Xboard VCC DVDD GND_DIE IFP IFN LOP LON RFOUT rfload vcc_ext dvdd_ext board sig_delay=30n
 + if_dbm={if_dbm} lo_dbm={lo_dbm}
 Xdut VCC GND_DIE DVDD IFP IFN LOP LON RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL tabard_upmix

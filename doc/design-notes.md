@@ -413,7 +413,9 @@ windows. With the IF and LO on, the supplies' bounce drives about 5 uA pk of 5.2
 into TEST, and the trapezoidal mean of that current reads 20 to 45 nA, whatever the window's start.
 A 20 fF capacitor on TEST, split off through its own 0 V source, averaged 8 nA where its charge gives
 -0.07 nA, so this part is the integration's error and not a current. With 50 ns at each level and no
-signals, the steady leak is -0.010, 0.001 and 0.009 nA at 0 V, 1.0 V and VCC. The short bench still
+signals, the steady leak at 0 V, 1.0 V and VCC is -0.010, 0.001 and 0.009 nA at tt, under 0.0001 nA
+at slow_cold, and -1.85, 0.10 and 1.84 nA at fast_hot. It is largest at VCC, or as large at 0 V,
+so the IF and LO run at VCC. The short bench still
 catches a real leak. Planted in scratch copies of the tt run, 1 Mohm from TEST to VSS reads 2.68 uA,
 and 2 Mohm from TEST to VCC reads 1.32 uA, at the 0 V level only. S1 held closed reads 21 mA at 0 V
 but only 0.26 uA at VCC, so all three levels stay in the bench.
