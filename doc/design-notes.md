@@ -399,7 +399,7 @@ over the three corners. Cause: the IF and LO ran from the start through all thre
 the 4.9 GHz LO holds the steps at a few ps for the whole 30 ns. Fix: the three levels run with the IF
 and LO off, in steps of up to 100 ps; the IF and LO then start at 30 ns with TEST still at VCC and
 are read from 33 to 38 ns. Runs of `signoff sim signoff/tabard_upmix.toml dvdd_absent --corner C`,
-two side by side, wall time from `time`:
+at most two side by side, wall time from `time`:
 
 | corner | before, at 5c0d58b | wall | after, at 56da887 | wall |
 |---|---|---|---|---|
@@ -407,15 +407,15 @@ two side by side, wall time from `time`:
 | slow_cold | 0.0545 uA | 230.8 s | 0.0438 uA | 88.9 s |
 | fast_hot | 0.0343 uA | 111.5 s | 0.0207 uA | 43.0 s |
 
-Neither figure is TEST's DC leak. Scratch copies of the tt deck show what they hold. Each tester step
-leaves a tail with a time constant of about 1 ns, which reads 5.5 and 9.5 nA in the 1.0 V and VCC
-windows. With the IF and LO on, the supplies' bounce drives about 5 uA pk of 5.2, 9.8 and 19.6 GHz
-into TEST, and the trapezoidal mean of that current reads 20 to 45 nA, whatever the window's start.
-A 20 fF capacitor on TEST, split off through its own 0 V source, averaged 8 nA where its charge gives
--0.07 nA, so this part is the integration's error and not a current. With 50 ns at each level and no
-signals, the steady leak at 0 V, 1.0 V and VCC is -0.010, 0.001 and 0.009 nA at tt, under 0.0001 nA
-at slow_cold, and -1.85, 0.10 and 1.84 nA at fast_hot. It is largest at VCC, or as large at 0 V,
-so the IF and LO run at VCC. The short bench still
-catches a real leak. Planted in scratch copies of the tt run, 1 Mohm from TEST to VSS reads 2.68 uA,
-and 2 Mohm from TEST to VCC reads 1.32 uA, at the 0 V level only. S1 held closed reads 21 mA at 0 V
-but only 0.26 uA at VCC, so all three levels stay in the bench.
+Neither figure is TEST's DC leak. Scratch copies of the tt deck show what they hold. Each tester
+step leaves a tail with a time constant of about 1 ns, which reads 5.5 and 9.5 nA in the 1.0 V and
+VCC windows. With the IF and LO on, the supplies' bounce drives about 5 uA pk of 5.2, 9.8 and 19.6
+GHz into TEST, and the trapezoidal mean of that current reads 20 to 45 nA, whatever the window's
+start. A 20 fF capacitor on TEST, split off through its own 0 V source, averaged 8 nA where its
+charge gives -0.07 nA, so this part is the integration's error and not a current. With 50 ns at each
+level and no signals, the steady leak at 0 V, 1.0 V and VCC is -0.010, 0.001 and 0.009 nA at tt,
+under 0.0001 nA at slow_cold, and -1.85, 0.10 and 1.84 nA at fast_hot. It is largest at VCC, or as
+large at 0 V, so the IF and LO run at VCC. The short bench still catches a real leak. Planted in
+scratch copies of the tt run, 1 Mohm from TEST to VSS reads 2.68 uA, and 2 Mohm from TEST to VCC
+reads 1.32 uA, at the 0 V level only. S1 held closed reads 21 mA at 0 V but only 0.26 uA at VCC, so
+all three levels stay in the bench.
