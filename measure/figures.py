@@ -46,13 +46,19 @@ def conversion_tones(path):
             "lo4_dbc": tones[F_LO4] - tones[F_RF]}
 
 
-def balance(plus, minus):
+def signed_balance(plus, minus):
     """(amplitude imbalance in dB, phase error in degrees) of two phasors meant to be equal and
-    opposite, both as magnitudes."""
+    opposite: positive when `plus` is the larger, and when it leads the inverse of `minus`."""
     if plus == 0 or minus == 0:
         raise MeasureError("a side of the balanced pair carries no tone")
     ratio = plus / -minus
-    return abs(20 * math.log10(abs(ratio))), abs(math.degrees(np.angle(ratio)))
+    return 20 * math.log10(abs(ratio)), math.degrees(np.angle(ratio))
+
+
+def balance(plus, minus):
+    """signed_balance's two figures as magnitudes."""
+    imbalance, phase_error = signed_balance(plus, minus)
+    return abs(imbalance), abs(phase_error)
 
 
 def return_loss_db(pad, source):
@@ -82,6 +88,30 @@ def se_conversion(folder):
         "lo_return_loss_db": return_loss_db(lo["v_lo"], lo["v_source"]),
     })
     return figures
+
+
+BALUN_PERIODS = 10  # of the LO: se_lo_balun's window, coherent at any LO frequency with the IF off
+LO_SOURCE_VOLTS = math.sqrt(8 * 50 * 1e-3 * 10 ** (LO_AVAILABLE_DBM / 10))  # open circuit, 0.632 V pk
+
+
+def se_lo_balun(folder, lo_frequency):
+    """The single-ended LO macro with the IF off: at the LO frequency, the balun's signed imbalance
+    and phase error at the quad's bases (BP against BN), their LO and common mode in mV pk, and the
+    LO port's return loss, over the run's last BALUN_PERIODS LO periods."""
+    lo = float(lo_frequency)
+    if not lo > 0:
+        raise MeasureError(f"the LO frequency {lo_frequency!r} is not a positive number")
+    tones = phasors(Path(folder) / "se_lo_balun.dat", ("v_bp", "v_bn", "v_lo", "v_source"), BALUN_PERIODS / lo, lo)
+    source = abs(tones["v_source"])
+    # signoff sets lo_freq after the deck's own value; a run left at another frequency shows here.
+    if abs(source / LO_SOURCE_VOLTS - 1) > 0.01:
+        raise MeasureError(f"the LO source carries {source:.4f} V pk at {lo / 1e9:.4g} GHz, not the "
+                           f"{LO_SOURCE_VOLTS:.4f} V of 0 dBm available: the run's LO is not at that frequency")
+    imbalance, phase_error = signed_balance(tones["v_bp"], tones["v_bn"])
+    return {"lo_ghz": lo / 1e9, "bases_imbalance_db": imbalance, "bases_phase_error_deg": phase_error,
+            "bases_lo_mv": 1e3 * abs(tones["v_bp"] - tones["v_bn"]) / 2,
+            "bases_cm_mv": 1e3 * abs(tones["v_bp"] + tones["v_bn"]) / 2,
+            "lo_return_loss_db": return_loss_db(tones["v_lo"], tones["v_source"])}
 
 
 def conversion_swept(folder, lo_frequency):
@@ -271,6 +301,7 @@ def power(folder):
 
 BENCHES = {"conversion": conversion, "se_conversion": se_conversion, "two_tone": two_tone, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
            "stability": stability, "power": power}
+SWEPT_BENCHES = {"conversion_swept": conversion_swept, "se_lo_balun": se_lo_balun}
 
 
 def show(figures):
@@ -288,7 +319,7 @@ def main(argv):
         if bench == "test_mode":
             from .testmode import test_mode
             figures = test_mode(folder)
-        elif bench == "conversion_swept":
+        elif bench in SWEPT_BENCHES:
             # The LO frequency comes from signoff's environment, set by `--at lo_freq=...`.
             if not os.environ.get("SIGNOFF_LO_FREQ"):
                 raise MeasureError("no LO frequency: run this bench with --at lo_freq=F")
@@ -296,14 +327,14 @@ def main(argv):
                 lo_frequency = float(os.environ["SIGNOFF_LO_FREQ"])
             except ValueError:
                 raise MeasureError(f"the LO frequency {os.environ['SIGNOFF_LO_FREQ']!r} is not a number") from None
-            figures = conversion_swept(folder, lo_frequency)
+            figures = SWEPT_BENCHES[bench](folder, lo_frequency)
         elif bench in ("vce_safety", "powerup"):
             probes = Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json"
             figures = (vce_safety if bench == "vce_safety" else powerup)(folder, probes)
         elif bench in BENCHES:
             figures = BENCHES[bench](folder)
         else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, 'conversion_swept', 'vce_safety', 'powerup', 'test_mode']))}")
+            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, *SWEPT_BENCHES, 'vce_safety', 'powerup', 'test_mode']))}")
     except MeasureError as error:
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1

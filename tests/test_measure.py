@@ -368,3 +368,77 @@ def test_se_conversion_without_the_bases_fails(tmp_path):
     write_wrdata(tmp_path / "se_conversion.dat", run)
     with pytest.raises(MeasureError, match="v_bn"):
         figures.se_conversion(tmp_path)
+
+
+def test_signed_balance_known_answer_both_orders():
+    # BP at 0.1 V leading BN's inverse (0.09 V) by 3 degrees: +0.915 dB and +3 degrees; swapped, both negative.
+    plus, minus = 0.1 * np.exp(1j * math.radians(3)), -0.09
+    assert figures.signed_balance(plus, minus) == pytest.approx((20 * math.log10(0.1 / 0.09), 3.0), abs=1e-9)
+    assert figures.signed_balance(minus, plus) == pytest.approx((-20 * math.log10(0.1 / 0.09), -3.0), abs=1e-9)
+
+
+def balun_run(frequency, bp=0.1, bn=-0.1, pad_ratio=0.5, source_frequency=None, stop=6e-9):
+    """The vectors of an se_lo_balun run at one LO frequency, with the source's own frequency if it differs."""
+    t = np.arange(0, stop + 0.5e-12, 1e-12)
+    source = cosine(t, figures.LO_SOURCE_VOLTS, source_frequency or frequency, 0.2)
+    return {"time": t, "v_bp": 0.8 + cosine(t, abs(bp), frequency, 0.5 + (math.pi if bp < 0 else 0)),
+            "v_bn": 0.8 + cosine(t, abs(bn), frequency, 0.5 + (math.pi if bn < 0 else 0)),
+            "v_lo": pad_ratio * source, "v_source": source}
+
+
+@pytest.mark.parametrize("frequency", [4.4e9, 5.55e9])
+def test_se_lo_balun_known_answer(tmp_path, frequency):
+    # BP at 0.1 V against BN at 0.08 V, 10 degrees short of antiphase; the pad at 0.6 of the source.
+    run = balun_run(frequency, bn=-0.08, pad_ratio=0.6)
+    run["v_bn"] = 0.8 + cosine(run["time"], 0.08, frequency, 0.5 + math.pi - math.radians(10))
+    write_wrdata(tmp_path / "se_lo_balun.dat", run)
+    result = figures.se_lo_balun(tmp_path, frequency)
+    assert result["lo_ghz"] == pytest.approx(frequency / 1e9)
+    assert result["bases_imbalance_db"] == pytest.approx(20 * math.log10(0.1 / 0.08), abs=1e-3)
+    assert result["bases_phase_error_deg"] == pytest.approx(10.0, abs=0.01)
+    assert result["lo_return_loss_db"] == pytest.approx(-20 * math.log10(0.2), abs=1e-2)
+    assert result["bases_lo_mv"] == pytest.approx(1e3 * abs(0.1 + 0.08 * np.exp(-1j * math.radians(10))) / 2, rel=1e-3)
+
+
+def test_se_lo_balun_signs_follow_the_larger_side(tmp_path):
+    write_wrdata(tmp_path / "se_lo_balun.dat", balun_run(4.9e9, bp=-0.09, bn=0.1))
+    result = figures.se_lo_balun(tmp_path, 4.9e9)
+    assert result["bases_imbalance_db"] == pytest.approx(-20 * math.log10(0.1 / 0.09), abs=1e-3)
+    assert result["bases_cm_mv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_se_lo_balun_reads_the_last_periods_only(tmp_path):
+    # BN is twice as large for the first 3.5 ns: the window, the last 2.04 ns of 6 ns, must not see it.
+    run = balun_run(4.9e9)
+    run["v_bn"] = np.where(run["time"] < 3.5e-9, 2 * run["v_bn"] - 0.8, run["v_bn"])
+    write_wrdata(tmp_path / "se_lo_balun.dat", run)
+    assert figures.se_lo_balun(tmp_path, 4.9e9)["bases_imbalance_db"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_se_lo_balun_at_another_frequency_fails(tmp_path):
+    # A run left at the deck's 4.9 GHz, read as if it were at 5.0 GHz.
+    write_wrdata(tmp_path / "se_lo_balun.dat", balun_run(5.0e9, source_frequency=4.9e9))
+    with pytest.raises(MeasureError, match="not at that frequency"):
+        figures.se_lo_balun(tmp_path, 5.0e9)
+
+
+def test_se_lo_balun_bad_input_fails(tmp_path):
+    run = balun_run(4.9e9)
+    del run["v_source"]
+    write_wrdata(tmp_path / "se_lo_balun.dat", run)
+    with pytest.raises(MeasureError, match="v_source"):
+        figures.se_lo_balun(tmp_path, 4.9e9)
+    with pytest.raises(MeasureError, match="not a positive number"):
+        figures.se_lo_balun(tmp_path, 0)
+    with pytest.raises(MeasureError, match="no such file"):
+        figures.se_lo_balun(tmp_path / "missing", 4.9e9)
+
+
+def test_se_lo_balun_cli_needs_the_lo(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "se_lo_balun.dat", balun_run(4.9e9, pad_ratio=0.6))
+    monkeypatch.delenv("SIGNOFF_LO_FREQ", raising=False)
+    assert figures.main(["measure", "se_lo_balun", str(tmp_path)]) == 1
+    assert "--at lo_freq" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9e9")
+    assert figures.main(["measure", "se_lo_balun", str(tmp_path)]) == 0
+    assert "lo_return_loss_db = 13.9" in capsys.readouterr().out
