@@ -9,7 +9,7 @@
 #   make slow-powerup  the bias's start-up on a 20 us VCC ramp, figures printed
 #   make sparams, operating-range
 #                 recorded runs outside CI (tools/rf_ports.py), written into doc/characterisation.md
-#   make gain-frequency, gain-lo-power, spectrum, test-mode-plot
+#   make gain-frequency, gain-lo-power, lo-balun, spectrum, test-mode-plot
 #                 the datasheet's curves (tools/characterise.py), written into doc/characterisation.md and doc/*.png
 #   make test     CI: Python tests, the own layout rules, then `signoff run` on every configuration, side by side
 SHELL := /bin/bash
@@ -23,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
 	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup sparams operating-range \
-	gain-frequency gain-lo-power spectrum test-mode-plot
+	gain-frequency gain-lo-power lo-balun spectrum test-mode-plot
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
@@ -106,13 +106,17 @@ operating-range: all
 	python3 tools/rf_ports.py operating-range --jobs $(JOBS)
 
 # CHARACTERISATION
-# WRITE_ONLY=1 runs nothing and redraws from the last recorded run; CORNERS narrows the two sweeps.
+# WRITE_ONLY=1 runs nothing and redraws from the last recorded run; CORNERS narrows the three sweeps.
 CHARACTERISE = python3 tools/characterise.py --jobs $(JOBS) $(if $(WRITE_ONLY),--write-only) $(if $(CORNERS),--corners $(CORNERS))
 gain-frequency: $(if $(WRITE_ONLY),,all)
 	$(CHARACTERISE) gain-frequency
 
 gain-lo-power: $(if $(WRITE_ONLY),,all)
 	$(CHARACTERISE) gain-lo-power
+
+# the single-ended macro's LO balance and return loss from 4.4 to 5.6 GHz, large-signal
+lo-balun: $(if $(WRITE_ONLY),,all)
+	$(CHARACTERISE) lo-balun
 
 spectrum: $(if $(WRITE_ONLY),,all)
 	$(CHARACTERISE) spectrum

@@ -59,3 +59,30 @@ def test_no_sparse_table_is_empty():
                                        (5.8, "LO + 3xIF"), (0.6, "2xIF"), (9.8, "2xLO")])
 def test_mixing_product_known_answers(ghz, name):
     assert characterise.mixing_product(ghz * 1e9) == name
+
+
+BALUN_CURVE = [(4.4, 0.9, -6.0, 9.0), (4.9, 0.1, 0.5, 20.0), (5.5, -0.3, 2.0, 15.0)]
+
+
+@pytest.mark.parametrize("curve", [BALUN_CURVE, BALUN_CURVE[::-1]])
+def test_balun_summary_worst_points_either_order(curve):
+    line = characterise.balun_summary("tt", curve)
+    assert "imbalance at most +0.90 dB (4.4 GHz)" in line
+    assert "phase error at most -6.00 degrees (4.4 GHz)" in line
+    assert "return loss at least 9.0 dB (4.4 GHz)" in line
+
+
+def test_balun_summary_negative_side_is_worst():
+    # -0.8 dB is worse than +0.6 dB: the worst pick compares magnitudes, not signed values.
+    line = characterise.balun_summary("tt", [(4.4, 0.6, 1.0, 20.0), (5.0, -0.8, -1.0, 20.0)])
+    assert "imbalance at most -0.80 dB (5.0 GHz)" in line
+
+
+def test_balun_summary_where_the_limits_hold():
+    assert "at 2 of 3 points, from 4.9 to 5.5 GHz" in characterise.balun_summary("tt", BALUN_CURVE)
+    assert "every point" in characterise.balun_summary("tt", BALUN_CURVE[1:])
+    assert "no point holds" in characterise.balun_summary("tt", BALUN_CURVE[:1])
+    # 0.5 dB, 5 degrees and 10 dB are inside the limits; a hair beyond each is outside.
+    assert "every point" in characterise.balun_summary("tt", [(4.9, -0.5, 5.0, 10.0)])
+    for point in ((4.9, 0.51, 0.0, 20.0), (4.9, 0.0, -5.01, 20.0), (4.9, 0.0, 0.0, 9.99)):
+        assert "no point holds" in characterise.balun_summary("tt", [point])

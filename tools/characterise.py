@@ -19,6 +19,8 @@ GENERATOR = "tools/characterise.py"
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LO_FREQUENCIES = tuple(round(4.5e9 + step * 0.1e9) for step in range(9))  # RF 4.8 to 5.6 GHz
 LO_POWERS = (-6, -3, 0, 3, 6)  # dBm available
+BALUN_FREQUENCIES = tuple(round(4.4e9 + step * 0.1e9) for step in range(13))  # 4.4 to 5.6 GHz
+IMBALANCE_MAX_DB, PHASE_ERROR_MAX_DEG, RETURN_LOSS_MIN_DB = 0.5, 5.0, 10.0  # the single-ended macro's rows
 SPECTRUM_TOP = 20e9
 GAIN_MIN_DB = 0.0  # the conversion gain row
 ESTIMATE_LIMIT_DB = 1.5  # the test-mode row
@@ -55,15 +57,17 @@ def caption(path, title, runs):
     return f"\n![{title}]({Path(path).name})\n\n*{title}: drawn by {GENERATOR} from {runs}, {VIEW}.*"
 
 
-def plot(path, draw):
+def plot(path, draw, rows=1, size=FIGURE_SIZE):
+    """Draws one plot, or `rows` plots over a shared frequency axis (draw gets them as a list)."""
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=100)
-    draw(axes)
-    axes.grid(True, linewidth=0.4, alpha=0.6)
+    figure, axes = plt.subplots(rows, 1, figsize=size, dpi=100, sharex=True)
+    draw(axes if rows == 1 else list(axes))
+    for one in [axes] if rows == 1 else axes:
+        one.grid(True, linewidth=0.4, alpha=0.6)
     figure.tight_layout()
     figure.savefig(ROOT / path, dpi=100)
     plt.close(figure)
@@ -199,6 +203,94 @@ def gain_lo_power(arguments):
 
     plot("doc/gain_vs_lo_power.png", draw)
     print(f"characterise: gain against LO power: {'FAILED' if failed else 'done'}, {minutes(cpu)} CPU min")
+    return 1 if failed else 0
+
+
+# THE LO BALUN ACROSS FREQUENCY
+
+def balun_summary(corner, curve):
+    """One line on a corner's sweep: its worst figures and where the single-ended macro's limits hold.
+
+    curve holds (LO GHz, imbalance dB, phase error degrees, return loss dB), in frequency order.
+    """
+    worst_imbalance = max(curve, key=lambda point: abs(point[1]))
+    worst_phase = max(curve, key=lambda point: abs(point[2]))
+    worst_match = min(curve, key=lambda point: point[3])
+    inside = [point[0] for point in curve if abs(point[1]) <= IMBALANCE_MAX_DB and abs(point[2]) <= PHASE_ERROR_MAX_DEG
+              and point[3] >= RETURN_LOSS_MIN_DB]
+    if len(inside) == len(curve):
+        held = "all three hold at every point"
+    elif inside:
+        held = f"all three hold at {len(inside)} of {len(curve)} points, from {min(inside):.1f} to {max(inside):.1f} GHz"
+    else:
+        held = "no point holds all three"
+    return (f"- {corner}: imbalance at most {worst_imbalance[1]:+.2f} dB ({worst_imbalance[0]:.1f} GHz), phase error at "
+            f"most {worst_phase[2]:+.2f} degrees ({worst_phase[0]:.1f} GHz), return loss at least {worst_match[3]:.1f} dB "
+            f"({worst_match[0]:.1f} GHz); {held}.")
+
+
+def lo_balun(arguments):
+    out = ROOT / "build/characterisation/lo_balun"
+    corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
+    frequencies = ",".join(f"{f:.4g}" for f in BALUN_FREQUENCIES)
+    command = [CONFIG, "se_lo_balun", "--corner", ",".join(corners), "--at", f"lo_freq={frequencies}",
+               "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
+    status, _, cpu, wall, commit, jobs, command = sampled_run("lo_balun", command, arguments.jobs, arguments.write_only)
+    corners = command[command.index("--corner") + 1].split(",")
+    points = sweep_points(out, "se_lo_balun", "lo_freq")
+    failed = status != 0
+    names = ("bases_imbalance_db", "bases_phase_error_deg", "lo_return_loss_db", "lo_ghz")
+    lines = [run_line(command, status, cpu, wall, commit, jobs), "",
+             "Large-signal: at each LO frequency a transient of the single-ended LO macro on its board, the LO at 0 dBm "
+             "available from 50 ohm, the IF off and test off, so the quad switches as in use. The phasors at the LO "
+             "frequency are read over the run's last 10 LO periods, after at least 4 ns, a coherent window at any LO "
+             "frequency. The imbalance is BP's amplitude over BN's at the quad's bases, and the phase error BP's phase "
+             "less that of BN inverted, both positive when BP is the larger or leads. The return loss is the LO "
+             "pad's, against 50 ohm. At 4.9 GHz the single-ended macro's rows ask for at most "
+             f"{IMBALANCE_MAX_DB} dB, {PHASE_ERROR_MAX_DEG:g} degrees and at least {RETURN_LOSS_MIN_DB:g} dB.", "",
+             "| LO | " + " | ".join(f"imbalance {corner}" for corner in corners) + " | " +
+             " | ".join(f"phase error {corner}" for corner in corners) + " | " +
+             " | ".join(f"return loss {corner}" for corner in corners) + " |",
+             "|---|" + "---|" * (3 * len(corners))]
+    curves = {corner: [] for corner in corners}
+    for lo in BALUN_FREQUENCIES:
+        cells = {name: [] for name in names[:3]}
+        for corner in corners:
+            figures, _, _ = points.get((corner, float(lo)), ({}, {}, None))
+            if any(name not in figures for name in names) or abs(figures["lo_ghz"] - lo / 1e9) > 1e-6:
+                failed = True
+                for name in cells:
+                    cells[name].append("failed")
+                continue
+            cells["bases_imbalance_db"].append(f"{figures['bases_imbalance_db']:+.2f} dB")
+            cells["bases_phase_error_deg"].append(f"{figures['bases_phase_error_deg']:+.2f} deg")
+            cells["lo_return_loss_db"].append(f"{figures['lo_return_loss_db']:.1f} dB")
+            curves[corner].append((lo / 1e9, *(figures[name] for name in names[:3])))
+        lines.append(f"| {lo / 1e9:.1f} GHz | " + " | ".join(sum(cells.values(), [])) + " |")
+    lines.append("")
+    lines += [balun_summary(corner, curve) for corner, curve in curves.items() if curve]
+    title = "LO balun: balance at the quad's bases and LO return loss"
+    lines.append(caption("doc/lo_balun.png", title, f"`signoff sim {' '.join(command)}` at {commit}"))
+    write_block(DOCUMENT, "lo_balun", "\n".join(lines), GENERATOR)
+
+    def draw(axes):
+        labels = (("imbalance (dB)", IMBALANCE_MAX_DB), ("phase error (deg)", PHASE_ERROR_MAX_DEG),
+                  ("LO return loss (dB)", RETURN_LOSS_MIN_DB))
+        for index, (one, (label, limit)) in enumerate(zip(axes, labels)):
+            for corner, curve in curves.items():
+                if curve:
+                    one.plot([p[0] for p in curve], [p[index + 1] for p in curve], marker="o", markersize=3,
+                             color=COLOURS.get(corner), label=corner)
+            for level in ((limit,) if index == 2 else (-limit, limit)):
+                one.axhline(level, color="black", linewidth=0.8, linestyle="--")
+            one.axvline(F_LO / 1e9, color="grey", linewidth=0.8, linestyle=":")
+            one.set_ylabel(label, fontsize=9)
+        axes[0].set_title("LO balun, single-ended LO at 0 dBm, quad switching (limits dashed, at 4.9 GHz)", fontsize=10)
+        axes[0].legend(fontsize=8, ncol=3)
+        axes[-1].set_xlabel("LO frequency (GHz)")
+
+    plot("doc/lo_balun.png", draw, rows=3, size=(6.4, 6.4))
+    print(f"characterise: LO balun: {'FAILED' if failed else 'done'}, {minutes(cpu)} CPU min")
     return 1 if failed else 0
 
 
@@ -433,16 +525,16 @@ def main(argv):
         prog="tools/characterise.py",
         description=f"The datasheet's characterisation runs through `signoff sim`, written into {DOCUMENT} with a "
                     "plot each in doc/. Exits 1 if a run failed or a point has no figure.")
-    parser.add_argument("target", choices=["gain-frequency", "gain-lo-power", "spectrum", "test-mode-plot"])
+    parser.add_argument("target", choices=["gain-frequency", "gain-lo-power", "lo-balun", "spectrum", "test-mode-plot"])
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
-    parser.add_argument("--corners", help="gain-frequency and gain-lo-power: these corners (comma-separated)")
+    parser.add_argument("--corners", help="gain-frequency, gain-lo-power and lo-balun: these corners (comma-separated)")
     parser.add_argument("--write-only", action="store_true",
                         help="run nothing: write the table and redraw the plot from the last recorded run")
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= MAX_JOBS:
         raise SystemExit(f"characterise: --jobs must be 1 to {MAX_JOBS}")
-    target = {"gain-frequency": gain_frequency, "gain-lo-power": gain_lo_power, "spectrum": spectrum,
-              "test-mode-plot": test_mode_plot}[arguments.target]
+    target = {"gain-frequency": gain_frequency, "gain-lo-power": gain_lo_power, "lo-balun": lo_balun,
+              "spectrum": spectrum, "test-mode-plot": test_mode_plot}[arguments.target]
     return target(arguments)
 
 
