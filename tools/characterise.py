@@ -57,8 +57,9 @@ def caption(path, title, runs):
     return f"\n![{title}]({Path(path).name})\n\n*{title}: drawn by {GENERATOR} from {runs}, {VIEW}.*"
 
 
-def plot(path, draw, rows=1, size=FIGURE_SIZE):
-    """Draws one plot, or `rows` plots over a shared frequency axis (draw gets them as a list)."""
+def plot(path, draw, rows=1, size=FIGURE_SIZE, colours=None):
+    """Draws one plot, or `rows` plots over a shared frequency axis (draw gets them as a list), in
+    a palette of `colours` if given."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -71,6 +72,12 @@ def plot(path, draw, rows=1, size=FIGURE_SIZE):
     figure.tight_layout()
     figure.savefig(ROOT / path, dpi=100)
     plt.close(figure)
+    if colours:
+        from PIL import Image
+
+        with Image.open(ROOT / path) as image:
+            reduced = image.convert("RGB").quantize(colors=colours, method=Image.Quantize.MEDIANCUT)
+        reduced.save(ROOT / path, optimize=True)
     print(f"characterise: drew {path}")
 
 
@@ -289,7 +296,8 @@ def lo_balun(arguments):
         axes[0].legend(fontsize=8, ncol=3)
         axes[-1].set_xlabel("LO frequency (GHz)")
 
-    plot("doc/lo_balun.png", draw, rows=3, size=(6.4, 6.4))
+    # 64 colours keep the three plots under 60 kB (74 kB in full colour) and look the same.
+    plot("doc/lo_balun.png", draw, rows=3, size=(6.4, 6.4), colours=64)
     print(f"characterise: LO balun: {'FAILED' if failed else 'done'}, {minutes(cpu)} CPU min")
     return 1 if failed else 0
 
