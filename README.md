@@ -105,6 +105,10 @@ extracted, the other cells schematic):
   fast_hot and 2.65 V (IF up to -13 dBm, LO up to +6 dBm); doc/characterisation.md.
 - `make gain-frequency`, `gain-lo-power`, `spectrum` and `test-mode-plot` (runs at de627b1, 6eb2ab9
   and af5b484): the datasheet's curves, doc/characterisation.md.
+- `make lo-balun` at 8174bb4: the single-ended macro's balance at the quad's bases and LO return
+  loss from 4.4 to 5.6 GHz at the three corners, large-signal (doc/characterisation.md,
+  doc/lo_balun.png). Within 0.44 dB and 16 dB everywhere; the phase error reaches -6.4 degrees at
+  the sweep's ends.
 
 Operating point of design review DR9 (`make headroom` at 8e26514, tools/headroom.py, on the
 schematic, 2.35 V, -40 C, ss, both resistor corners): if_gm Vce >= 0.758 V, Vbc <= 0.091 V, tail
@@ -148,7 +152,7 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
     make crossings, isolation-corners, powerup, test-mode-mismatch
                   recorded runs outside CI (tools/records.py), written into doc/crossings.md and
                   doc/mismatch.md with the command and commit of each run
-    make two-tone, sparams, operating-range, gain-frequency, gain-lo-power, spectrum, test-mode-plot
+    make two-tone, sparams, operating-range, gain-frequency, gain-lo-power, lo-balun, spectrum, test-mode-plot
                   the datasheet's recorded runs (tools/two_tone.py, tools/rf_ports.py,
                   tools/characterise.py), written into doc/characterisation.md and its plots
     make slow-powerup
