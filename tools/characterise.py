@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.figures import F_IF, WINDOW  # noqa: E402
+from measure.figures import BALUN_PERIODS, F_IF, WINDOW  # noqa: E402
 from measure.waves import line_spectrum, read_wrdata, window  # noqa: E402
 from tools.records import (MAIN_CONFIG, MAX_JOBS, VIEW, minutes, row_lines, run_figures,  # noqa: E402
                            run_folders, sampled_run, side_by_side, write_block)
@@ -246,11 +246,11 @@ def lo_balun(arguments):
     corners = command[command.index("--corner") + 1].split(",")
     points = sweep_points(out, "se_lo_balun", "lo_freq")
     failed = status != 0
-    names = ("bases_imbalance_db", "bases_phase_error_deg", "lo_return_loss_db", "lo_ghz")
+    names = ("bases_imbalance_db", "bases_phase_error_deg", "lo_return_loss_db")
     lines = [run_line(command, status, cpu, wall, commit, jobs), "",
              "Large-signal: at each LO frequency a transient of the single-ended LO macro on its board, the LO at 0 dBm "
              "available from 50 ohm, the IF off and test off, so the quad switches as in use. The phasors at the LO "
-             "frequency are read over the run's last 10 LO periods, after at least 4 ns, a coherent window at any LO "
+             f"frequency are read over the run's last {BALUN_PERIODS} LO periods, after at least 4 ns, a coherent window at any LO "
              "frequency. The imbalance is BP's amplitude over BN's at the quad's bases, and the phase error BP's phase "
              "less that of BN inverted, both positive when BP is the larger or leads. The return loss is the LO "
              "pad's, against 50 ohm. At 4.9 GHz the single-ended macro's rows ask for at most "
@@ -261,10 +261,10 @@ def lo_balun(arguments):
              "|---|" + "---|" * (3 * len(corners))]
     curves = {corner: [] for corner in corners}
     for lo in BALUN_FREQUENCIES:
-        cells = {name: [] for name in names[:3]}
+        cells = {name: [] for name in names}
         for corner in corners:
             figures, _, _ = points.get((corner, float(lo)), ({}, {}, None))
-            if any(name not in figures for name in names) or abs(figures["lo_ghz"] - lo / 1e9) > 1e-6:
+            if any(name not in figures for name in (*names, "lo_ghz")) or abs(figures["lo_ghz"] - lo / 1e9) > 1e-6:
                 failed = True
                 for name in cells:
                     cells[name].append("failed")
@@ -272,7 +272,7 @@ def lo_balun(arguments):
             cells["bases_imbalance_db"].append(f"{figures['bases_imbalance_db']:+.2f} dB")
             cells["bases_phase_error_deg"].append(f"{figures['bases_phase_error_deg']:+.2f} deg")
             cells["lo_return_loss_db"].append(f"{figures['lo_return_loss_db']:.1f} dB")
-            curves[corner].append((lo / 1e9, *(figures[name] for name in names[:3])))
+            curves[corner].append((lo / 1e9, *(figures[name] for name in names)))
         lines.append(f"| {lo / 1e9:.1f} GHz | " + " | ".join(sum(cells.values(), [])) + " |")
     lines.append("")
     lines += [balun_summary(corner, curve) for corner, curve in curves.items() if curve]
