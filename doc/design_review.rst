@@ -154,7 +154,7 @@ figures stand in the README with the run that made them. A finding still open is
    * - S5
      - 101 CPU minutes in CI with dvdd_absent at 612 s for a leakage reading, before the single-ended macro's rows
      - medium
-     - dvdd_absent reads its levels with the signals off at coarse steps; every new bench timed with ``signoff sim`` before it landed; CI bounded at 35 minutes on 8 cores and 160 CPU minutes
+     - dvdd_absent holds its three tester levels with the IF and LO off, then reads 5 ns with them on at VCC (456 to 177 s over the three corners, design notes); every new bench timed with ``signoff sim`` before it landed; CI bounded at 35 minutes on 8 cores and 160 CPU minutes
      - the bench times that ``make test`` prints after each ``signoff run``; README (CPU minutes of the CI run beside its figures)
    * - S6
      - a schematic writer types the leaf cells out as grids of labelled devices

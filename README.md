@@ -8,6 +8,12 @@ quad's differential current into one single-ended node with current doubling and
 resistance of R_P/2 (R_P = Q w_R L_S). A test mode lets a production tester that supplies the IF
 and LO but measures only DC screen the RF gain through one analog pin.
 
+It comes as two top levels. tabard_upmix (`spice/tabard_upmix.spice`) takes the LO differentially
+from 100 ohm, and the specification's locked rows judge it. tabard_upmix_se
+(`spice/tabard_upmix_se.spice`) takes it single-ended from 50 ohm, through an on-chip lumped
+balun (lo_balun, a third-order LC lattice) with its own LO ground, LO_GND. Every other block is
+shared, and project rows hold the single-ended macro to the same limits.
+
 The signal core is drawn: the IF transconductor, the Gilbert quad and C_1 form one layout cell,
 gm_core (`layout/gm_core.tcl`, about 110 x 119 um), which is DRC and LVS clean and is simulated
 extracted, with the inductor models attached, in every bench of the macro. The other blocks are
@@ -29,6 +35,8 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
  IREF ->[bias: mirror tree, start-up]--VBQ--VSINK--VDB--IREP  +->[det: detector, reference, follower]--+
                                                                                                       v
           [tm_ctrl (sg13g2 cells, DVDD)]->[lvl_shift x4]->[test_sw (break-before-make)]-----------> TEST
+
+ tabard_upmix_se: LO (50 ohm) -[lo_balun: tees L1 C1 L3 and C2 L2 C3, shunt arms to LO_GND]-> LOP/LON of lo_in
 ```
 
 ## Pins
@@ -37,7 +45,8 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | VCC, VSS | supply | 2.35-2.65 V; VSS is the architecture's GND pin (no node is named gnd: ngspice takes that name for node 0) |
 | DVDD | supply | 1.08-1.32 V, logic only; may be absent while VCC is up (test stays off) |
 | IFP, IFN | in | 100 ohm differential, -30 dBm available, through external DC blocks (>= 100 pF) |
-| LOP, LON | in | 100 ohm differential, 0 dBm available, pads at 0 V DC |
+| LOP, LON | in | tabard_upmix: 100 ohm differential, 0 dBm available, pads at 0 V DC |
+| LO, LO_GND | in, ground | tabard_upmix_se, in place of LOP and LON: 50 ohm single-ended, 0 dBm available, pad at 0 V DC; LO_GND the LO's own ground, its own bonds, not joined to VSS on the die |
 | RFOUT | out | into 50 ohm through an external DC block (>= 20 pF); DC about VCC - 0.87 V |
 | IREF | in | 100 uA into the chip |
 | TEST | analog out | off: high impedance; detector, reference or follower-offset reading (a voltage); the tail replica (a current into a pin held at 1.0 V) |
@@ -170,14 +179,14 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py; gm_core.sch and gm_core.sym, the drawn core, drawn by hand |
+| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py; gm_core.sch and gm_core.sym (the drawn core) and lo_balun.sch and lo_balun.sym (the single-ended macro's balun capacitors), drawn by hand |
 | layout/ | the drawn core in Magic Tcl: gm_core.tcl places and routes if_gm.tcl, quad.tcl and c1.tcl |
-| spice/ | hand-written levels: ind_q10 (a lumped inductor, Q 10 at 5.2 GHz: L_S and the 2xLO trap), upmix_core, tabard_upmix (the macro) |
+| spice/ | hand-written levels: ind_q10 (a lumped inductor, Q 10 at 5.2 GHz: L_S, the 2xLO trap and the balun's inductors), upmix_core, tabard_upmix (the macro), tabard_upmix_se (the single-ended LO macro) |
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
-| benches/ | the ngspice decks, the board around the die (board.spice) and the shared rig |
+| benches/ | the ngspice decks, the board around the die (board.spice, with both macros' LO) and the shared rigs (rig.spice, rig_se.spice) |
 | measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate, the ports' S-parameters), with tests in tests/ |
 | model/ | the error-and-noise model: its block decks (model/decks/), their runs and reading (blocks.py), the equations (mixer.py), the benches' commands (`python3 -m model`, and `python3 -m model single_ended` for the single-ended macro's gain) |
-| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the recorded runs, the layout picture, the bench timer |
+| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the balun's fit (lo_balun_fit.py), the recorded runs, the layout picture, the bench timer |
 | signoff/ | the two sign-off configurations (the macro, kind models; gm_core, kind analog), the locked limits' copy, the pending list |
 | records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch, the two-tone, the ports, the characterisation sweeps, the slow power-up) |
 | tests/ | the Python tests; cases/ (the own rules' cases, written at test time), faults/ (the planted faults' patches) |
