@@ -53,40 +53,67 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from one run unless it names another: the CI run of commit 528580e (`.ci/run`
-on a clean clone with an empty HOME, 25 Dec 2026: 23 min 40 s on 8 cores, 113 CPU minutes, the two
-configurations side by side). In every bench of the macro gm_core (if_gm, the quad and C_1) is
+Every figure below is from one run unless it names another: the CI run of commit 09aa6ad (`.ci/run`
+on a clean clone with an empty HOME, 25 Dec 2026: 25 min 4 s on 8 cores, 131 CPU minutes, the two
+configurations side by side). In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
-are not drawn. The model's rows come from its bench in the same run: block runs of the same
+are not drawn. The model's rows come from its benches in the same run: block runs of the same
 netlists at each corner, and the macro's own conversion gain beside them (doc/datasheet.md
 describes the model). Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C.
-Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macro, with every row met and the four
-planted faults caught (the layout's in gm_core; a circuit slip on the power row, the logic's and the
-model's in the macro). The earlier CI runs of 8e26514 and 8efc65b gave the same figures for every
-row that had a bench then.
+Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macros' configuration (34 of 34 spec
+items), with every row met and the four planted faults caught (the layout's in gm_core; a circuit
+slip on the power row, the logic's and the model's in the macros' configuration). Against the CI run
+of 528580e the differential macro's gains and test-mode errors differ in the last digit given here
+and its supply spur at slow_cold by 0.7 dB. Its circuits did not change: its benches' board was
+regrouped into subcircuits shared with the single-ended macro's, and dvdd_absent now holds its
+levels with the signals off (design notes).
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
-| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.74 dB | 6.70 dB | 4.77 dB | gm_core extracted |
+| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.74 dB | 6.69 dB | 4.76 dB | gm_core extracted |
 | gm_core alone: IF to CN at 5.2 GHz, ind_q10, lo_in and ef_buf around it (signoff/gm_core.toml) | >= 4.9 dB | 12.33 dB | 11.98 dB | 8.57 dB | gm_core extracted; DRC 0, LVS match |
 | LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 35.29 dB (median 44.7 dB) | | | gm_core extracted |
 | 2xLO at RFOUT (project row, design review R1) | <= -10 dBc | -24.6 dBc | -29.8 dBc | -16.7 dBc | gm_core extracted |
 | image (4.6 GHz) at RFOUT, printed (R2) | none | -8.8 dBc | -3.9 dBc | -8.8 dBc | gm_core extracted |
-| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -57.6 dBc | -56.7 dBc | -62.4 dBc | gm_core extracted |
-| test-mode gain estimate error | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.17 dB | 0.38 dB | gm_core extracted |
+| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -57.6 dBc | -57.4 dBc | -62.6 dBc | gm_core extracted |
+| test-mode gain estimate error | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.16 dB | 0.38 dB | gm_core extracted |
 | test-mode readings' residual drift (project row, P4) | <= 2 % | 0.28 % | 0.54 % | 0.40 % | gm_core extracted |
 | peak npn13G2 Vce in transient at VCC 2.65 V (83 devices read) | <= 1.5 V | 1.238 V | 1.239 V | 1.243 V | gm_core extracted |
 | peak Vce on 10 ns / 100 ns VCC ramps to 2.65 V (project row) | <= 1.5 V | 1.366 / 1.304 V | 1.379 / 1.285 V | 1.366 / 1.312 V | gm_core extracted |
 | power at typical, test off | <= 40 mW | 30.57 mW | | | gm_core extracted |
 | output stability, envelope 3 ns after a kick | <= 0.1 | 0.0071 | 0.0062 | 0.0076 | gm_core extracted |
-| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.043 uA | 0.052 uA | 0.034 uA | gm_core extracted |
+| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.033 uA | 0.044 uA | 0.021 uA | gm_core extracted |
 | test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
 | test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
 | OIP3 | >= -2 dBm | 14.63 dBm | 13.59 dBm | 12.24 dBm | model |
 | model gain against the transistors' (model 8.00 / 7.04 / 4.78 dB) | <= 0.5 dB | 0.26 dB | 0.35 dB | 0.02 dB | model against gm_core extracted |
 | OP1dB, printed | none | -1.29 dBm | -3.30 dBm | -1.86 dBm | model |
 | DSB noise figure (stretch; an estimate from .noise with the quad held switched) | <= 15 dB | 13.55 dB | 12.01 dB | 14.83 dB | model |
+
+The single-ended LO macro, tabard_upmix_se, in the same run (project rows at the specification's
+limits, and the budgets of its LO path; LO 0 dBm available from 50 ohm):
+
+| row | limit | tt | slow_cold | fast_hot | view |
+|---|---|---|---|---|---|
+| conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.57 dB | 6.51 dB | 4.64 dB | gm_core extracted |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 34.21 dB (median 41.9 dB) | | | gm_core extracted |
+| LO at RFOUT below the LO's available power, no mismatch, IF on (Q1) | >= 40 dB | 46.6 dB | 45.4 dB | 48.4 dB | gm_core extracted |
+| 2xLO at RFOUT | <= -10 dBc | -25.9 dBc | -30.4 dBc | -18.0 dBc | gm_core extracted |
+| LO return loss at 4.9 GHz, the quad switching | >= 10 dB | 23.5 dB | 29.6 dB | 17.9 dB | gm_core extracted |
+| 4.9 GHz on the die's VSS against the board (Q1) | <= 5 mV pk | 0.90 mV | 1.01 mV | 0.99 mV | gm_core extracted |
+| common-mode LO at the quad's bases (Q2) | <= 3 mV pk | 1.64 mV | 1.44 mV | 1.64 mV | gm_core extracted |
+| LO imbalance / phase error at the quad's bases (Q2) | <= 0.5 dB / 5 deg | 0.28 dB / 0.60 deg | 0.25 dB / 0.35 deg | 0.31 dB / 0.25 deg | gm_core extracted |
+| test-mode gain estimate error, its own calibration at typical | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.17 dB | 0.37 dB | gm_core extracted |
+| test-mode readings' residual drift | <= 2 % | 0.29 % | 0.49 % | 0.40 % | gm_core extracted |
+| peak npn13G2 Vce in transient at VCC 2.65 V, test mode entered and left | <= 1.5 V | 1.238 V | 1.239 V | 1.243 V | gm_core extracted |
+| model gain against the transistors' (model 7.86 / 6.94 / 4.59 dB) | <= 0.5 dB | 0.30 dB | 0.44 dB | 0.05 dB | model against gm_core extracted |
+
+CI's cost by bench in that run (wall seconds of its runs, summed over corners and samples, which
+run side by side): test_mode 1005, isolation 917, se_test_mode 901, model 777, se_isolation 696,
+powerup 472, vce_safety 408, se_model 369, se_vce_safety 369, conversion 301, supply_spur 244,
+se_conversion 194, dvdd_absent 175, stability 82, power 53, logic_flow 43; gm_core's configuration
+272 more.
 
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):

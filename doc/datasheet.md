@@ -18,7 +18,7 @@ lumped inductors with a Q of 10 at 5.2 GHz, outside the drawn core.
 ## Where the figures come from
 We name each figure's run and view in the tables. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit 528580e, which runs `signoff run` on both
+- **CI**: `.ci/run` on a clean clone of commit 09aa6ad, which runs `signoff run` on both
   configurations (25 Dec 2026, SIGNOFF PASS on both). The macro's benches run at the three corners
   below.
 - **model**: the model bench of the same CI run (`python3 -m model`, signoff's bench `model`). The
@@ -76,7 +76,7 @@ the other cells schematic.
 
 | parameter | min | typ | max | unit | run | view |
 |---|---|---|---|---|---|---|
-| conversion gain at 5.2 GHz | 4.77 | 7.74 | 7.74 | dB | CI | transistors, extracted |
+| conversion gain at 5.2 GHz | 4.76 | 7.74 | 7.74 | dB | CI | transistors, extracted |
 | conversion gain, model | 4.78 | 8.00 | 8.00 | dB | model | model |
 | model less transistors, magnitude | 0.02 | 0.26 | 0.35 | dB | model | model against transistors |
 | RF 3 dB band (LO moved, IF 300 MHz) | | 5.0 to 5.5 | | GHz | records (`make gain-frequency`) | transistors, extracted |
@@ -88,7 +88,7 @@ the other cells schematic.
 | image (4.6 GHz) at RFOUT | -8.8 | -8.8 | -3.9 | dBc | CI | transistors, extracted |
 | 2xLO (9.8 GHz) at RFOUT | -29.8 | -24.6 | -16.7 | dBc | CI | transistors, extracted |
 | 4xLO (19.6 GHz) at RFOUT | -18.4 | -18.4 | -15.9 | dBc | CI | transistors, extracted |
-| supply spur, 10 mV at 100 MHz on VCC, worst of 4.8 to 5.3 GHz | -62.4 | -57.6 | -56.7 | dBc | CI | transistors, extracted |
+| supply spur, 10 mV at 100 MHz on VCC, worst of 4.8 to 5.3 GHz | -62.6 | -57.6 | -57.4 | dBc | CI | transistors, extracted |
 | IF return loss at 300 MHz, at the pads | 26.7 | 35.4 | 35.4 | dB | records (`make sparams`) | transistors, extracted |
 | RF return loss at 5.2 GHz, at the pad | 10.0 | 13.2 | 16.2 | dB | records (`make sparams`) | transistors, extracted |
 | power, test off | | 30.57 | | mW | CI (tt only) | transistors, extracted |
@@ -96,14 +96,14 @@ the other cells schematic.
 | peak npn13G2 Vce in transient, VCC 2.65 V | 1.238 | 1.238 | 1.243 | V | CI | transistors, extracted |
 | peak npn13G2 Vce, 10 ns VCC ramp to 2.65 V | 1.366 | 1.366 | 1.379 | V | CI | transistors, extracted |
 | output stability, envelope 3 ns after a kick | 0.0062 | 0.0071 | 0.0076 | | CI | transistors, extracted |
-| TEST leakage, DVDD absent, VCC 2.65 V | 0.034 | 0.043 | 0.052 | uA | CI | transistors, extracted |
+| TEST leakage, DVDD absent, VCC 2.65 V | 0.021 | 0.033 | 0.044 | uA | CI | transistors, extracted |
 | combiner centre | 5.012 | 5.226 | 5.473 | GHz | model | model |
 
 The specification's rows are met at every corner: conversion gain at least 0 dB, isolation at least
 30 dB, supply spur at most -40 dBc, test-mode error at most 1.5 dB, peak Vce at most 1.5 V, OIP3 at
 least -2 dBm, power at most 40 mW, and the model within 0.5 dB of the transistors; the stretch noise
 figure is at most 15 dB. The architecture's budgets are missed in four places while the rows hold:
-isolation 33 dB at slow_cold (32.17 dB), supply spur -60 dBc (-56.7 dBc), 2xLO -20 dBc at
+isolation 33 dB at slow_cold (32.17 dB), supply spur -60 dBc (-57.4 dBc), 2xLO -20 dBc at
 fast_hot (-16.7 dBc) and the detector's 1.2 V test-off Vce (1.239 V at fast_hot).
 
 ## Curves
@@ -129,6 +129,61 @@ The return losses at the pads at tt (records, extracted; `make sparams` also wri
 Touchstone files of each corner into build/sparams/).
 
 ![Return losses at tt](return_loss.png)
+
+## The single-ended LO macro
+tabard_upmix_se is the same mixer with a single-ended LO. The LO enters one pad from a 50 ohm source
+and an on-chip lumped balun, lo_balun, turns it into the quad's differential drive. lo_balun is a
+third-order LC lattice, a low-pass tee (L1 2.26 nH, C1 0.39 pF, L3 1.01 nH) to one side of lo_in and
+a high-pass tee (C2 0.38 pF, L2 2.30 nH, C3 0.64 pF) to the other. Its values were fitted with the
+inductors' loss at the three capacitance corners, where a two-element lattice would fall 1 dB out
+of balance. The inductors are lumped models with a Q of 10 at 5.2 GHz, like L_S. Every block after
+the balun is the differential macro's.
+
+| pin | kind | description |
+|---|---|---|
+| LO | in | the LO, 50 ohm single-ended, pad at 0 V DC, on-chip match |
+| LO_GND | ground | the LO's own ground, two pads either side of LO with their own downbonds; not joined to VSS on the die |
+| others | | as tabard_upmix, in the order VCC VSS DVDD IFP IFN LO LO_GND RFOUT IREF TEST RST_N TEST_EN TEST_SEL TEST_CAL |
+
+LO_GND carries the LO's whole return current (6.3 mA pk at 0 dBm), through the balun's two shunt
+arms. The LO pad's ESD and the shield under it return to LO_GND as well. On the board LO_GND moves
+about 40 mV pk at 4.9 GHz, so it must be bonded to the LO's ground on the board, not to the die's
+VSS. lo_in's termination taps stay on VSS. In balance they carry no current, and they keep that
+bounce off the quad's bases.
+
+Conditions as the electrical characteristics above, with the LO at 0 dBm available from 50 ohm. All
+figures are from the CI run, transistors with gm_core extracted (the model's from its bench).
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| conversion gain at 5.2 GHz | 4.64 | 7.57 | 7.57 | dB |
+| conversion gain, model (se_model) | 4.59 | 7.86 | 7.86 | dB |
+| model less transistors, magnitude | 0.05 | 0.30 | 0.44 | dB |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | | 34.21 | | dB |
+| LO at RFOUT below 0 dBm available, no mismatch, IF on | 45.4 | 46.6 | 48.4 | dB |
+| image (4.6 GHz) at RFOUT | -8.8 | -8.7 | -3.8 | dBc |
+| 2xLO (9.8 GHz) at RFOUT | -30.4 | -25.9 | -18.0 | dBc |
+| LO return loss at 4.9 GHz, the quad switching | 17.9 | 23.5 | 29.6 | dB |
+| LO at each quad base, peak | 90.3 | 95.3 | 99.6 | mV |
+| LO imbalance at the quad's bases | 0.25 | 0.28 | 0.31 | dB |
+| LO phase error at the quad's bases | 0.25 | 0.60 | 0.60 | deg |
+| common-mode LO at the quad's bases, peak | 1.44 | 1.64 | 1.64 | mV |
+| 4.9 GHz on the die's VSS against the board, peak | 0.90 | 0.90 | 1.01 | mV |
+| test-mode estimate error, its own calibration | 0.00 | 0.00 | 0.37 | dB |
+| peak npn13G2 Vce in transient, VCC 2.65 V, test mode entered and left | 1.238 | 1.238 | 1.243 | V |
+
+Every project row of the single-ended macro is met at every corner, and so are the budgets of its
+LO path (common mode at the bases at most 3 mV, imbalance at most 0.5 dB and 5 degrees, VSS at
+most 5 mV, no-mismatch isolation at least 40 dB). The rest of the differential macro's table (power,
+supply spur, stability, the test-off leakage) holds for it too, since those blocks are shared, but
+CI does not run those benches on it.
+
+The balun across LO frequency, with the quad switching at 0 dBm (records, `make lo-balun` at
+8174bb4, extracted). The imbalance stays within 0.44 dB and the return loss above 16 dB from 4.4 to
+5.6 GHz. The phase error passes 5 degrees only at the sweep's ends (-6.4 degrees at 5.6 GHz at
+slow_cold, -5.2 degrees at 4.4 GHz at fast_hot).
+
+![LO balun: balance at the quad's bases and LO return loss](lo_balun.png)
 
 ## Linearity and the model
 The model (model/) predicts the conversion gain, OIP3, OP1dB and a DSB noise figure from block runs
@@ -173,15 +228,16 @@ The model's block figures at each corner (the model bench of the CI run):
 | combiner centre: model; test-mode fit (CI) | 5.226; 5.246 GHz | 5.012; 5.003 GHz | 5.473; 5.484 GHz |
 | V(CN) per unit quad current at 5.2 GHz; Re Z_out | 406 ohm; 526 ohm | 313 ohm; 325 ohm | 308 ohm; 319 ohm |
 | follower gain into 50 ohm at 5.2 GHz | 0.591 | 0.572 | 0.610 |
-| conversion gain: model; transistors (same bench) | 8.00; 7.74 dB | 7.04; 6.70 dB | 4.78; 4.77 dB |
+| conversion gain: model; transistors (same bench) | 8.00; 7.74 dB | 7.04; 6.69 dB | 4.78; 4.76 dB |
 
 The model's combiner centres lie within 0.4 % of the test-mode fit's, about 0.8 % of capacitance.
 The largest gain difference, 0.35 dB at slow_cold, is where the centre lies furthest below
 5.2 GHz and the gain falls fastest with capacitance.
 
 The single-ended LO macro's gain is the same chain with s1 taken from one switching run of
-tabard_upmix_se, its LO coming from the 50 ohm source through lo_balun (the bench se_model, `signoff
-sim signoff/tabard_upmix.toml se_model --corner CORNER` at commit 1b9d048). There s1 is 0.571,
+tabard_upmix_se, its LO coming from the 50 ohm source through lo_balun (the bench se_model in the CI run;
+first `signoff sim signoff/tabard_upmix.toml se_model --corner CORNER` at commit 1b9d048, with the
+same figures). There s1 is 0.571,
 0.582 and 0.551 at tt, slow_cold and fast_hot, and the model gives 7.86, 6.94 and 4.59 dB against
 the transistors' 7.57, 6.51 and 4.64 dB in the same bench. The largest difference, 0.44 dB at
 slow_cold, is mostly the differential model's own 0.35 dB there.
@@ -258,9 +314,9 @@ refuses the other macro's file. The two constants differ by 0.01 dB.
 
 | case | error | residual drift | run |
 |---|---|---|---|
-| tt | 0.00 dB (the calibration's corner) | 0.29 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt --out /tmp/runs/h_testmode/se_tt2` at 8587c62, extracted |
-| slow_cold | 0.17 dB | 0.49 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner slow_cold --out /tmp/runs/h_testmode/se_slow_cold` at 8587c62, extracted |
-| fast_hot | 0.37 dB | 0.40 % | `signoff sim signoff/tabard_upmix.toml se_test_mode --corner fast_hot --out /tmp/runs/h_testmode/se_fast_hot` at 8587c62, extracted |
+| tt | 0.00 dB (the calibration's corner) | 0.29 % | CI, extracted (first `signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt` at 8587c62, the same figures) |
+| slow_cold | 0.17 dB | 0.49 % | CI, extracted (first `signoff sim signoff/tabard_upmix.toml se_test_mode --corner slow_cold` at 8587c62, the same figures) |
+| fast_hot | 0.37 dB | 0.40 % | CI, extracted (first `signoff sim signoff/tabard_upmix.toml se_test_mode --corner fast_hot` at 8587c62, the same figures) |
 | capacitance at wcs and at bcs (tt_cap_wcs, tt_cap_bcs) | 0.003, 0.15 dB | 0.55, 0.23 % | records (`make crossings`, se_test_mode at 8587c62), extracted |
 
 The limits are those of the differential macro, 1.5 dB and 2 %, at every corner.
@@ -280,4 +336,4 @@ Using Lumped Rat-Race Hybrid and Current Combiner", IEEE Microwave and Wireless 
 | output return loss at 5.2 GHz | 23 dB | 13.2 dB | records (`make sparams`), extracted |
 | mixer core current | 2.3 mA | 3 mA (if_gm tail) | design value: 30 units of the 100 uA reference |
 | supply current | 6.5 mA | 12.2 mA (30.6 mW) | CI (power), extracted |
-| LO and IF ports | single-ended, on-chip baluns | differential (an on-chip LO balun is later work) | |
+| LO and IF ports | single-ended, on-chip baluns (a lumped rat-race at the LO) | IF differential; LO differential (tabard_upmix) or single-ended through an on-chip third-order LC lattice (tabard_upmix_se) | |
