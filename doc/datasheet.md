@@ -174,9 +174,9 @@ figures are from the CI run, transistors with gm_core extracted (the model's fro
 
 Every project row of the single-ended macro is met at every corner, and so are the budgets of its
 LO path (common mode at the bases at most 3 mV, imbalance at most 0.5 dB and 5 degrees, VSS at
-most 5 mV, no-mismatch isolation at least 40 dB). The rest of the differential macro's table (power,
-supply spur, stability, the test-off leakage) holds for it too, since those blocks are shared, but
-CI does not run those benches on it.
+most 5 mV, no-mismatch isolation at least 40 dB). Power, supply spur, output stability, power-up
+and the test-off leakage are run on the differential macro only; the single-ended macro shares those
+blocks, and no run of those benches on it is recorded.
 
 The balun across LO frequency, with the quad switching at 0 dBm (records, `make lo-balun` at
 8174bb4, extracted). The imbalance stays within 0.44 dB and the return loss above 16 dB from 4.4 to
