@@ -83,16 +83,22 @@ def plot(path, draw, rows=1, size=FIGURE_SIZE, colours=None):
 
 # GAIN ACROSS RF FREQUENCY
 
-def gain_frequency(arguments):
-    out = ROOT / "build/characterisation/gain_vs_rf_frequency"
+def lo_sweep(name, bench, lo_frequencies, arguments):
+    """One `signoff sim` of a bench over the LO frequencies at the chosen corners (or its last record):
+    (status, cpu, wall, commit, jobs, command, corners, points)."""
+    out = ROOT / "build/characterisation" / name
     corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
-    frequencies = ",".join(f"{f:.4g}" for f in LO_FREQUENCIES)
-    command = [CONFIG, "conversion_swept", "--corner", ",".join(corners), "--at", f"lo_freq={frequencies}",
+    frequencies = ",".join(f"{f:.4g}" for f in lo_frequencies)
+    command = [CONFIG, bench, "--corner", ",".join(corners), "--at", f"lo_freq={frequencies}",
                "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    status, _, cpu, wall, commit, jobs, command = sampled_run("gain_vs_rf_frequency", command, arguments.jobs,
-                                                               arguments.write_only)
+    status, _, cpu, wall, commit, jobs, command = sampled_run(name, command, arguments.jobs, arguments.write_only)
     corners = command[command.index("--corner") + 1].split(",")
-    points = sweep_points(out, "conversion_swept", "lo_freq")
+    return status, cpu, wall, commit, jobs, command, corners, sweep_points(out, bench, "lo_freq")
+
+
+def gain_frequency(arguments):
+    status, cpu, wall, commit, jobs, command, corners, points = lo_sweep(
+        "gain_vs_rf_frequency", "conversion_swept", LO_FREQUENCIES, arguments)
     failed = status != 0
     lines = [run_line(command, status, cpu, wall, commit, jobs), "",
              "The LO moves from 4.5 to 5.3 GHz with the IF fixed at 300 MHz (-30 dBm available) and the LO at "
@@ -237,14 +243,8 @@ def balun_summary(corner, curve):
 
 
 def lo_balun(arguments):
-    out = ROOT / "build/characterisation/lo_balun"
-    corners = arguments.corners.split(",") if arguments.corners else list(CORNERS)
-    frequencies = ",".join(f"{f:.4g}" for f in BALUN_FREQUENCIES)
-    command = [CONFIG, "se_lo_balun", "--corner", ",".join(corners), "--at", f"lo_freq={frequencies}",
-               "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    status, _, cpu, wall, commit, jobs, command = sampled_run("lo_balun", command, arguments.jobs, arguments.write_only)
-    corners = command[command.index("--corner") + 1].split(",")
-    points = sweep_points(out, "se_lo_balun", "lo_freq")
+    status, cpu, wall, commit, jobs, command, corners, points = lo_sweep(
+        "lo_balun", "se_lo_balun", BALUN_FREQUENCIES, arguments)
     failed = status != 0
     names = ("bases_imbalance_db", "bases_phase_error_deg", "lo_return_loss_db")
     lines = [run_line(command, status, cpu, wall, commit, jobs), "",
