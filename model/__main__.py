@@ -74,12 +74,12 @@ def network(folder, quad):
     return frequency, z, follower_gain, divider
 
 
-def switching(folder, quad, gm_curve, prefix="switch"):
-    """s1 and the mean square of s(t) from the switching run's two files, PREFIX_plus and PREFIX_minus."""
+def switching(folder, quad, gm_curve):
+    """s1 and the mean square of s(t) from the switching run's two files, switch_plus and switch_minus."""
     names = [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]]
     runs = []
     for sign in ("plus", "minus"):
-        time, currents = blocks.read_real(folder / f"{prefix}_{sign}.dat", names)
+        time, currents = blocks.read_real(folder / f"switch_{sign}.dat", names)
         runs.append((time, sum(currents[:4]) - sum(currents[4:])))
     window = np.linspace(SETTLE, SETTLE + PERIODS / F_LO, 2048 + 1)
     plus, minus = (np.interp(window, time, values) for time, values in runs)
@@ -177,7 +177,7 @@ def single_ended(folder, quad):
     for deck in ("transfer_dc", "network_ac", "se_switching"):
         blocks.run(deck, folder, quad)
     links, _ = read_links(folder, quad)
-    s1, s_square = switching(folder, quad, links.gm_curve, "se_switch")
+    s1, s_square = switching(folder, quad, links.gm_curve)
     chain = Chain(links.gm_curve, links.divider, s1, links.frequency, links.combiner.z, links.follower_gain)
     figures = {"se_gain_db": chain.gain_db(F_RF), "se_transistor_gain_db": macro_gain(folder, "se_conversion")}
     figures["se_gain_difference_db"] = figures["se_gain_db"] - figures["se_transistor_gain_db"]

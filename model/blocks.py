@@ -44,11 +44,11 @@ def current_vector(device):
 
 
 def write_deck(name, folder, quad):
-    """Copies a deck into the run folder with the quad's collector currents filled in."""
-    text = (DECKS / f"{name}.sp").read_text()
+    """Copies a deck and the decks' shared parts (model/decks/*.spice) into the run folder with the
+    quad's collector currents filled in."""
     vectors = [current_vector(d) for d in quad["cp"] + quad["cn"]]
-    text = text.replace("QUAD_CURRENTS", " ".join(vectors))
-    (folder / f"{name}.sp").write_text(text)
+    for source in [DECKS / f"{name}.sp", *sorted(DECKS.glob("*.spice"))]:
+        (folder / source.name).write_text(source.read_text().replace("QUAD_CURRENTS", " ".join(vectors)))
     (folder / "quad.spice").write_text(
         "* Written by model/blocks.py: the quad's collector currents, saved beside every node.\n"
         + ".save all " + " ".join(vectors) + "\n")

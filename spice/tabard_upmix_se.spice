@@ -14,8 +14,11 @@
 * LO's current to LO_GND. Inductor values fitted with ind_q10's loss at the three capacitance corners
 * (xschem/lo_balun.sch and the design notes).
 Xbal LO BA BB LO_GND LOP LON VSS lo_balun
+* L1 2.26 nH: the low-pass tee's input arm, near sqrt(50 x 100) / w at 4.9 GHz
 Xlb1 LO BA ind_q10 lval=2.26n
+* L3 1.01 nH: the low-pass tee's output arm; with L1 and C1 it holds the balance at both capacitance corners
 Xlb3 BA LOP ind_q10 lval=1.01n
+* L2 2.30 nH: the high-pass tee's shunt arm, returning its share of the LO's current to LO_GND
 Xlb2 BB LO_GND ind_q10 lval=2.30n
 * Signal path, bias, test detector, test-mode logic and decoupling as in tabard_upmix; the instance
 * names are the same, so that probes and the model's decks reach the same nodes in both macros.

@@ -252,16 +252,16 @@ def write_switching_run(path, sign, feedthrough):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_switching_reads_the_named_run(tmp_path):
-    write_switching_run(tmp_path / "se_switch_plus.dat", 1, 2e-4)
-    write_switching_run(tmp_path / "se_switch_minus.dat", -1, 2e-4)
+def test_switching_known_answer_and_missing_run(tmp_path):
+    write_switching_run(tmp_path / "switch_plus.dat", 1, 2e-4)
     vid = np.linspace(-0.5, 0.5, 1001)
-    s1, mean_square_s = model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid), "se_switch")
+    with pytest.raises(ModelError):
+        model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid))
+    write_switching_run(tmp_path / "switch_minus.dat", -1, 2e-4)
+    s1, mean_square_s = model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid))
     # 20 uA of difference per 20 uA of if_gm current: a hard switch, the feedthrough gone
     assert abs(s1) == pytest.approx(2 / math.pi, rel=2e-3)
     assert mean_square_s == pytest.approx(1, rel=5e-3)
-    with pytest.raises(ModelError):
-        model_bench.switching(tmp_path, QUAD, (vid, 1e-3 * vid))
 
 
 def test_bench_deck_reaches_the_single_ended_rig():
