@@ -340,6 +340,14 @@ slow_cold / fast_hot:
 | LO return loss | 23.5 dB | 29.6 dB | 17.9 dB | 10 dB |
 | LO at RFOUT below 0 dBm, no mismatch, IF on | 46.6 dB | 45.4 dB | 48.4 dB | 40 dB |
 
+**lo_balun's first schematic held its inductors, and signoff refused it.** `signoff sim
+signoff/tabard_upmix.toml se_conversion --corner tt` stopped before simulating: "the schematic of
+lo_balun has no .subckt ind_q10, which lo_balun uses". Cause: signoff takes each listed leaf cell's
+netlist as complete, and ind_q10 is a hand-written subcircuit of the level above, not an xschem cell.
+Fix: lo_balun holds the three cap_cmim and their wire loads, and tabard_upmix_se places the three
+ind_q10 between its pins, as upmix_core places L_S outside gm_core. The same run then gave the
+figures of the table above.
+
 ## Layout
 
 **pSD.j at the if_gm tail.** Layout run (if_gm alone): 60 errors. Magic's MOS generator with its own
