@@ -55,7 +55,8 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 ## Results
 Every figure below is from one run unless it names another: the CI run of commit 09aa6ad (`.ci/run`
 on a clean clone with an empty HOME, 25 Dec 2026: 25 min 4 s on 8 cores, 131 CPU minutes, the two
-configurations side by side). In every bench of both macros gm_core (if_gm, the quad and C_1) is
+configurations side by side; the CI run of 7a44608, after the model's two switching decks came to
+share their runs, gave an identical values.csv in 25 min 26 s and 133 CPU minutes). In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
 are not drawn. The model's rows come from its benches in the same run: block runs of the same

@@ -19,7 +19,7 @@ lumped inductors with a Q of 10 at 5.2 GHz, outside the drawn core.
 We name each figure's run and view in the tables. The runs are:
 
 - **CI**: `.ci/run` on a clean clone of commit 09aa6ad, which runs `signoff run` on both
-  configurations (25 Dec 2026, SIGNOFF PASS on both). The macro's benches run at the three corners
+  configurations (25 Dec 2026, SIGNOFF PASS on both); the CI run of 7a44608 gave the same figures. The macro's benches run at the three corners
   below.
 - **model**: the model bench of the same CI run (`python3 -m model`, signoff's bench `model`). The
   model takes its parameters from block runs of the same netlist at the same corner and is
