@@ -2,14 +2,12 @@
 * deck includes its rig first, with the parameters of rig.spice set for the gain run (test off, IF
 * on from the start, LO 4.9 GHz). The runs write the waveforms and plan.txt that test_mode.sp lists.
 Xtester TEST tester_volts
-* KLU, not the configuration's Sparse: 38 % faster on the macro with the extracted core, the same
-* figures to 0.001 dB. Its operating point needs a 1e12 ohm shunt on every node (2.6 pA at 2.65 V)
-* where switches leave nodes floating (the zero reading at fast_hot), and still failed 1 of 24
-* mismatch seeds, so only the fixed-corner benches that set CI's length take it. It also fails
-* with test mode on at two hot, fast crossings (doc/crossings.md, where those two are run with
-* Sparse); with Sparse, slow_cold had spent 10 minutes, P5's budget for the whole bench, on the
-* first two of its five transients when the timing run was stopped.
-.option klu rshunt=1e12
+* Sparse, as in the configuration. KLU, which takes a third less CPU time here, failed the operating
+* point on 2 of the 24 isolation seeds at tt and at the crossings ff_hot_2v35 and
+* rc_wcs_ff_hot_2v65, and which dies fail moves with any small change to the deck. The macro has one
+* DC state over the supply range, and Sparse finds it on every seed and crossing. The 1e12 ohm shunt
+* on every node (2.6 pA at 2.65 V) stays, so the readings are those the calibrations were made from.
+.option sparse rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

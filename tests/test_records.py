@@ -1,4 +1,4 @@
-"""Tests of tools/records.py's crossing entries and the table that keeps the entries not rerun."""
+"""Tests of tools/records.py: the crossing entries, the table that keeps the entries not rerun, and the test-mode mismatch table."""
 
 from tools import records
 
@@ -67,3 +67,35 @@ def test_table_keeps_the_entries_not_rerun(tmp_path):
     assert failed == 2
     assert "CPU time of these runs: 9.0 min." in table
     assert "| cold_a | test_mode | 2.35 V | estimate_error_db = 0.25, settle_drift_pct = 0.1565 |" in table
+
+
+def mismatch_run(folder, error=None):
+    folder.mkdir(parents=True)
+    if error is None:
+        folder.joinpath("run.log").write_text("Circuit: run\n")
+        folder.joinpath("post.log").write_text(
+            "estimate_error_db = 0.12\nestimate_signed_db = -0.12\nestimated_gain_db = 7.62\nsimulated_gain_db = 7.74\n"
+            "combiner_f0_ghz = 5.246\ndetector_to_reference = 1.01\n")
+    else:
+        folder.joinpath("run.log").write_text(f"Warning: singular matrix\nError: {error}\nError: {error}\n"
+                                              "Error: The operating point could not be simulated successfully.\n")
+
+
+def test_mismatch_table_lists_a_miss_with_its_reason(tmp_path):
+    folders = [tmp_path / "tt"] + [tmp_path / f"tt_sample_{seed}" for seed in range(1, records.MISMATCH_SAMPLES + 1)]
+    for folder in folders:
+        mismatch_run(folder, "Transient op failed, timestep too small" if folder.name == "tt_sample_14" else None)
+    lines, failed, worst, count, misses = records.mismatch_table("test_mode", folders, ("not measured", "1 of 24 runs gave no value"), 43.9)
+    assert failed and worst == 0.12 and count == 23 and misses == [14]
+    assert ("| sample 14 | miss: Transient op failed, timestep too small; The operating point could not be simulated "
+            "successfully. | | | | | |") in lines
+    assert lines[4].startswith("| run |") and lines[6].startswith("| nominal (no mismatch) | 0.120 dB")
+    assert "test_mode: worst estimate error 0.120 dB (limit 1.5 dB) over 23 of 24 mismatch samples run; missed: sample 14." in lines
+
+
+def test_mismatch_table_fails_when_a_seed_was_not_drawn(tmp_path):
+    folders = [tmp_path / f"tt_sample_{seed}" for seed in range(1, 9)]
+    for folder in folders:
+        mismatch_run(folder)
+    _, failed, _, count, misses = records.mismatch_table("se_test_mode", folders, ("met", "8 values"), 44.0)
+    assert failed and count == 8 and misses == []

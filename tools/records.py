@@ -466,42 +466,81 @@ def powerup(arguments):
 
 # TEST MODE UNDER MISMATCH
 
-def test_mode_mismatch(arguments):
-    out = ROOT / "build/records/test_mode_mismatch"
-    calibration = json.loads((ROOT / "measure/test_mode_calibration.json").read_text())
-    arguments_ = [MISMATCH_CONFIG, "test_mode", "--corner", "tt", "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
-    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("test_mode_mismatch", arguments_, arguments.jobs, arguments.write_only)
-    verdicts = row_lines(text)
-    verdict = verdicts.get("test_mode_error_mismatch")
-    folders = run_folders(out, "test_mode")
-    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}, with the committed calibration "
-             f"(constant {calibration['constant_db']:.3f} dB); exit {status}; {minutes(cpu)} CPU min in "
-             f"{minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
-             f"signoff's verdict on test_mode_error_mismatch (at most 1.5 dB, every sample): "
-             f"{verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.", "",
+MISMATCH_SAMPLES = 24
+# Each macro's test-mode bench, the row that judges it under mismatch and its committed calibration.
+MISMATCH_BENCHES = {"test_mode": ("test_mode_error_mismatch", "measure/test_mode_calibration.json"),
+                    "se_test_mode": ("se_test_mode_error_mismatch", "measure/test_mode_calibration_se.json")}
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR)\b:?\s*(.*)$")
+
+
+def run_errors(folder):
+    """The distinct ngspice error lines of one run, in order, for a run that printed no figure."""
+    path = folder / "run.log"
+    if not path.is_file():
+        return ["no run.log"]
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if (match := NGSPICE_ERROR.match(line)) and match.group(2).strip() not in found:
+            found.append(match.group(2).strip())
+    return found or ["no figure and no ngspice error (see the run's post.log)"]
+
+
+def mismatch_table(bench, folders, verdict, constant_db):
+    """The lines of one macro's table and (failed, worst error, seeds with a figure, missed seeds)."""
+    row = MISMATCH_BENCHES[bench][0]
+    lines = [f"### {bench}", "",
+             f"Committed calibration constant {constant_db:.3f} dB. signoff's verdict on {row} (at most 1.5 dB, "
+             f"every sample): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.", "",
              "| run | estimate error | signed | estimated gain | simulated gain | combiner centre | detector drop / reference drop |",
              "|---|---|---|---|---|---|---|"]
-    failed = status != 0 or verdict is None or verdict[0] != "met"
-    errors = []
-    for folder in folders:
+    failed = verdict is None or verdict[0] != "met"
+    errors, misses = {}, {}
+    for folder in sorted(folders, key=lambda path: (seed_of(path) or 0)):
         figures, _ = run_figures(folder)
         seed = seed_of(folder)
         name = f"sample {seed}" if seed is not None else "nominal (no mismatch)"
         if "estimate_error_db" not in figures:
             failed = True
-            lines.append(f"| {name} | failed: no figure | | | | | |")
+            reason = "; ".join(run_errors(folder))
+            if seed is not None:
+                misses[seed] = reason
+            lines.append(f"| {name} | miss: {reason} | | | | | |")
             continue
         if seed is not None:
-            errors.append(figures["estimate_error_db"])
+            errors[seed] = figures["estimate_error_db"]
         lines.append(f"| {name} | {figures['estimate_error_db']:.3f} dB | {figures['estimate_signed_db']:+.3f} dB | "
                      f"{figures['estimated_gain_db']:.2f} dB | {figures['simulated_gain_db']:.2f} dB | "
                      f"{figures['combiner_f0_ghz']:.3f} GHz | {figures.get('detector_to_reference', float('nan')):.3f} |")
-    if len(errors) != 8:
+    drawn = set(errors) | set(misses)
+    if drawn != set(range(1, MISMATCH_SAMPLES + 1)):
         failed = True
-    worst = f"{max(errors):.3f} dB" if errors else "none"
-    lines += ["", f"Worst estimate error over the {len(errors)} mismatch samples: {worst} (limit 1.5 dB)."]
+    worst = max(errors.values()) if errors else None
+    missed = ", ".join(f"sample {seed}" for seed in sorted(misses)) or "none"
+    lines += ["", f"{bench}: worst estimate error {f'{worst:.3f} dB' if worst is not None else 'none'} (limit 1.5 dB) over "
+              f"{len(errors)} of {MISMATCH_SAMPLES} mismatch samples run; missed: {missed}.", ""]
+    return lines, failed, worst, len(errors), sorted(misses)
+
+
+def test_mode_mismatch(arguments):
+    out = ROOT / "build/records/test_mode_mismatch"
+    benches = list(MISMATCH_BENCHES)
+    arguments_ = [MISMATCH_CONFIG, *benches, "--corner", "tt", "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.jobs),
+                  "--out", str(out.relative_to(ROOT))]
+    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("test_mode_mismatch", arguments_, arguments.jobs, arguments.write_only)
+    verdicts = row_lines(text)
+    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}, each macro read with its own committed "
+             f"calibration; exit {status}; {minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""]
+    failed, summary = status != 0, []
+    for bench in benches:
+        row, calibration = MISMATCH_BENCHES[bench]
+        constant = json.loads((ROOT / calibration).read_text())["constant_db"]
+        table, bench_failed, worst, count, misses = mismatch_table(bench, run_folders(out, bench), verdicts.get(row), constant)
+        lines += table
+        failed |= bench_failed
+        summary.append(f"{bench} worst {f'{worst:.3f} dB' if worst is not None else 'none'}, {count} of {MISMATCH_SAMPLES} seeds run, "
+                       f"{len(misses)} missed{' (' + ', '.join(map(str, misses)) + ')' if misses else ''}")
     write_block("doc/mismatch.md", "test_mode_mismatch", "\n".join(lines))
-    print(f"records: test mode under mismatch: worst error {worst}; {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
+    print(f"records: test mode under mismatch: {'; '.join(summary)}; {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
     return 1 if failed else 0
 
 
