@@ -95,8 +95,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | ff_hot_2v35 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 144 |  |
 | ff_hot_2v35 | vce_safety | 2.35 V | vce_peak | 1.099 V | <= 1.5 V | met | 141 | `signoff sim records/crossings.toml vce_safety --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/vce_safety_vdd_2.35 --at vdd=2.35` at 003ec52 |
 | ff_hot_2v35 | vce_safety | 2.35 V | test_mode_cycled | 1 | >= 1 | met | 141 |  |
-| ff_hot_2v35 | test_mode | 2.35 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 | `signoff sim records/crossings.toml test_mode --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/test_mode` at 003ec52 |
-| ff_hot_2v35 | test_mode | 2.35 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/ff_hot_2v35/test_mode/spec/test_mode/ff_hot_2v35/run.log | 75 |  |
+| ff_hot_2v35 | test_mode | 2.35 V | test_mode_error | 0.1331 dB | <= 1.5 dB | met | 481 | `signoff sim records/crossings.toml test_mode --corner ff_hot_2v35 -j 1 --out build/crossings/ff_hot_2v35/test_mode` at 02363dd |
+| ff_hot_2v35 | test_mode | 2.35 V | test_mode_settling | 0.5226 % | <= 2 % | met | 481 |  |
 | rc_wcs_ff_hot_2v5 | conversion | 2.5 V | conversion_gain | 3.76 dB | >= 0 dB | met | 70 | `signoff sim records/crossings.toml conversion --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/conversion` at 003ec52 |
 | rc_wcs_ff_hot_2v5 | conversion | 2.5 V | lo2_at_rfout | -27.47 dBc | <= -10 dBc | met | 70 |  |
 | rc_wcs_ff_hot_2v5 | stability | 2.5 V | output_stability | 0.006045 | <= 0.1 | met | 30 | `signoff sim records/crossings.toml stability --corner rc_wcs_ff_hot_2v5 -j 1 --out build/crossings/rc_wcs_ff_hot_2v5/stability` at 003ec52 |
@@ -116,8 +116,8 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | dvdd_absent_leak | 0.03557 uA | <= 1 uA | met | 188 | `signoff sim records/crossings.toml dvdd_absent --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/dvdd_absent` at 003ec52 |
 | rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | vce_peak | 1.262 V | <= 1.5 V | met | 142 | `signoff sim records/crossings.toml vce_safety --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/vce_safety` at 003ec52 |
 | rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | test_mode_cycled | 1 | >= 1 | met | 142 |  |
-| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_error |  | <= 1.5 dB | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/test_mode` at 003ec52 |
-| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_settling |  | <= 2 % | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/rc_wcs_ff_hot_2v65/test_mode/spec/test_mode/rc_wcs_ff_hot_2v65/run.log | 329 |  |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_error | 0.352 dB | <= 1.5 dB | met | 516 | `signoff sim records/crossings.toml test_mode --corner rc_wcs_ff_hot_2v65 -j 1 --out build/crossings/rc_wcs_ff_hot_2v65/test_mode` at 02363dd |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | test_mode_settling | 1.128 % | <= 2 % | met | 516 |  |
 | rc_bcs_ss_cold_2v5 | conversion | 2.5 V | conversion_gain | 8.828 dB | >= 0 dB | met | 94 | `signoff sim records/crossings.toml conversion --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/conversion` at 003ec52 |
 | rc_bcs_ss_cold_2v5 | conversion | 2.5 V | lo2_at_rfout | -19.61 dBc | <= -10 dBc | met | 94 |  |
 | rc_bcs_ss_cold_2v5 | stability | 2.5 V | output_stability | 0.006997 | <= 0.1 | met | 42 | `signoff sim records/crossings.toml stability --corner rc_bcs_ss_cold_2v5 -j 1 --out build/crossings/rc_bcs_ss_cold_2v5/stability` at 003ec52 |
@@ -171,7 +171,7 @@ The rows of dvdd_absent and vce_safety fix VCC at 2.65 V, so signoff runs those 
 | tt_cap_bcs | se_test_mode | 2.5 V | se_test_mode_error | 0.1461 dB | <= 1.5 dB | met | 307 | `signoff sim records/crossings.toml se_test_mode --corner tt_cap_bcs -j 1 --out build/crossings/tt_cap_bcs/se_test_mode` at 8587c62 |
 | tt_cap_bcs | se_test_mode | 2.5 V | se_test_mode_settling | 0.2309 % | <= 2 % | met | 307 |  |
 
-CPU time of these runs: 190.2 min.
+CPU time of these runs: 200.0 min.
 
 | crossing | bench | VCC | every figure printed (gm_core extracted, the other cells schematic) |
 |---|---|---|---|
@@ -196,7 +196,7 @@ CPU time of these runs: 190.2 min.
 | ff_hot_2v35 | dvdd_absent | 2.35 V | leak0 = 2.292e-08, leak1 = 3.258e-08, leak2 = 3.875e-08, test_leak_ua = 0.03875 |
 | ff_hot_2v35 | vce_safety | 2.65 V | dbias_on = 2.674, dbias_off = 0.0127, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.243, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
 | ff_hot_2v35 | vce_safety | 2.35 V | dbias_on = 2.37, dbias_off = 0.01094, vcc_mid = 2.347, test_mode_seen = 1, vce_peak_v = 1.099, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| ff_hot_2v35 | test_mode | 2.35 V |  |
+| ff_hot_2v35 | test_mode | 2.35 V | estimate_error_db = 0.1331, estimate_signed_db = -0.1331, estimated_gain_db = 4.644, simulated_gain_db = 4.777, combiner_f0_ghz = 5.483, settle_drift_pct = 0.5226, detector_to_reference = 1.003, drift_d49_off_pct = 0.2106, drift_d49_on_pct = 0.4809, drift_d55_off_pct = 0.2122, drift_d55_on_pct = 0.5226, drift_ref_pct = 0.01892, drift_zero_pct = 0.0001341 |
 | rc_wcs_ff_hot_2v5 | conversion | 2.5 V | gain_db = 3.76, rf_dbm = -26.24, lo_leak_dbm = -71.23, image_dbm = -31.06, image_dbc = -4.818, lo2_dbc = -27.47, lo4_dbc = -14.42 |
 | rc_wcs_ff_hot_2v5 | stability | 2.5 V | decay_ratio = 0.006045 |
 | rc_wcs_ff_hot_2v5 | supply_spur | 2.5 V | spur_dbc = -57.63, spur_ghz = 5.1, rf_dbm = -26.24 |
@@ -210,7 +210,7 @@ CPU time of these runs: 190.2 min.
 | rc_wcs_ff_hot_2v65 | supply_spur | 2.65 V | spur_dbc = -59.08, spur_ghz = 5.1, rf_dbm = -26.22 |
 | rc_wcs_ff_hot_2v65 | dvdd_absent | 2.65 V | leak0 = 2.213e-08, leak1 = 2.935e-08, leak2 = 3.557e-08, test_leak_ua = 0.03557 |
 | rc_wcs_ff_hot_2v65 | vce_safety | 2.65 V | dbias_on = 2.672, dbias_off = 0.01245, vcc_mid = 2.648, test_mode_seen = 1, vce_peak_v = 1.262, devices = 83, worst_device: xdut.xcore.xgmc.x152 |
-| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V |  |
+| rc_wcs_ff_hot_2v65 | test_mode | 2.65 V | estimate_error_db = 0.352, estimate_signed_db = 0.352, estimated_gain_db = 4.129, simulated_gain_db = 3.777, combiner_f0_ghz = 5.033, settle_drift_pct = 1.128, detector_to_reference = 1.003, drift_d49_off_pct = 0.3304, drift_d49_on_pct = 0.4396, drift_d55_off_pct = 1.128, drift_d55_on_pct = 0.409, drift_ref_pct = 0.01508, drift_zero_pct = 0.0003531 |
 | rc_bcs_ss_cold_2v5 | conversion | 2.5 V | gain_db = 8.828, rf_dbm = -21.17, lo_leak_dbm = -76.76, image_dbm = -30.19, image_dbc = -9.019, lo2_dbc = -19.61, lo4_dbc = -20.04 |
 | rc_bcs_ss_cold_2v5 | stability | 2.5 V | decay_ratio = 0.006997 |
 | rc_bcs_ss_cold_2v5 | supply_spur | 2.5 V | spur_dbc = -59.85, spur_ghz = 5.1, rf_dbm = -21.17 |
