@@ -19,29 +19,67 @@ from measure.figures import conversion_tones
 
 from . import blocks
 from .mixer import F_IF, F_LO, Chain, ModelError, Mixer, combiner_abcd, combiner_network, combiner_transimpedance, \
-    harmonic, inductor_impedance, input_divider, mean_square, node_admittances, noise_figure_dsb_db, resonance, \
-    source_impedance, switching_waveform
+    harmonic, inductor_impedance, input_divider, line_fit, mean_square, node_admittances, noise_figure_dsb_db, \
+    resonance, source_impedance, switching_waveform
 
 L_S = 2.3e-9  # spice/upmix_core.spice
 Q_INDUCTOR, F_Q = 10, 5.2e9  # spice/ind_q10.spice: R_S = w L / Q at 5.2 GHz
 F_RF = F_LO + F_IF
 SETTLE, PERIODS = 3e-9, 2  # the switching run's window: 2 LO periods after 3 ns
 OFFSET = 0.01  # V, the switching run's +- vid
+# The combiner run's levels of the quad's differential input current, as fractions of the largest
+# that if_gm gives (its DC curve's, about 3.1 mA): from small signal to beyond the macro's input 1 dB
+# compression point (about 2 mA at -9 dBm IF, tt; nearer 3 mA at fast_hot)
+DRIVE_FRACTIONS = (0.1, 0.3, 0.5, 0.7, 0.9)
+DRIVE_PERIOD = 1 / F_IF
+LEVEL_TIME = 2.5 * DRIVE_PERIOD  # ramp, settle and read; the deck runs five of them, 41.7 ns
+TWO_TONE_LEVELS = (-20, -15)  # dBm a tone, as the two-tone bench reads them
 
 
 def inductor(frequency, inductance=L_S):
     return inductor_impedance(frequency, inductance, 2 * math.pi * F_Q * inductance / Q_INDUCTOR)
 
 
-def transfer_curves(folder, quad):
-    """if_gm's curve (vid, i_d), and the quad's CN-side current against CN about VCC (v, i)."""
+def transfer_curve(folder, quad):
+    """if_gm's curve (vid, i_d)."""
     vid, currents = blocks.read_real(folder / "ifgm_dc.dat", [blocks.current_vector(d) for d in quad["cp"] + quad["cn"]])
-    i_d = sum(currents[:4]) - sum(currents[4:])
-    sweep, columns = blocks.read_real(folder / "quad_dc.dat", ["v(xdut.cn)"] + [blocks.current_vector(d) for d in quad["cn"]])
-    rest = int(np.argmin(np.abs(sweep)))
-    if abs(sweep[rest]) > 1e-9:
-        raise ModelError("the CN sweep has no point at CN = VCC")
-    return (vid, i_d), (columns[0] - columns[0][rest], sum(columns[1:]))
+    return vid, sum(currents[:4]) - sum(currents[4:])
+
+
+def drive_levels(gm_curve):
+    """The combiner run's levels (A peak), from the largest current of if_gm's DC curve."""
+    vid, i_d = gm_curve
+    swing = i_d - np.interp(0, vid, i_d)
+    largest = min(np.max(swing), -np.min(swing))
+    return tuple(fraction * largest for fraction in DRIVE_FRACTIONS)
+
+
+def write_drive(folder, levels):
+    """combiner_drive.spice: the combiner run's current into EP and out of EN, half the level (so the
+    quad's differential input current is the level), stepped at zeros of the 300 MHz sine."""
+    steps = [f"{levels[0] / 2:.6g}"] + [f"{(levels[m] - levels[m - 1]) / 2:.6g}*rise(time, {m * LEVEL_TIME:.10g})"
+                                       for m in range(1, len(levels))]
+    (folder / "combiner_drive.spice").write_text(
+        "* Written by model/__main__.py: the combiner run's drive, its levels from if_gm's DC curve.\n"
+        f".func rise(t, t0) {{0.5*(1-cos(pi*min(max((t-t0)/{DRIVE_PERIOD / 2:.10g}, 0), 1)))}}\n"
+        f"Bdrive xdut.xcore.xgmc.en xdut.xcore.xgmc.ep I = ({' + '.join(steps)})*sin(2*pi*{F_IF:.6g}*time)\n")
+
+
+def combiner_rf(folder, levels):
+    """(i, V(CN) / i at 5.2 GHz) of the combiner run, i the quad's input current, each level read over
+    the last IF period of its step. The lines fitted are the LO's first six harmonics, each with the
+    IF's first five either side, and the IF's own."""
+    time, (cn,) = blocks.read_real(folder / "combiner_rf.dat", ["v(xdut.cn)"])
+    if time[-1] < len(levels) * LEVEL_TIME * (1 - 1e-9):
+        raise ModelError(f"the combiner run stops at {time[-1]:.4g} s, before its last level's window")
+    lines = sorted({abs(n * F_LO + k * F_IF) for n in range(7) for k in range(-5, 6)} - {0.0})
+    gains = []
+    for m, level in enumerate(levels):
+        start = (m + 1) * LEVEL_TIME - DRIVE_PERIOD
+        keep = (time >= start - 1e-15) & (time <= start + DRIVE_PERIOD + 1e-15)
+        phasor = line_fit(time[keep], cn[keep], lines)[F_RF] * np.exp(-2j * math.pi * F_RF * time[keep][0])
+        gains.append(2 * phasor / level)
+    return np.array(levels), np.array(gains)
 
 
 def follower_rf(folder):
@@ -112,12 +150,12 @@ def macro_gain(folder, bench="conversion"):
         raise ModelError(f"{bench}: {error}") from None
 
 
-Links = namedtuple("Links", "gm_curve quad_curve divider frequency combiner follower_gain")
+Links = namedtuple("Links", "gm_curve divider frequency combiner follower_gain")
 
 
 def read_links(folder, quad):
     """The links that both LO modes share, and the combiner's figures, from the block runs in the folder."""
-    gm_curve, quad_curve = transfer_curves(folder, quad)
+    gm_curve = transfer_curve(folder, quad)
     frequency, z, follower_gain, divider = network(folder, quad)
 
     y_p, y_series, y_n = node_admittances(z, inductor(frequency))
@@ -129,7 +167,7 @@ def read_links(folder, quad):
     paper = combiner_abcd(inductor(frequency), 0 * y_p, 1j * omega * c_series[rf], 0 * y_n)
     paper_transimpedance, _ = combiner_transimpedance(paper)
 
-    links = Links(gm_curve, quad_curve, divider, frequency, combiner_network(frequency, abcd), follower_gain)
+    links = Links(gm_curve, divider, frequency, combiner_network(frequency, abcd), follower_gain)
     figures = {
         "combiner_f0_ghz": resonance(frequency, transimpedance) / 1e9,
         "paper_combiner_f0_ghz": 1 / (2 * math.pi * math.sqrt(2 * L_S * c_series[rf])) / 1e9,
@@ -145,10 +183,14 @@ def read_blocks(folder, quad):
     """The Mixer, the combiner and the model's block figures from the block runs already in the folder."""
     links, combiner_figures = read_links(folder, quad)
     s1, s_square = switching(folder, quad, links.gm_curve)
-    mixer = Mixer(links.gm_curve, links.quad_curve, follower_rf(folder), links.divider, s1, links.frequency,
+    currents, cn_gains = combiner_rf(folder, drive_levels(links.gm_curve))
+    mixer = Mixer(links.gm_curve, (currents, cn_gains), follower_rf(folder), links.divider, s1, links.frequency,
                   links.combiner.z, links.follower_gain)
     figures = {
         "gm_ms": 1e3 * mixer.gm, "ifgm_iip3_vid_v": math.sqrt(4 / 3 * abs(mixer.gm / mixer.a3)),
+        "combiner_rf_ohm": abs(cn_gains[0]), "combiner_model_ohm": mixer.cn_per_amp,
+        "combiner_rf_top_ma": 1e3 * currents[-1],
+        "combiner_rf_compression_db": 20 * math.log10(abs(cn_gains[-1] / cn_gains[0])),
         "input_divider": abs(links.divider), "switching_s1": abs(s1), "switching_mean_square": s_square,
         **combiner_figures,
     }
@@ -157,7 +199,10 @@ def read_blocks(folder, quad):
 
 def differential(folder, quad, temperature):
     """The differential macro's figures: the model's gain, noise figure, OIP3 and OP1dB, and the transistors' gain."""
-    for deck in ("transfer_dc", "network_ac", "switching", "follower_rf", "noise"):
+    for deck in ("transfer_dc", "network_ac", "switching"):
+        blocks.run(deck, folder, quad)
+    write_drive(folder, drive_levels(transfer_curve(folder, quad)))
+    for deck in ("combiner_rf", "follower_rf", "noise"):
         blocks.run(deck, folder, quad)
     mixer, combiner, details = read_blocks(folder, quad)
     combiner.write_touchstone(str(folder / "combiner"))
@@ -165,6 +210,8 @@ def differential(folder, quad, temperature):
     path_gain, output_noise = noise(folder)
     figures["nf_dsb_db"] = noise_figure_dsb_db(output_noise, path_gain, figures["gain_db"], temperature)
     figures["oip3_dbm"] = mixer.oip3_dbm()
+    for level in TWO_TONE_LEVELS:
+        figures[f"oip3_m{-level}_dbm"] = mixer.oip3_dbm(level)
     figures["op1db_dbm"] = mixer.op1db_dbm()
     figures["macro_gain_db"] = macro_gain(folder)
     figures["gain_error_db"] = abs(figures["gain_db"] - figures["macro_gain_db"])

@@ -49,11 +49,13 @@ def even_fit(amplitudes, gains, order=3):
     """
     if len(amplitudes) < order + 2:
         raise ModelError(f"{len(amplitudes)} amplitudes cannot fix a gain curve of order {order}")
-    basis = np.array([amplitudes ** (2 * n) for n in range(order + 1)]).T
+    # fitted on amplitudes scaled to the largest, so that currents in amperes fit as well as volts
+    scale = float(np.max(np.abs(amplitudes)))
+    basis = np.array([(amplitudes / scale) ** (2 * n) for n in range(order + 1)]).T
     coefficients, *_ = np.linalg.lstsq(basis.astype(complex), np.asarray(gains, complex), rcond=None)
     if abs(coefficients[0]) == 0:
-        raise ModelError("the follower's gain curve has no small-signal gain")
-    return coefficients[1:] / coefficients[0]
+        raise ModelError("a gain curve has no small-signal gain")
+    return coefficients[1:] / coefficients[0] / scale ** (2 * np.arange(1, order + 1))
 
 
 def source_impedance(frequency):
@@ -91,6 +93,29 @@ def harmonic(time, values, frequency):
         raise ModelError(f"the window holds {periods:.4f} periods of {frequency:.4g} Hz, not a whole number")
     phase = np.exp(-2j * math.pi * frequency * (time - time[0]))
     return np.trapezoid(values * phase, time) / (time[-1] - time[0])
+
+
+def line_fit(time, values, frequencies):
+    """{frequency: complex c_1} of the given lines in values, by least squares over the window, each
+    phase that at the window's start.
+
+    The window need not hold whole periods of every line, as long as the lines given are every line
+    of any size and stand at least 1 / window apart. Samples are weighted by the time they stand
+    for, so the solver's own uneven steps are taken as they are; a mean and a slope are fitted too.
+    """
+    t = np.asarray(time, float) - time[0]
+    weight = np.zeros_like(t)
+    weight[:-1] += np.diff(t) / 2
+    weight[1:] += np.diff(t) / 2
+    frequencies = list(frequencies)
+    columns = [np.ones_like(t), t - t.mean()]
+    for f in frequencies:
+        columns += [np.cos(2 * math.pi * f * t), np.sin(2 * math.pi * f * t)]
+    basis = np.array(columns).T * np.sqrt(weight)[:, None]
+    if basis.shape[0] < 2 * basis.shape[1]:
+        raise ModelError(f"{basis.shape[0]} points cannot fit {len(frequencies)} lines")
+    coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values, float) * np.sqrt(weight), rcond=None)
+    return {f: (coefficients[2 + 2 * k] - 1j * coefficients[3 + 2 * k]) / 2 for k, f in enumerate(frequencies)}
 
 
 def mean_square(time, values):
@@ -199,24 +224,33 @@ class Chain:
 class Mixer(Chain):
     """The chain of the four blocks at one corner, with the large-signal curves.
 
-    quad_curve (v, i): the current of the quad's conducting device pair against its collector
-    voltage about VCC (it falls as the collector swings down towards saturation).
+    combiner_rf (i, g): V(CN) / i at 5.2 GHz against the quad's differential input current i (peak)
+    at 300 MHz, the LO switching: the quad and the combiner node together.
     follower_rf (a, g): the follower's complex gain V(load) / V(CN) at 5.2 GHz against CN's amplitude.
     The other arguments are the Chain's.
     """
 
-    def __init__(self, gm_curve, quad_curve, follower_rf, divider, s1, frequency, z_nodes, follower_gain):
+    def __init__(self, gm_curve, combiner_rf, follower_rf, divider, s1, frequency, z_nodes, follower_gain):
         super().__init__(gm_curve, divider, s1, frequency, z_nodes, follower_gain)
-        self.quad_v, self.quad_i = (np.asarray(a, float) for a in quad_curve)
-        self.quad_rest = np.interp(0, self.quad_v, self.quad_i)
-        if self.quad_rest <= 0:
-            raise ModelError("the quad's collector curve carries no current at VCC")
+        currents, gains = (np.asarray(a) for a in combiner_rf)
+        self.combiner_top = float(np.max(currents))
+        self.combiner_fit = even_fit(currents.astype(float), gains)
         amplitudes, gains = (np.asarray(a) for a in follower_rf)
         self.follower_top = float(np.max(amplitudes))
         self.follower_fit = even_fit(amplitudes.astype(float), gains)
+        # CN volts per ampere of the quad's input current, to take CN's envelope back to that current
+        self.cn_per_amp = abs(self.s1) * abs(self.at(self.transimpedance, F_LO + F_IF))
 
     def _gm(self, vid):
         return np.interp(vid, self.gm_v, self.gm_i) - np.interp(0, self.gm_v, self.gm_i)
+
+    def _combiner(self, current):
+        """The quad and combiner's relative gain at each instant, from the quad's input current envelope.
+
+        The run reaches 90 % of the largest current that if_gm gives; above it the run's last gain is held.
+        """
+        current = np.minimum(current, self.combiner_top)
+        return 1 + sum(c * current ** (2 * n + 2) for n, c in enumerate(self.combiner_fit))
 
     def _follower(self, envelope):
         """The follower's relative gain at each instant, from the amplitude of CN's RF envelope."""
@@ -225,21 +259,14 @@ class Mixer(Chain):
             raise ModelError("CN's swing leaves the follower's RF run")
         return 1 + sum(c * magnitude ** (2 * n + 2) for n, c in enumerate(self.follower_fit))
 
-    def _quad(self, v):
-        # above its sweep the collector only gains Vce, so the curve's last value holds there
-        if np.min(v) < self.quad_v[0]:
-            raise ModelError("a combiner node's swing leaves the quad's DC sweep")
-        return np.interp(v, self.quad_v, self.quad_i) / self.quad_rest
-
-    def tones(self, if_tones, pavail_dbm_each, points=4096, window=40e-9, iterations=30):
+    def tones(self, if_tones, pavail_dbm_each, points=4096, window=40e-9):
         """{RF frequency: load dBm} for IF tones of equal available power through the chain.
 
         if_gm acts on the IF waveform; the quad multiplies it by 2 |s1| cos(w_LO t) (harmonics of
-        the LO left out). Each side of the quad draws its share of the tail and of the signal,
-        scaled by its collector curve at that node's voltage; the node voltages are the impedance
-        matrix times those currents, line by line in frequency, found by iteration. The follower
-        scales CN's RF lines by its large-signal gain at the envelope's amplitude at each instant
-        (the envelope taken about the LO), and its small-signal response is applied after it.
+        the LO left out), and CN's lines are the combiner's transimpedance times that current, line
+        by line. CN's RF lines, as their analytic signal, are then scaled by the combiner run's
+        relative gain at the quad's input current (the upper sideband's envelope over the chain's
+        CN volts per ampere), and by the follower's at CN's envelope. The follower's small-signal response is applied after it.
         """
         time = np.arange(points) * window / points
         v_oc = open_circuit_volts(pavail_dbm_each)
@@ -247,30 +274,15 @@ class Mixer(Chain):
         i_rf = self._gm(vid) * 2 * abs(self.s1) * np.cos(2 * math.pi * F_LO * time)
         bins = np.fft.rfftfreq(points, window / points)
         inside = np.nonzero((bins >= self.frequency[0]) & (bins <= self.frequency[-1]))[0]
-        z = np.array([[self.at(self.z_nodes[:, j, k], bins[b]) for b in inside] for j in range(2) for k in range(2)])
-        z = z.reshape(2, 2, len(inside))
-        side_p, side_n = self.quad_rest + i_rf / 2, self.quad_rest - i_rf / 2
-        v_p, v_n = np.zeros(points), np.zeros(points)
-        for _ in range(iterations):
-            j_p = np.fft.rfft(-side_p * self._quad(v_p))[inside]
-            j_n = np.fft.rfft(-side_n * self._quad(v_n))[inside]
-            spectrum_p, spectrum_n = np.zeros(len(bins), complex), np.zeros(len(bins), complex)
-            spectrum_p[inside] = z[0, 0] * j_p + z[0, 1] * j_n
-            spectrum_n[inside] = z[1, 0] * j_p + z[1, 1] * j_n
-            new_p, new_n = np.fft.irfft(spectrum_p, points), np.fft.irfft(spectrum_n, points)
-            change = max(np.max(np.abs(new_p - v_p)), np.max(np.abs(new_n - v_n)))
-            v_p, v_n = 0.5 * (v_p + new_p), 0.5 * (v_n + new_n)
-            if change < 1e-7:
-                break
-        else:
-            raise ModelError("the combiner nodes' swing did not converge")
-        # follower: a band-pass curve on CN's RF lines, as its analytic signal
-        lines = np.fft.rfft(v_n)
-        analytic = np.zeros(points, complex)
-        analytic[inside] = 2 * lines[inside]
-        analytic = np.fft.ifft(analytic)
-        envelope = analytic * np.exp(-2j * math.pi * F_LO * time)
-        out = np.fft.fft(analytic * self._follower(envelope)) / points
+        transimpedance = np.array([self.at(self.transimpedance, bins[b]) for b in inside])
+        lines = np.zeros(points, complex)
+        lines[inside] = 2 * transimpedance * np.fft.rfft(i_rf)[inside]
+        analytic = np.fft.ifft(lines)
+        # the quad's input current is taken from CN's upper sideband alone, so that its envelope
+        # carries the combiner's delay but not the beat with the image, which the combiner run holds
+        upper = np.fft.ifft(np.where(np.arange(points) * (1 / window) > F_LO, lines, 0))
+        cn = analytic * self._combiner(np.abs(upper) / self.cn_per_amp)
+        out = np.fft.fft(cn * self._follower(cn)) / points
         result = {}
         for k in inside:
             amplitude = abs(out[k] * self.at(self.follower_gain, bins[k]))

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -8,8 +9,8 @@ from model import __main__ as model_bench
 from model import blocks
 from model.mixer import (BOLTZMANN, F_IF, F_LO, R_LOAD, R_SOURCE, T0, Chain, Mixer, ModelError, combiner_abcd, even_fit,
                          combiner_transimpedance, harmonic, inductor_impedance, input_divider, mean_square,
-                         node_admittances, noise_figure_dsb_db, odd_fit, open_circuit_volts, resonance,
-                         source_impedance, switching_waveform)
+                         line_fit, node_admittances, noise_figure_dsb_db, odd_fit, open_circuit_volts,
+                         resonance, source_impedance, switching_waveform)
 
 L_S, Q = 2.3e-9, 10
 F_R = 5.2e9
@@ -65,6 +66,19 @@ def test_harmonic_refuses_a_partial_period():
         harmonic(time, np.ones_like(time), F_LO)
 
 
+def test_line_fit_reads_lines_off_a_window_of_one_if_period():
+    # one IF period holds 16.33 LO periods: no line but the IF's own is coherent, and the steps are uneven
+    rng = np.random.default_rng(1)
+    time = np.sort(rng.uniform(0, 1 / F_IF, 3000))
+    lines = {F_LO + F_IF: 0.2 * np.exp(0.7j), F_LO - F_IF: 0.05 * np.exp(-1.2j), F_LO: 0.01, 2 * F_LO: 0.08j}
+    values = 2.5 + 1e6 * time + sum((c * np.exp(2j * math.pi * f * time)).real for f, c in lines.items())
+    frequencies = sorted({abs(n * F_LO + k * F_IF) for n in range(4) for k in range(-3, 4)} - {0.0})
+    found = line_fit(time, values, frequencies)
+    for f, c in lines.items():  # phases at the window's start
+        assert found[f] == pytest.approx(c / 2 * np.exp(2j * math.pi * f * time[0]), abs=1e-6)
+    assert abs(found[F_IF]) < 1e-6
+
+
 def test_switching_waveform_sign_and_scale():
     s = switching_waveform(np.array([1e-3, -1e-3]), np.array([-1e-3, 1e-3]), 2e-3, -2e-3)
     assert s.tolist() == pytest.approx([0.5, -0.5])
@@ -109,6 +123,7 @@ def test_resonance_at_the_edge_fails():
 # CHAIN
 
 AMPLITUDES = np.array([0.02, 0.2, 0.35, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2])
+CURRENTS = np.array([0.3e-3, 0.8e-3, 1.3e-3, 1.8e-3, 2.6e-3, 4e-3])
 
 
 def differential(transimpedance):
@@ -117,13 +132,13 @@ def differential(transimpedance):
     return np.array([[t, -t], [-t, t]]).transpose(2, 0, 1)
 
 
-def mixer_of(gm=0.0128, a3=0.0, follower=0.6, compression=0.0, transimpedance=None, s1=0.58, divider=0.5):
+def mixer_of(gm=0.0128, a3=0.0, follower=0.6, compression=0.0, transimpedance=None, s1=0.58, divider=0.5,
+             combiner=0.0):
     vid = np.linspace(-0.5, 0.5, 1001)
-    v_cn = np.linspace(-1.0, 1.0, 201)
     frequency = np.linspace(4e9, 6.5e9, 51)
     if transimpedance is None:
         transimpedance = np.full(51, 400.0)
-    return Mixer((vid, gm * vid + a3 * vid ** 3), (v_cn, np.full(201, 1.5e-3)),
+    return Mixer((vid, gm * vid + a3 * vid ** 3), (CURRENTS, 230 * np.exp(-0.3j) * (1 + combiner * CURRENTS ** 2)),
                  (AMPLITUDES, follower * (1 + compression * AMPLITUDES ** 2)), divider, s1, frequency,
                  differential(transimpedance), np.full(51, follower, dtype=complex))
 
@@ -162,6 +177,22 @@ def test_oip3_of_a_compressing_follower():
     image_free = np.where(np.linspace(4e9, 6.5e9, 51) > 5e9, 400.0, 0.0)
     oip3 = 10 * math.log10((math.sqrt(5) * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
     assert mixer_of(compression=-0.2, transimpedance=image_free).oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
+
+
+def test_oip3_of_a_compressing_combiner():
+    # g(i) = 1 - c i^2 on the quad's input current: its input intercept is i = sqrt(1 / c), so twice c
+    # lowers OIP3 by 3 dB, whatever gain the run itself had (230 ohm here, the chain's 232 ohm)
+    image_free = np.where(np.linspace(4e9, 6.5e9, 51) > 5e9, 400.0, 0.0)
+    c = -2e4
+    oip3 = 10 * math.log10((math.sqrt(1 / -c) * 0.58 * 400 * 0.6) ** 2 / (2 * R_LOAD) / 1e-3)
+    assert mixer_of(combiner=c, transimpedance=image_free).oip3_dbm(-30) == pytest.approx(oip3, abs=0.1)
+    assert mixer_of(combiner=2 * c, transimpedance=image_free).oip3_dbm(-30) == pytest.approx(oip3 - 3.01, abs=0.1)
+
+
+def test_the_combiner_curve_is_held_above_its_run():
+    mixer = mixer_of(combiner=-2e4)
+    top = mixer._combiner(np.array([CURRENTS[-1]]))
+    assert mixer._combiner(np.array([2 * CURRENTS[-1]])) == pytest.approx(top)
 
 
 def test_op1db_of_a_compressing_follower():
@@ -262,6 +293,43 @@ def test_switching_known_answer_and_missing_run(tmp_path):
     # 20 uA of difference per 20 uA of if_gm current: a hard switch, the feedthrough gone
     assert abs(s1) == pytest.approx(2 / math.pi, rel=2e-3)
     assert mean_square_s == pytest.approx(1, rel=5e-3)
+
+
+def test_drive_levels_follow_the_largest_if_gm_current():
+    vid = np.linspace(-0.5, 0.5, 501)
+    levels = model_bench.drive_levels((vid, 1e-4 + 3.1e-3 * np.tanh(vid / 0.1)))
+    assert levels[-1] == pytest.approx(0.9 * 3.1e-3, rel=1e-3)
+    assert levels[0] == pytest.approx(0.1 * 3.1e-3, rel=1e-3)
+
+
+def test_combiner_rf_known_answer_and_short_run(tmp_path):
+    # each level's window carries its own gain, beside the LO's feedthrough and the image
+    levels = tuple(f * 3.1e-3 for f in model_bench.DRIVE_FRACTIONS)
+    gains = [230 * np.exp(-0.33j) * (1 - 4e3 * i ** 2) for i in levels]
+    stop = len(gains) * model_bench.LEVEL_TIME
+    time = np.linspace(0, stop, 30001)
+    level = np.clip(np.ceil(time / model_bench.LEVEL_TIME).astype(int) - 1, 0, len(gains) - 1)
+    wanted = np.array([gains[k] * levels[k] for k in level])
+    cn = (2.5 + (wanted * np.exp(2j * math.pi * (F_LO + F_IF) * time)).real + 0.002 * np.cos(2 * math.pi * F_LO * time)
+          + 0.3 * np.abs(wanted) * np.cos(2 * math.pi * (F_LO - F_IF) * time + 0.4))
+    (tmp_path / "combiner_rf.dat").write_text("time v(xdut.cn)\n" + "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, cn)) + "\n")
+    currents, found = model_bench.combiner_rf(tmp_path, levels)
+    assert currents.tolist() == list(levels)
+    assert found == pytest.approx(np.array(gains), rel=1e-5)
+    keep = time < stop - model_bench.DRIVE_PERIOD / 2
+    (tmp_path / "combiner_rf.dat").write_text("time v(xdut.cn)\n" + "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time[keep], cn[keep])) + "\n")
+    with pytest.raises(ModelError):
+        model_bench.combiner_rf(tmp_path, levels)
+
+
+def test_drive_steps_at_zeros_of_the_current(tmp_path):
+    model_bench.write_drive(tmp_path, (1e-3, 2e-3, 3e-3))
+    text = (tmp_path / "combiner_drive.spice").read_text()
+    assert "I = (0.0005 + 0.0005*rise(" in text
+    steps = [float(t) for t in re.findall(r"rise\(time, ([\d.e+-]+)\)", text)]
+    assert len(steps) == 2
+    for t0 in steps:
+        assert (t0 * 2 * F_IF) == pytest.approx(round(t0 * 2 * F_IF), abs=1e-6)
 
 
 def test_bench_deck_reaches_the_single_ended_rig():

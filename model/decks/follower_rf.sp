@@ -10,6 +10,8 @@ Xtester TEST tester_volts
 Ecn xdut.cn cn0 VCC 0 1
 Vcn cn0 0 SIN(0 {amp} 5.2e9)
 
+* KLU as in the test-mode benches, to pay for the combiner run's time
+.option klu rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

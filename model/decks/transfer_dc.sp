@@ -1,6 +1,6 @@
-* transfer_dc: if_gm's differential current against its input, and the quad's against its collector
+* transfer_dc: if_gm's differential current against its input
 * The macro on its board with LO and IF off. The quad is held switched (bases at VBQ +- 0.3 V) and
-* the IF pads are driven differentially about VBIF; CN is held at VCC, and then swept about it.
+* the IF pads are driven differentially about VBIF; CN is held at VCC.
 * The quad's collector currents are the sum over its devices (quad.spice, written by the model).
 .include header.spice
 .include cells.spice
@@ -40,9 +40,5 @@ alter vrl dc = rfout_q
 alter rdc = 50
 dc vid -0.5 0.5 0.002
 wrdata ifgm_dc.dat QUAD_CURRENTS
-* CN down towards saturation; above +0.4 V the sweep can stop at slow_cold (design notes), and the
-* model holds the curve's last value there
-dc vcn -1.0 0.4 0.01
-wrdata quad_dc.dat v(xdut.cn) QUAD_CURRENTS
 .endc
 .end
