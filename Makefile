@@ -5,7 +5,7 @@
 #   make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
 #   make crossings, isolation-corners, powerup, test-mode-mismatch
 #                 recorded runs outside CI (tools/records.py), written into doc/crossings.md and doc/mismatch.md
-#   make two-tone the transistors' OIP3 and OP1dB at tt beside the model's (tools/two_tone.py, doc/characterisation.md)
+#   make two-tone both macros' two-tone OIP3 at three corners beside the model's, OP1dB at tt (tools/two_tone.py, doc/characterisation.md)
 #   make slow-powerup  the bias's start-up on a 20 us VCC ramp, figures printed
 #   make sparams, operating-range
 #                 recorded runs outside CI (tools/rf_ports.py), written into doc/characterisation.md
@@ -94,7 +94,8 @@ test-mode-mismatch: all
 slow-powerup: all
 	signoff sim records/slow_powerup.toml slow_powerup --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/records/slow_powerup
 
-# the transistors' two-tone and output power sweep at tt beside the model's (doc/characterisation.md)
+# both macros' two-tone at tt, slow_cold and fast_hot and the output power sweep at tt, beside the model's
+# (doc/characterisation.md); at most 3 runs side by side
 two-tone: all
 	python3 tools/two_tone.py --jobs $(JOBS)
 

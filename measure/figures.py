@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .waves import phasors, read_wrdata, tones_dbm, window
+from .waves import dbm, grid_samples, phasors, read_wrdata, tone_amplitude, tones_dbm, window
 
 WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
 F_IF = 300e6
@@ -143,8 +143,21 @@ def isolation(folder):
     return {"lo_rf_isolation_db": LO_AVAILABLE_DBM - tones[F_LO], "lo2_dbm": tones[F_LO2]}
 
 
-TWO_TONE_WINDOW = 40e-9  # s, coherent on the two-tone bench's 25 MHz grid
+TWO_TONE_WINDOW = 40e-9  # s, whole periods of both tones, the LO and every product
+TWO_TONE_STEP = 5e-12    # s, the bench's sample grid (two_tones.spice)
 TWO_TONE_IF = (275e6, 325e6)
+# LO + 250, 300 and 350 MHz, between the RF tones and their IM3 products: only products of tenth
+# order and above fall there, so what stands in these bins is the bench's own floor.
+TWO_TONE_FLOOR = (5.15e9, 5.2e9, 5.25e9)
+IM3_OVER_FLOOR_DB = 10
+
+
+class ReadingRefused(MeasureError):
+    """A run whose figures are printed, but whose final figure is refused."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
 
 
 def intercept(wanted_dbm, im3_dbm):
@@ -154,17 +167,35 @@ def intercept(wanted_dbm, im3_dbm):
     return wanted_dbm + (wanted_dbm - im3_dbm) / 2
 
 
-def two_tone(folder):
+def two_tone_lines(path):
+    """{frequency: dBm} at RFOUT of the two-tone run's last window, from its own points on the sample grid."""
+    data = read_wrdata(path)
+    if "v(rfload)" not in data:
+        raise MeasureError(f"{path}: no vector v(rfload)")
+    end = data["time"][-1]
+    samples = grid_samples(data["time"], data["v(rfload)"], end - TWO_TONE_WINDOW, TWO_TONE_WINDOW, TWO_TONE_STEP)
+    low, high = (F_LO + f for f in TWO_TONE_IF)
+    frequencies = (low, high, 2 * low - high, 2 * high - low, *TWO_TONE_FLOOR)
+    return {f: dbm(tone_amplitude(samples, TWO_TONE_WINDOW, f)) for f in frequencies}
+
+
+def two_tone(folder, name="two_tone.dat"):
     """Two IF tones at 275 and 325 MHz: the RF tones at 5.175 and 5.225 GHz, their IM3 products at
-    5.125 and 5.275 GHz, and OIP3 as the lower of the two sides' intercepts."""
+    5.125 and 5.275 GHz, the floor between them, and OIP3 as the lower of the two sides' intercepts.
+    The OIP3 is refused unless both products stand IM3_OVER_FLOOR_DB over the floor."""
     low, high = (F_LO + f for f in TWO_TONE_IF)
     im3_low, im3_high = 2 * low - high, 2 * high - low
-    path = Path(folder) / "two_tone.dat"
-    end = read_wrdata(path)["time"][-1]
-    tones = tones_dbm(path, "v(rfload)", end - TWO_TONE_WINDOW, TWO_TONE_WINDOW, (low, high, im3_low, im3_high))
-    sides = [intercept(tones[low], tones[im3_low]), intercept(tones[high], tones[im3_high])]
-    return {"tone_low_dbm": tones[low], "tone_high_dbm": tones[high], "im3_low_dbm": tones[im3_low],
-            "im3_high_dbm": tones[im3_high], "oip3_dbm": min(sides)}
+    lines = two_tone_lines(Path(folder) / name)
+    floor = max(lines[f] for f in TWO_TONE_FLOOR)
+    over = min(lines[im3_low], lines[im3_high]) - floor
+    figures = {"tone_low_dbm": lines[low], "tone_high_dbm": lines[high], "im3_low_dbm": lines[im3_low],
+               "im3_high_dbm": lines[im3_high], "floor_dbm": floor, "im3_over_floor_db": over}
+    if over < IM3_OVER_FLOOR_DB:
+        raise ReadingRefused(f"an IM3 product stands {over:.1f} dB over the floor ({floor:.1f} dBm), under the "
+                             f"{IM3_OVER_FLOOR_DB} dB that an OIP3 needs: no OIP3 at this level", figures)
+    sides = [intercept(lines[low], lines[im3_low]), intercept(lines[high], lines[im3_high])]
+    figures["oip3_dbm"] = min(sides)
+    return figures
 
 
 def worst_spur(wanted_dbm, spurs_dbm):
@@ -336,6 +367,8 @@ def main(argv):
         else:
             raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, *SWEPT_BENCHES, 'vce_safety', 'powerup', 'test_mode', 'se_test_mode']))}")
     except MeasureError as error:
+        if isinstance(error, ReadingRefused):
+            print(show(error.figures))
         print(f"measure {bench}: {error}", file=sys.stderr)
         return 1
     print(show(figures))

@@ -67,6 +67,32 @@ def window(time, values, start, length, points):
     return np.interp(grid, time, values)
 
 
+def grid_samples(time, values, start, length, step):
+    """values at the run's own time points on the grid start + k step over [start, start + length).
+
+    Nothing is interpolated: the run must have landed on every sample time (to within 1e-6 of a
+    step, where a breakpoint puts it). The solver may add a point a few fs beside a sample time; the
+    point nearest the sample time is taken.
+    """
+    count = int(round(length / step))
+    if count < 2 or abs(count * step - length) > 1e-6 * step:
+        raise MeasureError(f"a {length:.6g} s window is not a whole number of {step:.6g} s steps")
+    position = (np.asarray(time) - start) / step
+    nearest = np.round(position)
+    distance = np.abs(position - nearest)
+    samples = np.full(count, np.nan)
+    best = np.full(count, np.inf)
+    for point in np.nonzero((distance < 1e-6) & (nearest >= 0) & (nearest < count))[0]:
+        k = int(nearest[point])
+        if distance[point] < best[k]:
+            best[k], samples[k] = distance[point], values[point]
+    landed = np.count_nonzero(np.isfinite(best))
+    if landed != count:
+        raise MeasureError(f"the run lands on {landed} of the {count} sample times of its window: "
+                           "the solver did not keep the sample grid")
+    return samples
+
+
 def tone_phasor(samples, length, frequency):
     """Complex peak phasor of the tone at `frequency` in uniform samples over a window of `length`
     seconds, its phase that of a cosine at the window's start.

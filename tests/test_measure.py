@@ -220,16 +220,55 @@ def dbm_amplitude(power_dbm):
     return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10))
 
 
+def two_tone_run(im3_low_dbm, im3_high_dbm, floor_dbm):
+    """A two-tone run on the bench's grid: 5 ps samples from 10 ns to 50 ns, with the solver's own
+    points between them; tones at -10 dBm, the IM3 products and a line in a floor bin as given."""
+    grid = np.arange(10e-9, 50e-9 + 1e-15, 5e-12)
+    between = grid[:-1] + np.random.default_rng(3).uniform(0.1, 0.9, len(grid) - 1) * 5e-12
+    t = np.sort(np.concatenate([grid, between]))
+    v = (sine(t, dbm_amplitude(-10), 5.175e9) + sine(t, dbm_amplitude(-10), 5.225e9)
+         + sine(t, dbm_amplitude(im3_low_dbm), 5.125e9) + sine(t, dbm_amplitude(im3_high_dbm), 5.275e9)
+         + sine(t, dbm_amplitude(floor_dbm), 5.2e9) + sine(t, 0.01, 4.9e9))
+    return t, v
+
+
 def test_two_tone_intercept_known_answer(tmp_path):
     # Tones at -10 dBm, IM3 at -50 and -46 dBm: intercepts +10 and +8 dBm, the lower one counts.
-    t = run_time(45e-9, 2e-12)
-    v = (sine(t, dbm_amplitude(-10), 5.175e9) + sine(t, dbm_amplitude(-10), 5.225e9)
-         + sine(t, dbm_amplitude(-50), 5.125e9) + sine(t, dbm_amplitude(-46), 5.275e9) + sine(t, 0.01, 4.9e9))
+    t, v = two_tone_run(-50, -46, -100)
     write_wrdata(tmp_path / "two_tone.dat", {"time": t, "v(rfload)": v})
     result = figures.two_tone(tmp_path)
-    assert result["tone_low_dbm"] == pytest.approx(-10, abs=0.02)
-    assert result["im3_high_dbm"] == pytest.approx(-46, abs=0.02)
-    assert result["oip3_dbm"] == pytest.approx(8, abs=0.05)
+    assert result["tone_low_dbm"] == pytest.approx(-10, abs=1e-6)
+    assert result["im3_high_dbm"] == pytest.approx(-46, abs=1e-6)
+    assert result["floor_dbm"] == pytest.approx(-100, abs=1e-4)
+    assert result["im3_over_floor_db"] == pytest.approx(50, abs=1e-4)
+    assert result["oip3_dbm"] == pytest.approx(8, abs=1e-6)
+
+
+def test_two_tone_refuses_products_near_the_floor(tmp_path, capsys):
+    t, v = two_tone_run(-80, -88, -97)
+    write_wrdata(tmp_path / "two_tone.dat", {"time": t, "v(rfload)": v})
+    with pytest.raises(figures.ReadingRefused) as refused:
+        figures.two_tone(tmp_path)
+    assert refused.value.figures["im3_over_floor_db"] == pytest.approx(9, abs=1e-3)
+    assert "oip3_dbm" not in refused.value.figures
+    assert figures.main(["measure", "two_tone", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert "floor_dbm = -97" in out and "im3_low_dbm = -80" in out and "oip3" not in out
+    assert "no OIP3" in err
+
+
+def test_two_tone_needs_every_sample_time(tmp_path):
+    t, v = two_tone_run(-50, -46, -100)
+    keep = np.abs(t - 30e-9) > 1e-15
+    write_wrdata(tmp_path / "two_tone.dat", {"time": t[keep], "v(rfload)": v[keep]})
+    with pytest.raises(MeasureError, match="sample times"):
+        figures.two_tone(tmp_path)
+
+
+def test_grid_samples_take_the_point_on_the_sample_time():
+    t = np.array([0.0, 1e-12, 5e-12 - 2e-16, 5e-12, 7e-12, 10e-12, 15e-12])
+    v = np.arange(len(t), dtype=float)
+    assert waves.grid_samples(t, v, 0.0, 15e-12, 5e-12).tolist() == [0.0, 3.0, 5.0]
 
 
 def test_intercept_refuses_an_im3_above_its_tone():

@@ -19,11 +19,31 @@ def test_no_compression_point_in_a_linear_sweep():
     assert two_tone.compression_point([-30, -20, -10], [-22.0, -12.0, -2.0]) is None
 
 
-def test_only_products_over_the_floor_are_read():
-    tones = {-30.0: {"im3_low_dbm": -78.0, "im3_high_dbm": -76.0},
-             -25.0: {"im3_low_dbm": -78.5, "im3_high_dbm": -72.0},
-             -20.0: {"im3_low_dbm": -55.0, "im3_high_dbm": -53.0}}
-    assert two_tone.readable_levels(tones) == [-20]
-    # either side left at the floor keeps the level out
-    tones[-20.0]["im3_high_dbm"] = -70.0
-    assert two_tone.readable_levels(tones) == []
+READ = {"tone_low_dbm": -12.5, "tone_high_dbm": -12.3, "im3_low_dbm": -59.1, "im3_high_dbm": -57.4,
+        "floor_dbm": -91.5, "im3_over_floor_db": 32.4, "oip3_dbm": 10.2}
+
+
+def test_a_level_read_over_the_floor_is_compared():
+    row, difference, failed = two_tone.tone_row("tt", -20, "tabard_upmix", READ, 10.9)
+    assert difference == pytest.approx(0.7) and not failed
+    assert "| 10.20 dBm | 10.90 dBm | +0.70 dB |" in row
+
+
+def test_a_refused_level_is_shown_without_an_oip3():
+    refused = {name: value for name, value in READ.items() if name != "oip3_dbm"}
+    refused["im3_over_floor_db"] = 7.0
+    row, difference, failed = two_tone.tone_row("tt", -25, "tabard_upmix", refused, 11.0)
+    assert difference is None and not failed
+    assert "refused" in row and "7.0 dB" in row
+
+
+def test_a_run_without_figures_fails_the_record():
+    row, difference, failed = two_tone.tone_row("fast_hot", -15, "tabard_upmix_se", {}, 9.0)
+    assert failed and difference is None and "failed" in row
+    _, _, failed = two_tone.tone_row("tt", -20, "tabard_upmix", READ, None)
+    assert failed
+
+
+def test_run_folders_name_their_corner_and_level():
+    match = two_tone.RUN_NAME.match("slow_cold_tone_dbm_-20.0")
+    assert match.group(1) == "slow_cold" and float(match.group(2)) == -20

@@ -1,17 +1,18 @@
-"""The transistors' OIP3 and OP1dB at tt beside the model's, typed into doc/characterisation.md.
+"""The transistors' two-tone on both macros at three corners beside the model's, typed into doc/characterisation.md.
 
 Usage: python3 tools/two_tone.py [--jobs N] [--write-only]
 
-Three `signoff sim` runs at tt, gm_core extracted and the other cells schematic: the two-tone bench
-(records/two_tone.toml) at three levels a tone, the conversion bench over IF levels for the output
-power sweep, and the model bench, whose block runs then give the model's figures at the same
-levels. A run that fails, or a figure that cannot be read, fails the record (exit 1).
+`signoff sim` runs, gm_core extracted and the other cells schematic: the two-tone benches of both
+macros (records/two_tone.toml) at three levels a tone and three corners, the model bench at the
+same corners, whose block runs then give the model's OIP3 at the same levels, and the conversion
+bench over IF levels at tt for the output power sweep. A run that fails, or a figure that cannot
+be read, fails the record (exit 1); a level whose IM3 products stand less than 10 dB over the
+bench's floor is shown without an OIP3, as the bench refuses it.
 """
 
 import argparse
 import json
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -27,17 +28,37 @@ from model.__main__ import read_blocks  # noqa: E402
 from model.mixer import ModelError  # noqa: E402
 
 OUT = ROOT / "build" / "records"
-TONE_LEVELS = (-30, -25, -20)  # dBm available a tone
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TONE_LEVELS = (-25, -20, -15)  # dBm available a tone
 SWEEP_LEVELS = (-30, -20, -15, -12, -9, -6, -3, 0)  # dBm available, one tone
-CORNER = "tt"
-VDD, DVDD = "2.5", "1.2"  # the tt corner's supplies, for the model's block decks read back
+SWEEP_CORNER = "tt"
+MACROS = {"two_tone": "tabard_upmix", "se_two_tone": "tabard_upmix_se"}
+AGREEMENT_DB = 1.0
+RUN_NAME = re.compile(r"^(\w+?)_tone_dbm_(-?[\d.]+)$")
 
 
-def level_of(folder, name):
-    match = re.search(rf"{name}_(-?[\d.]+)", folder.name)
-    if not match:
-        raise SystemExit(f"two_tone: cannot read the {name} of run folder {folder.name}")
-    return float(match.group(1))
+def tone_runs(out, bench):
+    """{(corner, level): (figures, exit note)} of a two-tone bench's runs."""
+    runs = {}
+    for folder in run_folders(out, bench):
+        match = RUN_NAME.match(folder.name)
+        if not match:
+            raise SystemExit(f"two_tone: cannot read the corner and level of run folder {folder.name}")
+        figures, _ = run_figures(folder)
+        runs[(match.group(1), float(match.group(2)))] = figures
+    return runs
+
+
+def sweep_runs(out):
+    sweep = {}
+    for folder in run_folders(out, "conversion"):
+        match = re.search(r"if_dbm_(-?[\d.]+)$", folder.name)
+        if not match:
+            raise SystemExit(f"two_tone: cannot read the IF level of run folder {folder.name}")
+        figures, _ = run_figures(folder)
+        if "rf_dbm" in figures:
+            sweep[float(match.group(1))] = figures["rf_dbm"]
+    return sweep
 
 
 def command_figures(folder):
@@ -46,16 +67,6 @@ def command_figures(folder):
         if match := FIGURE.match(line):
             figures[match.group(1)] = float(match.group(2))
     return figures
-
-
-def readable_levels(tones):
-    """The tone levels whose IM3 products both lie at least 10 dB over the lowest level's (the floor)."""
-    levels = [level for level in TONE_LEVELS if "im3_low_dbm" in tones.get(float(level), {})]
-    if len(levels) < 2:
-        return []
-    sides = ("im3_low_dbm", "im3_high_dbm")
-    floor = {side: min(tones[float(level)][side] for level in levels) for side in sides}
-    return [level for level in levels if all(tones[float(level)][side] >= floor[side] + 10 for side in sides)]
 
 
 def compression_point(levels, outputs):
@@ -71,6 +82,29 @@ def compression_point(levels, outputs):
     return None
 
 
+def model_figures(folder):
+    """The model at one corner from its bench's block runs: {level: OIP3}, its printed figures, and the Mixer."""
+    mixer, _, _ = read_blocks(folder, blocks.quad_devices())
+    return {level: mixer.oip3_dbm(level) for level in TONE_LEVELS}, command_figures(folder), mixer
+
+
+def tone_row(corner, level, macro, figures, model_oip3):
+    """(table row, difference or None, failed). A level without IM3 figures failed; one without an
+    OIP3 was refused by the bench, its products too near the floor."""
+    model = f"{model_oip3:.2f} dBm" if model_oip3 is not None else "failed"
+    if not figures or "im3_over_floor_db" not in figures:
+        return f"| {corner} | {level} dBm | {macro} | failed: no figure | | | | | {model} | |", None, True
+    cells = (f"| {corner} | {level} dBm | {macro} | {figures['tone_low_dbm']:.2f} / {figures['tone_high_dbm']:.2f} dBm | "
+             f"{figures['im3_low_dbm']:.2f} / {figures['im3_high_dbm']:.2f} dBm | {figures['floor_dbm']:.1f} dBm | "
+             f"{figures['im3_over_floor_db']:.1f} dB |")
+    if "oip3_dbm" not in figures:
+        return f"{cells} refused: under 10 dB over the floor | {model} | |", None, False
+    if model_oip3 is None:
+        return f"{cells} {figures['oip3_dbm']:.2f} dBm | {model} | |", None, True
+    difference = model_oip3 - figures["oip3_dbm"]
+    return f"{cells} {figures['oip3_dbm']:.2f} dBm | {model} | {difference:+.2f} dB |", difference, False
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="tools/two_tone.py", description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
@@ -82,107 +116,121 @@ def main(argv):
     if arguments.write_only:
         if not stamp.is_file():
             raise SystemExit("two_tone: no recorded run to write from (build/records/two_tone.json)")
-        commit = json.loads(stamp.read_text())["commit"]
+        recorded = json.loads(stamp.read_text())
+        commit, cpu = recorded["commit"], recorded["cpu_s"]
     else:
-        commit = source_state()
+        commit, cpu = source_state(), 0.0
+    corners = ",".join(CORNERS)
+    levels = "tone_dbm=" + ",".join(str(v) for v in TONE_LEVELS)
     runs = {
-        "two_tone": ["records/two_tone.toml", "two_tone", "--corner", CORNER, "--at",
-                     "tone_dbm=" + ",".join(str(v) for v in TONE_LEVELS)],
-        "power_sweep": ["signoff/tabard_upmix.toml", "conversion", "--corner", CORNER, "--at",
+        "two_tone": ["records/two_tone.toml", "two_tone", "--corner", corners, "--at", levels],
+        "se_two_tone": ["records/two_tone.toml", "se_two_tone", "--corner", corners, "--at", levels],
+        "two_tone_model": ["signoff/tabard_upmix.toml", "model", "--corner", corners],
+        "power_sweep": ["signoff/tabard_upmix.toml", "conversion", "--corner", SWEEP_CORNER, "--at",
                         "if_dbm=" + ",".join(str(v) for v in SWEEP_LEVELS)],
-        "two_tone_model": ["signoff/tabard_upmix.toml", "model", "--corner", CORNER],
     }
-    status, cpu = {}, 0.0
+    status = {}
     for name, words in runs.items():
         words += ["-j", str(arguments.jobs), "--out", f"build/records/{name}"]
         if arguments.write_only:
             status[name] = 0 if (OUT / name).is_dir() else 1
             continue
+        # one invocation at a time, each with at most --jobs runs side by side
         status[name], _, seconds, _ = run_signoff(words, OUT / f"{name}.log")
         cpu += seconds
-    failed = any(status.values())
     if not arguments.write_only:
         stamp.write_text(json.dumps({"commit": commit, "cpu_s": cpu}) + "\n")
+    # a refused level makes its bench exit 1; the table shows it, so only the other runs' status fails the record
+    failed = any(status[name] for name in ("two_tone_model", "power_sweep"))
 
-    # transistors
-    tones = {}
-    for folder in run_folders(OUT / "two_tone", "two_tone"):
-        figures, _ = run_figures(folder)
-        tones[level_of(folder, "tone_dbm")] = figures
-    sweep = {}
-    for folder in run_folders(OUT / "power_sweep", "conversion"):
-        figures, _ = run_figures(folder)
-        if "rf_dbm" in figures:
-            sweep[level_of(folder, "if_dbm")] = figures["rf_dbm"]
-
-    # model, from the model bench's own block runs at tt
-    model_folder = OUT / "two_tone_model" / "spec" / "model" / CORNER
-    os.environ.setdefault("SIGNOFF_VDD", VDD)
-    os.environ.setdefault("SIGNOFF_DVDD", DVDD)
-    try:
-        mixer, _, _ = read_blocks(model_folder, blocks.quad_devices())
-        model_oip3 = {level: mixer.oip3_dbm(level) for level in TONE_LEVELS}
-        model_sweep = {}
-        for level in SWEEP_LEVELS:
-            try:
-                model_sweep[level] = mixer.output_dbm(level)
-            except ModelError:
-                model_sweep[level] = None  # beyond the model's block runs
-        model_op1db = mixer.op1db_dbm()
-        model_printed = command_figures(model_folder)
-    except (ModelError, OSError) as error:
-        print(f"two_tone: the model at {CORNER}: {error}", file=sys.stderr)
-        return 1
-
-    lines = [f"Runs at {commit}, {CORNER}, {VIEW}; {side_by_side(arguments.jobs)}"
-             + ("" if arguments.write_only else f", {minutes(cpu)} CPU min") + ":",
-             *(f"- `signoff sim {' '.join(words)}` (exit {status[name]})" for name, words in runs.items()), "",
-             "Two tones at 275 and 325 MHz, each at the level given (available from the 100 ohm source); RF tones at "
-             "5.175 and 5.225 GHz, IM3 at 5.125 and 5.275 GHz over a 40 ns window; OIP3 is the lower side's "
-             "P + (P - P_IM3) / 2. The model's OIP3 is the same two-tone through its block curves.", "",
-             "| level a tone | RF tones (transistors) | IM3 products (transistors) | OIP3, transistors | OIP3, model | difference |",
-             "|---|---|---|---|---|---|"]
-    differences = []
-    third_order = readable_levels(tones)
-    for level in TONE_LEVELS:
-        figures = tones.get(float(level))
-        if not figures or "oip3_dbm" not in figures:
+    # model, from the model bench's own block runs at each corner
+    model_oip3, printed, mixers = {}, {}, {}
+    for corner in CORNERS:
+        try:
+            model_oip3[corner], printed[corner], mixers[corner] = model_figures(OUT / "two_tone_model" / "spec" / "model" / corner)
+        except (ModelError, OSError) as error:
+            print(f"two_tone: the model at {corner}: {error}", file=sys.stderr)
+            model_oip3[corner], printed[corner], mixers[corner] = {}, {}, None
             failed = True
-            lines.append(f"| {level} dBm | failed: no figure | | | {model_oip3[level]:.2f} dBm | |")
+
+    lines = [f"Runs at {commit}, {VIEW}; {side_by_side(arguments.jobs)}, {minutes(cpu)} CPU min:",
+             *(f"- `signoff sim {' '.join(words)}` (exit {status[name]})" for name, words in runs.items()), "",
+             "Two tones at 275 and 325 MHz, each at the level given (available from the 100 ohm source), LO 0 dBm; RF tones "
+             "at 5.175 and 5.225 GHz, IM3 at 5.125 and 5.275 GHz, read from the run's own points on a 5 ps grid over a "
+             "40 ns window (the same seven solver steps in every 5 ps, reltol 1e-5). The floor is the highest of the "
+             "lines at 5.15, 5.20 and 5.25 GHz, where only products of tenth order and above fall. OIP3 is the lower side's P + (P - P_IM3) / 2, and the bench refuses "
+             "it where either IM3 product stands less than 10 dB over the floor. The model's OIP3 is the same two-tone "
+             "through its block curves at that corner; it is built from the differential macro's block runs, so the same "
+             "model figure stands beside both macros (the single-ended macro's gain is about 0.2 dB under the "
+             "differential's).", "",
+             "| corner | level a tone | macro | RF tones | IM3 products | floor | IM3 over floor | OIP3, transistors "
+             "| OIP3, model (differential blocks) | model less transistors |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    read, agreed = {bench: [] for bench in MACROS}, {bench: [] for bench in MACROS}
+    for bench, macro in MACROS.items():
+        tones = tone_runs(OUT, bench)
+        for corner in CORNERS:
+            for level in TONE_LEVELS:
+                row, difference, row_failed = tone_row(corner, level, macro, tones.get((corner, float(level))),
+                                                       model_oip3[corner].get(level))
+                lines.append(row)
+                failed |= row_failed
+                if difference is not None:
+                    read[bench].append((corner, level, difference))
+                    if abs(difference) <= AGREEMENT_DB:
+                        agreed[bench].append((corner, level))
+
+    lines += ["", "The model bench's own figures (OIP3 at -30, -20 and -15 dBm a tone, OP1dB, gain against the "
+              "macro's, and the combiner run: its CN gain per ampere of the quad's input current at 0.3 mA "
+              "against the chain's, and its compression at 2.6 mA):", "",
+              "| corner | OIP3 -30 / -20 / -15 dBm | OP1dB | gain, model / macro | combiner run | compression at 2.6 mA |",
+              "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        f = printed[corner]
+        if not f:
+            lines.append(f"| {corner} | failed | | | | |")
             continue
-        difference = model_oip3[level] - figures["oip3_dbm"]
-        if level in third_order:
-            differences.append(difference)
-        reading = f"{figures['oip3_dbm']:.2f} dBm" + ("" if level in third_order else " (products at the floor)")
-        lines.append(f"| {level} dBm | {figures['tone_low_dbm']:.2f} / {figures['tone_high_dbm']:.2f} dBm | "
-                     f"{figures['im3_low_dbm']:.2f} / {figures['im3_high_dbm']:.2f} dBm | {reading} | "
-                     f"{model_oip3[level]:.2f} dBm | {difference:+.2f} dB |")
-    lines += ["", "One tone at 300 MHz, output power at 5.2 GHz against available IF power:", "",
+        lines.append(f"| {corner} | {f.get('oip3_dbm', math.nan):.2f} / {f.get('oip3_m20_dbm', math.nan):.2f} / "
+                     f"{f.get('oip3_m15_dbm', math.nan):.2f} dBm | {f.get('op1db_dbm', math.nan):.2f} dBm | "
+                     f"{f.get('gain_db', math.nan):.2f} / {f.get('macro_gain_db', math.nan):.2f} dB | "
+                     f"{f.get('combiner_rf_ohm', math.nan):.1f} against {f.get('combiner_model_ohm', math.nan):.1f} ohm | "
+                     f"{f.get('combiner_rf_compression_db', math.nan):.2f} dB |")
+
+    sweep = sweep_runs(OUT / "power_sweep")
+    mixer = mixers.get(SWEEP_CORNER)
+    lines += ["", f"One tone at 300 MHz at {SWEEP_CORNER}, output power at 5.2 GHz against available IF power:", "",
               "| IF level | output, transistors | gain, transistors | output, model | gain, model |", "|---|---|---|---|---|"]
-    levels = sorted(sweep)
     for level in SWEEP_LEVELS:
-        model = (f"{model_sweep[level]:.2f} dBm | {model_sweep[level] - level:.2f} dB" if model_sweep[level] is not None
-                 else "beyond the follower's RF run | ")
+        model = "failed | "
+        if mixer is not None:
+            try:
+                out = mixer.output_dbm(level)
+                model = f"{out:.2f} dBm | {out - level:.2f} dB"
+            except ModelError:
+                model = "beyond the model's block runs | "
         if float(level) not in sweep:
             failed = True
             lines.append(f"| {level} dBm | failed: no figure | | {model} |")
             continue
-        out = sweep[float(level)]
-        lines.append(f"| {level} dBm | {out:.2f} dBm | {out - level:.2f} dB | {model} |")
-    point = compression_point(levels, [sweep[v] for v in levels]) if len(levels) == len(SWEEP_LEVELS) else None
-    lines += ["", f"OP1dB, transistors: {f'{point[1]:.2f} dBm (at {point[0]:.1f} dBm IF)' if point else 'not reached in the sweep'}; "
-              f"model: {model_op1db:.2f} dBm. The model bench's own figures at {CORNER}: OIP3 {model_printed.get('oip3_dbm', math.nan):.2f} dBm, "
-              f"OP1dB {model_printed.get('op1db_dbm', math.nan):.2f} dBm, gain {model_printed.get('gain_db', math.nan):.2f} dB "
-              f"against the macro's {model_printed.get('macro_gain_db', math.nan):.2f} dB."]
-    lines.append("A level's OIP3 is read only where both IM3 products lie at least 10 dB over the lowest level's, "
-                 "which stay near the same level whatever the drive: the bench's floor.")
-    if differences:
-        lines.append(f"Largest OIP3 difference where the products are read, model less transistors: {max(differences, key=abs):+.2f} dB.")
-    else:
-        lines.append("No level put its products over the floor, so no OIP3 difference is stated.")
+        lines.append(f"| {level} dBm | {sweep[float(level)]:.2f} dBm | {sweep[float(level)] - level:.2f} dB | {model} |")
+    levels_run = sorted(sweep)
+    point = compression_point(levels_run, [sweep[v] for v in levels_run]) if len(levels_run) == len(SWEEP_LEVELS) else None
+    model_op1db = printed.get(SWEEP_CORNER, {}).get("op1db_dbm", math.nan)
+    lines += ["", f"OP1dB at {SWEEP_CORNER}, transistors: "
+              f"{f'{point[1]:.2f} dBm (at {point[0]:.1f} dBm IF)' if point else 'not reached in the sweep'}; model: {model_op1db:.2f} dBm."]
+
+    for bench, macro in MACROS.items():
+        if not read[bench]:
+            lines.append(f"{macro}: no level put both IM3 products 10 dB over the floor, so no OIP3 is compared.")
+            continue
+        worst = max(read[bench], key=lambda entry: abs(entry[2]))
+        lines.append(f"{macro}: the IM3 products stand 10 dB over the floor at {len(read[bench])} of the "
+                     f"{len(CORNERS) * len(TONE_LEVELS)} corner and level pairs; the model agrees within "
+                     f"{AGREEMENT_DB:g} dB at {len(agreed[bench])} of them, the largest difference {worst[2]:+.2f} dB "
+                     f"({worst[0]}, {worst[1]} dBm a tone).")
     write_block("doc/characterisation.md", "two_tone", "\n".join(lines), generator="tools/two_tone.py")
-    print(f"two_tone: OIP3 differences {', '.join(f'{d:+.2f}' for d in differences)} dB; "
-          f"OP1dB transistors {point[1] if point else 'none'}, model {model_op1db:.2f} dBm; {'FAILED' if failed else 'done'}")
+    summary = "; ".join(f"{MACROS[b]} {len(agreed[b])} of {len(read[b])} within {AGREEMENT_DB:g} dB" for b in MACROS)
+    print(f"two_tone: {summary}; {'FAILED' if failed else 'done'}")
     return 1 if failed else 0
 
 
