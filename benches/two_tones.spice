@@ -23,7 +23,9 @@ Vgrid grid 0 PWL(0 0 5p 1 10p 0 r=0 td=10n)
 Rgrid grid 0 1k
 
 * The configuration's Sparse solver: with KLU the -15 dBm run at tt stopped at 43.6 ns with
-* 'timestep too small' in the detector's npn13G2.
+* 'timestep too small' in the detector's npn13G2. At reltol 1e-5 the operating point at slow_cold
+* needs a 1e12 ohm shunt on every node (2.4 pA at 2.35 V), as the test-mode benches' KLU does.
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

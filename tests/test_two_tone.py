@@ -47,3 +47,11 @@ def test_a_run_without_figures_fails_the_record():
 def test_run_folders_name_their_corner_and_level():
     match = two_tone.RUN_NAME.match("slow_cold_tone_dbm_-20.0")
     assert match.group(1) == "slow_cold" and float(match.group(2)) == -20
+
+
+def test_tone_runs_are_read_from_the_benchs_own_folder(tmp_path):
+    folder = tmp_path / "se_two_tone" / "spec" / "se_two_tone" / "fast_hot_tone_dbm_-25.0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("im3_low_dbm = -80.5\nfloor_dbm = -110.2\n")
+    runs = two_tone.tone_runs(tmp_path / "se_two_tone", "se_two_tone")
+    assert runs == {("fast_hot", -25.0): {"im3_low_dbm": -80.5, "floor_dbm": -110.2}}

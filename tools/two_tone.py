@@ -168,7 +168,7 @@ def main(argv):
              "|---|---|---|---|---|---|---|---|---|---|"]
     read, agreed = {bench: [] for bench in MACROS}, {bench: [] for bench in MACROS}
     for bench, macro in MACROS.items():
-        tones = tone_runs(OUT, bench)
+        tones = tone_runs(OUT / bench, bench)
         for corner in CORNERS:
             for level in TONE_LEVELS:
                 row, difference, row_failed = tone_row(corner, level, macro, tones.get((corner, float(level))),
