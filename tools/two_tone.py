@@ -117,7 +117,7 @@ def main(argv):
         if not stamp.is_file():
             raise SystemExit("two_tone: no recorded run to write from (build/records/two_tone.json)")
         recorded = json.loads(stamp.read_text())
-        commit, cpu = recorded["commit"], recorded["cpu_s"]
+        commit, cpu, recorded_status = recorded["commit"], recorded["cpu_s"], recorded.get("status", {})
     else:
         commit, cpu = source_state(), 0.0
     corners = ",".join(CORNERS)
@@ -133,15 +133,15 @@ def main(argv):
     for name, words in runs.items():
         words += ["-j", str(arguments.jobs), "--out", f"build/records/{name}"]
         if arguments.write_only:
-            status[name] = 0 if (OUT / name).is_dir() else 1
+            status[name] = recorded_status.get(name, "not recorded") if (OUT / name).is_dir() else "no run folder"
             continue
         # one invocation at a time, each with at most --jobs runs side by side
         status[name], _, seconds, _ = run_signoff(words, OUT / f"{name}.log")
         cpu += seconds
     if not arguments.write_only:
-        stamp.write_text(json.dumps({"commit": commit, "cpu_s": cpu}) + "\n")
+        stamp.write_text(json.dumps({"commit": commit, "cpu_s": cpu, "status": status}) + "\n")
     # a refused level makes its bench exit 1; the table shows it, so only the other runs' status fails the record
-    failed = any(status[name] for name in ("two_tone_model", "power_sweep"))
+    failed = any(status[name] not in (0, "not recorded") for name in ("two_tone_model", "power_sweep"))
 
     # model, from the model bench's own block runs at each corner
     model_oip3, printed, mixers = {}, {}, {}
@@ -181,9 +181,9 @@ def main(argv):
                         agreed[bench].append((corner, level))
 
     lines += ["", "The model bench's own figures (OIP3 at -30, -20 and -15 dBm a tone, OP1dB, gain against the "
-              "macro's, and the combiner run: its CN gain per ampere of the quad's input current at 0.3 mA "
-              "against the chain's, and its compression at 2.6 mA):", "",
-              "| corner | OIP3 -30 / -20 / -15 dBm | OP1dB | gain, model / macro | combiner run | compression at 2.6 mA |",
+              "macro's, and the combiner run: its CN gain per ampere of the quad's input current at its lowest level "
+              "against the chain's, and its compression at its top level, 0.9 of if_gm's largest current):", "",
+              "| corner | OIP3 -30 / -20 / -15 dBm | OP1dB | gain, model / macro | combiner run | top level, compression |",
               "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         f = printed[corner]
@@ -194,7 +194,7 @@ def main(argv):
                      f"{f.get('oip3_m15_dbm', math.nan):.2f} dBm | {f.get('op1db_dbm', math.nan):.2f} dBm | "
                      f"{f.get('gain_db', math.nan):.2f} / {f.get('macro_gain_db', math.nan):.2f} dB | "
                      f"{f.get('combiner_rf_ohm', math.nan):.1f} against {f.get('combiner_model_ohm', math.nan):.1f} ohm | "
-                     f"{f.get('combiner_rf_compression_db', math.nan):.2f} dB |")
+                     f"{f.get('combiner_rf_top_ma', math.nan):.2f} mA, {f.get('combiner_rf_compression_db', math.nan):.2f} dB |")
 
     sweep = sweep_runs(OUT / "power_sweep")
     mixer = mixers.get(SWEEP_CORNER)
