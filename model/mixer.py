@@ -45,14 +45,21 @@ def even_fit(amplitudes, gains, order=3):
 
     g(0) is taken from the fit itself (the smallest amplitude need not be zero). An even series keeps
     the curve smooth at small A, so a two-tone through it shows third-order products falling 3 dB
-    for each dB of drive, which a piecewise-linear table would not.
+    for each dB of drive, which a piecewise-linear table would not. Each point's residual is weighed
+    against its own compression (divided by A^2), so that the small drives, where a two-tone's IM3
+    is read, fix c_1 and the large drives fix the higher terms; an unweighted fit let the top points
+    set c_1 and put the model's small-signal OIP3 2 to 4 dB off the transistors' (design notes).
     """
     if len(amplitudes) < order + 2:
         raise ModelError(f"{len(amplitudes)} amplitudes cannot fix a gain curve of order {order}")
-    # fitted on amplitudes scaled to the largest, so that currents in amperes fit as well as volts
+    amplitudes = np.asarray(amplitudes, float)
+    if np.min(np.abs(amplitudes)) <= 0:
+        raise ModelError("a gain curve's amplitudes must all be above zero")
+    # scaled to the largest, so that currents in amperes fit as well as volts
     scale = float(np.max(np.abs(amplitudes)))
-    basis = np.array([(amplitudes / scale) ** (2 * n) for n in range(order + 1)]).T
-    coefficients, *_ = np.linalg.lstsq(basis.astype(complex), np.asarray(gains, complex), rcond=None)
+    x = (amplitudes / scale) ** 2
+    basis = np.array([x ** n for n in range(order + 1)]).T / x[:, None]
+    coefficients, *_ = np.linalg.lstsq(basis.astype(complex), np.asarray(gains, complex) / x, rcond=None)
     if abs(coefficients[0]) == 0:
         raise ModelError("a gain curve has no small-signal gain")
     return coefficients[1:] / coefficients[0] / scale ** (2 * np.arange(1, order + 1))
