@@ -217,8 +217,23 @@ the transient op all failed). Tried on those decks, in ngspice directly: gmin 1e
 failure to another reading; a 1e10 ohm shunt failed; a 1e9 ohm shunt converged but moved the
 detector's drop by 0.6 %; KLU without the shunt failed at fast_hot; Sparse converged on all three,
 and so runs those two crossings (doc/crossings.md), but a timing run of Sparse at the sign-off corners
-spent 10 minutes at slow_cold on two of the five transients, so CI keeps KLU. Open, listed in
-signoff/pending: a bench operating point that KLU finds at every crossing.
+spent 10 minutes at slow_cold on two of the five transients, so CI kept KLU.
+
+**KLU's failures were the solver's, not a second state of the die.** The test-mode procedure on the
+24 isolation seeds at tt (eba46f4) found no operating point on seeds 14 and 15. A scratch deck with
+only the procedure's five operating points, in its order (`signoff sim --samples 24` and the nine
+crossings, b8cff85) reproduced it in seconds: under KLU seeds 14 and 15 failed their first point
+(test off) and ff_hot_2v35 its two detector points, with the singular matrix reported on a
+different node each time. The same deck on Sparse passed all 36 dies and corners, and each failing
+case reached the working state of a passing seed (EN 0.09 V, VBQ 2.22 V, VBIF 1.30 V at tt; VCC
+12.1 mA test off, 14.0 mA test on). Given that state as a guess, KLU converged too. The loop cut at
+EN, at VBQ and at VBIF with a swept source (Sparse, seed 14) crosses zero once in each, and holding
+VBQ at 0 V takes 355 uA from outside against the hold's 80 uA, so the block decks' state (above)
+is not a DC state of the rig. Which cases KLU failed moved with every small change to the deck
+(shunt, gmin, MPW off, nodesets, 1 Gohm pulls on the test-mode nodes that float): 28 to 34 of the
+36 passed. Fix: the test-mode procedure runs on Sparse with the shunt kept, so the readings stay
+those the calibrations were made from (0.0008 and 0.0006 dB at tt). It costs 529 against 339 CPU s
+at tt. vce_safety keeps KLU, since it converges at CI's corners; it carries the same risk.
 
 ## Model and characterisation
 
@@ -232,8 +247,13 @@ V, EN 0.09 V at tt), and a 20 us VCC ramp with IREF present ends in it at every 
 slow-powerup`: VBQ 2.22 / 2.24 / 2.21 V and VCC current 12.2 / 11.8 / 12.6 mA at tt / slow_cold /
 fast_hot, EN under 0.1 V). Fix in the model: its block runs are the macro on the rig, with sources
 and probes on inner nodes, so they share the benches' operating point; the model stops if VBQ is
-under 1 V. The second state is a DC solution of the circuit; no bench has reached it from a supply
-ramp, and a supply glitch into it has not been run.
+under 1 V. The second state is a DC solution of the block decks' circuit, with CP and CN held by
+sources; on the benches' rig it is not (the note on KLU above). A VCC sweep up and down with the
+test mode on (scratch deck, b8cff85, Sparse) does show two branches below the supply range: EN
+differs by 0.58 V at 1.25 V (tt) and by 0.42 V at 1.02 V (ff_hot_2v35), from the VBQ hold's loop
+(EN, MNH, VBQ, the quad, the if_gm, VBIF and the stack sense back to EN; with MNH's gate tied low
+the branches meet). Above about 1.3 V both branches give the working state. Not changed, since the
+power-up Vce limit rests on the hold; a supply glitch into that range has not been run.
 
 **The CN sweep stalled at slow_cold.** Model block run (transfer_dc, slow_cold): CN swept +-1.2 V
 about VCC in 4 mV steps fell back to a transient operating point near +1.2 V and had not finished
