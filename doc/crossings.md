@@ -247,18 +247,13 @@ CPU time of these runs: 200.0 min.
 | tt_cap_bcs | se_test_mode | 2.5 V | estimate_error_db = 0.1461, estimate_signed_db = -0.1461, estimated_gain_db = 5.535, simulated_gain_db = 5.681, combiner_f0_ghz = 5.456, settle_drift_pct = 0.2309, detector_to_reference = 1.004, drift_d49_off_pct = 0.1506, drift_d49_on_pct = 0.227, drift_d55_off_pct = 0.1949, drift_d55_on_pct = 0.2309, drift_ref_pct = 0.03051, drift_zero_pct = 3.545e-05 |
 <!-- end crossings -->
 
-Every row is met at every crossing where its bench ran. Two entries did not run: test_mode at
-ff_hot_2v35 and at rc_wcs_ff_hot_2v65, where the bench's KLU solver found no operating point with
-test mode on (gmin stepping, source stepping and the transient op all failed; design notes). The
-same decks, as signoff wrote them at 003ec52, run in ngspice directly with only the `.option klu
-rshunt=1e12` line removed (Sparse), gave these figures, read with the committed estimator and
-calibration (measure/testmode.py). These runs are not CI's, and the two entries are listed in
-signoff/pending as test_mode_klu_crossings.
-
-| crossing | test_mode_error | signed | simulated gain | combiner centre | test_mode_settling |
-|---|---|---|---|---|---|
-| ff_hot_2v35 | 0.13 dB | -0.13 dB | 4.78 dB | 5.483 GHz | 0.52 % |
-| rc_wcs_ff_hot_2v65 | 0.35 dB | +0.35 dB | 3.78 dB | 5.033 GHz | 1.13 % |
+Every row is met at every crossing. The two test_mode entries at ff_hot_2v35 and
+rc_wcs_ff_hot_2v65 were first run at 003ec52 under the bench's KLU solver, which found no operating
+point with test mode on there (gmin stepping, source stepping and the transient op all failed).
+KLU's failures were the solver's (design notes), so the test-mode procedure now runs on Sparse, and
+those two entries above come from `make crossings CROSSINGS=ff_hot_2v35,rc_wcs_ff_hot_2v65
+BENCHES=test_mode` at 02363dd: 0.13 and 0.35 dB, settled to 0.52 and 1.13 %. They match what the
+same decks gave when run with Sparse by hand at 003ec52 (0.13 and 0.35 dB).
 
 No block stops working at a crossing, so no row is added to the configuration. The entries that
 come closest to a limit or a budget are these (each from the table above, with its run):
