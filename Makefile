@@ -76,7 +76,8 @@ rules: $(RULES_GDS)
 
 # RECORDED RUNS
 # At most 3 runs side by side, one ngspice thread each. CROSSINGS and BENCHES narrow `make crossings`
-# to some crossings or benches (comma-separated); the other entries keep their last results.
+# to some crossings or benches (comma-separated), and BENCHES `make test-mode-mismatch` to one macro's
+# bench; the other entries keep their last results.
 JOBS ?= 3
 crossings: all
 	python3 tools/records.py crossings --jobs $(JOBS) $(if $(CROSSINGS),--corners $(CROSSINGS)) $(if $(BENCHES),--benches $(BENCHES))
@@ -88,7 +89,7 @@ powerup: all
 	python3 tools/records.py powerup --jobs $(JOBS)
 
 test-mode-mismatch: all
-	python3 tools/records.py test-mode-mismatch --jobs $(JOBS)
+	python3 tools/records.py test-mode-mismatch --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
 # the bias's start-up on a 20 us VCC ramp at the three corners (figures printed; design notes)
 slow-powerup: all

@@ -1,5 +1,9 @@
 """Tests of tools/records.py: the crossing entries, the table that keeps the entries not rerun, and the test-mode mismatch table."""
 
+from types import SimpleNamespace
+
+import pytest
+
 from tools import records
 
 BLOCK = """\
@@ -99,3 +103,9 @@ def test_mismatch_table_fails_when_a_seed_was_not_drawn(tmp_path):
         mismatch_run(folder)
     _, failed, _, count, misses = records.mismatch_table("se_test_mode", folders, ("met", "8 values"), 44.0)
     assert failed and count == 8 and misses == []
+
+
+def test_mismatch_refuses_an_unknown_bench():
+    arguments = SimpleNamespace(benches="test_mode,conversion", jobs=1, write_only=True)
+    with pytest.raises(SystemExit, match="conversion: not a test-mode mismatch bench"):
+        records.test_mode_mismatch(arguments)

@@ -522,24 +522,36 @@ def mismatch_table(bench, folders, verdict, constant_db):
 
 
 def test_mode_mismatch(arguments):
-    out = ROOT / "build/records/test_mode_mismatch"
-    benches = list(MISMATCH_BENCHES)
-    arguments_ = [MISMATCH_CONFIG, *benches, "--corner", "tt", "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.jobs),
-                  "--out", str(out.relative_to(ROOT))]
-    status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("test_mode_mismatch", arguments_, arguments.jobs, arguments.write_only)
-    verdicts = row_lines(text)
-    lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}, each macro read with its own committed "
-             f"calibration; exit {status}; {minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""]
-    failed, summary = status != 0, []
-    for bench in benches:
+    """Each macro's seeds are one `signoff sim` of their own, so that one macro can be rerun (--benches)
+    while the other keeps its last recorded run; the document's block always holds both."""
+    chosen = arguments.benches.split(",") if arguments.benches else list(MISMATCH_BENCHES)
+    unknown = [bench for bench in chosen if bench not in MISMATCH_BENCHES]
+    if unknown:
+        raise SystemExit(f"records: {', '.join(unknown)}: not a test-mode mismatch bench ({', '.join(MISMATCH_BENCHES)})")
+    lines, failed, summary, cpu = [], False, [], 0.0
+    for bench in MISMATCH_BENCHES:
+        out = ROOT / "build/records" / f"test_mode_mismatch_{bench}"
+        arguments_ = [MISMATCH_CONFIG, bench, "--corner", "tt", "--samples", str(MISMATCH_SAMPLES), "-j", str(arguments.jobs),
+                      "--out", str(out.relative_to(ROOT))]
+        write_only = arguments.write_only or bench not in chosen
+        try:
+            status, text, seconds, wall, commit, jobs, arguments_ = sampled_run(f"test_mode_mismatch_{bench}", arguments_,
+                                                                              arguments.jobs, write_only)
+        except SystemExit as error:
+            failed = True
+            lines += [f"### {bench}", "", f"Not run: {error}.", ""]
+            summary.append(f"{bench} not run")
+            continue
+        cpu += 0 if write_only else seconds
         row, calibration = MISMATCH_BENCHES[bench]
         constant = json.loads((ROOT / calibration).read_text())["constant_db"]
-        table, bench_failed, worst, count, misses = mismatch_table(bench, run_folders(out, bench), verdicts.get(row), constant)
-        lines += table
-        failed |= bench_failed
+        table, bench_failed, worst, count, misses = mismatch_table(bench, run_folders(out, bench), row_lines(text).get(row), constant)
+        lines += table[:2] + [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}; exit {status}; "
+                              f"{minutes(seconds)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""] + table[2:]
+        failed |= status != 0 or bench_failed
         summary.append(f"{bench} worst {f'{worst:.3f} dB' if worst is not None else 'none'}, {count} of {MISMATCH_SAMPLES} seeds run, "
                        f"{len(misses)} missed{' (' + ', '.join(map(str, misses)) + ')' if misses else ''}")
-    write_block("doc/mismatch.md", "test_mode_mismatch", "\n".join(lines))
+    write_block("doc/mismatch.md", "test_mode_mismatch", "\n".join(lines).rstrip())
     print(f"records: test mode under mismatch: {'; '.join(summary)}; {'FAILED or missed' if failed else 'met'}, {minutes(cpu)} CPU min")
     return 1 if failed else 0
 
@@ -553,7 +565,7 @@ def main(argv):
     parser.add_argument("target", choices=["crossings", "isolation-corners", "powerup", "test-mode-mismatch"])
     parser.add_argument("--jobs", type=int, default=MAX_JOBS, help=f"runs side by side, at most {MAX_JOBS}")
     parser.add_argument("--corners", help="crossings only: these crossings")
-    parser.add_argument("--benches", help="crossings only: these benches")
+    parser.add_argument("--benches", help="crossings and test-mode-mismatch only: these benches")
     parser.add_argument("--write-only", action="store_true", help="run nothing: write the tables from the last recorded runs")
     arguments = parser.parse_args(argv[1:])
     target = {"crossings": crossings, "isolation-corners": isolation_corners, "powerup": powerup,
