@@ -24,7 +24,7 @@ Rgrid grid 0 1k
 
 * The configuration's Sparse solver: with KLU the -15 dBm run at tt stopped at 43.6 ns with
 * 'timestep too small' in the detector's npn13G2. At reltol 1e-5 the operating point at slow_cold
-* needs a 1e12 ohm shunt on every node (2.4 pA at 2.35 V), as the test-mode benches' KLU does.
+* needs a 1e12 ohm shunt on every node (2.4 pA at 2.35 V), as the test-mode benches have.
 .option rshunt=1e12
 .control
 set wr_singlescale

@@ -10,7 +10,8 @@
 .include combiner_drive.spice
 Xtester TEST tester_volts
 
-* KLU as in the test-mode benches: this run is the model's longest.
+* KLU with a 1e12 ohm shunt, not the configuration's Sparse: this run is the model's longest, and a
+* run that fails stops the model bench.
 .option klu rshunt=1e12
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ Xtester TEST tester_volts
 Ecn xdut.cn cn0 VCC 0 1
 Vcn cn0 0 SIN(0 {amp} 5.2e9)
 
-* KLU as in the test-mode benches, to pay for the combiner run's time
+* KLU with a 1e12 ohm shunt, not the configuration's Sparse, to pay for the combiner run's time
 .option klu rshunt=1e12
 .control
 set wr_singlescale

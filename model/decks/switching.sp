@@ -7,7 +7,7 @@
 .param vd=0.01
 .include $ROOT/benches/rig.spice
 .include quad.spice
-* KLU as in the test-mode benches, to pay for the combiner run's time
+* KLU with a 1e12 ohm shunt, not the configuration's Sparse, to pay for the combiner run's time
 .option klu rshunt=1e12
 .include switching_runs.spice
 .end
