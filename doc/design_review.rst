@@ -134,13 +134,13 @@ figures stand in the README with the run that made them. A finding still open is
    * - S1
      - tt: the model's OIP3 (14.6 dBm, its small-signal extrapolation) against the transistors' 8.0 dBm at -20 dBm a tone
      - high
-     - open: a block run of the quad and combiner with the LO switching, driven by ideal IF currents up to compression, is the next work on the model
-     - signoff/pending (model_two_tone); ``make two-tone`` (doc/characterisation.md)
+     - fixed: the quad and combiner's gain against drive from a block run with the LO switching (model/decks/combiner_rf.sp), and each gain curve fitted against its own compression so that the small drives fix its third-order term (the third attempt, design notes); the model prints oip3_m20_dbm and oip3_m15_dbm
+     - ``make two-tone`` at 5122385 (doc/characterisation.md): the model within 1 dB of the transistors at -25, -20 and -15 dBm a tone at the three corners on both macros, 0.76 dB at worst on tabard_upmix and 0.96 dB on tabard_upmix_se
    * - S2
      - -25 dBm a tone: the two-tone bench's IM3 lines within 5 dB of its floor
      - medium
-     - open: a fixed output step, a tighter reltol in that bench and a window of whole periods, with the OIP3 refused within 10 dB of the floor, next with S1
-     - signoff/pending (model_two_tone)
+     - fixed: a breakpoint every 5 ps and the same seven solver steps in each, reltol 1e-5, the FFT on the solver's own points over 40 ns; the bench prints its floor and both IM3 lines and refuses an OIP3 within 10 dB of the floor (benches/two_tones.spice, both macros)
+     - ``make two-tone`` at 5122385: floor -99.6 / -102.7 / -110.2 dBm at tt / slow_cold / fast_hot, IM3 at -25 dBm a tone 24.0 / 28.2 / 28.3 dB over it; tests/test_measure.py (the refusal)
    * - S3
      - fast_hot, 2.65 V, IF at -10 dBm: the quad on CN at 1.61 V
      - medium

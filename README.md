@@ -87,9 +87,10 @@ levels with the signals off (design notes).
 | TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.033 uA | 0.044 uA | 0.021 uA | gm_core extracted |
 | test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
 | test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
-| OIP3 | >= -2 dBm | 14.63 dBm | 13.59 dBm | 12.24 dBm | model |
+| OIP3 at -30 dBm a tone | >= -2 dBm | 12.88 dBm | 11.56 dBm | 10.32 dBm | model |
 | model gain against the transistors' (model 8.00 / 7.04 / 4.78 dB) | <= 0.5 dB | 0.26 dB | 0.35 dB | 0.02 dB | model against gm_core extracted |
-| OP1dB, printed | none | -1.29 dBm | -3.30 dBm | -1.86 dBm | model |
+| OIP3 at -20 / -15 dBm a tone, printed | none | 10.37 / 7.34 dBm | 7.65 / 4.33 dBm | 9.84 / 8.81 dBm | model |
+| OP1dB, printed | none | -1.57 dBm | -3.75 dBm | -1.67 dBm | model |
 | DSB noise figure (stretch; an estimate from .noise with the quad held switched) | <= 15 dB | 13.55 dB | 12.01 dB | 14.83 dB | model |
 
 The single-ended LO macro, tabard_upmix_se, in the same run (project rows at the specification's
@@ -125,11 +126,10 @@ extracted, the other cells schematic):
 - `make isolation-corners` at 003ec52: the 24 seeds at slow_cold, 32.17 dB worst (the
   architecture's 33 dB budget is missed on 4 seeds), and at fast_hot, 38.14 dB (doc/mismatch.md;
   this run read 20 LO periods, CI's bench now reads 10).
-- `make crossings` at 003ec52 (test_mode at 8258487): every row met at nine crossings of
-  process, passives, supply and temperature; the lowest gain is 3.76 dB (resistors and capacitors
-  wcs against fast, hot devices), the largest test-mode error 0.75 dB. Two test_mode entries
-  could not run under the bench's KLU solver and were run with Sparse outside the bench (0.13 and
-  0.35 dB; listed in `signoff/pending`). doc/crossings.md.
+- `make crossings` at 003ec52 (test_mode at 8258487, and at 02363dd for ff_hot_2v35 and
+  rc_wcs_ff_hot_2v65): every row met at nine crossings of process, passives, supply and
+  temperature; the lowest gain is 3.76 dB (resistors and capacitors wcs against fast, hot devices),
+  the largest test-mode error 0.75 dB. doc/crossings.md.
 - `make crossings CROSSINGS=tt_cap_wcs,tt_cap_bcs BENCHES=se_test_mode` at 8587c62: the
   single-ended macro's test mode at the two capacitance crossings, errors of 0.003 and 0.15 dB
   with its own calibration, readings settled to 0.55 % (doc/crossings.md).
@@ -137,9 +137,10 @@ extracted, the other cells schematic):
   (doc/crossings.md).
 - `make slow-powerup` at 9f42b9f: a 20 us VCC ramp with IREF present ends with the bias in its
   working state at every corner (VBQ 2.21 to 2.24 V, VCC current 11.8 to 12.6 mA); design notes.
-- `make two-tone` at 9f42b9f: at tt the transistors' OIP3 is 8.0 dBm at -20 dBm a tone (the model's
-  11.4 dBm at that level; lower drives read the bench's floor) and their OP1dB -1.9 dBm (the model's
-  -1.3 dBm); doc/characterisation.md, and the design notes on the difference.
+- `make two-tone` at 5122385: both macros' OIP3 at -25, -20 and -15 dBm a tone at the three
+  corners, beside the model's at the same drive (doc/characterisation.md). At tt the differential
+  macro reads 11.6, 10.5 and 7.5 dBm, and the model agrees within 1 dB everywhere (0.76 dB at worst
+  on tabard_upmix, 0.96 dB on tabard_upmix_se). OP1dB at tt is -1.9 dBm (the model's -1.6 dBm).
 - `make sparams` and `make operating-range` at 1893f86: the IF and RF return losses at the three
   corners, Touchstone files in build/sparams/, and the drive that keeps every npn13G2 under 1.5 V at
   fast_hot and 2.65 V (IF up to -13 dBm, LO up to +6 dBm); doc/characterisation.md.

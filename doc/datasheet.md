@@ -80,8 +80,8 @@ the other cells schematic.
 | conversion gain, model | 4.78 | 8.00 | 8.00 | dB | model | model |
 | model less transistors, magnitude | 0.02 | 0.26 | 0.35 | dB | model | model against transistors |
 | RF 3 dB band (LO moved, IF 300 MHz) | | 5.0 to 5.5 | | GHz | records (`make gain-frequency`) | transistors, extracted |
-| OIP3 | 12.24 | 14.63 | 14.63 | dBm | model | model |
-| OP1dB | -3.30 | -1.29 | -1.29 | dBm | model | model |
+| OIP3 at -30 dBm a tone | 10.32 | 12.88 | 12.88 | dBm | model | model |
+| OP1dB | -3.75 | -1.57 | -1.57 | dBm | model | model |
 | DSB noise figure (estimate from .noise) | 12.01 | 13.55 | 14.83 | dB | model | model |
 | LO-RF isolation, worst of 24 mismatch seeds | 32.17 | 35.29 | 38.14 | dB | CI (tt); records (`make isolation-corners`, slow_cold and fast_hot) | transistors, extracted |
 | LO at RFOUT, no mismatch | -78.7 | -74.3 | -70.1 | dBm | records (`make gain-frequency`) | transistors, extracted |
@@ -201,12 +201,18 @@ sources and probes on inner nodes:
   the common-mode branch to the 2xLO trap) and every load on CN in those admittances. Its Norton
   equivalent at CN (eq. 3 and 4) gives V(CN) = i (1 - 1/D) Z_out / 2 for the quad's differential
   current i;
+- the quad and combiner's large-signal gain, V(CN) at 5.2 GHz per ampere of the quad's 300 MHz input
+  current, from one transient with the LO switching and an ideal current into the quad's emitters
+  stepped through five levels up to 0.9 of if_gm's largest current;
 - the follower's gain into the pad and 50 ohm, small-signal from 4 to 6.5 GHz and large-signal at
   5.2 GHz over seven CN amplitudes.
 
 The chain is then vid = divider x v_oc, i = gm(vid) through the IF curve, |s1| i at 5.2 GHz, V(CN)
-through the combiner, and the follower's gain. OIP3 is a two-tone (275 and 325 MHz, -30 dBm each)
-through the same curves, OP1dB a single tone stepped up. The paper's two elements alone
+through the combiner, and the follower's gain. The two large-signal curves scale CN's envelope, each
+fitted as an even series whose points are weighed against their own compression, so that the small
+drives fix its third-order term. OIP3 is a two-tone (275 and 325 MHz) through the same curves, at
+-30 dBm a tone for the oip3 row and at -20 and -15 dBm a tone as the two-tone bench reads it; OP1dB
+is a single tone stepped up. The paper's two elements alone
 (L_S = 2.3 nH and the series branch of 51.7 fF at tt) would resonate near 10.3 GHz; the node
 admittances bring the combiner to 5.01 to 5.47 GHz over the corners, and without them the 5.2 GHz gain would be 16 to 18 dB
 lower. The noise figure is an estimate: ngspice has no periodic noise analysis, so .noise runs
@@ -242,13 +248,23 @@ same figures). There s1 is 0.571,
 the transistors' 7.57, 6.51 and 4.64 dB in the same bench. The largest difference, 0.44 dB at
 slow_cold, is mostly the differential model's own 0.35 dB there.
 
-Against the transistors at tt (`make two-tone`, records, extracted): the output power sweep agrees
-within 0.35 dB up to -9 dBm of IF, and OP1dB is -1.9 dBm on the transistors against -1.3 dBm in
-the model. The transistors' two-tone reads its IM3 products only at -20 dBm a tone (below, they sit
-at the bench's floor near -78 dBm), where OIP3 is 8.0 dBm on the transistors and 11.4 dBm in the
-model. Saving each stage's currents shows that the combiner node adds 4 to 7 dB of IM3 to the quad's
-current while the LO runs, which none of the model's short block runs holds; the design notes give
-the split. The OIP3 row's margin covers the difference: the specification asks for at least -2 dBm.
+Against the transistors (`make two-tone` at 5122385, records, extracted), on both macros at the
+three corners, the model's OIP3 agrees within 1 dB at -25, -20 and -15 dBm a tone (0.76 dB at
+worst on tabard_upmix, 0.96 dB on tabard_upmix_se). At tt the output power sweep agrees within
+0.3 dB up to -9 dBm of IF, and OP1dB is -1.9 dBm on the transistors against -1.6 dBm in the model.
+OIP3 falls as the drive rises, because fifth-order products add to the third-order ones, so each
+OIP3 below names its drive:
+
+| OIP3 | tt | slow_cold | fast_hot | run | view |
+|---|---|---|---|---|---|
+| -25 dBm a tone, transistors | 11.62 dBm | 9.67 dBm | 9.44 dBm | records (`make two-tone`) | transistors, extracted |
+| -20 dBm a tone, transistors | 10.48 dBm | 8.38 dBm | 9.58 dBm | records (`make two-tone`) | transistors, extracted |
+| -15 dBm a tone, transistors | 7.50 dBm | 4.54 dBm | 9.11 dBm | records (`make two-tone`) | transistors, extracted |
+| -30 dBm a tone, model (the oip3 row) | 12.88 dBm | 11.56 dBm | 10.32 dBm | model bench | model |
+| -20 dBm a tone, model | 10.37 dBm | 7.65 dBm | 9.84 dBm | model bench | model |
+| -15 dBm a tone, model | 7.34 dBm | 4.33 dBm | 8.81 dBm | model bench | model |
+
+The single-ended macro's transistors read within 0.2 dB of these (doc/characterisation.md).
 
 ## Test-mode procedure
 The tester supplies the IF and the LO as in normal operation, holds RST_N and TEST_EN high, and
@@ -288,13 +304,15 @@ from the tt run of the test_mode bench (`signoff sim signoff/tabard_upmix.toml t
 extracted, commit 0f02ba5), against the simulated conversion gain of the same run (7.738 dB), and it
 refuses readings whose residual drift is over the limit. It is committed in
 measure/test_mode_calibration.json with its run.
+The bench has since moved from the KLU solver to Sparse, which reads the same tt run within
+0.001 dB (0.0008 dB at 02363dd), so the constant was kept.
 
 The error to expect, estimate less simulated gain, as a magnitude:
 
 | case | error | run |
 |---|---|---|
 | tt, slow_cold, fast_hot | 0.00, 0.17, 0.38 dB | CI, extracted |
-| nine crossings of process, passives, supply and temperature | 0.01 to 0.75 dB | records (`make crossings`, test_mode at 8258487), extracted; two crossings run with Sparse outside the bench |
+| nine crossings of process, passives, supply and temperature | 0.01 to 0.75 dB | records (`make crossings`, test_mode at 8258487, and at 02363dd for ff_hot_2v35 and rc_wcs_ff_hot_2v65), extracted |
 | 8 fixed mismatch seeds at tt | 0.03 to 0.21 dB | records (`make test-mode-mismatch` at 4909341), extracted |
 
 The specification's limit is 1.5 dB at every corner. Note that the estimate divides by the
@@ -330,8 +348,8 @@ Using Lumped Rat-Race Hybrid and Current Combiner", IEEE Microwave and Wireless 
 |---|---|---|---|
 | technology, supply | GaInP/GaAs HBT, 5 V | SG13G2 SiGe HBT, 2.5 V | |
 | conversion gain | 1 dB | 7.74 dB | CI, extracted |
-| OP1dB | -10 dBm | -1.9 dBm (model -1.3 dBm) | records (`make two-tone`), extracted |
-| OIP3 | 2 dBm | 8.0 dBm at -20 dBm a tone (model 14.6 dBm) | records (`make two-tone`), extracted; model |
+| OP1dB | -10 dBm | -1.9 dBm (model -1.6 dBm) | records (`make two-tone`), extracted |
+| OIP3 | 2 dBm | 10.5 dBm at -20 dBm a tone (model 10.4 dBm) | records (`make two-tone`), extracted; model |
 | LO-RF isolation | 38 dB | 35.3 dB worst of 24 seeds, 44.7 dB median | CI, extracted |
 | output return loss at 5.2 GHz | 23 dB | 13.2 dB | records (`make sparams`), extracted |
 | mixer core current | 2.3 mA | 3 mA (if_gm tail) | design value: 30 units of the 100 uA reference |

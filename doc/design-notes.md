@@ -278,7 +278,7 @@ so the transistors' compression is not a settling artefact. Fix: the follower's 
 measured at 5.2 GHz over seven CN amplitudes (follower_rf) and applied to CN's RF envelope; the
 model then compresses 0.80 dB at -9 dBm and puts OP1dB at -1.3 dBm.
 
-**The model's OIP3 is 3 dB over the transistors' at -20 dBm a tone, and not mended.** Records at tt
+**The model's OIP3 was 3 dB over the transistors' at -20 dBm a tone (first attempt).** Records at tt
 (`make two-tone`, doc/characterisation.md): the transistors' two-tone gives 8.0 dBm at -20 dBm a tone,
 the model 11.4 dBm at the same level (its -30 dBm figure, which the oip3 row judges, is higher
 again). At -30 and -25 dBm a tone the transistors' IM3 lines sit near -78 dBm whatever the level,
@@ -291,8 +291,52 @@ third-order slope. So the combiner node adds 4 to 7 dB of IM3 to the quad's curr
 off, 0.41 V of 5.2 GHz on CN from injected currents shows no compression of CN's impedance (403.5
 against 403.9 ohm), nor with the quad's bases held at VBQ +- 0.225 V (409.6 against 408.8 ohm): the
 node is nonlinear only while the LO switches the quad, which no short block run of the model holds.
-Not mended: the model's oip3 row stays on its block runs, and its margin covers the difference
-(12.2 to 14.6 dBm over the corners against at least -2 dBm, and the transistors' 8.0 dBm at tt).
+Not mended by that attempt. The -78 dBm "floor" and the steep IM3 slope were later found to be the
+bench's own (the next note), so the split above rests on a bench that read its products wrong.
+
+**The two-tone bench's floor was its own.** Bench runs (two_tone, tt, gm_core extracted): with the
+solver's variable steps interpolated onto the FFT's 5 ps grid at reltol 1e-4, the products at -30
+and -25 dBm a tone sat near -78 dBm whatever the drive. Two fixes failed on the way. tmax at the
+5 ps sample step with the truncation-error control off kept the floor at -78 dBm, because the
+steps were too coarse at the LO's edges. A breakpoint on every sample with variable steps between
+them lowered the floor, but read the IM3 lines 3 dB low at -25 dBm (2 dB low at reltol 3e-6), an
+error that the empty bins do not show. Fix (benches/two_tones.spice): a PWL triangle puts a
+breakpoint every 5 ps, tmax 1.25 ps with trtol 1e6 solves every 5 ps with the same seven steps,
+reltol is 1e-5, and the FFT takes the solver's own points over 40 ns (no interpolation). The floor,
+the highest line at 5.15, 5.20 and 5.25 GHz where only products above tenth order fall, is -99.6
+dBm at tt, and at -25 dBm a tone the IM3 lines stand 24 dB over it. Halving the steps moved the
+lines 0.2 dB. With KLU the -15 dBm run stopped at 43.6 ns ("timestep too small"), and at reltol 1e-5
+slow_cold lost its operating point until the 1e12 ohm shunt was added, so the bench runs on Sparse
+with the shunt. The transistors' IM3 now rises 15.7 dB from -25 to -20 dBm a tone at tt, close to
+third order.
+
+**The model's second attempt: the quad and combiner from a switching block run.** model/decks/
+combiner_rf.sp drives an ideal 300 MHz current into the quad's emitters, the LO switching and the
+if_gm's collectors at their DC, at 0.1, 0.3, 0.5, 0.7 and 0.9 of if_gm's largest current (about
+3.1 mA), and reads CN's 5.2 GHz line at each. This curve replaced the quad's DC collector curve.
+Failures met while building it:
+- At reltol 1e-4 the run showed about 1 degree of AM-PM in steps, the solver's own (0.3 degree at
+  1e-5). Fixed 2 ps steps mended it and halved the run; 1 ps steps gave the same curve to 0.01 dB.
+- Amplitudes in amperes put the fit's A^6 column under least squares' cut-off, so the fit dropped
+  its top term. The fit now scales the amplitudes to the largest.
+- The quad's current taken from CN's whole envelope carried the beat with the image. Only the upper
+  sideband is used now.
+- Fixed drive levels up to 2.6 mA did not reach fast_hot's compression point, so OP1dB failed. The
+  levels are now fractions of if_gm's largest current.
+Against the transistors (`make two-tone`, runs at afd7c52 and 83efe3c) the model came within 1 dB
+at -20 and -15 dBm a tone, but read 2.0 to 2.7 dB high at -25 dBm at every corner and 1.4 dB high
+at fast_hot at -20 dBm.
+
+**The model's third attempt: each gain curve weighed against its own compression.** Recomputing the
+model from that record's block runs with one fit changed at a time (scratch script) showed that the
+follower's curve, not the combiner's, set the model's small-signal IM3. Its fit over 0.02 to 0.78 V
+was unweighted, so the top points fixed its A^2 term. Changing only the follower fit's order moved
+the model's OIP3 at -25 dBm a tone from 7.7 to 13.6 dBm at tt. Fix (model/mixer.py, even_fit): each
+point's residual is divided by its own A^2, so the small drives fix c_1 and the large ones the
+higher terms. On the same block runs the model then lies within 0.76 dB of the transistors at all
+nine corner and level pairs, and OP1dB moves by 0.01 dB at tt. `make two-tone` at 5122385 (the
+record in doc/characterisation.md) confirms it: within 0.76 dB on the differential macro and 0.96 dB
+on the single-ended one at every corner and level, both largest at fast_hot and -25 dBm a tone.
 
 **Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V): with
 the IF at -10 dBm the quad devices on CN peak at 1.606 to 1.609 V for any LO from 0 to +6 dBm.
