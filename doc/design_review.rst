@@ -169,8 +169,8 @@ figures stand in the README with the run that made them. A finding still open is
    * - S8
      - tt, 24 fixed seeds: no operating point for the test_mode bench on seeds 14 and 15
      - medium
-     - open: the cause found and the DC solution made unique, then the mismatch record on all 24 seeds, next with S1
-     - signoff/pending (test_mode_klu_crossings); ``make test-mode-mismatch`` (seeds 1-8)
+     - fixed: the cause was the KLU solver, not the circuit (Sparse finds one working state on all 24 seeds and the nine crossings, each loop cut at EN, VBQ and VBIF crosses zero once, and which dies KLU fails moves with any small change to the deck; design notes); the test-mode procedure runs on Sparse with its shunt, and no circuit changed
+     - ``make test-mode-mismatch`` at c3f846e (doc/mismatch.md): 24 of 24 seeds on both macros, worst 0.267 dB on tabard_upmix and 0.292 dB on tabard_upmix_se; ``make crossings`` at 02363dd: ff_hot_2v35 and rc_wcs_ff_hot_2v65 0.13 and 0.35 dB
    * - Q1
      - the single-ended LO's 6.3 mA return through the shared 0.1 nH ground: about 30 dB of isolation before mismatch
      - high

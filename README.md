@@ -120,9 +120,10 @@ se_conversion 194, dvdd_absent 175, stability 82, power 53, logic_flow 43; gm_co
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):
 
-- `make test-mode-mismatch` at 4909341: test-mode error on 8 fixed mismatch seeds at tt, 0.21 dB
-  worst (doc/mismatch.md). The same run before the estimate divided by the detector's own drop
-  (003ec52) gave 2.41 dB on one seed: design review R3, doc/design-notes.md.
+- `make test-mode-mismatch` at c3f846e: the test-mode error of both macros on the 24 fixed seeds
+  of the isolation row at tt, every seed run: 0.267 dB worst on tabard_upmix and 0.292 dB on
+  tabard_upmix_se (doc/mismatch.md). The estimator before it divided by the detector's own drop
+  gave 2.41 dB on one seed (003ec52): design review R3, doc/design-notes.md.
 - `make isolation-corners` at 003ec52: the 24 seeds at slow_cold, 32.17 dB worst (the
   architecture's 33 dB budget is missed on 4 seeds), and at fast_hot, 38.14 dB (doc/mismatch.md;
   this run read 20 LO periods, CI's bench now reads 10).

@@ -313,7 +313,7 @@ The error to expect, estimate less simulated gain, as a magnitude:
 |---|---|---|
 | tt, slow_cold, fast_hot | 0.00, 0.17, 0.38 dB | CI, extracted |
 | nine crossings of process, passives, supply and temperature | 0.01 to 0.75 dB | records (`make crossings`, test_mode at 8258487, and at 02363dd for ff_hot_2v35 and rc_wcs_ff_hot_2v65), extracted |
-| 8 fixed mismatch seeds at tt | 0.03 to 0.21 dB | records (`make test-mode-mismatch` at 4909341), extracted |
+| 24 fixed mismatch seeds at tt | 0.03 to 0.27 dB | records (`make test-mode-mismatch` at c3f846e), extracted |
 
 The specification's limit is 1.5 dB at every corner. Note that the estimate divides by the
 detector's own IF-off drop and not by the reference branch: the reference devices are not the
@@ -328,7 +328,8 @@ at 4.9 and then 5.5 GHz, and has its own calibration constant of 43.9052 dB. It 
 bench (`signoff sim signoff/tabard_upmix.toml se_test_mode --corner tt --out
 /tmp/runs/h_testmode/se_tt`, extracted, commit 0efa76d) against that run's simulated gain of
 7.568 dB. It is committed in measure/test_mode_calibration_se.json with its run, and the estimator
-refuses the other macro's file. The two constants differ by 0.01 dB.
+refuses the other macro's file. The two constants differ by 0.01 dB. On Sparse, which the bench
+now uses, the same tt run reads 0.0006 dB from it (02363dd).
 
 | case | error | residual drift | run |
 |---|---|---|---|
@@ -336,6 +337,7 @@ refuses the other macro's file. The two constants differ by 0.01 dB.
 | slow_cold | 0.17 dB | 0.49 % | CI, extracted (first `signoff sim signoff/tabard_upmix.toml se_test_mode --corner slow_cold` at 8587c62, the same figures) |
 | fast_hot | 0.37 dB | 0.40 % | CI, extracted (first `signoff sim signoff/tabard_upmix.toml se_test_mode --corner fast_hot` at 8587c62, the same figures) |
 | capacitance at wcs and at bcs (tt_cap_wcs, tt_cap_bcs) | 0.003, 0.15 dB | 0.55, 0.23 % | records (`make crossings`, se_test_mode at 8587c62), extracted |
+| 24 fixed mismatch seeds at tt | 0.001 to 0.292 dB | | records (`make test-mode-mismatch` at c3f846e), extracted |
 
 The limits are those of the differential macro, 1.5 dB and 2 %, at every corner.
 
