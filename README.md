@@ -53,10 +53,11 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from one run unless it names another: the CI run of commit 09aa6ad (`.ci/run`
-on a clean clone with an empty HOME, 25 Dec 2026: 25 min 4 s on 8 cores, 131 CPU minutes, the two
-configurations side by side; the CI run of 7a44608, after the model's two switching decks came to
-share their runs, gave an identical values.csv in 25 min 26 s and 133 CPU minutes). In every bench of both macros gm_core (if_gm, the quad and C_1) is
+Every figure below is from one run unless it names another: the CI run of commit f395f4d (`.ci/run`
+on a clean clone with an empty HOME, 26 Dec 2026: 32 min 17 s on 8 cores, 159.7 CPU minutes, the
+two configurations side by side, against at most 35 minutes and 160 CPU minutes). The test-mode
+benches now run on Sparse and the model bench holds the combiner's switching run, which took CI
+from the 133 CPU minutes of the run of 7a44608 to this. In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
 are not drawn. The model's rows come from its benches in the same run: block runs of the same
@@ -64,11 +65,9 @@ netlists at each corner, and the macro's own conversion gain beside them (doc/da
 describes the model). Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C.
 Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macros' configuration (34 of 34 spec
 items), with every row met and the four planted faults caught (the layout's in gm_core; a circuit
-slip on the power row, the logic's and the model's in the macros' configuration). Against the CI run
-of 528580e the differential macro's gains and test-mode errors differ in the last digit given here
-and its supply spur at slow_cold by 0.7 dB. Its circuits did not change: its benches' board was
-regrouped into subcircuits shared with the single-ended macro's, and dvdd_absent now holds its
-levels with the signals off (design notes).
+slip on the power row, the logic's and the model's in the macros' configuration). No circuit
+changed since the CI run of 7a44608: the figures from the transistors are that run's within the
+last digit given here, and the model's OIP3 and OP1dB are new (design notes).
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
@@ -112,10 +111,10 @@ limits, and the budgets of its LO path; LO 0 dBm available from 50 ohm):
 | model gain against the transistors' (model 7.86 / 6.94 / 4.59 dB) | <= 0.5 dB | 0.30 dB | 0.44 dB | 0.05 dB | model against gm_core extracted |
 
 CI's cost by bench in that run (wall seconds of its runs, summed over corners and samples, which
-run side by side): test_mode 1005, isolation 917, se_test_mode 901, model 777, se_isolation 696,
-powerup 472, vce_safety 408, se_model 369, se_vce_safety 369, conversion 301, supply_spur 244,
-se_conversion 194, dvdd_absent 175, stability 82, power 53, logic_flow 43; gm_core's configuration
-272 more.
+run side by side): test_mode 1590, se_test_mode 1457, isolation 991, model 896, se_isolation 750,
+powerup 501, vce_safety 436, se_vce_safety 415, se_model 394, conversion 345, supply_spur 249,
+se_conversion 209, dvdd_absent 184, stability 89, power 64, logic_flow 42; gm_core's configuration
+286 more. The planted faults' reruns took 551 s.
 
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):
