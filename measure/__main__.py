@@ -1,5 +1,5 @@
 import sys
 
-from .figures import main
+from .run import main
 
 sys.exit(main(sys.argv))

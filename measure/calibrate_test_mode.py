@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 from . import MeasureError
-from .figures import F_RF, IF_AVAILABLE_DBM, _last_window
+from .tones import F_RF, IF_AVAILABLE_DBM, last_window
 from .testmode import CALIBRATIONS, raw_estimate_db, readings_from_runs
 
 DRIFT_LIMIT_PCT = 2.0  # the project's test_mode_settling and se_test_mode_settling rows
@@ -60,7 +60,7 @@ def calibrate(folder, bench, commit):
     unsettled = {name: round(value, 3) for name, value in drifts.items() if value > DRIFT_LIMIT_PCT}
     if unsettled:
         raise MeasureError(f"readings not settled to {DRIFT_LIMIT_PCT} % of their change: {unsettled}")
-    gain = _last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
+    gain = last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
     raw, f0 = raw_estimate_db(readings, TYPICAL_C)
     return {"generated_by": "python3 -m measure.calibrate_test_mode", "bench": bench, "command": command,
             "run": str(folder), "commit": commit, "corner": f"{TYPICAL} (extracted gm_core, {command})",

@@ -7,29 +7,16 @@ grid, so that window is coherent.
 
 import json
 import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import MeasureError
+from .tones import F_IF, F_IMAGE, F_LO, F_LO2, F_LO4, F_RF, IF_AVAILABLE_DBM, LO_AVAILABLE_DBM, WINDOW, last_window
 from .waves import dbm, grid_samples, phasors, read_wrdata, tone_amplitude, tones_dbm, window
 
-WINDOW = 10e-9          # s, coherent for every tone on the 100 MHz grid
-F_IF = 300e6
-F_RF, F_LO, F_IMAGE = 5.2e9, 4.9e9, 4.6e9
-F_LO2, F_LO4 = 9.8e9, 19.6e9
 ISOLATION_PERIODS = 10  # of the LO: the isolation window, coherent for the LO and its harmonics
-IF_AVAILABLE_DBM = -30.0  # the specification's IF: -30 dBm available
-LO_AVAILABLE_DBM = 0.0    # the specification's LO: 0 dBm available
 SPUR_FREQUENCIES = (4.8e9, 5.0e9, 5.1e9, 5.3e9)
-
-
-def _last_window(path, node, frequencies):
-    data = read_wrdata(path)
-    end = data["time"][-1]
-    return tones_dbm(path, node, end - WINDOW, WINDOW, frequencies)
 
 
 def conversion(folder):
@@ -39,7 +26,7 @@ def conversion(folder):
 
 
 def conversion_tones(path):
-    tones = _last_window(path, "v(rfload)", (F_RF, F_LO, F_IMAGE, F_LO2, F_LO4))
+    tones = last_window(path, "v(rfload)", (F_RF, F_LO, F_IMAGE, F_LO2, F_LO4))
     return {"gain_db": tones[F_RF] - IF_AVAILABLE_DBM, "rf_dbm": tones[F_RF],
             "lo_leak_dbm": tones[F_LO], "image_dbm": tones[F_IMAGE],
             "image_dbc": tones[F_IMAGE] - tones[F_RF], "lo2_dbc": tones[F_LO2] - tones[F_RF],
@@ -119,7 +106,7 @@ def conversion_swept(folder, lo_frequency):
     available IF power, with the LO leak and the image LO - 300 MHz at RFOUT."""
     lo = float(lo_frequency)
     rf, image = lo + F_IF, lo - F_IF
-    tones = _last_window(Path(folder) / "conversion.dat", "v(rfload)", (rf, lo, image))
+    tones = last_window(Path(folder) / "conversion.dat", "v(rfload)", (rf, lo, image))
     return {"gain_db": tones[rf] - IF_AVAILABLE_DBM, "rf_dbm": tones[rf], "rf_ghz": rf / 1e9,
             "lo_leak_dbm": tones[lo], "image_dbm": tones[image], "image_dbc": tones[image] - tones[rf]}
 
@@ -128,8 +115,8 @@ def core_conversion(folder):
     """The drawn core's conversion: CN's 5.2 GHz voltage as power in 50 ohm over the available IF
     power (the follower's loss left out), and the gain at RFOUT."""
     path = Path(folder) / "core_conversion.dat"
-    cn = _last_window(path, "v(cn)", (F_RF,))[F_RF]
-    rf = _last_window(path, "v(rfload)", (F_RF,))[F_RF]
+    cn = last_window(path, "v(cn)", (F_RF,))[F_RF]
+    rf = last_window(path, "v(rfload)", (F_RF,))[F_RF]
     return {"cn_gain_db": cn - IF_AVAILABLE_DBM, "gain_db": rf - IF_AVAILABLE_DBM}
 
 
@@ -208,7 +195,7 @@ def worst_spur(wanted_dbm, spurs_dbm):
 
 def supply_spur(folder):
     """The highest of the spurs at 4.8, 5.0, 5.1 and 5.3 GHz in dBc of the wanted 5.2 GHz tone."""
-    tones = _last_window(Path(folder) / "supply_spur.dat", "v(rfload)", (F_RF, *SPUR_FREQUENCIES))
+    tones = last_window(Path(folder) / "supply_spur.dat", "v(rfload)", (F_RF, *SPUR_FREQUENCIES))
     if tones[F_RF] < IF_AVAILABLE_DBM - 30:
         raise MeasureError(f"the wanted tone is {tones[F_RF]:.1f} dBm: the mixer is not converting, so dBc means nothing")
     dbc, frequency = worst_spur(tones[F_RF], {f: tones[f] for f in SPUR_FREQUENCIES})
@@ -333,43 +320,3 @@ def power(folder):
 BENCHES = {"conversion": conversion, "se_conversion": se_conversion, "two_tone": two_tone, "core_conversion": core_conversion, "isolation": isolation, "supply_spur": supply_spur,
            "stability": stability, "power": power}
 SWEPT_BENCHES = {"conversion_swept": conversion_swept, "se_lo_balun": se_lo_balun}
-
-
-def show(figures):
-    lines = []
-    for name, value in figures.items():
-        lines.append(f"{name} = {value:.6g}" if isinstance(value, (int, float)) else f"* {name}: {value}")
-    return "\n".join(lines)
-
-
-def main(argv):
-    if len(argv) < 2:
-        raise SystemExit("usage: python3 -m measure BENCH [FOLDER]")
-    bench, folder = argv[1], Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        if bench in ("test_mode", "se_test_mode"):
-            from .testmode import test_mode
-            figures = test_mode(folder, bench=bench)
-        elif bench in SWEPT_BENCHES:
-            # The LO frequency comes from signoff's environment, set by `--at lo_freq=...`.
-            if not os.environ.get("SIGNOFF_LO_FREQ"):
-                raise MeasureError("no LO frequency: run this bench with --at lo_freq=F")
-            try:
-                lo_frequency = float(os.environ["SIGNOFF_LO_FREQ"])
-            except ValueError:
-                raise MeasureError(f"the LO frequency {os.environ['SIGNOFF_LO_FREQ']!r} is not a number") from None
-            figures = SWEPT_BENCHES[bench](folder, lo_frequency)
-        elif bench in ("vce_safety", "powerup"):
-            probes = Path(os.environ.get("ROOT", ".")) / "build/benches/hbt_probes.json"
-            figures = (vce_safety if bench == "vce_safety" else powerup)(folder, probes)
-        elif bench in BENCHES:
-            figures = BENCHES[bench](folder)
-        else:
-            raise MeasureError(f"no bench {bench}; the benches are {', '.join(sorted([*BENCHES, *SWEPT_BENCHES, 'vce_safety', 'powerup', 'test_mode', 'se_test_mode']))}")
-    except MeasureError as error:
-        if isinstance(error, ReadingRefused):
-            print(show(error.figures))
-        print(f"measure {bench}: {error}", file=sys.stderr)
-        return 1
-    print(show(figures))
-    return 0

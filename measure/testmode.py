@@ -45,6 +45,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import MeasureError
+from .tones import F_RF, IF_AVAILABLE_DBM, last_window
 from .waves import read_wrdata
 
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
@@ -238,8 +239,6 @@ def estimate(readings, temperature_c, simulated_gain_db, constant_db):
 
 
 def test_mode(folder, temperature_c=None, constant_db=None, bench="test_mode"):
-    from .figures import F_RF, IF_AVAILABLE_DBM, _last_window
-
     folder = Path(folder)
     if temperature_c is None:
         if "SIGNOFF_TEMP" not in os.environ:
@@ -250,7 +249,7 @@ def test_mode(folder, temperature_c=None, constant_db=None, bench="test_mode"):
     readings, drifts = readings_from_runs(folder)
     (folder / "readings.txt").write_text(f"* {bench} readings on TEST, volts (measure/testmode.py)\n" +
                                          "".join(f"{name} = {readings[name]:.9g}\n" for name in READINGS))
-    gain = _last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
+    gain = last_window(folder / "tm_gain.dat", "v(rfload)", (F_RF,))[F_RF] - IF_AVAILABLE_DBM
     constant = calibration_db(CALIBRATIONS[bench], bench) if constant_db is None else constant_db
     result = estimate(readings, temperature_c, gain, constant)
     result["settle_drift_pct"] = max(drifts.values())

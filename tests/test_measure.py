@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure import figures, waves
+from measure import figures, run, waves
 
 
 def write_wrdata(path, columns):
@@ -212,7 +212,7 @@ def test_missing_vector_fails(tmp_path):
 
 
 def test_cli_fails_on_missing_input(tmp_path, capsys):
-    assert figures.main(["measure", "conversion", str(tmp_path)]) == 1
+    assert run.main(["measure", "conversion", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
 
 
@@ -251,7 +251,7 @@ def test_two_tone_refuses_products_near_the_floor(tmp_path, capsys):
         figures.two_tone(tmp_path)
     assert refused.value.figures["im3_over_floor_db"] == pytest.approx(9, abs=1e-3)
     assert "oip3_dbm" not in refused.value.figures
-    assert figures.main(["measure", "two_tone", str(tmp_path)]) == 1
+    assert run.main(["measure", "two_tone", str(tmp_path)]) == 1
     out, err = capsys.readouterr()
     assert "floor_dbm = -97" in out and "im3_low_dbm = -80" in out and "oip3" not in out
     assert "no OIP3" in err
@@ -307,12 +307,12 @@ def test_conversion_swept_cli_needs_the_lo(tmp_path, monkeypatch, capsys):
     t = run_time()
     write_wrdata(tmp_path / "conversion.dat", {"time": t, "v(rfload)": sine(t, 0.01, 5.2e9)})
     monkeypatch.delenv("SIGNOFF_LO_FREQ", raising=False)
-    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 1
+    assert run.main(["measure", "conversion_swept", str(tmp_path)]) == 1
     assert "no LO frequency" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9 GHz")
-    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 1
+    assert run.main(["measure", "conversion_swept", str(tmp_path)]) == 1
     monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9e9")
-    assert figures.main(["measure", "conversion_swept", str(tmp_path)]) == 0
+    assert run.main(["measure", "conversion_swept", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["rf_dbm"]) == pytest.approx(waves.dbm(0.01), abs=0.02)
 
@@ -476,8 +476,8 @@ def test_se_lo_balun_bad_input_fails(tmp_path):
 def test_se_lo_balun_cli_needs_the_lo(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "se_lo_balun.dat", balun_run(4.9e9, pad_ratio=0.6))
     monkeypatch.delenv("SIGNOFF_LO_FREQ", raising=False)
-    assert figures.main(["measure", "se_lo_balun", str(tmp_path)]) == 1
+    assert run.main(["measure", "se_lo_balun", str(tmp_path)]) == 1
     assert "--at lo_freq" in capsys.readouterr().err
     monkeypatch.setenv("SIGNOFF_LO_FREQ", "4.9e9")
-    assert figures.main(["measure", "se_lo_balun", str(tmp_path)]) == 0
+    assert run.main(["measure", "se_lo_balun", str(tmp_path)]) == 0
     assert "lo_return_loss_db = 13.9" in capsys.readouterr().out

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import MeasureError, figures
+from measure import MeasureError, run
 from measure import calibrate_test_mode as calibrate
 from measure import testmode as tm
 
@@ -233,7 +233,7 @@ def test_measure_prints_the_single_ended_figures(tmp_path, monkeypatch, capsys):
     path.write_text(json.dumps(calibrate.calibrate(typical_run(tmp_path), "se_test_mode", "abc1234")))
     monkeypatch.setitem(tm.CALIBRATIONS, "se_test_mode", path)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert figures.main(["measure", "se_test_mode", str(tmp_path / "out/spec/se_test_mode/tt")]) == 0
+    assert run.main(["measure", "se_test_mode", str(tmp_path / "out/spec/se_test_mode/tt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["estimate_error_db"]) < 0.05
     assert float(printed["settle_drift_pct"]) < 0.01

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.figures import BALUN_PERIODS, F_IF, WINDOW  # noqa: E402
+from measure.figures import BALUN_PERIODS  # noqa: E402
+from measure.tones import F_IF, WINDOW  # noqa: E402
 from measure.waves import line_spectrum, read_wrdata, window  # noqa: E402
 from tools.records import (MAIN_CONFIG, MAX_JOBS, VIEW, minutes, row_lines, run_figures,  # noqa: E402
                            run_folders, sampled_run, side_by_side, write_block)
