@@ -6,11 +6,10 @@ S {}
 E {}
 T {gm_core: the drawn signal core, IF transconductor, Gilbert quad and combiner capacitors in one layout (layout/gm_core.tcl)} -260 -240 0 0 0.4 0.4 {}
 T {if_gm: 24 npn13G2 a side, each with its own rsil Re, common centroid; 3 mA sg13_lv tail; 100 ohm rppd termination
-(sizes and reasons in xschem/if_gm.py)} -120 -150 0 0 0.2 0.2 {}
-T {quad: four switches of two npn13G2 each, common centroid
-(xschem/quad.py)} 300 -150 0 0 0.2 0.2 {}
+(each cell's sizes and their reasons are on its own sheet)} -120 -150 0 0 0.2 0.2 {}
+T {quad: four switches of two npn13G2 each, common centroid} 300 -150 0 0 0.2 0.2 {}
 T {c1: C_1 in two opposite halves, CA and CB to the
-common-mode node CM (xschem/c1.py)} 700 -70 0 0 0.2 0.2 {}
+common-mode node CM} 700 -70 0 0 0.2 0.2 {}
 T {EP, EN: if_gm collectors into the quad emitters} 110 -40 0 0 0.15 0.15 {}
 T {CP, CN to the shunt L_S (ind_q10, outside the core); CM to the 0.55 nH 2xLO trap} 760 240 0 0 0.2 0.2 {}
 C {ipin.sym} -260 0 0 0 {name=p1 lab=IFP}
