@@ -15,8 +15,8 @@
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export TMPDIR ?= /tmp
-CELLS := $(basename $(notdir $(wildcard xschem/*.py)))
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/gm_core.spice build/xschem/lo_balun.spice
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -27,16 +27,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: netlists layout logic probes
 
 netlists: $(NETLISTS)
-build/xschem/%.spice: xschem/%.py tools/schgen.py tools/netlist.sh
+build/xschem/%.spice: xschem/%.sch xschem/%.sym tools/netlist.sh
 	tools/netlist.sh $*
 
-# the drawn core's hand-drawn schematic, over the three cells it instances
-build/xschem/gm_core.spice: xschem/gm_core.sch xschem/gm_core.sym build/xschem/if_gm.spice build/xschem/quad.spice build/xschem/c1.spice
-	tools/netlist.sh gm_core
-
-# the single-ended macro's LO balun, drawn by hand
-build/xschem/lo_balun.spice: xschem/lo_balun.sch xschem/lo_balun.sym
-	tools/netlist.sh lo_balun
+# the drawn core instances three cells
+build/xschem/gm_core.spice: xschem/if_gm.sch xschem/if_gm.sym xschem/quad.sch xschem/quad.sym xschem/c1.sch xschem/c1.sym
 
 layout: build/layout/gm_core.gds
 build/layout/gm_core.gds: layout/gm_core.tcl layout/if_gm.tcl layout/quad.tcl layout/c1.tcl

@@ -1,18 +1,14 @@
 #!/usr/bin/env bash
-# Types out xschem/NAME.sch and .sym from xschem/NAME.py (where the cell is described there), then
-# netlists the schematic with xschem into build/xschem/NAME.spice (.subckt NAME and those of its
-# children, the kit's device cards). Usage: tools/netlist.sh NAME...
+# Netlists the schematic xschem/NAME.sch with xschem into build/xschem/NAME.spice (.subckt NAME and
+# those of its children, the kit's device cards). Usage: tools/netlist.sh NAME...
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 export PDK=ihp-sg13g2
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 mkdir -p "$root/build/xschem" "${HOME:-/tmp}/.xschem"
 for name in "$@"; do
-  # a cell described in NAME.py has its schematic typed out; a hand-drawn NAME.sch is netlisted as it is
-  if [ -f "$root/xschem/$name.py" ]; then
-    python3 "$root/tools/schgen.py" "$root/xschem/$name.py"
-  elif [ ! -f "$root/xschem/$name.sch" ]; then
-    echo "netlist.sh: no xschem/$name.py or xschem/$name.sch" >&2; exit 1
+  if [ ! -f "$root/xschem/$name.sch" ]; then
+    echo "netlist.sh: no xschem/$name.sch" >&2; exit 1
   fi
   rm -f "$root/build/xschem/$name.spice"
   (cd "$root/xschem" && xschem -n -s -q -x --rcfile "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" \

@@ -77,9 +77,7 @@ def source_state():
         raise SystemExit("records: not a git tree, so the runs cannot name their commit")
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                              capture_output=True, text=True).stdout.split("\n")
-    # make writes the machine's path into the generated .sch and .sym, which no run reads.
-    changed = [line[3:] for line in changed if line.strip() and not line[3:].startswith("doc/")
-               and not re.fullmatch(r"xschem/\w+\.(sch|sym)", line[3:])]
+    changed = [line[3:] for line in changed if line.strip() and not line[3:].startswith("doc/")]
     return head.stdout.strip() + (f" with local changes to {', '.join(changed)}" if changed else "")
 
 
