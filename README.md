@@ -208,14 +208,14 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
 ## Layout of the repository
 | folder | what |
 |---|---|
-| xschem/ | leaf cells: NAME.py (the hand-written description, each size with its reason), NAME.sch and NAME.sym generated from it by tools/schgen.py; gm_core.sch and gm_core.sym (the drawn core) and lo_balun.sch and lo_balun.sym (the single-ended macro's balun capacitors), drawn by hand |
+| xschem/ | every cell's schematic NAME.sch and symbol NAME.sym, drawn by hand with wires and the reason for each size beside its device: the leaf cells, gm_core (the drawn core over if_gm, quad and c1) and lo_balun (the single-ended macro's balun capacitors) |
 | layout/ | the drawn core in Magic Tcl: gm_core.tcl places and routes if_gm.tcl, quad.tcl and c1.tcl |
 | spice/ | hand-written levels: ind_q10 (a lumped inductor, Q 10 at 5.2 GHz: L_S, the 2xLO trap and the balun's inductors), upmix_core, tabard_upmix (the macro), tabard_upmix_se (the single-ended LO macro) |
 | rtl/, logic/ | tm_ctrl in SystemVerilog, its synthesis, its self-checking Icarus bench, its OpenROAD flow and timing script |
 | benches/ | the ngspice decks, the board around the die (board.spice, with both macros' LO) and the shared rigs (rig.spice, rig_se.spice) |
 | measure/ | figures from the benches' output (numpy FFT, envelope, peak Vce, power, the test-mode estimate, the ports' S-parameters), with tests in tests/ |
 | model/ | the error-and-noise model: its block decks (model/decks/), their runs and reading (blocks.py), the equations (mixer.py), the benches' commands (`python3 -m model`, and `python3 -m model single_ended` for the single-ended macro's gain) |
-| tools/ | the schematic generator, xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the balun's fit (lo_balun_fit.py), the recorded runs, the layout picture, the bench timer |
+| tools/ | xschem netlisting, the gate-to-SPICE script, the macro's HBT probes, the own layout rules, the DR9 headroom run, the balun's fit (lo_balun_fit.py), the recorded runs, the layout picture, the bench timer |
 | signoff/ | the two sign-off configurations (the macro, kind models; gm_core, kind analog), the locked limits' copy, the pending list |
 | records/ | the configurations of the recorded runs (the crossings as corners, test mode under mismatch, the two-tone, the ports, the characterisation sweeps, the slow power-up) |
 | tests/ | the Python tests; cases/ (the own rules' cases, written at test time), faults/ (the planted faults' patches) |
@@ -226,5 +226,6 @@ MOS junction areas: the kit's MOS subcircuits (sg13_lv_* and sg13_hv_*) compute 
 from w and ng, with the kit's diffusion lengths, whenever a schematic gives none; the leaf cells
 rely on that and give none, so every MOS carries its junctions. The blocks that are not drawn carry
 estimated wire loads (cparasitic on the named nets, each with its reason); gm_core's come from its
-extraction. The leaf schematics are still generated grids of labelled devices (design review R6,
-in `signoff/pending`).
+extraction. Matched repeated devices are xschem instance arrays whose elements keep one instance
+each in the netlist (`Q[1..47..2]` gives XQ1, XQ3 ... XQ47), because the kit draws mismatch per
+instance, in the order of the netlist.
