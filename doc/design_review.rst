@@ -164,8 +164,8 @@ figures stand in the README with the run that made them. A finding still open is
    * - S7
      - measure/figures.py and measure/testmode.py import each other
      - low
-     - open: the shared constants and the window into one module, with the redrawn schematics
-     - (code structure)
+     - fixed: the benches' tones, drives and window in measure/tones.py, which both import; the command line in measure/run.py (commit 86158b9)
+     - tests/test_measure.py and tests/test_testmode.py through measure.run; CI's values.csv (the same figures)
    * - S8
      - tt, 24 fixed seeds: no operating point for the test_mode bench on seeds 14 and 15
      - medium
