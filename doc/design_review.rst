@@ -104,8 +104,8 @@ figures stand in the README with the run that made them. A finding still open is
    * - R6
      - the leaf schematics are grids of labelled devices without wires
      - low
-     - none yet: the leaf cells are redrawn once the specification is built; gm_core, new here, is drawn with wires
-     - signoff/pending (schematics_redrawn)
+     - fixed: every leaf cell drawn by hand in xschem with wires, matched devices as instance arrays (design notes, schematics)
+     - Netgen on each cell's old and new netlists (design notes); CI's values.csv against the run before
    * - P1
      - the extracted core is flat, so probes with dotted schematic paths fail
      - high
@@ -159,8 +159,8 @@ figures stand in the README with the run that made them. A finding still open is
    * - S6
      - a schematic writer types the leaf cells out as grids of labelled devices
      - medium
-     - open: every leaf cell redrawn in xschem by hand and the writer removed; lo_balun, new here, is drawn by hand
-     - signoff/pending (schematics_redrawn)
+     - fixed: tools/schgen.py and the Python descriptions removed; tools/netlist.sh netlists each hand-drawn sheet as it stands
+     - Netgen on each cell's old and new netlists (design notes); CI's values.csv against the run before
    * - S7
      - measure/figures.py and measure/testmode.py import each other
      - low

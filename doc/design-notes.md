@@ -412,6 +412,75 @@ Fix: lo_balun holds the three cap_cmim and their wire loads, and tabard_upmix_se
 ind_q10 between its pins, as upmix_core places L_S outside gm_core. The same run then gave the
 figures of the table above.
 
+## Schematics
+
+**The leaf schematics were typed out by a script (design review R6 and S6).** tools/schgen.py
+wrote each leaf cell from a Python description as a grid of devices with a net label on every pin
+and no wires; in bias (60 devices) and det (64) no current could be followed. Fix: every leaf cell
+is drawn by hand in xschem, in signal flow with wires, VCC at the top and VSS at the bottom, with
+the reason for each size beside its device. tools/schgen.py and the descriptions are gone, and
+tools/netlist.sh netlists each .sch as it stands.
+
+- Matched repeated devices are instance arrays written with `..` ranges: `Q[1..47..2]` and
+  `Q[2..48..2]` (if_gm's two sides), `RE[...]`, `QA[1..2]` to `QD[1..2]` (the quad's switches),
+  `QF[1..6]` (ef_buf), `QM`, `QL`, `QT` and `QRT` (det), `MR[1..3]` and `MNB[1..2]` (bias). xschem
+  writes one line an element under the old names (XQ1, XQ3 ...). A `[1:6]` range would give XQF[1]
+  and nets such as E[1], which ngspice cannot read in v().
+- The kit draws each device's mismatch in the order of the netlist, so every cell that the benches
+  simulate from its schematic keeps its old device order, and its netlist is the old one line for
+  line. Matched devices that are not next to each other in that order stay separate instances
+  (det's detector and reference twins, bias's MT0 and MT1). Only gm_core's cells changed their
+  order, to draw each side of the pair and each switch of the quad as one array: the benches
+  simulate gm_core extracted, and LVS does not depend on order.
+- A wire's own `lab=` does not name a net in xschem; every internal net needs a label symbol, or it
+  comes out as net1 (met in lvl_shift and if_gm's tail while drawing).
+- xschem's vdd and gnd symbols are global labels and add `.GLOBAL` lines; the sheets use plain labels.
+
+The netlists before (`make netlists` at 7eebe53, the last commit with the writer) and after
+(e398469) were compared cell by cell with
+`netgen -batch lvs "CELL_old.spice CELL" "build/xschem/CELL.spice CELL" $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl CELL.txt`
+and with a plain diff of their text, the `** sch_path` line aside. Netgen merges parallel devices
+and does not compare cparasitic loads; the text diff covers both.
+
+| cell | device lines | Netgen | netlist text |
+|---|---|---|---|
+| if_gm | 99 | match uniquely | the same lines in another order |
+| quad | 8 | match uniquely | the same lines in another order |
+| c1 | 4 | match uniquely | identical |
+| gm_core (the three above) | 114 | match uniquely | the same lines in another order |
+| lo_in | 10 | match uniquely | identical |
+| ef_buf | 14 | match uniquely | identical |
+| bias | 60 | match uniquely | identical |
+| det | 64 | match uniquely | identical |
+| test_sw | 27 | match uniquely | identical |
+| lvl_shift | 14 | match uniquely | identical |
+| decap | 8 | match uniquely | identical |
+
+lo_balun was drawn by hand before and did not change. The planted faults of ef_buf and bias now
+patch the drawn sheets (MSINK m=160, MNS w=100u); applied to a copy and netlisted, each changes
+only that device's line.
+
+**What the descriptions said that the sheets do not.** Most of it stands in the notes above; the
+rest is here.
+- c1: the 0.55 nH trap takes the combiner nodes' common-mode impedance at 9.8 GHz from about 50 to
+  about 4 ohm (AC run at tt) and stays low at 11 GHz, the 2xLO of the test mode's 5.5 GHz LO.
+- lo_in: the tap halves the swing at the bases (0.21 to 0.105 V pk a side), which takes 2xLO at
+  RFOUT down by 6.7 dB and 4xLO by 12 dB for 0.4 dB of gain. Its 12.5 ohm source keeps the base
+  drive independent of the quad's input capacitance at every corner.
+- bias: the keep-alive's detector is MPK, a 1/10 copy of the mirror, against MNK's 3 to 4.7 uA
+  from VCAS. Without IREF MPK gives 1 uA, IOK stays low and MSW feeds about 10 uA through RKA into
+  VTAIL; with IREF MPK gives 10 uA and the keep-alive is off, so IREF alone sets every current.
+  VBQ = 0.5 VCC + 0.14 V + Vbe(quad, 0.375 mA), fitted at tt over 2.35 to 2.65 V with a 3.5 uA base
+  load: R1/(R1 + R2 || R3) = 0.788 sets the Vbe weight and R2/(R2 + R3) = 0.253 the slope, so K
+  comes from resistor ratios. RCAS carries about 20 uA always, so VCAS (Vgs + Vbe) and VDB need no
+  IREF.
+- decap: with 1.6 nH in the supply loop, 20 pF on VCC directly is about 1.2 ohm at 5.2 GHz, and
+  102 pF through 3.3 ohm (Z0 = sqrt(1.6 nH / 120 pF), about 3.7 ohm) puts the resonance near
+  400 MHz at Q about 1.2, at most 1.8 over capacitance +-10 % and resistance +-20 %. DVDD: 4 pF
+  directly and 24 pF through 6.7 ohm, about 800 MHz at Q about 1.5.
+- lvl_shift: MP2 is twice MP1, so it outruns the always-on MN3 at the weakest crossing; with DVDD
+  absent nothing pulls Z up and MN3 holds Y low.
+
 ## Layout
 
 **pSD.j at the if_gm tail.** Layout run (if_gm alone): 60 errors. Magic's MOS generator with its own
