@@ -97,12 +97,12 @@ N 220 0 280 0 {lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l4 lab=VSS}
 N 580 0 520 0 {lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l5 lab=VSS}
-T {Q1 ... Q48: Nx 1 at 62.5 uA each (1.5 mA a side
-over 24); Nx 1 keeps Cbc and Ccs on OUTP and
-OUTN small} 780 -40 0 0 0.2 0.2 {}
-T {RE1 ... RE48: 1445 ohm rsil each (18 + 7 x 104/0.51),
-24 in parallel make Re = 60 ohm a side: gm ~ 1/(re + Re)
-sets the gain and the IIP3; w 0.5 um keeps them short} 780 60 0 0 0.2 0.2 {}
+T {Q1 ... Q48: Nx 1 at 62.5 uA each,
+small Cbc and Ccs on OUTP and OUTN} 250 -95 0 0 0.2 0.2 {}
+T {RE1 ... RE48: 1445 ohm rsil each
+(18 + 7 x 104/0.51); 24 in parallel
+make Re = 60 ohm a side, and
+gm ~ 1/(re + Re) sets the gain and IIP3} 20 240 0 0 0.2 0.2 {}
 T {MTAIL: 30 units of the bias block's VTAIL unit
 (10u / 0.5u, ng 2, at 100 uA), so 3 mA; Vds >= 0.3 V
 from VBIF. Its mismatch is common mode.} 500 300 0 0 0.2 0.2 {}
