@@ -105,7 +105,7 @@ figures stand in the README with the run that made them. A finding still open is
      - the leaf schematics are grids of labelled devices without wires
      - low
      - fixed: every leaf cell drawn by hand in xschem with wires, matched devices as instance arrays (design notes, schematics)
-     - Netgen on each cell's old and new netlists (design notes); CI's values.csv against the run before
+     - Netgen on each cell's old and new netlists (design notes); the CI runs of 800b187 and c9656ef, whose values.csv equal that of f395f4d on both configurations
    * - P1
      - the extracted core is flat, so probes with dotted schematic paths fail
      - high
@@ -160,7 +160,7 @@ figures stand in the README with the run that made them. A finding still open is
      - a schematic writer types the leaf cells out as grids of labelled devices
      - medium
      - fixed: tools/schgen.py and the Python descriptions removed; tools/netlist.sh netlists each hand-drawn sheet as it stands
-     - Netgen on each cell's old and new netlists (design notes); CI's values.csv against the run before
+     - Netgen on each cell's old and new netlists (design notes); the CI runs of 800b187 and c9656ef, whose values.csv equal that of f395f4d on both configurations
    * - S7
      - measure/figures.py and measure/testmode.py import each other
      - low

@@ -53,11 +53,16 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from one run unless it names another: the CI run of commit f395f4d (`.ci/run`
-on a clean clone with an empty HOME, 26 Dec 2026: 32 min 17 s on 8 cores, 159.7 CPU minutes, the
-two configurations side by side, against at most 35 minutes and 160 CPU minutes). The test-mode
-benches now run on Sparse and the model bench holds the combiner's switching run, which took CI
-from the 133 CPU minutes of the run of 7a44608 to this. In every bench of both macros gm_core (if_gm, the quad and C_1) is
+Every figure below is from one run unless it names another: the CI run of commit c9656ef (`.ci/run`
+on a clean clone with an empty HOME, 26 Dec 2026: 32 min 51 s on 8 cores, 163.9 CPU minutes, the
+two configurations side by side). That is over the budget of at most 160 CPU minutes (35 minutes
+on 8 cores): the run of 800b187 an hour earlier, with the same netlists and the same figures, took
+30 min 36 s and 152.0 CPU minutes, so the margin lies inside the machine's spread from run to run
+(`signoff/pending`, ci_cpu_budget). Both runs' values.csv equal, figure for figure, that of the CI
+run of f395f4d (32 min 17 s, 159.7 CPU minutes) for both configurations: the redrawn schematics
+give the same netlists (design notes). The test-mode benches run on Sparse and the model bench
+holds the combiner's switching run, which took CI from the 133 CPU minutes of the run of 7a44608
+to about this. In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
 are not drawn. The model's rows come from its benches in the same run: block runs of the same
@@ -111,10 +116,11 @@ limits, and the budgets of its LO path; LO 0 dBm available from 50 ohm):
 | model gain against the transistors' (model 7.86 / 6.94 / 4.59 dB) | <= 0.5 dB | 0.30 dB | 0.44 dB | 0.05 dB | model against gm_core extracted |
 
 CI's cost by bench in that run (wall seconds of its runs, summed over corners and samples, which
-run side by side): test_mode 1590, se_test_mode 1457, isolation 991, model 896, se_isolation 750,
-powerup 501, vce_safety 436, se_vce_safety 415, se_model 394, conversion 345, supply_spur 249,
-se_conversion 209, dvdd_absent 184, stability 89, power 64, logic_flow 42; gm_core's configuration
-286 more. The planted faults' reruns took 551 s.
+run side by side): test_mode 1597, se_test_mode 1435, isolation 1110, model 915, se_isolation 782,
+powerup 539, vce_safety 432, se_vce_safety 411, conversion 398, se_model 390, supply_spur 257,
+se_conversion 228, dvdd_absent 187, stability 85, power 57, logic_flow 43; gm_core's configuration
+360 more. The planted faults' reruns took 552 s. The same benches summed 8204 s in the run of
+800b187 against 8865 s here.
 
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):

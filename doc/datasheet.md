@@ -18,10 +18,11 @@ lumped inductors with a Q of 10 at 5.2 GHz, outside the drawn core.
 ## Where the figures come from
 We name each figure's run and view in the tables. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit f395f4d, which runs `signoff run` on both
-  configurations (26 Dec 2026, SIGNOFF PASS on both). Its transistor figures are those of the
-  earlier CI runs of 09aa6ad and 7a44608 within the last digit given; its model's OIP3 and OP1dB
-  are new (the model's combiner run and fit). The macro's benches run at the three corners below.
+- **CI**: `.ci/run` on a clean clone of commit c9656ef, which runs `signoff run` on both
+  configurations (26 Dec 2026, SIGNOFF PASS on both). Its values.csv equals that of the CI runs of
+  800b187 and f395f4d figure for figure (the schematics were redrawn with the same netlists), and its transistor
+  figures are those of the earlier CI runs of 09aa6ad and 7a44608 within the last digit given. The
+  macro's benches run at the three corners below.
 - **model**: the model bench of the same CI run (`python3 -m model`, signoff's bench `model`). The
   model takes its parameters from block runs of the same netlist at the same corner and is
   described below. Its figures are the model's, except the macro's own conversion gain, which the

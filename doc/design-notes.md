@@ -458,7 +458,9 @@ and does not compare cparasitic loads; the text diff covers both.
 
 lo_balun was drawn by hand before and did not change. The planted faults of ef_buf and bias now
 patch the drawn sheets (MSINK m=160, MNS w=100u); applied to a copy and netlisted, each changes
-only that device's line.
+only that device's line. The CI runs of 800b187 and c9656ef (the same netlists; two reason texts moved
+on if_gm's sheet) gave values.csv equal, figure for figure, to that of the CI run of f395f4d on
+both configurations, and caught all four planted faults.
 
 **What the descriptions said that the sheets do not.** Most of it stands in the notes above; the
 rest is here.
@@ -609,3 +611,13 @@ large at 0 V, so the IF and LO run at VCC. The short bench still catches a real 
 scratch copies of the tt run, 1 Mohm from TEST to VSS reads 2.68 uA, and 2 Mohm from TEST to VCC
 reads 1.32 uA, at the 0 V level only. S1 held closed reads 21 mA at 0 V but only 0.26 uA at VCC, so
 all three levels stay in the bench.
+
+**CI over its 160 CPU minutes on an unchanged circuit.** CI runs of 800b187 and c9656ef, half an
+hour apart, on the same netlists and giving the same values.csv: 30 min 36 s and 152.0 CPU minutes,
+then 32 min 51 s and 163.9. The same decks ran, and most took longer the second time (conversion
+25 %, isolation 16 %, powerup 14 %, model 4 %; power and stability the same), their sum 8204 s
+against 8865 s, so the cause is the machine's speed from run to run, not the work. The budget of
+the architecture (at most 160 CPU minutes, design review Q5) had 0.3 CPU minutes of margin at
+f395f4d, inside that spread. Not fixed here: this issue changed no bench, and the figures had to
+stay the same. The combiner trim and the clamp, which add rows, must first free CPU time; the
+item stands in signoff/pending (ci_cpu_budget).
