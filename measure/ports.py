@@ -16,12 +16,11 @@ import numpy as np
 import skrf
 
 from . import MeasureError
+from .tones import F_IF, F_RF, WINDOW
 from .waves import read_table, read_wrdata, window
 
 R_BOARD = 50.0          # ohm: each board resistor at a port (benches/board.spice), and the reference
-F_IF, F_RF = 300e6, 5.2e9
 RETURN_LOSS_FLOOR = 10.0  # dB: the band edges are where the return loss falls below this
-WINDOW = 10e-9          # s: the probe run's coherent window, its last 10 ns
 PORTS = ("ifp", "ifn", "rfout")
 BOARD_NODES = ("v(xboard.xif.bp)", "v(xboard.xif.bn)", "v(rfload)")
 PAD_NODES = ("v(ifp)", "v(ifn)", "v(rfout)")
