@@ -57,8 +57,9 @@ Every figure below is from one run unless it names another: the CI run of commit
 on a clean clone with an empty HOME, 26 Dec 2026: 32 min 51 s on 8 cores, 163.9 CPU minutes, the
 two configurations side by side). That is over the budget of at most 160 CPU minutes (35 minutes
 on 8 cores): the run of 800b187 an hour earlier, with the same netlists and the same figures, took
-30 min 36 s and 152.0 CPU minutes, and the run of 0d4a394 after it 32 min 57 s and 163.2, so the
-margin lies inside the machine's spread from run to run (`signoff/pending`, ci_cpu_budget). Both runs' values.csv equal, figure for figure, that of the CI
+30 min 36 s and 152.0 CPU minutes, and the runs of 0d4a394 and 42f5301 after it 32 min 57 s and
+163.2, then 34 min 33 s and 174.2, so the margin lies inside the machine's spread from run to run
+(`signoff/pending`, ci_cpu_budget). Both runs' values.csv equal, figure for figure, that of the CI
 run of f395f4d (32 min 17 s, 159.7 CPU minutes) for both configurations: the redrawn schematics
 give the same netlists (design notes). The test-mode benches run on Sparse and the model bench
 holds the combiner's switching run, which took CI from the 133 CPU minutes of the run of 7a44608

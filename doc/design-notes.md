@@ -616,8 +616,9 @@ all three levels stay in the bench.
 hour apart, on the same netlists and giving the same values.csv: 30 min 36 s and 152.0 CPU minutes,
 then 32 min 51 s and 163.9. The same decks ran, and most took longer the second time (conversion
 25 %, isolation 16 %, powerup 14 %, model 4 %; power and stability the same), their sum 8204 s
-against 8865 s, so the cause is the machine's speed from run to run, not the work. A third run, of
-0d4a394 (records only), took 32 min 57 s and 163.2 CPU minutes, with the same values.csv. The budget of
+against 8865 s, so the cause is the machine's speed from run to run, not the work. Two later runs, of
+0d4a394 (records only) and 42f5301 (an import in measure/ports.py), took 32 min 57 s and 163.2,
+then 34 min 33 s and 174.2 CPU minutes (bench sum 9432 s), each with the same values.csv. The budget of
 the architecture (at most 160 CPU minutes, design review Q5) had 0.3 CPU minutes of margin at
 f395f4d, inside that spread. Not fixed here: this issue changed no bench, and the figures had to
 stay the same. The combiner trim and the clamp, which add rows, must first free CPU time; the
