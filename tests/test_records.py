@@ -109,3 +109,27 @@ def test_mismatch_refuses_an_unknown_bench():
     arguments = SimpleNamespace(benches="test_mode,conversion", jobs=1, write_only=True)
     with pytest.raises(SystemExit, match="conversion: not a test-mode mismatch bench"):
         records.test_mode_mismatch(arguments)
+
+
+@pytest.mark.parametrize("name, corner, settings", [
+    ("tt_ramp_1e-08_vdd_2.65", "tt", {"ramp": 1e-8, "vdd": 2.65}),
+    ("slow_cold_cycle_1.0_ramp_1e-08_vdd_2.65", "slow_cold", {"cycle": 1.0, "ramp": 1e-8, "vdd": 2.65}),
+    ("fast_hot_cycle_1.0_ramp_1e-08_temp_-40.0_vdd_2.65", "fast_hot", {"cycle": 1.0, "ramp": 1e-8, "temp": -40.0, "vdd": 2.65}),
+])
+def test_powerup_case_known_answer(tmp_path, name, corner, settings):
+    assert records.powerup_case(tmp_path / name) == (corner, settings)
+
+
+def test_powerup_labels():
+    assert records.powerup_label({"ramp": 1e-7, "vdd": 2.65}) == "100 ns ramp"
+    assert records.powerup_label({"cycle": 1.0, "ramp": 1e-8, "temp": -40.0}) == "dropout of 0.5 us, back in 10 ns, -40 C"
+
+
+@pytest.mark.parametrize("name", ["warm_ramp_1e-08_vdd_2.65", "tt_cycle_1.0_vdd_2.65", "tt"])
+def test_powerup_case_refuses_a_garbled_name(tmp_path, name):
+    with pytest.raises(records.MeasureError):
+        records.powerup_case(tmp_path / name)
+
+
+def test_powerup_label_names_another_dropout():
+    assert records.powerup_label({"cycle": 1.0, "off": 2e-6, "ramp": 1e-8}) == "dropout of 2 us, back in 10 ns"

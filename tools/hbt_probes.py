@@ -24,7 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP, TOP_INSTANCE = "tabard_upmix", "xdut"
 CORE = f"{TOP_INSTANCE}.xcore.xgmc"  # the drawn core's instance; EP and EN are its nets
-KIT_LEAVES = re.compile(r"(?i)^(sg13_\w+|rppd|rsil|rhigh|cap_cmim|cparasitic|sg13g2_\w+)$")
+KIT_LEAVES = re.compile(r"(?i)^(sg13_\w+|rppd|rsil|rhigh|cap_cmim|cparasitic|schottky_nbl1|sg13g2_\w+)$")
 
 
 def read_subcircuits(paths):

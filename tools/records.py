@@ -422,30 +422,58 @@ def block_peaks(folder, probes):
     return peaks
 
 
+POWERUP_ROWS = ("vce_peak_powerup", "vce_peak_power_cycle", "vce_peak_power_cycle_ff_cold")
+POWERUP_RUNS = 10
+RUN_SETTING = re.compile(r"_(cycle|off|ramp|temp|vdd)_([-+0-9.e]+)")
+
+
+def powerup_case(folder):
+    """(corner, settings) of one power-up run, from its folder's name (tt_cycle_1.0_ramp_1e-08_vdd_2.65)."""
+    corners = sorted(SIGNOFF_CORNERS.split(","), key=len, reverse=True)
+    corner = next((name for name in corners if folder.name.startswith(name + "_")), None)
+    if corner is None:
+        raise MeasureError(f"{folder.name}: no corner of {SIGNOFF_CORNERS} in the run's name")
+    settings = {key: float(value) for key, value in RUN_SETTING.findall(folder.name[len(corner):])}
+    if "ramp" not in settings:
+        raise MeasureError(f"{folder.name}: no ramp in the run's name")
+    return corner, settings
+
+
+def powerup_label(settings):
+    ramp = f"{settings['ramp'] * 1e9:g} ns"
+    # the deck's default dropout is 0.5 us
+    label = f"dropout of {settings.get('off', 0.5e-6) * 1e6:g} us, back in {ramp}" if settings.get("cycle") else f"{ramp} ramp"
+    return label + (f", {settings['temp']:g} C" if "temp" in settings else "")
+
+
 def powerup(arguments):
     out = ROOT / "build/records/powerup"
-    arguments_ = [POWERUP_CONFIG, "powerup", "--corner", SIGNOFF_CORNERS, "-j", str(arguments.jobs),
-                  "--out", str(out.relative_to(ROOT))]
+    arguments_ = [POWERUP_CONFIG, "powerup", "-j", str(arguments.jobs), "--out", str(out.relative_to(ROOT))]
     status, text, cpu, wall, commit, jobs, arguments_ = sampled_run("powerup", arguments_, arguments.jobs, arguments.write_only)
-    verdict = row_lines(text).get("vce_peak_powerup")
+    verdicts = row_lines(text)
     lines = [f"Run: `signoff sim {' '.join(arguments_)}` at {commit}, {VIEW}; exit {status}; "
-             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", "",
-             f"signoff's verdict on vce_peak_powerup (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.",
-             "", "| corner | ramp | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
+             f"{minutes(cpu)} CPU min in {minutes(wall)} min of wall time, {side_by_side(jobs)}.", ""]
+    for row in POWERUP_ROWS:
+        verdict = verdicts.get(row)
+        lines.append(f"- signoff's verdict on {row} (at most 1.5 V): {verdict[0] + ', ' + verdict[1] if verdict else 'none printed'}.")
+    lines += ["", "| corner | case | peak Vce | device | at | highest Vce in each block (over 1.5 V) |", "|---|---|---|---|---|---|"]
+    failed = status != 0 or any(row not in verdicts or verdicts[row][0] != "met" for row in POWERUP_ROWS)
     corner_order = SIGNOFF_CORNERS.split(",")
-    def run_order(folder):
-        corner, _, rest = folder.name.partition("_ramp_")
-        return (corner_order.index(corner) if corner in corner_order else len(corner_order), float(rest.split("_")[0] or 0))
-
-    folders = sorted(run_folders(out, "powerup"), key=run_order)
-    failed = status != 0 or verdict is None or verdict[0] != "met" or len(folders) != 6
+    cases = []
+    for folder in run_folders(out, "powerup"):
+        try:
+            corner, settings = powerup_case(folder)
+        except MeasureError as error:
+            lines.append(f"| ? | {folder.name} | failed: {error} | | | |")
+            failed = True
+            continue
+        cases.append(((corner_order.index(corner), settings.get("cycle", 0), "temp" in settings, settings["ramp"]), corner, settings, folder))
+    failed = failed or len(cases) != POWERUP_RUNS
     probes = ROOT / "build/benches/hbt_probes.json"
-    for folder in folders:
+    for _, corner, settings, folder in sorted(cases, key=lambda case: case[0]):
         figures, notes = run_figures(folder)
-        corner = folder.name.split("_ramp_")[0]
-        ramp = re.search(r"ramp_([0-9.e+-]+)", folder.name)
         if "vce_peak_v" not in figures:
-            lines.append(f"| {corner} | {ramp.group(1) if ramp else '?'} | failed: no figure | | | |")
+            lines.append(f"| {corner} | {powerup_label(settings)} | failed: no figure | | | |")
             failed = True
             continue
         try:
@@ -454,7 +482,7 @@ def powerup(arguments):
                     for block, (volts, device, ns) in sorted(peaks.items(), key=lambda item: -item[1][0]) if volts > 1.5]
         except MeasureError as error:
             over, failed = [f"failed: {error}"], True
-        lines.append(f"| {corner} | {float(ramp.group(1)) * 1e9:g} ns | {figures['vce_peak_v']:.3f} V | "
+        lines.append(f"| {corner} | {powerup_label(settings)} | {figures['vce_peak_v']:.3f} V | "
                      f"{notes.get('worst_device', '?')} | {figures.get('peak_time_ns', float('nan')):.1f} ns | "
                      f"{'; '.join(over) or 'none'} |")
     write_block("doc/crossings.md", "powerup", "\n".join(lines))

@@ -10,7 +10,8 @@ the VBIF stack, IDET and the pull-up of EN. VBIF is a replica of one if_gm devic
 VBQ = 0.5 VCC + 0.14 V + Vbe(quad) is set by resistor ratios. VCAS and VDB come from an always-on branch on VCC and need no IREF.
 IREP is a 1:10 replica of the if_gm tail, an open drain for test_sw.
 Without IREF the keep-alive feeds ~10 uA into VTAIL, so every core HBT conducts. EN stays high until the VBIF stack carries about half its current,
-and while it is high MSU charges VBIF and MNH holds VBQ ~0.15 V low.} -400 -1720 0 0 0.2 0.2 {}
+and while it is high MSE charges VBIF and MNH holds VBQ ~0.15 V low. A fast VCC step lifts KICK through CEK, and MSU then charges VBIF as fast as
+CQ1 carries VBQ up. DKC stops KICK near -0.4 V when VCC falls and RK returns it to VSS, so a power-up after a dropout gets nearly the same kick.} -400 -1720 0 0 0.2 0.2 {}
 
 T {IREF and the VTAIL unit} -380 -480 0 0 0.3 0.3 {}
 T {IREP replica} 520 -480 0 0 0.3 0.3 {}
@@ -18,7 +19,7 @@ T {mirror reference} 1060 -1380 0 0 0.3 0.3 {}
 T {start-up keep-alive} 1600 -1380 0 0 0.3 0.3 {}
 T {VSINK} 2580 -1380 0 0 0.3 0.3 {}
 T {VBIF replica stack} 3140 -1380 0 0 0.3 0.3 {}
-T {EN, VBIF charger} 3640 -1380 0 0 0.3 0.3 {}
+T {EN and KICK, VBIF chargers} 3640 -1380 0 0 0.3 0.3 {}
 T {VDB and VCAS, always on} 4760 -1380 0 0 0.3 0.3 {}
 T {VBQ chain and hold} 5760 -1380 0 0 0.3 0.3 {}
 
@@ -516,7 +517,7 @@ N 4300 -800 4300 -830 {lab=VCC}
 N 4300 -830 4300 -860 {lab=VCC}
 C {lab_pin.sym} 4300 -860 0 0 {name=l36 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4260 -800 0 0 {name=l37 sig_type=std_logic lab=VSS}
-N 4100 -700 4520 -700 {lab=EN}
+N 4100 -700 4300 -700 {lab=EN}
 N 4300 -770 4300 -700 {lab=EN}
 T {always-on ~1 uA pull-up: EN follows
 VCC up, low on the keep-alive alone} 4340 -940 0 0 0.2 0.2 {}
@@ -561,23 +562,26 @@ N 3740 -790 3740 -830 {lab=VCC}
 C {lab_pin.sym} 3740 -830 0 0 {name=l41 sig_type=std_logic lab=VCC}
 N 3740 -760 3640 -760 {lab=VSS}
 C {lab_pin.sym} 3640 -760 0 0 {name=l42 sig_type=std_logic lab=VSS}
-N 3780 -760 4100 -760 {lab=EN}
+N 3780 -760 3840 -760 {lab=KICK}
+C {lab_pin.sym} 3840 -760 0 1 {name=l60 sig_type=std_logic lab=KICK}
 N 3740 -730 3740 -600 {lab=VBIF}
-T {VBIF charger, a follower from EN:
-~20 mA into the IF DC blocks while
-the stack carries less than ~50 %} 3560 -930 0 0 0.2 0.2 {}
+T {VBIF charger, a follower from KICK:
+~20 mA into the IF DC blocks for
+about 50 ns after a fast VCC step} 3560 -930 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 4520 -760 2 0 {name=CEK
 model=cap_cmim
 spiceprefix=X
 m=1
-w=82u
-l=82u}
+w=100u
+l=100u}
 N 4520 -790 4520 -820 {lab=VCC}
 C {lab_pin.sym} 4520 -820 0 0 {name=l43 sig_type=std_logic lab=VCC}
-N 4520 -730 4520 -700 {lab=EN}
-T {10 pF kick: EN rises with VCC
-against MSU's ~1.5 pF gate} 4480 -670 0 0 0.2 0.2 {}
+N 4520 -730 4520 -440 {lab=KICK}
+C {lab_wire.sym} 4520 -660 0 0 {name=l61 sig_type=std_logic lab=KICK}
+T {15 pF kick: KICK rises by ~0.9
+of a fast VCC step against
+MSU's ~1.5 pF gate} 4290 -690 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 4220 -400 0 0 {name=CPEN
 model=cparasitic
@@ -806,3 +810,59 @@ N 760 -310 760 -280 {lab=IREP}
 N 760 -220 760 -190 {lab=VSS}
 C {lab_pin.sym} 760 -190 0 0 {name=l59 sig_type=std_logic lab=VSS}
 T {estimated wire load} 780 -200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 4040 -330 0 1 {name=MSE
+model=sg13_hv_nmos
+spiceprefix=X
+ng=1
+m=1
+w=20u
+l=0.45u}
+N 4020 -360 4020 -390 {lab=VCC}
+C {lab_pin.sym} 4020 -390 0 0 {name=l62 sig_type=std_logic lab=VCC}
+N 4020 -330 3900 -330 {lab=VSS}
+C {lab_pin.sym} 3900 -330 0 0 {name=l63 sig_type=std_logic lab=VSS}
+N 4020 -300 4020 -270 {lab=VBIF}
+C {lab_pin.sym} 4020 -270 0 0 {name=l64 sig_type=std_logic lab=VBIF}
+N 4060 -330 4100 -330 {lab=EN}
+T {VBIF charger on slow ramps, a
+follower from EN while the stack
+carries less than ~50 %} 3620 -320 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/schottky_nbl1.sym} 4640 -550 0 0 {name=DKC
+model=schottky_nbl1
+spiceprefix=X
+Nx=10
+Ny=1}
+N 4520 -580 4640 -580 {lab=KICK}
+N 4640 -520 4640 -490 {lab=VSS}
+N 4650 -540 4650 -510 {lab=VSS}
+N 4650 -510 4640 -510 {lab=VSS}
+C {lab_pin.sym} 4640 -490 0 0 {name=l67 sig_type=std_logic lab=VSS}
+T {Schottky clamp: KICK stops near
+-0.4 V while VCC falls, so each
+power-up gets nearly all the kick} 4290 -610 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 4520 -410 0 0 {name=RK
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+w=0.5u
+l=192.038u
+value="expr_eng(  ( 70.0e-6 / @w + 260.0 * ( (@b + 1)* @l + ( 1.081*( @w + 6.0e-9 ) + 0.18e-6 )*@b ) / ( @w + 6.0e-9 ) ) / @m  )"}
+N 4520 -380 4520 -350 {lab=VSS}
+C {lab_pin.sym} 4520 -350 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {100 k: tau ~1.7 us with CEK, long
+enough to keep MSU on through a
+1 us ramp; clears DKC's -0.4 V} 4560 -330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 4440 -500 0 1 {name=CP_KICK
+model=cparasitic
+spiceprefix=X
+C=5f}
+N 4440 -530 4520 -530 {lab=KICK}
+N 4440 -470 4440 -440 {lab=VSS}
+C {lab_pin.sym} 4440 -440 0 0 {name=l69 sig_type=std_logic lab=VSS}
+T {wire load of KICK} 4240 -505 0 0 0.2 0.2 {}
