@@ -171,6 +171,11 @@ figures stand in the README with the run that made them. A finding still open is
      - medium
      - fixed: the cause was the KLU solver, not the circuit (Sparse finds one working state on all 24 seeds and the nine crossings, each loop cut at EN, VBQ and VBIF crosses zero once, and which dies KLU fails moves with any small change to the deck; design notes); the test-mode procedure runs on Sparse with its shunt, and no circuit changed
      - ``make test-mode-mismatch`` at c3f846e (doc/mismatch.md): 24 of 24 seeds on both macros, worst 0.267 dB on tabard_upmix and 0.292 dB on tabard_upmix_se; ``make crossings`` at 02363dd: ff_hot_2v35 and rc_wcs_ff_hot_2v65 0.13 and 0.35 dB
+   * - S9
+     - VCC drops out 0.5 us, returns in 10 ns: EN, left below VSS, starts the VBIF charger weakly; IF pair 1.51 to 1.58 V
+     - high
+     - fixed: the kick has its own node, Schottky-clamped, 100 kohm to VSS
+     - project rows vce_peak_power_cycle, vce_peak_power_cycle_ff_cold
    * - Q1
      - the single-ended LO's 6.3 mA return through the shared 0.1 nH ground: about 30 dB of isolation before mismatch
      - high

@@ -140,9 +140,10 @@ extracted, the other cells schematic):
 - `make crossings CROSSINGS=tt_cap_wcs,tt_cap_bcs BENCHES=se_test_mode` at 8587c62: the
   single-ended macro's test mode at the two capacitance crossings, errors of 0.003 and 0.15 dB
   with its own calibration, readings settled to 0.55 % (doc/crossings.md).
-- `make powerup` at 003ec52: the power-up row's six runs, with the device and time of each peak
-  (doc/crossings.md).
-- `make slow-powerup` at 9f42b9f: a 20 us VCC ramp with IREF present ends with the bias in its
+- `make powerup` at c7cc018: the power-up rows' ten runs (10 ns and 100 ns ramps, a 0.5 us VCC
+  dropout at the three corners and at fast_hot's devices at -40 C), with the device and time of
+  each peak (doc/crossings.md).
+- `make slow-powerup` at c7cc018: a 20 us VCC ramp with IREF present ends with the bias in its
   working state at every corner (VBQ 2.21 to 2.24 V, VCC current 11.8 to 12.6 mA); design notes.
 - `make two-tone` at 5122385: both macros' OIP3 at -25, -20 and -15 dBm a tone at the three
   corners, beside the model's at the same drive (doc/characterisation.md). At tt the differential

@@ -53,6 +53,7 @@ We name each figure's run and view in the tables. The runs are:
 | parameter | min | typ | max | unit | note |
 |---|---|---|---|---|---|
 | VCC | 2.35 | 2.5 | 2.65 | V | through a 1.5 nH bond wire in every bench |
+| VCC rise time, from 0 V | 10 | | | ns | also after a dropout (power-up, below) |
 | DVDD | 1.08 | 1.2 | 1.32 | V | |
 | temperature | -40 | 27 | 85 | C | |
 | IREF | | 100 | | uA | |
@@ -69,6 +70,14 @@ LO from 0 to +6 dBm, because CN then swings about 0.43 V either side of VCC whil
 quad's emitters down. The range that holds is the IF at -13 dBm or less with the LO at up to
 +6 dBm (1.497 V at +6 dBm LO, 1.490 V at 0 dBm LO: little margin), and the architecture's 1.45 V
 budget needs the IF at -16 dBm or less (1.403 V, LO 0 dBm).
+
+**Power-up.** VCC may rise from 0 V in 10 ns or more, before or after IREF, and it may drop out and
+come back. The bias's start-up does not depend on what an earlier power-up left on its nodes. CI
+holds the device-safety limit on 10 ns and 100 ns ramps and after a 0.5 us dropout with a 10 ns
+return at the three corners, and after the same dropout with fast devices at -40 C. Dropouts of
+0.2 and 2 us were run at slow_cold only, and read 1.398 and 1.406 V (design notes). A 5 ns ramp
+takes the quad to 1.625 V at slow_cold (a run of the power-up bench at c7cc018), so 10 ns is the
+fastest ramp.
 
 ## Electrical characteristics
 VCC, temperature and process as the corner; IF 300 MHz at -30 dBm available from 100 ohm

@@ -184,6 +184,38 @@ dropped: EN stays partly high long after IREF arrives, and the quad reached 1.45
 started. The design holds for ramps down to about 10 ns: a 5 ns ramp puts the quad at 1.63 V at
 slow_cold (ngspice run of the powerup deck).
 
+**A VCC dropout left EN below VSS and the IF pair at 1.58 V.** Macro run (the powerup bench's
+dropout case, added for this: VCC up in 10 ns, down in 100 ns at 1 us, off for 0.5 us, back in
+10 ns, IREF present; bias as above): 1.510 V (tt), 1.580 V (slow_cold), 1.411 V (fast_hot) and
+1.503 V (fast_hot's devices at -40 C), each on the if_gm about 11 ns after VCC returned. Cause:
+CEK coupled EN to VCC, so a falling VCC drove EN below VSS, where only junctions held it (-0.79 V
+after the fall, -0.46 V at the end of the dropout). On the return EN reached about 2.0 V instead of
+2.5 V and MSU charged VBIF and the IF pads late (VBIF 0.96 V 10 ns after the return, against
+1.32 V from a discharged die), while CQ1 carried VBQ up with VCC at once. Every earlier run had
+started from a discharged die. Fix: CEK (15 pF) now lifts a node of its own, KICK, which gates MSU.
+A Schottky clamp (DKC, schottky_nbl1 Nx=10) stops KICK near -0.4 V as VCC falls, and RK
+(100 kohm) returns it to VSS. EN keeps the static start-up logic and drives MNH and a 20 um
+follower, MSE. Trials on copies of the bias netlist (`signoff sim ... powerup --at cycle=1`):
+
+| trial | dropout, tt | 10 ns ramp, tt | slow_cold |
+|---|---|---|---|
+| KICK with 20 kohm to VSS, CEK 10 pF, no clamp | 1.409 V | 1.392 V | |
+| plus an lv MOS clamp and a second VBQ hold gated by KICK | 1.379 V | 1.380 V | |
+| CEK 15 pF, hv MOS clamp | 1.364 V | 1.366 V | 1.410 V; 1.517 V after 0.2 us off (KICK at -1.3 V) |
+| Schottky clamp, no KICK-gated hold, 20 kohm | 1.364 V | 1.366 V | 1.416 V; 1.415 and 1.420 V after 0.2 and 2 us off |
+
+The KICK-gated hold had raised the quad at the return (1.422 V at slow_cold), so it was dropped.
+With 20 kohm, KICK stayed under 1 V on vce_safety's 1 us ramp and the if_gm rose from 1.087 V to
+1.279 V at fast_hot. A wider MSE made this worse (1.40 V with 100 um and 1.55 V with 300 um at
+slow_cold), since its gate slows EN, which rises on 1 to 11 uA. RK of 100 kohm (tau about 1.7 us)
+keeps MSU on through a 1 us ramp and was kept. `make powerup` at c7cc018: dropout 1.364 / 1.416 /
+1.365 V and 1.352 V at fast_hot and -40 C, 10 ns ramps 1.365 / 1.380 / 1.366 V and 100 ns ramps
+1.215 / 1.161 / 1.244 V (tt / slow_cold / fast_hot; doc/crossings.md). The dropout case at
+slow_cold read 1.398 V after 0.2 us off and 1.406 V after 2 us (the same netlist in a copy, before
+the commit). vce_safety's 1 us ramp now peaks on the quad after IREF arrives, at 1.255 / 1.254 /
+1.266 V against 1.238 / 1.239 / 1.243 V before: EN, no longer lifted by CEK, no longer holds VBQ
+low while IREF is absent, and VBQ dips by about 0.09 V when the hold engages on IREF's arrival.
+
 **The reference branch's mismatch moved the test-mode estimate 2.4 dB.** Recorded run (`make
 test-mode-mismatch` at 003ec52, extracted core, 8 fixed seeds at tt): errors 0.14 to 2.41 dB,
 sample 6 failing the 1.5 dB limit. Cause: the estimate divided each IF on-off change, which is the
@@ -244,7 +276,7 @@ the bias's EN node at 2.14 V, VBQ held at 0.17 V, the quad off and the if_gm sat
 IF pads read 55 ohm differential at 300 MHz; a transient from that point stopped at its first step.
 The macro's benches, the same blocks on the benches' rig, all settle in the working state (VBQ 2.22
 V, EN 0.09 V at tt), and a 20 us VCC ramp with IREF present ends in it at every corner (`make
-slow-powerup`: VBQ 2.22 / 2.24 / 2.21 V and VCC current 12.2 / 11.8 / 12.6 mA at tt / slow_cold /
+slow-powerup` at c7cc018: VBQ 2.22 / 2.24 / 2.21 V and VCC current 12.2 / 11.8 / 12.6 mA at tt / slow_cold /
 fast_hot, EN under 0.1 V). Fix in the model: its block runs are the macro on the rig, with sources
 and probes on inner nodes, so they share the benches' operating point; the model stops if VBQ is
 under 1 V. The second state is a DC solution of the block decks' circuit, with CP and CN held by
