@@ -53,43 +53,44 @@ production tester, is doc/datasheet.md. What is not met or not built stands in `
 | RST_N, TEST_EN, TEST_SEL, TEST_CAL | in | 1.2 V CMOS; TEST_CAL is added to the architecture's pins so that the tester can read the reference branch (doc/interfaces.md) |
 
 ## Results
-Every figure below is from one run unless it names another: the CI run of commit c9656ef (`.ci/run`
-on a clean clone with an empty HOME, 26 Dec 2026: 32 min 51 s on 8 cores, 163.9 CPU minutes, the
-two configurations side by side). That is over the budget of at most 160 CPU minutes (35 minutes
-on 8 cores): the run of 800b187 an hour earlier, with the same netlists and the same figures, took
-30 min 36 s and 152.0 CPU minutes, and the runs of 0d4a394 and 42f5301 after it 32 min 57 s and
-163.2, then 34 min 33 s and 174.2, so the margin lies inside the machine's spread from run to run
-(`signoff/pending`, ci_cpu_budget). Both runs' values.csv equal, figure for figure, that of the CI
-run of f395f4d (32 min 17 s, 159.7 CPU minutes) for both configurations: the redrawn schematics
-give the same netlists (design notes). The test-mode benches run on Sparse and the model bench
-holds the combiner's switching run, which took CI from the 133 CPU minutes of the run of 7a44608
-to about this. In every bench of both macros gm_core (if_gm, the quad and C_1) is
+Every figure below is from one run unless it names another: the CI run of commit 337c515 (`.ci/run`
+on a clean clone with an empty HOME, 26 Dec 2026: 50 min 45 s on 8 cores, 254.8 CPU minutes, the
+two configurations side by side). That is far over the budget of at most 160 CPU minutes and
+35 minutes on 8 cores (`signoff/pending`, ci_cpu_budget). Every bench took longer than in the
+earlier CI runs, logic_flow too (56 s against 43 s), which no circuit reaches. Run alone at tt on the
+same machine, one after the other, the power bench took 67 s with this commit's bias and 72 s with
+the one before, against 57 s inside the earlier CI runs. The dropout case adds four runs of about a
+minute each. The test-mode benches run on Sparse and the model bench holds the combiner's switching
+run. In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells
 are not drawn. The model's rows come from its benches in the same run: block runs of the same
 netlists at each corner, and the macro's own conversion gain beside them (doc/datasheet.md
 describes the model). Corners: tt 2.5 V 27 C; slow_cold ss 2.35 V -40 C; fast_hot ff 2.65 V 85 C.
-Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macros' configuration (34 of 34 spec
+Verdicts: SIGNOFF PASS for gm_core and SIGNOFF PASS for the macros' configuration (36 of 36 spec
 items), with every row met and the four planted faults caught (the layout's in gm_core; a circuit
-slip on the power row, the logic's and the model's in the macros' configuration). No circuit
-changed since the CI run of 7a44608: the figures from the transistors are that run's within the
-last digit given here, and the model's OIP3 and OP1dB are new (design notes).
+slip on the power row, the logic's and the model's in the macros' configuration). The bias changed
+in this commit (design notes, the VCC dropout). The figures that moved from the CI run of c9656ef
+are the peak Vce in transient (1.238 to 1.243 V before), the power-up rows, the supply spur at
+slow_cold (-57.4 dBc before, within the transient's spread, design notes) and the last digit of a
+few others.
 
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
 | conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.74 dB | 6.69 dB | 4.76 dB | gm_core extracted |
 | gm_core alone: IF to CN at 5.2 GHz, ind_q10, lo_in and ef_buf around it (signoff/gm_core.toml) | >= 4.9 dB | 12.33 dB | 11.98 dB | 8.57 dB | gm_core extracted; DRC 0, LVS match |
-| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 35.29 dB (median 44.7 dB) | | | gm_core extracted |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 35.29 dB (median 44.8 dB) | | | gm_core extracted |
 | 2xLO at RFOUT (project row, design review R1) | <= -10 dBc | -24.6 dBc | -29.8 dBc | -16.7 dBc | gm_core extracted |
 | image (4.6 GHz) at RFOUT, printed (R2) | none | -8.8 dBc | -3.9 dBc | -8.8 dBc | gm_core extracted |
-| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -57.6 dBc | -57.4 dBc | -62.6 dBc | gm_core extracted |
-| test-mode gain estimate error | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.16 dB | 0.38 dB | gm_core extracted |
-| test-mode readings' residual drift (project row, P4) | <= 2 % | 0.28 % | 0.54 % | 0.40 % | gm_core extracted |
-| peak npn13G2 Vce in transient at VCC 2.65 V (83 devices read) | <= 1.5 V | 1.238 V | 1.239 V | 1.243 V | gm_core extracted |
-| peak Vce on 10 ns / 100 ns VCC ramps to 2.65 V (project row) | <= 1.5 V | 1.366 / 1.304 V | 1.379 / 1.285 V | 1.366 / 1.312 V | gm_core extracted |
+| supply spur, 10 mV at 100 MHz on VCC | <= -40 dBc | -57.7 dBc | -56.9 dBc | -62.3 dBc | gm_core extracted |
+| test-mode gain estimate error | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.17 dB | 0.38 dB | gm_core extracted |
+| test-mode readings' residual drift (project row, P4) | <= 2 % | 0.28 % | 0.54 % | 0.39 % | gm_core extracted |
+| peak npn13G2 Vce in transient at VCC 2.65 V (83 devices read) | <= 1.5 V | 1.255 V | 1.254 V | 1.266 V | gm_core extracted |
+| peak Vce on 10 ns / 100 ns VCC ramps to 2.65 V (project row) | <= 1.5 V | 1.365 / 1.215 V | 1.380 / 1.161 V | 1.366 / 1.244 V | gm_core extracted |
+| peak Vce after VCC at 2.65 V drops out for 0.5 us and returns in 10 ns, IREF present (project rows; fast devices at -40 C: 1.352 V) | <= 1.5 V | 1.364 V | 1.416 V | 1.365 V | gm_core extracted |
 | power at typical, test off | <= 40 mW | 30.57 mW | | | gm_core extracted |
 | output stability, envelope 3 ns after a kick | <= 0.1 | 0.0071 | 0.0062 | 0.0076 | gm_core extracted |
-| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.033 uA | 0.044 uA | 0.021 uA | gm_core extracted |
+| TEST leakage with DVDD absent, VCC 2.65 V (project row) | <= 1 uA | 0.034 uA | 0.043 uA | 0.020 uA | gm_core extracted |
 | test mode entered and left in vce_safety (project row) | 1 | 1 | 1 | 1 | gm_core extracted |
 | test-mode logic: Icarus bench, reset, flow setup / hold slack, violations | 0, 0, >= 0, >= 0, 0 | 0, 0, 5.355 ns, 4.134 ns, 0 | | | gates, stock flow |
 | OIP3 at -30 dBm a tone | >= -2 dBm | 12.88 dBm | 11.56 dBm | 10.32 dBm | model |
@@ -104,7 +105,7 @@ limits, and the budgets of its LO path; LO 0 dBm available from 50 ohm):
 | row | limit | tt | slow_cold | fast_hot | view |
 |---|---|---|---|---|---|
 | conversion gain, 300 MHz IF to 5.2 GHz into 50 ohm | >= 0 dB | 7.57 dB | 6.51 dB | 4.64 dB | gm_core extracted |
-| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 34.21 dB (median 41.9 dB) | | | gm_core extracted |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | >= 30 dB | 34.24 dB (median 41.9 dB) | | | gm_core extracted |
 | LO at RFOUT below the LO's available power, no mismatch, IF on (Q1) | >= 40 dB | 46.6 dB | 45.4 dB | 48.4 dB | gm_core extracted |
 | 2xLO at RFOUT | <= -10 dBc | -25.9 dBc | -30.4 dBc | -18.0 dBc | gm_core extracted |
 | LO return loss at 4.9 GHz, the quad switching | >= 10 dB | 23.5 dB | 29.6 dB | 17.9 dB | gm_core extracted |
@@ -112,16 +113,16 @@ limits, and the budgets of its LO path; LO 0 dBm available from 50 ohm):
 | common-mode LO at the quad's bases (Q2) | <= 3 mV pk | 1.64 mV | 1.44 mV | 1.64 mV | gm_core extracted |
 | LO imbalance / phase error at the quad's bases (Q2) | <= 0.5 dB / 5 deg | 0.28 dB / 0.60 deg | 0.25 dB / 0.35 deg | 0.31 dB / 0.25 deg | gm_core extracted |
 | test-mode gain estimate error, its own calibration at typical | <= 1.5 dB | 0.00 dB (the calibration's corner) | 0.17 dB | 0.37 dB | gm_core extracted |
-| test-mode readings' residual drift | <= 2 % | 0.29 % | 0.49 % | 0.40 % | gm_core extracted |
-| peak npn13G2 Vce in transient at VCC 2.65 V, test mode entered and left | <= 1.5 V | 1.238 V | 1.239 V | 1.243 V | gm_core extracted |
-| model gain against the transistors' (model 7.86 / 6.94 / 4.59 dB) | <= 0.5 dB | 0.30 dB | 0.44 dB | 0.05 dB | model against gm_core extracted |
+| test-mode readings' residual drift | <= 2 % | 0.29 % | 0.50 % | 0.39 % | gm_core extracted |
+| peak npn13G2 Vce in transient at VCC 2.65 V, test mode entered and left | <= 1.5 V | 1.255 V | 1.254 V | 1.266 V | gm_core extracted |
+| model gain against the transistors' (model 7.86 / 6.94 / 4.59 dB) | <= 0.5 dB | 0.29 dB | 0.44 dB | 0.05 dB | model against gm_core extracted |
 
 CI's cost by bench in that run (wall seconds of its runs, summed over corners and samples, which
-run side by side): test_mode 1597, se_test_mode 1435, isolation 1110, model 915, se_isolation 782,
-powerup 539, vce_safety 432, se_vce_safety 411, conversion 398, se_model 390, supply_spur 257,
-se_conversion 228, dvdd_absent 187, stability 85, power 57, logic_flow 43; gm_core's configuration
-360 more. The planted faults' reruns took 552 s. The same benches summed 8204 s in the run of
-800b187 against 8865 s here.
+run side by side): test_mode 2838, se_test_mode 2183, model 1519, isolation 1509, powerup 1167
+(four of its ten runs the dropout), se_isolation 1077, vce_safety 776, se_vce_safety 615, se_model
+523, conversion 425, supply_spur 357, se_conversion 296, dvdd_absent 290, stability 148, power 120,
+logic_flow 56; gm_core's configuration 264 more. The planted faults' reruns took 833 s. The same
+benches summed 8865 s in the run of c9656ef against 13899 s here.
 
 Recorded runs outside CI, each named in its document with its command and commit (gm_core
 extracted, the other cells schematic):

@@ -18,11 +18,9 @@ lumped inductors with a Q of 10 at 5.2 GHz, outside the drawn core.
 ## Where the figures come from
 We name each figure's run and view in the tables. The runs are:
 
-- **CI**: `.ci/run` on a clean clone of commit c9656ef, which runs `signoff run` on both
-  configurations (26 Dec 2026, SIGNOFF PASS on both). Its values.csv equals that of the CI runs of
-  800b187 and f395f4d figure for figure (the schematics were redrawn with the same netlists), and its transistor
-  figures are those of the earlier CI runs of 09aa6ad and 7a44608 within the last digit given. The
-  macro's benches run at the three corners below.
+- **CI**: `.ci/run` on a clean clone of commit 337c515, which runs `signoff run` on both
+  configurations (26 Dec 2026, SIGNOFF PASS on both). The macro's benches run at the three corners
+  below.
 - **model**: the model bench of the same CI run (`python3 -m model`, signoff's bench `model`). The
   model takes its parameters from block runs of the same netlist at the same corner and is
   described below. Its figures are the model's, except the macro's own conversion gain, which the
@@ -99,22 +97,24 @@ the other cells schematic.
 | image (4.6 GHz) at RFOUT | -8.8 | -8.8 | -3.9 | dBc | CI | transistors, extracted |
 | 2xLO (9.8 GHz) at RFOUT | -29.8 | -24.6 | -16.7 | dBc | CI | transistors, extracted |
 | 4xLO (19.6 GHz) at RFOUT | -18.4 | -18.4 | -15.9 | dBc | CI | transistors, extracted |
-| supply spur, 10 mV at 100 MHz on VCC, worst of 4.8 to 5.3 GHz | -62.6 | -57.6 | -57.4 | dBc | CI | transistors, extracted |
+| supply spur, 10 mV at 100 MHz on VCC, worst of 4.8 to 5.3 GHz | -62.3 | -57.7 | -56.9 | dBc | CI | transistors, extracted |
 | IF return loss at 300 MHz, at the pads | 26.7 | 35.4 | 35.4 | dB | records (`make sparams`) | transistors, extracted |
 | RF return loss at 5.2 GHz, at the pad | 10.0 | 13.2 | 16.2 | dB | records (`make sparams`) | transistors, extracted |
 | power, test off | | 30.57 | | mW | CI (tt only) | transistors, extracted |
 | test-mode estimate error, magnitude | 0.00 | 0.00 | 0.38 | dB | CI | transistors, extracted |
-| peak npn13G2 Vce in transient, VCC 2.65 V | 1.238 | 1.238 | 1.243 | V | CI | transistors, extracted |
-| peak npn13G2 Vce, 10 ns VCC ramp to 2.65 V | 1.366 | 1.366 | 1.379 | V | CI | transistors, extracted |
+| peak npn13G2 Vce in transient, VCC 2.65 V | 1.254 | 1.255 | 1.266 | V | CI | transistors, extracted |
+| peak npn13G2 Vce, 10 ns VCC ramp to 2.65 V | 1.365 | 1.365 | 1.380 | V | CI | transistors, extracted |
+| peak npn13G2 Vce, 100 ns VCC ramp to 2.65 V | 1.161 | 1.215 | 1.244 | V | CI | transistors, extracted |
+| peak npn13G2 Vce, VCC at 2.65 V off for 0.5 us and back in 10 ns | 1.364 | 1.364 | 1.416 | V | CI | transistors, extracted |
 | output stability, envelope 3 ns after a kick | 0.0062 | 0.0071 | 0.0076 | | CI | transistors, extracted |
-| TEST leakage, DVDD absent, VCC 2.65 V | 0.021 | 0.033 | 0.044 | uA | CI | transistors, extracted |
+| TEST leakage, DVDD absent, VCC 2.65 V | 0.020 | 0.034 | 0.043 | uA | CI | transistors, extracted |
 | combiner centre | 5.012 | 5.226 | 5.473 | GHz | model | model |
 
 The specification's rows are met at every corner: conversion gain at least 0 dB, isolation at least
 30 dB, supply spur at most -40 dBc, test-mode error at most 1.5 dB, peak Vce at most 1.5 V, OIP3 at
 least -2 dBm, power at most 40 mW, and the model within 0.5 dB of the transistors; the stretch noise
 figure is at most 15 dB. The architecture's budgets are missed in four places while the rows hold:
-isolation 33 dB at slow_cold (32.17 dB), supply spur -60 dBc (-57.4 dBc), 2xLO -20 dBc at
+isolation 33 dB at slow_cold (32.17 dB), supply spur -60 dBc (-56.9 dBc), 2xLO -20 dBc at
 fast_hot (-16.7 dBc) and the detector's 1.2 V test-off Vce (1.239 V at fast_hot).
 
 ## Curves
@@ -169,8 +169,8 @@ figures are from the CI run, transistors with gm_core extracted (the model's fro
 |---|---|---|---|---|
 | conversion gain at 5.2 GHz | 4.64 | 7.57 | 7.57 | dB |
 | conversion gain, model (se_model) | 4.59 | 7.86 | 7.86 | dB |
-| model less transistors, magnitude | 0.05 | 0.30 | 0.44 | dB |
-| LO-RF isolation, worst of 24 mismatch seeds (tt) | | 34.21 | | dB |
+| model less transistors, magnitude | 0.05 | 0.29 | 0.44 | dB |
+| LO-RF isolation, worst of 24 mismatch seeds (tt) | | 34.24 | | dB |
 | LO at RFOUT below 0 dBm available, no mismatch, IF on | 45.4 | 46.6 | 48.4 | dB |
 | image (4.6 GHz) at RFOUT | -8.8 | -8.7 | -3.8 | dBc |
 | 2xLO (9.8 GHz) at RFOUT | -30.4 | -25.9 | -18.0 | dBc |
@@ -181,7 +181,7 @@ figures are from the CI run, transistors with gm_core extracted (the model's fro
 | common-mode LO at the quad's bases, peak | 1.44 | 1.64 | 1.64 | mV |
 | 4.9 GHz on the die's VSS against the board, peak | 0.90 | 0.90 | 1.01 | mV |
 | test-mode estimate error, its own calibration | 0.00 | 0.00 | 0.37 | dB |
-| peak npn13G2 Vce in transient, VCC 2.65 V, test mode entered and left | 1.238 | 1.238 | 1.243 | V |
+| peak npn13G2 Vce in transient, VCC 2.65 V, test mode entered and left | 1.254 | 1.255 | 1.266 | V |
 
 Every project row of the single-ended macro is met at every corner, and so are the budgets of its
 LO path (common mode at the bases at most 3 mV, imbalance at most 0.5 dB and 5 degrees, VSS at
@@ -363,7 +363,7 @@ Using Lumped Rat-Race Hybrid and Current Combiner", IEEE Microwave and Wireless 
 | conversion gain | 1 dB | 7.74 dB | CI, extracted |
 | OP1dB | -10 dBm | -1.9 dBm (model -1.6 dBm) | records (`make two-tone`), extracted |
 | OIP3 | 2 dBm | 10.5 dBm at -20 dBm a tone (model 10.4 dBm) | records (`make two-tone`), extracted; model |
-| LO-RF isolation | 38 dB | 35.3 dB worst of 24 seeds, 44.7 dB median | CI, extracted |
+| LO-RF isolation | 38 dB | 35.3 dB worst of 24 seeds, 44.8 dB median | CI, extracted |
 | output return loss at 5.2 GHz | 23 dB | 13.2 dB | records (`make sparams`), extracted |
 | mixer core current | 2.3 mA | 3 mA (if_gm tail) | design value: 30 units of the 100 uA reference |
 | supply current | 6.5 mA | 12.2 mA (30.6 mW) | CI (power), extracted |

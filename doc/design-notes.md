@@ -201,7 +201,7 @@ follower, MSE. Trials on copies of the bias netlist (`signoff sim ... powerup --
 |---|---|---|---|
 | KICK with 20 kohm to VSS, CEK 10 pF, no clamp | 1.409 V | 1.392 V | |
 | plus an lv MOS clamp and a second VBQ hold gated by KICK | 1.379 V | 1.380 V | |
-| CEK 15 pF, hv MOS clamp | 1.364 V | 1.366 V | 1.410 V; 1.517 V after 0.2 us off (KICK at -1.3 V) |
+| CEK 15 pF, hv MOS clamp | 1.364 V | 1.366 V | 1.418 V; 1.517 V after 0.2 us off (KICK at -1.3 V) |
 | Schottky clamp, no KICK-gated hold, 20 kohm | 1.364 V | 1.366 V | 1.416 V; 1.415 and 1.420 V after 0.2 and 2 us off |
 
 The KICK-gated hold had raised the quad at the return (1.422 V at slow_cold), so it was dropped.
@@ -213,8 +213,13 @@ keeps MSU on through a 1 us ramp and was kept. `make powerup` at c7cc018: dropou
 1.215 / 1.161 / 1.244 V (tt / slow_cold / fast_hot; doc/crossings.md). The dropout case at
 slow_cold read 1.398 V after 0.2 us off and 1.406 V after 2 us (the same netlist in a copy, before
 the commit). vce_safety's 1 us ramp now peaks on the quad after IREF arrives, at 1.255 / 1.254 /
-1.266 V against 1.238 / 1.239 / 1.243 V before: EN, no longer lifted by CEK, no longer holds VBQ
-low while IREF is absent, and VBQ dips by about 0.09 V when the hold engages on IREF's arrival.
+1.266 V (CI run of 337c515) against 1.238 / 1.239 / 1.243 V before: EN, no longer lifted by CEK,
+no longer holds VBQ low while IREF is absent, and VBQ dips by about 0.09 V when the hold engages on
+IREF's arrival. The same CI run read the supply spur at slow_cold at -56.9 dBc (-57.4 dBc before;
+the bias of c7cc018 against the one before it, run one after the other: -56.87 and -57.40 dBc).
+Copies with one new device taken out read -58.4 dBc without DKC, which carries no 100 MHz current
+at zero bias, -58.5 dBc without MSE and -58.0 dBc with CEK at 10 pF, so a 0.5 dB move at this level
+lies within the transient's spread rather than in a coupling path.
 
 **The reference branch's mismatch moved the test-mode estimate 2.4 dB.** Recorded run (`make
 test-mode-mismatch` at 003ec52, extracted core, 8 fixed seeds at tt): errors 0.14 to 2.41 dB,
@@ -654,4 +659,9 @@ then 34 min 33 s and 174.2 CPU minutes (bench sum 9432 s), each with the same va
 the architecture (at most 160 CPU minutes, design review Q5) had 0.3 CPU minutes of margin at
 f395f4d, inside that spread. Not fixed here: this issue changed no bench, and the figures had to
 stay the same. The combiner trim and the clamp, which add rows, must first free CPU time; the
-item stands in signoff/pending (ci_cpu_budget).
+item stands in signoff/pending (ci_cpu_budget). The CI run of 337c515 (the dropout fix) took
+50 min 45 s and 254.8 CPU minutes, its benches 13899 s against 8865 s at c9656ef. Every bench was
+slower, logic_flow too (56 s against 43 s), which no circuit reaches. Run alone at tt, one after the
+other, the power bench took 67 s with the new bias and 72 s with the old, and vce_safety 155 s and
+151 s side by side, against 57 s and about 144 s inside the earlier CI runs, so the machine itself
+ran slower. The dropout case adds four runs of about a minute each alone.
