@@ -566,8 +566,8 @@ N 3780 -760 3840 -760 {lab=KICK}
 C {lab_pin.sym} 3840 -760 0 1 {name=l60 sig_type=std_logic lab=KICK}
 N 3740 -730 3740 -600 {lab=VBIF}
 T {VBIF charger, a follower from KICK:
-~20 mA into the IF DC blocks for
-about 50 ns after a fast VCC step} 3560 -930 0 0 0.2 0.2 {}
+~20 mA into the IF DC blocks on a
+fast VCC step, until VBIF is up} 3560 -930 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 4520 -760 2 0 {name=CEK
 model=cap_cmim
@@ -827,7 +827,9 @@ C {lab_pin.sym} 4020 -270 0 0 {name=l64 sig_type=std_logic lab=VBIF}
 N 4060 -330 4100 -330 {lab=EN}
 T {VBIF charger on slow ramps, a
 follower from EN while the stack
-carries less than ~50 %} 3620 -320 0 0 0.2 0.2 {}
+carries less than ~50 %; 20 um,
+since a wider gate slows EN
+(100 um: if_gm 1.40 V, 1 us ramp)} 3620 -320 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/schottky_nbl1.sym} 4640 -550 0 0 {name=DKC
 model=schottky_nbl1
@@ -841,7 +843,9 @@ N 4650 -510 4640 -510 {lab=VSS}
 C {lab_pin.sym} 4640 -490 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {Schottky clamp: KICK stops near
 -0.4 V while VCC falls, so each
-power-up gets nearly all the kick} 4290 -610 0 0 0.2 0.2 {}
+power-up gets nearly all the kick;
+Nx=10 (136 ohm) for CEK's 0.4 mA
+on a 100 ns fall} 4290 -640 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 4520 -410 0 0 {name=RK
 model=rppd

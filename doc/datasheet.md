@@ -72,10 +72,10 @@ budget needs the IF at -16 dBm or less (1.403 V, LO 0 dBm).
 **Power-up.** VCC may rise from 0 V in 10 ns or more, before or after IREF, and it may drop out and
 come back. The bias's start-up does not depend on what an earlier power-up left on its nodes. CI
 holds the device-safety limit on 10 ns and 100 ns ramps and after a 0.5 us dropout with a 10 ns
-return at the three corners, and after the same dropout with fast devices at -40 C. Dropouts of
-0.2 and 2 us were run at slow_cold only, and read 1.398 and 1.406 V (design notes). A 5 ns ramp
-takes the quad to 1.625 V at slow_cold (a run of the power-up bench at c7cc018), so 10 ns is the
-fastest ramp.
+return at the three corners, and after the same dropout with fast devices at -40 C (figures in the
+table below). Dropouts of 0.2 and 2 us were run at slow_cold only, and read 1.398 and 1.406 V
+(design notes). A 5 ns ramp takes the quad to 1.625 V at slow_cold (a run of the power-up bench at
+c7cc018), so 10 ns is the fastest ramp. All of these are transistor runs with gm_core extracted.
 
 ## Electrical characteristics
 VCC, temperature and process as the corner; IF 300 MHz at -30 dBm available from 100 ohm

@@ -186,7 +186,8 @@ slow_cold (ngspice run of the powerup deck).
 
 **A VCC dropout left EN below VSS and the IF pair at 1.58 V.** Macro run (the powerup bench's
 dropout case, added for this: VCC up in 10 ns, down in 100 ns at 1 us, off for 0.5 us, back in
-10 ns, IREF present; bias as above): 1.510 V (tt), 1.580 V (slow_cold), 1.411 V (fast_hot) and
+10 ns, IREF present; bias as above; gm_core extracted, the other cells schematic, as in every run
+of this note): 1.510 V (tt), 1.580 V (slow_cold), 1.411 V (fast_hot) and
 1.503 V (fast_hot's devices at -40 C), each on the if_gm about 11 ns after VCC returned. Cause:
 CEK coupled EN to VCC, so a falling VCC drove EN below VSS, where only junctions held it (-0.79 V
 after the fall, -0.46 V at the end of the dropout). On the return EN reached about 2.0 V instead of
