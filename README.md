@@ -57,10 +57,11 @@ Every figure below is from one run unless it names another: the CI run of commit
 on a clean clone with an empty HOME, 26 Dec 2026: 50 min 45 s on 8 cores, 254.8 CPU minutes, the
 two configurations side by side). That is far over the budget of at most 160 CPU minutes and
 35 minutes on 8 cores (`signoff/pending`, ci_cpu_budget). Every bench took longer than in the
-earlier CI runs, logic_flow too (56 s against 43 s), which no circuit reaches. Run alone at tt on the
-same machine, one after the other, the power bench took 67 s with this commit's bias and 72 s with
-the one before, against 57 s inside the earlier CI runs. The dropout case adds four runs of about a
-minute each. The test-mode benches run on Sparse and the model bench holds the combiner's switching
+earlier CI runs, logic_flow too (56 s against 43 s), which no circuit reaches. The CI run of
+1f31ef4 (size reasons on the bias sheet and documents only, the same netlists), on a fresh clone
+two hours later, gave the same values.csv figure for figure in 37 min 05 s and 183.4 CPU minutes,
+its benches summing 9904 s and logic_flow 43 s. The dropout case adds four runs of about a minute
+each. The test-mode benches run on Sparse and the model bench holds the combiner's switching
 run. In every bench of both macros gm_core (if_gm, the quad and C_1) is
 simulated **extracted** from its drawn layout, with the inductor models attached, and the other
 blocks from their schematics; signoff labels these rows "met on the schematic", since most cells

@@ -665,4 +665,6 @@ item stands in signoff/pending (ci_cpu_budget). The CI run of 337c515 (the dropo
 slower, logic_flow too (56 s against 43 s), which no circuit reaches. Run alone at tt, one after the
 other, the power bench took 67 s with the new bias and 72 s with the old, and vce_safety 155 s and
 151 s side by side, against 57 s and about 144 s inside the earlier CI runs, so the machine itself
-ran slower. The dropout case adds four runs of about a minute each alone.
+ran slower. The CI run of 1f31ef4, with the same netlists, took 37 min 05 s and 183.4 CPU minutes
+two hours later (benches 9904 s, logic_flow 43 s) and gave the same values.csv. The dropout case
+adds four runs of about a minute each alone.
