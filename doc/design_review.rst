@@ -144,7 +144,7 @@ figures stand in the README with the run that made them. A finding still open is
    * - S3
      - fast_hot, 2.65 V, IF at -10 dBm: the quad on CN at 1.61 V
      - medium
-     - open, beyond the specification: the core safe up to its compression point comes with the combiner trim; the datasheet's range stops at -13 dBm IF
+     - open, beyond the specification: the core safe up to its compression point comes with the combiner trim; the datasheet's range stops at -13 dBm IF at fast_hot
      - ``make operating-range`` (doc/characterisation.md); the datasheet's operating range
    * - S4
      - the combiner's centre at 5.00 / 5.25 / 5.48 GHz over the corners: 4.77 dB at fast_hot, the image 3.9 dB under at slow_cold
@@ -176,6 +176,11 @@ figures stand in the README with the run that made them. A finding still open is
      - high
      - fixed: the kick has its own node, Schottky-clamped, 100 kohm to VSS
      - project rows vce_peak_power_cycle, vce_peak_power_cycle_ff_cold
+   * - S10
+     - -13 dBm IF: CN's quad above 1.5 V at tt, 2.65 V. -6 dBm LO: gain below 0 dB at ss, 2.35 V, 85 C
+     - medium
+     - datasheet fixed: its ranges name where each holds and fails
+     - datasheet, operating conditions
    * - Q1
      - the single-ended LO's 6.3 mA return through the shared 0.1 nH ground: about 30 dB of isolation before mismatch
      - high

@@ -57,17 +57,19 @@ We name each figure's run and view in the tables. The runs are:
 | IREF | | 100 | | uA | |
 | IF frequency | | 300 | | MHz | |
 | LO frequency | | 4.9 | | GHz | |
-| IF available power | | -30 | -13 | dBm | the device-safety limit holds up to -13 dBm (operating range, below) |
-| LO available power | -6 | 0 | +3 | dBm | gain within 2.9 dB of its 0 dBm value; at +6 dBm 2xLO reaches -9.0 dBc at fast_hot, over the project row's -10 dBc |
+| IF available power | | -30 | -13 | dBm | the device-safety limit is shown at -30 dBm at every corner. At -13 dBm it holds at fast_hot and fails at typical process, 27 C, 2.65 V (operating range, below) |
+| LO available power | -6 | 0 | +3 | dBm | gain within 2.9 dB of its 0 dBm value at tt, slow_cold and fast_hot. At slow process, 2.35 V and 85 C it falls more than 2.9 dB, and below 0 dB at -6 dBm. At +6 dBm 2xLO reaches -9.0 dBc at fast_hot, over the project row's -10 dBc |
 
 **Operating range.** The device-safety limit (no npn13G2 above 1.5 V peak collector-emitter voltage
-in transient at VCC 2.65 V) holds with margin at the specification's drive, -30 dBm IF and 0 dBm LO.
-We ran the device-safety bench at fast_hot and 2.65 V with the drive raised (`make
-operating-range`, records). With the IF at -10 dBm the quad devices on CN reach 1.61 V whatever the
-LO from 0 to +6 dBm, because CN then swings about 0.43 V either side of VCC while the LO pulls the
-quad's emitters down. The range that holds is the IF at -13 dBm or less with the LO at up to
-+6 dBm (1.497 V at +6 dBm LO, 1.490 V at 0 dBm LO: little margin), and the architecture's 1.45 V
-budget needs the IF at -16 dBm or less (1.403 V, LO 0 dBm).
+in transient at VCC 2.65 V) holds with margin at the specification's drive, -30 dBm IF and 0 dBm LO,
+at every corner (CI). We ran the device-safety bench at fast_hot and 2.65 V with the drive raised
+(`make operating-range`, records). With the IF at -10 dBm the quad devices on CN reach 1.61 V
+whatever the LO from 0 to +6 dBm, because CN then swings about 0.43 V either side of VCC while the
+LO pulls the quad's emitters down. At fast_hot the range that holds is the IF at -13 dBm or less
+with the LO at up to +6 dBm (1.497 V at +6 dBm LO, 1.490 V at 0 dBm LO: little margin), and the
+architecture's 1.45 V budget needs the IF at -16 dBm or less (1.403 V, LO 0 dBm). The gain is
+lowest at fast_hot (4.76 dB against 7.74 dB at tt, CI), and CN's swing grows with it: at typical
+process and 27 C the IF at -13 dBm takes the quad devices on CN above 1.5 V.
 
 **Power-up.** VCC may rise from 0 V in 10 ns or more, before or after IREF, and it may drop out and
 come back. The bias's start-up does not depend on what an earlier power-up left on its nodes. CI
@@ -124,9 +126,9 @@ extracted). The corners' centres move with the combiner's capacitance, from 5.0 
 
 ![Conversion gain across RF frequency](gain_vs_rf_frequency.png)
 
-Conversion gain against LO available power, -6 to +6 dBm as the reference paper reports it
-(records, extracted). From 0 to +6 dBm the gain rises by 0.3 to 0.6 dB; at -6 dBm it is 2.7 to
-2.8 dB under its 0 dBm value.
+Conversion gain against LO available power, -6 to +6 dBm as the reference paper reports it, at
+tt, slow_cold and fast_hot (records, extracted). At these three corners the gain rises by 0.3 to
+0.6 dB from 0 to +6 dBm, and at -6 dBm it is 2.7 to 2.8 dB under its 0 dBm value.
 
 ![Conversion gain against LO power](gain_vs_lo_power.png)
 

@@ -379,9 +379,10 @@ on the single-ended one at every corner and level, both largest at fast_hot and 
 **Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V): with
 the IF at -10 dBm the quad devices on CN peak at 1.606 to 1.609 V for any LO from 0 to +6 dBm.
 Cause: the stronger output swings CN about 0.43 V either side of VCC while the LO pulls the quad's
-emitters down to 1.40 V. No change, since this is outside the specification's drive: the datasheet
-bounds the IF at -13 dBm (1.497 V at +6 dBm LO) and gives -16 dBm for the architecture's 1.45 V
-budget.
+emitters down to 1.40 V. No change, since this is outside the specification's drive: at fast_hot
+the datasheet bounds the IF at -13 dBm (1.497 V at +6 dBm LO) and gives -16 dBm for the
+architecture's 1.45 V budget, and it says that at typical process and 27 C the IF at -13 dBm takes
+the quad on CN above 1.5 V.
 
 **2xLO at +6 dBm LO.** Records (`make gain-lo-power` at 6eb2ab9): at fast_hot with the LO at +6 dBm,
 2xLO at RFOUT reaches -9.0 dBc against the project row's -10 dBc; it rises about 4 dB for each 3
