@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 RULES_GDS ?= build/layout/gm_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout logic probes sim headroom rules test pytest signoff logic-sim flow deps clean \
+.PHONY: all netlists layout logic probes sim headroom rules test pytest pending signoff logic-sim flow deps clean \
 	crossings isolation-corners powerup test-mode-mismatch two-tone slow-powerup sparams operating-range \
 	gain-frequency gain-lo-power lo-balun spectrum test-mode-plot
 all: netlists layout logic probes
@@ -141,7 +141,11 @@ signoff: all
 	    wait $$pid || rc=1; echo "== signoff run $$config"; cat build/signoff/$$name.log; \
 	    python3 tools/bench_times.py build/signoff/$$name || rc=1; done; exit $$rc
 
-test: all pytest rules signoff
+# The open items, printed whole on every test run; a missing list stops the run.
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all pytest rules pending signoff
 
 clean:
 	rm -rf build

@@ -200,8 +200,8 @@ KLayout's module for the own layout rules among them: `requirements.txt`.
                   the logic's gates and their SPICE, bench probes
     make sim      the main job: the conversion bench at typical, printing its figures
     make test     the test command, which CI runs (.ci/run installs what it uses, then calls it):
-                  the Python tests, the own layout rules, then `signoff run` on every configuration
-                  in signoff/, side by side
+                  the Python tests, the own layout rules, the open items of signoff/pending, then
+                  `signoff run` on every configuration in signoff/, side by side
     make layout   the drawn core alone (layout/gm_core.tcl in Magic, build/layout/gm_core.gds)
     make rules    the project's own LU.b and wide-metal checks on the drawn core (tools/rules/)
     make flow     the logic through the stock OpenROAD flow alone

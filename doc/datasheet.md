@@ -62,14 +62,15 @@ We name each figure's run and view in the tables. The runs are:
 
 **Operating range.** The device-safety limit (no npn13G2 above 1.5 V peak collector-emitter voltage
 in transient at VCC 2.65 V) holds with margin at the specification's drive, -30 dBm IF and 0 dBm LO,
-at every corner (CI). We ran the device-safety bench at fast_hot and 2.65 V with the drive raised
-(`make operating-range`, records). With the IF at -10 dBm the quad devices on CN reach 1.61 V
-whatever the LO from 0 to +6 dBm, because CN then swings about 0.43 V either side of VCC while the
-LO pulls the quad's emitters down. At fast_hot the range that holds is the IF at -13 dBm or less
-with the LO at up to +6 dBm (1.497 V at +6 dBm LO, 1.490 V at 0 dBm LO: little margin), and the
-architecture's 1.45 V budget needs the IF at -16 dBm or less (1.403 V, LO 0 dBm). The gain is
-lowest at fast_hot (4.76 dB against 7.74 dB at tt, CI), and CN's swing grows with it: at typical
-process and 27 C the IF at -13 dBm takes the quad devices on CN above 1.5 V.
+at every corner (CI, extracted). We ran the device-safety bench at fast_hot and 2.65 V with the
+drive raised (`make operating-range` at 1893f86, records, extracted). With the IF at -10 dBm the
+quad devices on CN reach 1.61 V whatever the LO from 0 to +6 dBm, because CN then swings about
+0.43 V either side of VCC while the LO pulls the quad's emitters down. At fast_hot the range that
+holds is the IF at -13 dBm or less with the LO at up to +6 dBm (1.497 V at +6 dBm LO, 1.490 V at
+0 dBm LO: little margin), and the architecture's 1.45 V budget needs the IF at -16 dBm or less
+(1.403 V, LO 0 dBm). The gain is lowest at fast_hot (4.76 dB against 7.74 dB at tt, CI, extracted),
+and CN's swing grows with it: at typical process and 27 C the IF at -13 dBm takes the quad devices
+on CN above 1.5 V.
 
 **Power-up.** VCC may rise from 0 V in 10 ns or more, before or after IREF, and it may drop out and
 come back. The bias's start-up does not depend on what an earlier power-up left on its nodes. CI

@@ -376,7 +376,8 @@ nine corner and level pairs, and OP1dB moves by 0.01 dB at tt. `make two-tone` a
 record in doc/characterisation.md) confirms it: within 0.76 dB on the differential macro and 0.96 dB
 on the single-ended one at every corner and level, both largest at fast_hot and -25 dBm a tone.
 
-**Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V): with
+**Device safety at high drive.** Records (`make operating-range` at 1893f86, fast_hot, 2.65 V,
+gm_core extracted): with
 the IF at -10 dBm the quad devices on CN peak at 1.606 to 1.609 V for any LO from 0 to +6 dBm.
 Cause: the stronger output swings CN about 0.43 V either side of VCC while the LO pulls the quad's
 emitters down to 1.40 V. No change, since this is outside the specification's drive: at fast_hot
